@@ -1,0 +1,1 @@
+"""Pantas sizes the sampler of a burst-mode radar receiver."""
