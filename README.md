@@ -1,0 +1,45 @@
+# Pantas
+
+Pantas sizes the sampler of a burst-mode radar receiver: a track-and-hold (THA) and the comparator that follows it, in IHP SG13G2. It turns the THA's design equations into a starting point, renders the cell netlists from that point, draws the layouts from the same point with KLayout, and hands netlists and layouts to sign-off. A block is signed off only when every binding row of its specification holds at every corner, in layout, after extraction.
+
+The design and its budgets are described in the architecture document; the specification is the locked file signoff/tha.limits.toml.
+
+## Set-up and use
+
+On a fresh machine, two commands do everything:
+
+| command | what it does |
+|---|---|
+| `make` | makes the virtual environment, renders the cell netlists into cells/ and draws the layouts into build/gds |
+| `make test` | renders and draws afresh, runs the tests (pytest), runs `signoff run signoff/tha.toml` and prints signoff/pending |
+
+`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make pytest`, `make signoff`.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, a required tool. Only a last line of `SIGNOFF PASS` from `signoff run signoff/tha.toml` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason; those items are not signed off. The locked files under signoff/ are copies of the project's locked specification and must not be edited.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | DRC, LVS, extraction and the specification table (required) |
+| Python 3.11 with numpy, scipy, jinja2, spicelib, optuna, pymoo, pytest | the sizing tool and its tests, installed by the Makefile into .venv |
+| ngspice 45 | simulation, with the kit's models and OSDI devices |
+| KLayout 0.30 | the layout generators, with the kit's SG13_dev PCells |
+| Magic, netgen | extraction and LVS, run by `signoff` |
+| IHP SG13G2 kit in $PDK_ROOT (/opt/pdk) | models, PCells, DRC deck |
+
+Every package listed in pyproject.toml is served by PyPI, so none was replaced. .ci/run installs the Debian packages it uses and checks that the EDA tools are on PATH.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| pantas/ | the tool: sizing, netlist rendering, simulation, equations, layout generators |
+| sizing/tha.toml | the sizing point |
+| cells/ | generated SPICE schematics, committed with their generator named in the first line |
+| benches/ | plain ngspice decks that sign-off runs |
+| signoff/ | configuration, locked limits, the pending list |
+| doc/ | design notes |
+| tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted bugs |
