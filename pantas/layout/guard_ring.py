@@ -148,16 +148,18 @@ def guard_ring(ptap, labels):
     for ring in rings:
         held = [label for label in labels if in_hole(ring, label[1])]
         scored.append((len(held), -hull(ring).area(), ring, held))
-    count, _, ring, held = max(scored, key=lambda score: score[:2])
+    _, _, ring, held = max(scored, key=lambda score: score[:2])
     return ring, held
 
 
 def grow_within(seed, area, distance, step):
-    """Grow seed by distance, measured along paths inside area."""
+    """Grow seed by a Manhattan distance, measured along paths inside area."""
     grown = seed & area
     while distance > 0:
         size = min(step, distance)
-        grown = grown.sized(size, size, 0) & area
+        # Region.sized moves 45 degree edges by size too, which overgrows; a diamond sum grows exactly.
+        diamond = db.Polygon([db.Point(size, 0), db.Point(0, size), db.Point(-size, 0), db.Point(0, -size)])
+        grown = grown.minkowski_sum(diamond) & area
         distance -= size
     return grown
 
@@ -235,7 +237,7 @@ class Check:
             names = ", ".join(name for name, _ in group)
             pieces = gaps(db.Region(shape), [point for _, point in group], self.flat.to_dbu(FIRST_CLOSING))
             for piece in pieces:
-                self.fail(f"ptap ring round {names} is open near {self.flat.point(piece.bbox().center())}")
+                self.fail(f"ptap ring round {names} is open at {self.flat.box(piece.bbox())}")
             if not pieces:
                 self.fail(f"ptap at {self.flat.box(shape.bbox())} does not close round {names}")
         return ring, []
@@ -253,7 +255,7 @@ class Check:
         pieces = gaps(covered, points, self.flat.to_dbu(FIRST_CLOSING), area)
         for piece in pieces:
             self.fail(f"guard ring runs more than {MAX_UNCONTACTED:.2f} um without Cont "
-                      f"near {self.flat.point(piece.bbox().center())}")
+                      f"at {self.flat.box(piece.bbox())}")
         if not pieces:
             self.fail(f"Cont on the guard ring at {self.flat.box(ring.bbox())} does not close round the followers "
                       f"within {MAX_UNCONTACTED:.2f} um spacing")
@@ -268,7 +270,7 @@ class Check:
             return
         pieces = gaps(metal, points, self.flat.to_dbu(FIRST_CLOSING), area)
         for piece in pieces:
-            self.fail(f"Metal1 over the guard ring is open near {self.flat.point(piece.bbox().center())}")
+            self.fail(f"Metal1 over the guard ring is open at {self.flat.box(piece.bbox())}")
         if not pieces:
             self.fail(f"Metal1 over the guard ring at {self.flat.box(ring.bbox())} does not close round the followers")
 
