@@ -66,35 +66,50 @@ def frame(outer, inset, width, dbu=0.001):
     return db.Region(edge.to_itype(dbu)) - db.Region(hole.to_itype(dbu))
 
 
-def contact_centres(outer, contact_gap):
-    """Cont centres on the ring's centre line, with one stretch of contact_gap um (edge to edge) on the bottom side."""
+def contact_centres(outer, contact_gap=None, corner_run=None):
+    """Cont centres on the ring's centre line.
+
+    contact_gap leaves one stretch of that many um, edge to edge, in the middle of the bottom side;
+    corner_run leaves that many um of centre line without Cont round the bottom left corner.
+    """
     left, bottom, right, top = outer
     inset = WIDTH / 2
     x0, y0, x1, y1 = left + inset, bottom + inset, right - inset, top - inset
     steps_x = round((x1 - x0) / PITCH)
     steps_y = round((y1 - y0) / PITCH)
     bottom_row = [x0 + n * PITCH for n in range(steps_x + 1)]
+    left_column = [y0 + n * PITCH for n in range(1, steps_y)]
     if contact_gap is not None:
         middle = (x0 + x1) / 2
         before = middle - contact_gap / 2 - CONTACT / 2
         after = middle + contact_gap / 2 + CONTACT / 2
         bottom_row = [x for x in bottom_row if x <= before or x >= after] + [before, after]
+    if corner_run is not None:
+        first = corner_run / 2 + CONTACT / 2
+        bottom_row = [x for x in bottom_row if x >= x0 + first] + [x0 + first]
+        left_column = [y for y in left_column if y >= y0 + first] + [y0 + first]
     centres = [(x, y0) for x in bottom_row]
     centres += [(x0 + n * PITCH, y1) for n in range(steps_x + 1)]
-    centres += [(x0, y0 + n * PITCH) for n in range(1, steps_y)]
+    centres += [(x0, y) for y in left_column]
     centres += [(x1, y0 + n * PITCH) for n in range(1, steps_y)]
     return centres
 
 
-def ring(drawing, outer=OUTER, contact_gap=None, contacts=True, metal=True):
+def ring(drawing, outer=OUTER, contact_gap=None, corner_run=None, contacts=True, metal=True):
     drawing.region(ACTIV, frame(outer, 0.0, WIDTH))
     drawing.region(PSD, frame(outer, -0.2, WIDTH + 0.4))
     if contacts:
         half = CONTACT / 2
-        for x, y in contact_centres(outer, contact_gap):
+        for x, y in contact_centres(outer, contact_gap, corner_run):
             drawing.box(CONT, x - half, y - half, x + half, y + half)
     if metal:
         drawing.region((METALS[0], 0), frame(outer, METAL_INSET, WIDTH - 2 * METAL_INSET))
+
+
+def device_ring(drawing, x, y):
+    """The uncontacted substrate ring that the kit's npn13G2 cell draws round itself."""
+    drawing.region(ACTIV, frame((x - 3.15, y - 2.72, x + 3.15, y + 3.17), 0.0, 0.5))
+    drawing.region(PSD, frame((x - 3.35, y - 2.92, x + 3.35, y + 3.37), 0.0, 0.9))
 
 
 def stack(drawing, x, y, level, over_mim=False):
@@ -108,14 +123,14 @@ def stack(drawing, x, y, level, over_mim=False):
         drawing.box(MIM, x - half, y - half, x + half, y + half)
 
 
-def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, contacts=True, tie="GND",
+def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, corner_run=None, contacts=True, tie="GND",
          ground_level=1, ground_purpose=25, over_mim=False, moved=None, omit=(), nwell=False,
-         second_ring=False, no_ring=False):
+         second_ring=False, no_ring=False, device_rings=False):
     drawing = Drawing()
     left, bottom, right, top = OUTER
 
     if not no_ring:
-        ring(drawing, contact_gap=contact_gap, contacts=contacts)
+        ring(drawing, contact_gap=contact_gap, corner_run=corner_run, contacts=contacts)
     if ring_gap:
         drawing.cut(ACTIV, right - WIDTH - 0.5, 11.0, right + 0.5, 11.5)
     if metal_gap:
@@ -130,6 +145,8 @@ def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, contacts=True,
     positions.update(moved or {})
     for name, (x, y) in positions.items():
         drawing.box(ACTIV, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        if device_rings:
+            device_ring(drawing, x, y)
         if name not in omit:
             drawing.text(TEXT, name, x, y)
 
@@ -153,6 +170,8 @@ CASES = {
     "tied_to_vcc": {"tie": "VCC"},
     "follower_outside": {"moved": {"QGN": (36.0, 16.0)}},
     "second_ring": {"second_ring": True},
+    "device_rings": {"device_rings": True},
+    "device_ring_on_guard": {"device_rings": True, "moved": {"QFP": (3.5, 3.5)}},
     "split_rings": {"second_ring": True, "moved": {"QGN": (47.0, 16.0)}},
 }
 
