@@ -1,0 +1,215 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cases import guard_ring_layouts as layouts
+from pantas.layout import guard_ring
+
+ROOT = Path(__file__).resolve().parent.parent
+REAL_GDS = ROOT / "build" / "gds" / "tha_sef.gds"
+REAL_CELL = "tha_sef"
+
+
+def run(tmp_path, **options):
+    path = layouts.draw(tmp_path / "case.gds", **options)
+    return guard_ring.check(path, layouts.CELL)
+
+
+def test_good_ring_passes(tmp_path):
+    assert run(tmp_path) == []
+
+
+def test_second_ring_without_followers_is_ignored(tmp_path):
+    assert run(tmp_path, second_ring=True) == []
+
+
+def test_uncontacted_device_rings_inside_pass(tmp_path):
+    assert run(tmp_path, device_rings=True) == []
+
+
+def test_device_ring_merged_into_guard_ring_passes(tmp_path):
+    assert run(tmp_path, device_rings=True, moved={"QFP": (3.5, 3.5)}) == []
+
+
+def test_device_rings_alone_are_no_guard_ring(tmp_path):
+    failures = run(tmp_path, device_rings=True, no_ring=True)
+    assert any("outside the guard ring" in failure for failure in failures), failures
+
+
+def test_tie_through_the_via_stack_to_topmetal1_passes(tmp_path):
+    assert run(tmp_path, ground_level=5) == []
+
+
+BAD = {
+    "ring_gap": ({"ring_gap": True}, "ptap ring round QFP, QFN, QGP, QGN is open at (29.000, 11.000)-(30.000, 11.500) um"),
+    "metal_gap": ({"metal_gap": True}, "Metal1 over the guard ring is open at (14.900, 23.100)-(15.100, 23.900) um"),
+    "contact_gap": ({"contact_gap": 5.0}, "guard ring runs more than 2.00 um without Cont at"),
+    "no_contacts": ({"contacts": False}, "has no Cont"),
+    "untied": ({"tie": None}, "is not connected to GND"),
+    "tied_to_vcc": ({"tie": "VCC"}, "is on net VCC, not GND"),
+    "tie_through_mim": ({"ground_level": 5, "over_mim": True}, "is not connected to GND"),
+    "follower_outside": ({"moved": {"QGN": (36.0, 16.0)}}, "follower QGN at (36.000, 16.000) um is outside the guard ring"),
+    "split_rings": ({"second_ring": True, "moved": {"QGN": (47.0, 16.0)}}, "follower QGN at (47.000, 16.000) um is outside"),
+    "ring_in_nwell": ({"nwell": True}, "no ptap"),
+    "no_ring": ({"no_ring": True}, "no ptap"),
+    "missing_follower": ({"omit": ("QGN",)}, "no follower label QGN on TEXT 63/0"),
+    "no_followers": ({"omit": tuple(layouts.FOLLOWERS)}, "no follower label (QFP, QFN, QGP, QGN)"),
+    "no_ground_label": ({"ground_purpose": None}, "no GND port label"),
+    "ground_on_pin_purpose": ({"ground_purpose": 2}, "GND text at (-4.000, 12.000) um on 10/2 is not read"),
+}
+
+
+@pytest.mark.parametrize("case", BAD)
+def test_bad_ring_fails(tmp_path, case):
+    options, expected = BAD[case]
+    failures = run(tmp_path, **options)
+    assert any(expected in failure for failure in failures), failures
+
+
+@pytest.mark.parametrize("case", ["metal_gap", "contact_gap", "untied", "tied_to_vcc", "follower_outside"])
+def test_single_defect_gives_one_failure(tmp_path, case):
+    options, _ = BAD[case]
+    assert len(run(tmp_path, **options)) == 1
+
+
+@pytest.mark.parametrize("gap, passes", [
+    (guard_ring.MAX_UNCONTACTED - 0.01, True),
+    (guard_ring.MAX_UNCONTACTED, True),
+    (guard_ring.MAX_UNCONTACTED + 0.01, False),
+])
+def test_contact_spacing_limit(tmp_path, gap, passes):
+    failures = run(tmp_path, contact_gap=gap)
+    if passes:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and "without Cont" in failures[0], failures
+
+
+# Round a corner the run is measured on Manhattan paths hugging the inner corner, so it may exceed the limit by up to a Cont width.
+@pytest.mark.parametrize("run_length, passes", [
+    (guard_ring.MAX_UNCONTACTED - 0.01, True),
+    (guard_ring.MAX_UNCONTACTED + layouts.CONTACT + 0.05, False),
+])
+def test_contact_spacing_round_a_corner(tmp_path, run_length, passes):
+    failures = run(tmp_path, corner_run=run_length)
+    if passes:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and "without Cont" in failures[0], failures
+
+
+def test_other_followers_can_be_named(tmp_path):
+    path = layouts.draw(tmp_path / "case.gds")
+    assert guard_ring.check(path, layouts.CELL, ("QFP", "QGN")) == []
+    assert "no follower label QXX on TEXT 63/0" in guard_ring.check(path, layouts.CELL, ("QFP", "QXX"))
+
+
+# command line
+
+def test_main_passes_good_ring(tmp_path, capsys):
+    path = layouts.draw(tmp_path / "good.gds")
+    assert guard_ring.main([str(path), layouts.CELL]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "guard ring: pass"
+
+
+def test_main_counts_failures(tmp_path, capsys):
+    path = layouts.draw(tmp_path / "bad.gds", tie=None, metal_gap=True)
+    assert guard_ring.main([str(path), layouts.CELL]) != 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "guard ring: FAIL (2)"
+    assert len(lines) == 3
+
+
+def test_main_fails_on_missing_gds(tmp_path, capsys):
+    assert guard_ring.main([str(tmp_path / "none.gds"), layouts.CELL]) != 0
+    out = capsys.readouterr().out
+    assert "no GDS file at" in out
+    assert out.splitlines()[-1] == "guard ring: FAIL (1)"
+
+
+def test_main_fails_on_garbage_gds(tmp_path, capsys):
+    path = tmp_path / "garbage.gds"
+    path.write_bytes(bytes(range(256)) * 8)
+    assert guard_ring.main([str(path), layouts.CELL]) != 0
+    out = capsys.readouterr().out
+    assert "cannot read GDS" in out
+    assert out.splitlines()[-1] == "guard ring: FAIL (1)"
+
+
+def test_main_fails_on_missing_cell(tmp_path, capsys):
+    path = layouts.draw(tmp_path / "good.gds")
+    assert guard_ring.main([str(path), "no_such_cell"]) != 0
+    out = capsys.readouterr().out
+    assert "no cell no_such_cell in" in out
+    assert out.splitlines()[-1] == "guard ring: FAIL (1)"
+
+
+def test_module_runs_from_the_shell(tmp_path):
+    path = layouts.draw(tmp_path / "untied.gds", tie=None)
+    result = subprocess.run([sys.executable, "-m", "pantas.layout.guard_ring", str(path), layouts.CELL],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines()[-1] == "guard ring: FAIL (1)"
+
+
+# the real cell
+
+def real_cell():
+    assert REAL_GDS.is_file(), f"{REAL_GDS} is missing: build the layout first (make layout)"
+    layout, cell = guard_ring.load(REAL_GDS, REAL_CELL)
+    cell.flatten(-1, True)
+    flat = guard_ring.FlatCell(layout, cell)
+    labels = flat.followers(list(guard_ring.FOLLOWERS))
+    ring, held = guard_ring.guard_ring(flat.ptap(), labels)
+    assert ring is not None and held, "no ptap ring holds a follower in the real cell"
+    return layout, cell, flat, ring, held
+
+
+def replace(layout, cell, layer, region):
+    shapes = cell.shapes(layout.layer(*layer))
+    shapes.clear()
+    shapes.insert(region)
+
+
+def test_real_cell_passes():
+    assert REAL_GDS.is_file(), f"{REAL_GDS} is missing: build the layout first (make layout)"
+    assert guard_ring.check(REAL_GDS, REAL_CELL) == []
+
+
+def test_real_cell_with_cut_ring_fails(tmp_path):
+    layout, cell, flat, ring, held = real_cell()
+
+    # Cut every ring shape in a 1 um band from the ring's outer edge to a follower, which opens any loop round it.
+    _, point = held[0]
+    half = flat.to_dbu(0.5)
+    band = db.Region(db.Box(ring.bbox().left - half, point.y - half, point.x, point.y + half)) & db.Region(ring)
+    replace(layout, cell, layouts.ACTIV, flat.region(layouts.ACTIV) - band)
+
+    path = tmp_path / "cut.gds"
+    layout.write(str(path))
+    failures = guard_ring.check(path, REAL_CELL)
+    assert any("open" in failure or "outside" in failure for failure in failures), failures
+
+
+def test_real_cell_without_tie_fails(tmp_path):
+    layout, cell, flat, ring, held = real_cell()
+
+    # Trim the ring's Metal1 to the ring itself and drop the vias and labels on it, so no strap leaves the ring.
+    footprint = db.Region(ring)
+    contacts = flat.region(layouts.CONT) & footprint
+    metal1 = flat.region((8, 0))
+    ring_metal = guard_ring.merged(metal1).interacting(contacts)
+    replace(layout, cell, (8, 0), (metal1 - ring_metal) + (ring_metal & footprint))
+    replace(layout, cell, (19, 0), flat.region((19, 0)).not_interacting(ring_metal & footprint))
+    labels = cell.shapes(layout.layer(8, 25))
+    for shape in list(labels.each()):
+        if shape.is_text() and ring.inside(shape.text.position()):
+            labels.erase(shape)
+
+    path = tmp_path / "untied.gds"
+    layout.write(str(path))
+    failures = guard_ring.check(path, REAL_CELL)
+    assert any(guard_ring.GROUND in failure for failure in failures), failures
