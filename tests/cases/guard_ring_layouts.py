@@ -153,8 +153,9 @@ def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, corner_run=Non
     # supply pads left of the ring, each reached by a stack to the labelled metal
     for net, y in STRAP.items():
         stack(drawing, left - 4.0, y, ground_level, over_mim and net == tie)
-        if ground_purpose is not None:
-            drawing.text((METALS[ground_level], ground_purpose if net == "GND" else 25), net, left - 4.0, y)
+        purpose = ground_purpose if net == "GND" else 25
+        if purpose is not None:
+            drawing.text((METALS[ground_level], purpose), net, left - 4.0, y)
     if tie is not None:
         drawing.box((METALS[0], 0), left - 4.0, STRAP[tie] - 0.5, left + METAL_INSET + 0.1, STRAP[tie] + 0.5)
 
