@@ -82,3 +82,14 @@ xqt c tb t gnd npn13G2 Nx=1
 xr t d gnd rppd w=2u l=2u b=0
 xm d en gnd gnd sg13_lv_nmos w=5u l=0.13u ng=2
 .ends comparator_input_cascode
+
+* CML stage of the clock path, 1 mA, plain switched tail
+.subckt clock_cml inp inn outp outn t tb en vcc gnd
+xrp vcc outn gnd rppd w=4u l=3.75u b=0
+xrn vcc outp gnd rppd w=4u l=3.75u b=0
+xqp outn inp e gnd npn13G2 Nx=2
+xqn outp inn e gnd npn13G2 Nx=2
+xqt e tb t gnd npn13G2 Nx=2
+xr t d gnd rppd w=4u l=2.6u b=0
+xm d en gnd gnd sg13_lv_nmos w=10u l=0.13u ng=4
+.ends clock_cml
