@@ -8,6 +8,7 @@
 bin in 0 v = {amplitude}*sin(2*pi*{f_in}*(time - {t_zero}))
 
 * ideal track-and-hold: track while clk is high
+* The clock edge is centred on t_hold, so the switch opens at the +4 mV instant.
 vclk clk 0 pulse(1 0 {period/2 - 0.05p} 0.1p 0.1p {period/2 - 0.1p} {period})
 s1 in held clk 0 sampler
 .model sampler sw vt=0.5 ron=1m roff=1e15
@@ -50,13 +51,13 @@ let lag_at_hold_edge_mv = (tha_at_hold_edge_v - preamp_at_hold_edge_v) * 1e3
 let preamp_at_hold_edge_mv = preamp_at_hold_edge_v * 1e3
 let preamp_at_mid_hold_mv = preamp_at_mid_hold_v * 1e3
 let preamp_at_end_of_hold_mv = preamp_at_end_of_hold_v * 1e3
-let error_at_end_of_hold_mv = preamp_at_end_of_hold_mv - held_mv
+let end_of_hold_error_mv = preamp_at_end_of_hold_mv - held_mv
 let bench_error_mv = bench_at_end_of_period_v * 1e3 - 4
 let preamp_20ps_at_end_of_hold_mv = preamp_20ps_at_end_of_hold_v * 1e3
 let preamp_15ps_at_end_of_hold_mv = preamp_15ps_at_end_of_hold_v * 1e3
 let preamp_10ps_at_end_of_hold_mv = preamp_10ps_at_end_of_hold_v * 1e3
 print held_mv lag_at_hold_edge_mv preamp_at_hold_edge_mv preamp_at_mid_hold_mv
-print preamp_at_end_of_hold_mv error_at_end_of_hold_mv bench_error_mv
+print preamp_at_end_of_hold_mv end_of_hold_error_mv bench_error_mv
 print preamp_20ps_at_end_of_hold_mv preamp_15ps_at_end_of_hold_mv preamp_10ps_at_end_of_hold_mv
 .endc
 .end
