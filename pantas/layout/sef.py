@@ -1,0 +1,591 @@
+"""Layout of tha_sef, drawn from the sizing point with the SG13_dev PCells."""
+
+import sys
+from pathlib import Path
+
+# klayout -rd puts these in the globals, and the import of pantas.sizing below would hide the first
+ARGUMENTS = {"sizing": globals().get("sizing"), "out": globals().get("out")}
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+from pantas import sizing  # noqa: E402
+from pantas.layout.draw import Box, Sheet, snap  # noqa: E402
+
+# Placement
+NPN_GAP = 0.75          # Activ rings of npn13G2 above each other, so that their pSD keeps its spacing
+GUARD_GAP = 0.3         # npn13G2 ring to guard ring, Activ to Activ
+GUARD_WIDTH = 0.6
+GUARD_IMPLANT = 0.15    # pSD beyond the guard ring's Activ, so that it overlaps the npn13G2's own pSD
+EXT_GAP = 0.35          # EXTBlock of an rppd to foreign pSD
+COLUMN_GAP = 0.5
+TM1_SPACE = 1.64
+TM1_WIDTH = 1.64
+TM2_WIDTH = 2.0
+TV2_PAD = 1.9           # TopMetal1 or TopMetal2 around one TopVia2
+
+# Wire widths for the tail current; Metal1 to Metal5 carry about 1 mA per um
+POWER = 1.5
+SIGNAL = 0.4
+LINE = 0.4
+
+# Common-centroid array of the hold capacitors: A = CHP, B = CJP, C = CJN, D = CHN.
+ROWS = ["ACBD", "CADB", "BDAC", "DBCA"]
+
+
+def npn(sheet, nx, x, y, flip=False):
+    """An npn13G2 whose first emitter sits at (x, y), with its terminals."""
+    shapes = sheet.pcell("npn13G2", {"Nx": nx}, x, y, flip)
+    base, collector = shapes.boxes("Metal1", 2)
+    emitter = shapes.boxes("Metal2")[0]
+    ring = max(shapes.boxes("Activ"), key=lambda box: box.width * box.height)
+    windows = shapes.boxes("EmWind")
+    centre = windows[0].joined(windows[-1]).centre
+    return {"C": collector, "B": base, "E": emitter, "ring": ring, "window": centre, "extent": shapes.extent()}
+
+
+def rppd(sheet, width, length, x, y):
+    shapes = sheet.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    bottom, top = shapes.boxes("Metal1", 2)
+    return {"bottom": bottom, "top": top, "block": shapes.boxes("EXTBlock")[0]}
+
+
+def nmos(sheet, width, length, fingers, x, y):
+    shapes = sheet.pcell("nmos", {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    stripes = sorted(shapes.boxes("Metal1"), key=lambda box: box.left)
+    return {"source": stripes[0::2], "drain": stripes[1::2], "gates": shapes.boxes("GatPoly"),
+            "active": shapes.boxes("Activ")[0]}
+
+
+def cmim(sheet, side, x, y):
+    """A MIM capacitor whose MIM square has its lower left corner at (x, y)."""
+    shapes = sheet.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    return {"mim": shapes.boxes("MIM")[0], "plate": shapes.boxes("Metal5")[0], "top": shapes.boxes("TopMetal1")[0]}
+
+
+class Side:
+    """Net names of one side and the names of the nets it shares with the other."""
+
+    def __init__(self, letter, other):
+        self.letter, self.other = letter, other
+
+    def net(self, stem):
+        return f"{stem}{self.letter}"
+
+
+def guard_ring(sheet, inner):
+    """A closed ptap ring around inner (an Activ box), Activ, pSD, contacts and Metal1 all the way round."""
+    outer = inner.grown(GUARD_GAP + GUARD_WIDTH)
+    hole = inner.grown(GUARD_GAP)
+    bars = [Box(outer.left, outer.bottom, outer.right, hole.bottom), Box(outer.left, hole.top, outer.right, outer.top),
+            Box(outer.left, hole.bottom, hole.left, hole.top), Box(hole.right, hole.bottom, outer.right, hole.top)]
+    for bar in bars:
+        sheet.rect("Activ", bar)
+        sheet.rect("Metal1", bar)
+        sheet.rect("pSD", bar.grown(GUARD_IMPLANT))
+    for bar in bars[:2]:
+        sheet.cut_array("Cont", bar.grown(-0.07))
+    for bar in bars[2:]:
+        sheet.cut_array("Cont", bar.grown(-0.07, -0.45))
+    return outer
+
+
+def ptap(sheet, box):
+    """A substrate tie strip under a Metal1 rail."""
+    sheet.rect("Activ", box)
+    sheet.rect("pSD", box.grown(0.03))
+    sheet.rect("Metal1", box)
+    sheet.cut_array("Cont", box.grown(-0.07))
+
+
+class Branch:
+    """One branch of one side: input resistor, follower, switch pair, cascode, tail, emitter resistor and
+    power-down switch, stacked in a column. x is the first emitter of the track switch."""
+
+    def __init__(self, sheet, s, rows, x, names, nets):
+        self.sheet, self.s, self.rows, self.names, self.nets = sheet, s, rows, names, nets
+        self.x_track = x
+        self.x_hold = x - rows["switch_pitch"]
+        self.x_follower = x - rows["follower_shift"]
+        self.x_middle = (self.x_track + self.x_hold) / 2
+        self.place()
+
+    def place(self):
+        sheet, s, rows = self.sheet, self.s, self.rows
+        self.follower = npn(sheet, s["follower_nx"], self.x_follower, rows["follower"])
+        self.track = npn(sheet, s["switch_nx"], self.x_track, rows["switch"])
+        self.hold = npn(sheet, s["switch_nx"], self.x_hold, rows["switch"])
+        wide = rows["wide_offset"]
+        self.cascode = npn(sheet, s["cascode_nx"], self.x_middle - wide, rows["cascode"])
+        self.tail = npn(sheet, s["tail_nx"], self.x_middle - wide, rows["tail"])
+        self.ring = guard_ring(sheet, self.follower["ring"])
+
+        # input resistor beside the ring, its lower contact level with the follower's base line
+        block = s["r_hold_w"] + 0.4
+        left = self.ring.left - GUARD_IMPLANT - EXT_GAP - block + 0.2
+        bottom = rows["follower"] + rows["base_line"] + 0.28
+        self.input = rppd(sheet, s["r_hold_w"], s["r_hold_l"], snap(left), snap(bottom))
+
+        self.emitter = rppd(sheet, s["r_emitter_w"], s["r_emitter_l"], snap(self.x_middle - s["r_emitter_w"] / 2),
+                            rows["emitter_resistor"])
+        active = self.rows["switch_active"]
+        self.switch = nmos(sheet, s["switch_w"], s["switch_l"], s["switch_ng"], snap(self.x_middle - active / 2),
+                           rows["power_switch"])
+
+        sheet.text("TEXT", self.names["follower"], *self.follower["window"])
+
+    def route(self, lines):
+        sheet, rows = self.sheet, self.rows
+        self.route_follower(lines)
+        self.route_switches(lines)
+        self.route_tail(lines)
+        self.route_power_switch(lines)
+
+    def collector_pad(self, device):
+        c = device["C"]
+        return Box(c.left, c.bottom, c.right, c.top + self.rows["collector_reach"])
+
+    def base_drop(self, device, line_y):
+        """Metal1 from a base bar down to a Metal2 line, with its Via1."""
+        b = device["B"]
+        left, right = b.centre[0] - 0.4, b.centre[0] + 0.4
+        self.sheet.rect("Metal1", Box(left, line_y - LINE / 2 - 0.05, right, b.top))
+        self.sheet.stack(Box(left, line_y - LINE / 2, right, line_y + LINE / 2), "Metal1", "Metal2")
+
+    def route_follower(self, lines):
+        sheet, rows = self.sheet, self.rows
+        follower, hold, track = self.follower, self.hold, self.track
+
+        # collector to VCC over the guard ring
+        pad = self.collector_pad(follower)
+        sheet.rect("Metal1", pad)
+        sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal2")
+        x = pad.centre[0]
+        sheet.rect("Metal2", Box(x - POWER / 2, pad.top - 1.0, x + POWER / 2, lines["VCC"].top))
+
+        # base: down to a Metal2 line that reaches the input resistor and the hold switch's collector
+        line_y = rows["follower"] + rows["base_line"]
+        b = follower["B"]
+        sheet.rect("Metal1", Box(b.left, line_y - POWER / 2, b.right, b.top))
+        sheet.stack(Box(b.left + 0.05, line_y - POWER / 2 + 0.05, b.right - 0.05, line_y + POWER / 2 - 0.05), "Metal1", "Metal2")
+        bottom = self.input["bottom"]
+        sheet.stack(bottom.grown(-0.05, 0), "Metal1", "Metal2", pad=Box(bottom.left, line_y - POWER / 2, bottom.right, line_y + POWER / 2))
+        sheet.rect("Metal2", Box(bottom.left, line_y - POWER / 2, b.right - 0.05, line_y + POWER / 2))
+        pad = self.collector_pad(hold)
+        sheet.rect("Metal1", pad)
+        sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal2")
+        x = hold["C"].centre[0]
+        sheet.rect("Metal2", Box(x - POWER / 2, pad.top - 1.0, x + POWER / 2, line_y))
+
+        # emitter: Metal3 down to the track switch's collector
+        e = follower["E"]
+        x = track["C"].centre[0]
+        sheet.stack(Box(x - POWER / 2, e.bottom + 0.1, x + POWER / 2, e.top - 0.1), "Metal2", "Metal3")
+        pad = self.collector_pad(track)
+        sheet.rect("Metal1", pad)
+        self.hold_node = sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal3")
+        sheet.rect("Metal3", Box(x - POWER / 2, self.hold_node.bottom, x + POWER / 2, e.top - 0.1))
+
+        # input resistor to its line above
+        top = self.input["top"]
+        sheet.stack(top.grown(-0.05, 0), "Metal1", "Metal3")
+        x = top.centre[0]
+        sheet.rect("Metal3", Box(x - SIGNAL, top.bottom, x + SIGNAL, lines["IN"].top))
+
+    def route_switches(self, lines):
+        sheet, rows = self.sheet, self.rows
+        hold, track, cascode = self.hold, self.track, self.cascode
+
+        # bases to the clock lines
+        self.base_drop(track, lines["CKP"].centre[1])
+        self.base_drop(hold, lines["CKN"].centre[1])
+
+        # joined emitters, then Metal3 down to the cascode's collector
+        sheet.rect("Metal2", Box(hold["E"].left, hold["E"].bottom, track["E"].right, track["E"].top))
+        x = self.x_middle
+        sheet.stack(Box(x - POWER / 2, track["E"].bottom + 0.1, x + POWER / 2, track["E"].top - 0.1), "Metal2", "Metal3")
+        pad = self.collector_pad(cascode)
+        sheet.rect("Metal1", pad)
+        landing = sheet.stack(Box(x - POWER / 2, pad.top - 1.2, x + POWER / 2, pad.top - 0.1), "Metal1", "Metal3")
+        sheet.rect("Metal3", Box(x - POWER / 2, landing.bottom, x + POWER / 2, track["E"].top - 0.1))
+        self.switch_emitters = Box(hold["E"].left, hold["E"].bottom, track["E"].right, track["E"].top)
+
+        self.base_drop(cascode, lines["VCB"].centre[1])
+
+    def route_tail(self, lines):
+        sheet, rows = self.sheet, self.rows
+        cascode, tail = self.cascode, self.tail
+        x = self.x_middle
+
+        # cascode emitter to tail collector
+        sheet.stack(Box(x - POWER / 2, cascode["E"].bottom + 0.1, x + POWER / 2, cascode["E"].top - 0.1), "Metal2", "Metal3")
+        pad = self.collector_pad(tail)
+        sheet.rect("Metal1", pad)
+        landing = sheet.stack(Box(x - POWER / 2, pad.top - 1.2, x + POWER / 2, pad.top - 0.1), "Metal1", "Metal3")
+        sheet.rect("Metal3", Box(x - POWER / 2, landing.bottom, x + POWER / 2, cascode["E"].top - 0.1))
+
+        self.base_drop(tail, lines["VTB"].centre[1])
+
+        # tail emitter to the emitter resistor
+        sheet.stack(Box(x - POWER / 2, tail["E"].bottom + 0.1, x + POWER / 2, tail["E"].top - 0.1), "Metal2", "Metal3")
+        top = self.emitter["top"]
+        pad = Box(top.left, top.bottom, top.right, top.top + 0.5)
+        sheet.rect("Metal1", pad)
+        landing = sheet.stack(Box(x - POWER / 2, top.bottom + 0.05, x + POWER / 2, pad.top - 0.05), "Metal1", "Metal3")
+        sheet.rect("Metal3", Box(x - POWER / 2, landing.bottom, x + POWER / 2, tail["E"].top - 0.1))
+
+    def route_power_switch(self, lines):
+        sheet, rows = self.sheet, self.rows
+        device = self.switch
+        active = device["active"]
+
+        # drains up to the emitter resistor
+        bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
+        for stripe in device["drain"]:
+            sheet.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
+        bottom = self.emitter["bottom"]
+        sheet.rect("Metal1", bar)
+        sheet.rect("Metal1", Box(self.x_middle - POWER / 2, bar.bottom, self.x_middle + POWER / 2, bottom.top))
+
+        # sources through Metal2 and Metal3 down to the ground rail
+        plate = Box(active.left, active.bottom + 0.2, active.right, active.top - 0.2)
+        for stripe in device["source"]:
+            column = Box(stripe.left - 0.065, plate.bottom, stripe.right + 0.065, plate.top)
+            sheet.rect("Metal1", column)
+            sheet.cut_array("Via1", column.grown(-0.05))
+        sheet.rect("Metal2", plate)
+        x = self.x_middle
+        sheet.stack(Box(x - POWER / 2, plate.bottom + 0.1, x + POWER / 2, plate.top - 0.1), "Metal2", "Metal3")
+        rail = lines["GND"]
+        sheet.stack(Box(x - POWER / 2, rail.bottom + 0.05, x + POWER / 2, rail.top - 0.05), "Metal1", "Metal3")
+        sheet.rect("Metal3", Box(x - POWER / 2, rail.bottom + 0.05, x + POWER / 2, plate.top - 0.1))
+
+        # gates strapped below the active area, down to the enable line
+        gates = device["gates"]
+        strap = Box(gates[0].left, active.bottom - 0.5, gates[-1].right, gates[0].bottom)
+        sheet.rect("GatPoly", strap)
+        contacts = Box(strap.left + 0.07, strap.bottom + 0.07, strap.right - 0.07, strap.top - 0.09)
+        sheet.cut_array("Cont", contacts)
+        sheet.rect("Metal1", Box(strap.left, strap.bottom + 0.02, strap.right, strap.top - 0.04))
+        line = lines["EN"]
+        for left in (strap.left, strap.right - 0.4):
+            sheet.rect("Metal1", Box(left, line.bottom - 0.05, left + 0.4, strap.top - 0.04))
+            sheet.stack(Box(left, line.bottom, left + 0.4, line.top), "Metal1", "Metal2")
+
+
+def tv2(sheet, x, y):
+    """One TopVia2 with its TopMetal1 and TopMetal2 pads."""
+    sheet.rect("TopVia2", Box.around(x, y, 0.9))
+    sheet.rect("TopMetal1", Box.around(x, y, TV2_PAD))
+    sheet.rect("TopMetal2", Box.around(x, y, TM2_WIDTH))
+
+
+class CapArray:
+    """The 6 x 6 array of hold capacitor units: a 4 x 4 common-centroid core in a ring of dummies, centred on
+    x = 0 with the first core row at y = 0. Top plates are joined on TopMetal1 and TopMetal2 across the
+    corners between diagonal neighbours, bottom plates on Metal5 (ground) and Metal4 (the switch emitters)."""
+
+    def __init__(self, sheet, s, unit):
+        self.sheet, self.s = sheet, s
+        self.side = s["c_hold_unit"]
+        self.plate = unit["top"].width
+        self.margin = (unit["plate"].width - unit["mim"].width) / 2
+        # room in every gap for a TopMetal1 wire wide enough for a TopVia2, spaced from both plates
+        self.pitch = snap(self.plate + 2 * TM1_SPACE + TV2_PAD + 0.04)
+        self.gap = self.pitch - self.plate
+        self.half = (self.pitch - (self.side + 2 * self.margin)) / 2
+        self.units = {}
+        for r in range(-1, 5):
+            for c in range(-1, 5):
+                x, y = self.x(c), self.y(r)
+                core = 0 <= r < 4 and 0 <= c < 4
+                self.units[r, c] = {"net": ROWS[r][c] if core else "dummy",
+                                    **cmim(sheet, self.side, snap(x - self.side / 2), snap(y - self.side / 2))}
+        self.left = self.units[0, -1]["plate"].left
+        self.top_left = self.units[0, -1]["top"].left
+
+    def x(self, c):
+        return (c - 1.5) * self.pitch
+
+    def y(self, r):
+        return -r * self.pitch
+
+    def corner(self, r, c):
+        """Centre of the gap crossing between rows r - 1, r and columns c - 1, c."""
+        return (c - 2) * self.pitch, -(r - 0.5) * self.pitch
+
+    def draw(self):
+        self.ground_plates()
+        self.dummy_tops()
+        self.landings = {}
+        for r, c in ((1, 1), (1, 3), (2, 2), (3, 1), (3, 3)):
+            self.corner_links(r, c)
+        # a plate with two landings gets one TopMetal2 patch over both, so no neck joins them
+        for pads in self.landings.values():
+            if len(pads) > 1:
+                self.sheet.rect("TopMetal2", pads[0].joined(pads[1]))
+        self.emitter_plates()
+
+    def ground_plates(self):
+        """Metal5 joins the bottom plates of the dummies, C_H and C_H2 of both sides into one ground."""
+        sheet, units = self.sheet, self.units
+        for (r, c), unit in units.items():
+            for dr, dc in ((0, 1), (1, 0)):
+                other = units.get((r + dr, c + dc))
+                pair = {unit["net"], other["net"]} if other else set()
+                if pair == {"dummy"} or dr and pair in ({"dummy", "A"}, {"dummy", "D"}):
+                    x, y = (self.x(c) + self.x(c + dc)) / 2, (self.y(r) + self.y(r + dr)) / 2
+                    across = 2 * self.half + 1.0
+                    sheet.rect("Metal5", Box.around(x, y, 2.0, across) if dr else Box.around(x, y, across, 2.0))
+        for r, c, diagonal in ((1, 1, True), (1, 3, False), (2, 2, True), (2, 2, False), (3, 1, False), (3, 3, True)):
+            self.z_link("Metal5", r, c, diagonal, 1.0, self.half)
+
+    def z_link(self, layer, r, c, diagonal, width, inset):
+        """A wire across corner (r, c) from the upper plate to the lower one, each leg inset from the plates' edges."""
+        xk, yk = self.corner(r, c)
+        sign = -1 if diagonal else 1
+        upper = xk + sign * inset
+        lower = xk - sign * inset
+        sheet = self.sheet
+        sheet.rect(layer, Box(upper, yk - width / 2, upper + sign * width, yk + inset + 0.3))
+        sheet.rect(layer, Box(upper + sign * width, yk - width / 2, lower - sign * width, yk + width / 2))
+        sheet.rect(layer, Box(lower, yk - inset - 0.3, lower - sign * width, yk + width / 2))
+
+    def dummy_tops(self):
+        """Each dummy's top plate reaches out past its MIM onto the grounded Metal5 beside it."""
+        sheet = self.sheet
+        reach = self.side / 2 + 0.6 + 0.42 + 0.42
+        for (r, c), unit in self.units.items():
+            if unit["net"] != "dummy":
+                continue
+            x, y = self.x(c), self.y(r)
+            if c in (-1, 4) and r < 4:
+                dx, dy = 0, -1
+            else:
+                dx, dy = (1 if c <= 1 else -1), 0
+            tip_x, tip_y = x + dx * (self.side / 2 + 0.81), y + dy * (self.side / 2 + 0.81)
+            sheet.rect("TopVia1", Box.around(tip_x, tip_y, 0.42))
+            end_x, end_y = x + dx * reach, y + dy * reach
+            if dx:
+                sheet.rect("TopMetal1", Box(x, y - TM1_WIDTH / 2, end_x, y + TM1_WIDTH / 2))
+            else:
+                sheet.rect("TopMetal1", Box(x - TM1_WIDTH / 2, y, x + TM1_WIDTH / 2, end_y))
+
+    def corner_links(self, r, c):
+        """At each used corner one pair of diagonal neighbours crosses on TopMetal2 over the other on TopMetal1."""
+        xk, yk = self.corner(r, c)
+        # C_H crosses over C_H2; at the centre C_HP crosses over C_HN
+        over = ROWS[r - 1][c - 1] in "AD"
+        g, w, sheet = self.gap / 2, TM1_WIDTH, self.sheet
+        step = TV2_PAD / 2
+        sign = -1 if over else 1
+        # TopMetal2 pair: the diagonal one where over is set
+        ux, uy = xk + sign * (g + step), yk + g + step
+        lx, ly = xk - sign * (g + step), yk - g - step
+        for x, y, unit in ((ux, uy, (r - 1, c - 1 if over else c)), (lx, ly, (r, c if over else c - 1))):
+            tv2(sheet, x, y)
+            self.landings.setdefault(unit, []).append(Box.around(x, y, TM2_WIDTH))
+        sheet.path("TopMetal2", [(ux, uy), (ux, yk), (lx, yk), (lx, ly)], TM2_WIDTH)
+        # TopMetal1 pair: the other diagonal
+        self.z_link("TopMetal1", r, c, not over, w, g)
+
+    def emitter_plates(self):
+        """Bottom plates of C_H2: Metal4 from each plate of a side to the others, then out at row 2."""
+        sheet = self.sheet
+        for r, c, diagonal in ((1, 1, False), (1, 3, True), (3, 1, True), (3, 3, False)):
+            xk, yk = self.corner(r, c)
+            sign = -1 if diagonal else 1
+            inner = self.half + 0.6
+            for x, y in ((xk + sign * inner, yk + inner), (xk - sign * inner, yk - inner)):
+                sheet.stack(Box.around(x, y, 0.6), "Metal4", "Metal5")
+            self.z_link("Metal4", r, c, diagonal, 0.6, self.half + 0.6)
+
+        # across the centre: the two sides at different heights, so that they overlap nowhere
+        plate = self.units[1, 3]["plate"]
+        edge = self.side / 2 + self.margin
+        for x_from, x_to, y, layer in ((self.x(3) + 1.0, self.x(0) + 1.0, self.y(1) - self.pitch / 2 + 0.7, "Metal4"),
+                                       (self.x(0) - 1.0, self.x(3) - 1.0, self.y(1) - self.pitch / 2 - 0.7, "Metal3")):
+            sheet.stack(Box.around(x_from, self.y(1) - edge + 0.5, 0.6), "Metal4", "Metal5")
+            sheet.stack(Box.around(x_to, self.y(2) + edge - 0.5, 0.6), "Metal4", "Metal5")
+            sheet.rect("Metal4", Box(x_from - 0.3, y - 0.3, x_from + 0.3, self.y(1) - edge + 0.5))
+            sheet.rect("Metal4", Box(x_to - 0.3, y - 0.3, x_to + 0.3, self.y(2) + edge - 0.5))
+            sheet.rect(layer, Box(min(x_from, x_to) - 0.3, y - 0.3, max(x_from, x_to) + 0.3, y + 0.3))
+            if layer == "Metal3":
+                sheet.stack(Box.around(x_from, y, 0.6), "Metal3", "Metal4")
+                sheet.stack(Box.around(x_to, y, 0.6), "Metal3", "Metal4")
+
+
+def build(s, layout):
+    top = layout.create_cell("tha_sef")
+    sheet = Sheet(layout, top)
+
+    # probe sizes of the PCells
+    probe = layout.create_cell("probe")
+    trial = Sheet(layout, probe)
+    single = npn(trial, s["switch_nx"], 0, 0)
+    wide = npn(trial, s["cascode_nx"], 0, 0)
+    follower = npn(trial, s["follower_nx"], 0, 0)
+    unit = cmim(trial, s["c_hold_unit"], 0, 0)
+    switch = nmos(trial, s["switch_w"], s["switch_l"], s["switch_ng"], 0, 0)
+    emitter = rppd(trial, s["r_emitter_w"], s["r_emitter_l"], 0, 0)
+    layout.delete_cell(probe.cell_index())
+    for cell in list(layout.top_cells()):
+        if cell.name != "tha_sef":
+            layout.delete_cell(cell.cell_index())
+
+    ring = single["ring"]
+    rows = {"switch_pitch": snap(ring.width + 0.4), "switch_active": switch["active"].width}
+    rows["follower_shift"] = snap((follower["ring"].left + follower["ring"].right) / 2 - (ring.left + ring.right) / 2)
+    rows["wide_offset"] = snap((wide["ring"].left + wide["ring"].right) / 2)
+    rows["base_line"] = -1.8
+    rows["collector_reach"] = snap(ring.top - single["C"].top - 0.6)
+    guard = GUARD_GAP + GUARD_WIDTH + GUARD_IMPLANT
+    rows["guard_reach"] = snap(follower["ring"].right - rows["follower_shift"] + guard)
+    guard_left = follower["ring"].left - rows["follower_shift"] - guard
+    left = min(-rows["switch_pitch"] + ring.left - 0.2, guard_left - EXT_GAP - s["r_hold_w"] - 0.4)
+    rows["column_pitch"] = snap(rows["guard_reach"] - left + COLUMN_GAP)
+
+    # rows from the switch pair, whose collectors sit level with the first array row
+    rows["switch"] = -2.25
+    step = snap(ring.height + NPN_GAP)
+    rows["cascode"] = rows["switch"] - step
+    rows["tail"] = rows["cascode"] - step
+    rows["follower"] = snap(rows["switch"] + ring.top + 0.2 + 0.35 + GUARD_IMPLANT + GUARD_GAP + GUARD_WIDTH + (-follower["ring"].bottom))
+    block_top = emitter["block"].top
+    rows["emitter_resistor"] = snap(rows["tail"] + ring.bottom - 0.2 - EXT_GAP - block_top)
+    rows["power_switch"] = snap(rows["emitter_resistor"] + emitter["block"].bottom - 1.25 - switch["active"].height)
+    return top, sheet, rows, unit
+
+
+def crossings(sheet, array):
+    """The two places where the sides' wires must cross: C_H2's top plates above the first core row, and the
+    centre corner, which CapArray.corner_links already drew."""
+    y = array.pitch / 2
+    column = array.units[0, 2]["top"]
+    x = column.centre[0]
+    start = column.top - TV2_PAD / 2
+    tv2(sheet, x, start)
+    sheet.path("TopMetal2", [(x, start), (x, y), (array.x(-1), y)], TM2_WIDTH)
+
+    # the other side on TopMetal1 under it, rising to TopMetal2 past the first side's riser
+    column = array.units[0, 1]["top"]
+    landing = x + TM2_WIDTH / 2 + 2.1 + TV2_PAD / 2
+    sheet.rect("TopMetal1", Box(column.left, column.top - 0.3, column.left + TM1_WIDTH, y))
+    sheet.rect("TopMetal1", Box(column.left, y - TM1_WIDTH / 2, landing, y + TM1_WIDTH / 2))
+    tv2(sheet, landing, y)
+    sheet.rect("TopMetal2", Box(landing, y - TM2_WIDTH / 2, array.x(4), y + TM2_WIDTH / 2))
+
+
+def side(sheet, s, rows, array, lines, names, other_input):
+    """Both branches of one side and their wiring to the array, drawn for side P; side N is its mirror image."""
+    g = array.pitch / 2
+    trunk = Box(array.top_left - TM1_SPACE - TV2_PAD, array.y(2) - TV2_PAD / 2, array.top_left - TM1_SPACE, g + TV2_PAD / 2)
+    feed_x = trunk.left - 2.5 - TV2_PAD / 2
+    feed_plate = s["c_ff"] / 2 + 0.6
+    x_track = snap(feed_x - feed_plate - 1.0 - rows["guard_reach"])
+    principal = Branch(sheet, s, rows, x_track, {"follower": names["QF"]}, {})
+    stabilising = Branch(sheet, s, rows, snap(x_track - rows["column_pitch"]), {"follower": names["QG"]}, {})
+    for branch in (principal, stabilising):
+        branch.route(lines)
+
+    # hold node: track switch collector up to TopMetal2, through the feedforward capacitor to the array
+    hold = principal.hold_node
+    sheet.stack(hold, "Metal3", "TopMetal2", pad=Box.around(*hold.centre, TV2_PAD))
+    y = hold.centre[1]
+    a = array.units[0, 0]["top"]
+    sheet.rect("TopMetal2", Box(hold.centre[0] - TM2_WIDTH / 2, y - TM2_WIDTH / 2, a.right - TV2_PAD / 2 + TM2_WIDTH / 2, y + TM2_WIDTH / 2))
+    sheet.port(names["H"], "TopMetal2", Box.around(hold.centre[0], y, TM2_WIDTH))
+
+    feed = cmim(sheet, s["c_ff"], snap(feed_x - s["c_ff"] / 2), snap(y - s["c_ff"] / 2))
+    tv2(sheet, feed_x, y)
+    plate = feed["plate"]
+    sheet.stack(Box(feed_x - 0.3, plate.top - 0.55, feed_x + 0.3, plate.top - 0.05), "Metal4", "Metal5")
+    sheet.rect("Metal4", Box(feed_x - 0.3, plate.top - 0.55, feed_x + 0.3, other_input.top))
+    sheet.stack(Box(feed_x - 0.3, other_input.bottom, feed_x + 0.3, other_input.top), "Metal3", "Metal4")
+
+    # second hold node: both groups of C_H2 units into a TopMetal1 trunk, and on to the stabilising follower
+    sheet.rect("TopMetal1", trunk)
+    b = array.units[2, 0]["top"]
+    tv2(sheet, b.left + TV2_PAD / 2, array.y(2))
+    tv2(sheet, trunk.centre[0], array.y(2))
+    sheet.rect("TopMetal2", Box(trunk.centre[0], array.y(2) - TM2_WIDTH / 2, b.left + TV2_PAD, array.y(2) + TM2_WIDTH / 2))
+    tv2(sheet, trunk.centre[0], g)
+    emitter = stabilising.follower["E"]
+    x = stabilising.x_track
+    sheet.rect("TopMetal2", Box(x - TM2_WIDTH / 2, g - TM2_WIDTH / 2, array.x(-1), g + TM2_WIDTH / 2))
+    sheet.rect("TopMetal2", Box(x - TM2_WIDTH / 2, g - TM2_WIDTH / 2, x + TM2_WIDTH / 2, emitter.top))
+    sheet.stack(Box(x - TV2_PAD / 2, emitter.top - TV2_PAD, x + TV2_PAD / 2, emitter.top), "Metal3", "TopMetal2")
+
+    # switch emitters to the bottom plates of C_H2
+    source = principal.switch_emitters
+    sheet.rect("Metal2", Box(source.left, source.bottom, feed_x + 0.3, source.top))
+    sheet.stack(Box(feed_x - 0.3, source.bottom + 0.1, feed_x + 0.3, source.top - 0.1), "Metal2", "Metal4")
+    y = array.y(2) + 0.5
+    sheet.rect("Metal4", Box(feed_x - 0.3, y - 0.3, feed_x + 0.3, source.top - 0.1))
+    edge = array.units[2, 0]["plate"].left
+    sheet.rect("Metal4", Box(feed_x - 0.3, y - 0.3, edge + 0.8, y + 0.3))
+    sheet.stack(Box(edge + 0.2, y - 0.3, edge + 0.8, y + 0.3), "Metal4", "Metal5")
+
+    # guard rings to ground: to each other on Metal1, and on Metal5 to the array's grounded plates
+    ring, other = principal.ring, stabilising.ring
+    sheet.rect("Metal1", Box(other.right - GUARD_WIDTH, ring.top - GUARD_WIDTH, ring.left + GUARD_WIDTH, ring.top))
+    strap = Box(ring.right - GUARD_WIDTH, ring.top - 2.5, ring.right, ring.top - 1.0)
+    sheet.stack(strap, "Metal1", "Metal5")
+    sheet.rect("Metal5", Box(strap.left, strap.bottom, array.left + 1.0, strap.top))
+
+    # ground rail: substrate ties under it, and down from the array's grounded plates
+    rail = lines["GND"]
+    for branch in (principal, stabilising):
+        tie = Box(branch.x_hold - 3.0, rail.bottom + 0.1, branch.x_track + 3.0, rail.top - 0.1)
+        ptap(sheet, tie)
+    for x in (array.x(-1), array.x(0)):
+        sheet.stack(Box(x - 0.8, rail.bottom + 0.05, x + 0.8, rail.top - 0.05), "Metal1", "Metal5")
+    return principal, stabilising, feed_x
+
+
+def main(sizing_path, out_path):
+    s = sizing.sef(sizing.load(sizing_path))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top, sheet, rows, unit = build(s, layout)
+    array = CapArray(sheet, s, unit)
+    array.draw()
+    crossings(sheet, array)
+
+    half = 75.0
+    lines = {
+        "VCC": Box(-half, 12.0, 0, 15.0),
+        "CKP": Box(-half, rows["switch"] - 1.8 - LINE / 2, 0, rows["switch"] - 1.8 + LINE / 2),
+        "CKN": Box(-half, rows["switch"] - 2.6 - LINE / 2, 0, rows["switch"] - 2.6 + LINE / 2),
+        "VCB": Box(-half, rows["cascode"] - 1.8 - LINE / 2, 0, rows["cascode"] - 1.8 + LINE / 2),
+        "VTB": Box(-half, rows["tail"] - 1.8 - LINE / 2, 0, rows["tail"] - 1.8 + LINE / 2),
+        "EN": Box(-half, rows["power_switch"] - 1.3 - LINE / 2, 0, rows["power_switch"] - 1.3 + LINE / 2),
+        "GND": Box(-half, rows["power_switch"] - 3.3, 0, rows["power_switch"] - 2.1),
+    }
+    inputs = {"P": Box(-half, 15.7, 0, 16.3), "N": Box(-half, 17.2, 0, 17.8)}
+    names = {"P": {"QF": "QFP", "QG": "QGP", "H": "HP"}, "N": {"QF": "QFN", "QG": "QGN", "H": "HN"}}
+    reach = {}
+    for letter, other, drawn in (("P", "N", sheet), ("N", "P", sheet.mirrored())):
+        own = dict(lines, IN=inputs[letter])
+        principal, stabilising, feed_x = side(drawn, s, rows, array, own, names[letter], inputs[other])
+        reach[letter] = (stabilising.x_hold - 4.0, principal.hold_node.centre[0])
+        for name, box in lines.items():
+            drawn.rect("Metal1" if name == "GND" else "Metal2", Box(reach[letter][0], box.bottom, 0, box.top))
+
+    # the input lines run from the far resistor of their side to the feedforward capacitor of the other
+    left = reach["P"][0]
+    for letter, box in inputs.items():
+        sheet_side = sheet if letter == "P" else sheet.mirrored()
+        sheet_side.rect("Metal3", Box(left, box.bottom, -feed_x + 0.3, box.top))
+        sheet_side.port("IN" + letter, "Metal3", Box(left, box.bottom, left + 1.0, box.top))
+
+    for name, box in lines.items():
+        sheet.port(name, "Metal1" if name == "GND" else "Metal2", Box(-0.5, box.bottom, 0.5, box.top))
+
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_path))
+
+
+main(ARGUMENTS["sizing"] or ROOT / "sizing" / "tha.toml", ARGUMENTS["out"] or ROOT / "build" / "gds" / "tha_sef.gds")
