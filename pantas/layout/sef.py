@@ -25,8 +25,9 @@ TM1_WIDTH = 1.64
 TM2_WIDTH = 2.0
 TV2_PAD = 1.9           # TopMetal1 or TopMetal2 around one TopVia2
 
-# Wire widths for the tail current; Metal1 to Metal5 carry about 1 mA per um
+# Wire widths; Metal1 to Metal5 carry about 1 mA per um, and a tail carries 1.2 mA
 POWER = 1.5
+RAIL = 3.0              # ground and VCC, two tails each side of the centre
 SIGNAL = 0.4
 LINE = 0.4
 
@@ -64,16 +65,6 @@ def cmim(sheet, side, x, y):
     return {"mim": shapes.boxes("MIM")[0], "plate": shapes.boxes("Metal5")[0], "top": shapes.boxes("TopMetal1")[0]}
 
 
-class Side:
-    """Net names of one side and the names of the nets it shares with the other."""
-
-    def __init__(self, letter, other):
-        self.letter, self.other = letter, other
-
-    def net(self, stem):
-        return f"{stem}{self.letter}"
-
-
 def guard_ring(sheet, inner):
     """A closed ptap ring around inner (an Activ box), Activ, pSD, contacts and Metal1 all the way round."""
     outer = inner.grown(GUARD_GAP + GUARD_WIDTH)
@@ -103,40 +94,40 @@ class Branch:
     """One branch of one side: input resistor, follower, switch pair, cascode, tail, emitter resistor and
     power-down switch, stacked in a column. x is the first emitter of the track switch."""
 
-    def __init__(self, sheet, s, rows, x, names, nets):
-        self.sheet, self.s, self.rows, self.names, self.nets = sheet, s, rows, names, nets
+    def __init__(self, sheet, s, plan, x, label):
+        self.sheet, self.s, self.plan, self.label = sheet, s, plan, label
         self.x_track = x
-        self.x_hold = x - rows["switch_pitch"]
-        self.x_follower = x - rows["follower_shift"]
+        self.x_hold = x - plan["switch_pitch"]
+        self.x_follower = x - plan["follower_shift"]
         self.x_middle = (self.x_track + self.x_hold) / 2
         self.place()
 
     def place(self):
-        sheet, s, rows = self.sheet, self.s, self.rows
-        self.follower = npn(sheet, s["follower_nx"], self.x_follower, rows["follower"])
-        self.track = npn(sheet, s["switch_nx"], self.x_track, rows["switch"])
-        self.hold = npn(sheet, s["switch_nx"], self.x_hold, rows["switch"])
-        wide = rows["wide_offset"]
-        self.cascode = npn(sheet, s["cascode_nx"], self.x_middle - wide, rows["cascode"])
-        self.tail = npn(sheet, s["tail_nx"], self.x_middle - wide, rows["tail"])
+        sheet, s, plan = self.sheet, self.s, self.plan
+        self.follower = npn(sheet, s["follower_nx"], self.x_follower, plan["follower"])
+        self.track = npn(sheet, s["switch_nx"], self.x_track, plan["switch"])
+        self.hold = npn(sheet, s["switch_nx"], self.x_hold, plan["switch"])
+        wide = plan["wide_offset"]
+        self.cascode = npn(sheet, s["cascode_nx"], self.x_middle - wide, plan["cascode"])
+        self.tail = npn(sheet, s["tail_nx"], self.x_middle - wide, plan["tail"])
         self.ring = guard_ring(sheet, self.follower["ring"])
 
         # input resistor beside the ring, its lower contact level with the follower's base line
         block = s["r_hold_w"] + 0.4
         left = self.ring.left - GUARD_IMPLANT - EXT_GAP - block + 0.2
-        bottom = rows["follower"] + rows["base_line"] + 0.28
+        bottom = plan["follower"] + plan["base_line"] + 0.28
         self.input = rppd(sheet, s["r_hold_w"], s["r_hold_l"], snap(left), snap(bottom))
 
         self.emitter = rppd(sheet, s["r_emitter_w"], s["r_emitter_l"], snap(self.x_middle - s["r_emitter_w"] / 2),
-                            rows["emitter_resistor"])
-        active = self.rows["switch_active"]
+                            plan["emitter_resistor"])
+        active = self.plan["switch_active"]
         self.switch = nmos(sheet, s["switch_w"], s["switch_l"], s["switch_ng"], snap(self.x_middle - active / 2),
-                           rows["power_switch"])
+                           plan["power_switch"])
 
-        sheet.text("TEXT", self.names["follower"], *self.follower["window"])
+        # for the guard ring check
+        sheet.text("TEXT", self.label, *self.follower["window"])
 
     def route(self, lines):
-        sheet, rows = self.sheet, self.rows
         self.route_follower(lines)
         self.route_switches(lines)
         self.route_tail(lines)
@@ -144,7 +135,7 @@ class Branch:
 
     def collector_pad(self, device):
         c = device["C"]
-        return Box(c.left, c.bottom, c.right, c.top + self.rows["collector_reach"])
+        return Box(c.left, c.bottom, c.right, c.top + self.plan["collector_reach"])
 
     def base_drop(self, device, line_y):
         """Metal1 from a base bar down to a Metal2 line, with its Via1."""
@@ -154,7 +145,7 @@ class Branch:
         self.sheet.stack(Box(left, line_y - LINE / 2, right, line_y + LINE / 2), "Metal1", "Metal2")
 
     def route_follower(self, lines):
-        sheet, rows = self.sheet, self.rows
+        sheet, plan = self.sheet, self.plan
         follower, hold, track = self.follower, self.hold, self.track
 
         # collector to VCC over the guard ring
@@ -162,30 +153,36 @@ class Branch:
         sheet.rect("Metal1", pad)
         sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal2")
         x = pad.centre[0]
-        sheet.rect("Metal2", Box(x - POWER / 2, pad.top - 1.0, x + POWER / 2, lines["VCC"].top))
+        sheet.rect("Metal2", Box(x - POWER / 2, pad.top - 1.0, x + POWER / 2, lines["VCC"].centre[1]))
 
-        # base: down to a Metal2 line that reaches the input resistor and the hold switch's collector
-        line_y = rows["follower"] + rows["base_line"]
+        # base: a narrow tap at the far end of its bar, down to a Metal2 line below the follower's ring, away
+        # from the emitter, which is the hold node
+        line_y = plan["follower"] + plan["base_line"]
         b = follower["B"]
-        sheet.rect("Metal1", Box(b.left, line_y - POWER / 2, b.right, b.top))
-        sheet.stack(Box(b.left + 0.05, line_y - POWER / 2 + 0.05, b.right - 0.05, line_y + POWER / 2 - 0.05), "Metal1", "Metal2")
+        tap = Box(b.left, line_y - SIGNAL / 2, b.left + 0.6, b.top)
+        sheet.rect("Metal1", tap)
+        sheet.stack(Box(tap.left, line_y - SIGNAL / 2, tap.right, line_y + SIGNAL / 2), "Metal1", "Metal2")
         bottom = self.input["bottom"]
         sheet.stack(bottom.grown(-0.05, 0), "Metal1", "Metal2", pad=Box(bottom.left, line_y - POWER / 2, bottom.right, line_y + POWER / 2))
-        sheet.rect("Metal2", Box(bottom.left, line_y - POWER / 2, b.right - 0.05, line_y + POWER / 2))
+        x = hold["C"].centre[0]
+        sheet.rect("Metal2", Box(x, line_y - SIGNAL / 2, tap.right, line_y + SIGNAL / 2))
         pad = self.collector_pad(hold)
         sheet.rect("Metal1", pad)
         sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal2")
-        x = hold["C"].centre[0]
         sheet.rect("Metal2", Box(x - POWER / 2, pad.top - 1.0, x + POWER / 2, line_y))
 
-        # emitter: Metal3 down to the track switch's collector
+        # emitter: up to TopMetal1 at once and down to the track switch's collector, clear of the base
+        # The stack grows up towards the collector, not down towards the base, to hold four TopVia1.
         e = follower["E"]
         x = track["C"].centre[0]
-        sheet.stack(Box(x - POWER / 2, e.bottom + 0.1, x + POWER / 2, e.top - 0.1), "Metal2", "Metal3")
+        stack = Box(x - TV2_PAD / 2, e.bottom + 0.1, x + TV2_PAD / 2, e.bottom + 0.1 + TV2_PAD)
+        sheet.stack(stack, "Metal2", "TopMetal1")
         pad = self.collector_pad(track)
         sheet.rect("Metal1", pad)
-        self.hold_node = sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal3")
-        sheet.rect("Metal3", Box(x - POWER / 2, self.hold_node.bottom, x + POWER / 2, e.top - 0.1))
+        via = sheet.stack(Box(x - TV2_PAD / 2, pad.top - plan["collector_via"], x + TV2_PAD / 2, pad.top), "Metal1", "Metal2")
+        self.hold_node = Box(x - TV2_PAD / 2, via.bottom, x + TV2_PAD / 2, via.bottom + TV2_PAD)
+        sheet.stack(self.hold_node, "Metal2", "TopMetal2")
+        sheet.rect("TopMetal1", Box(x - TM1_WIDTH / 2, self.hold_node.bottom, x + TM1_WIDTH / 2, e.top - 0.1))
 
         # input resistor to its line above
         top = self.input["top"]
@@ -194,7 +191,7 @@ class Branch:
         sheet.rect("Metal3", Box(x - SIGNAL, top.bottom, x + SIGNAL, lines["IN"].top))
 
     def route_switches(self, lines):
-        sheet, rows = self.sheet, self.rows
+        sheet, plan = self.sheet, self.plan
         hold, track, cascode = self.hold, self.track, self.cascode
 
         # bases to the clock lines
@@ -214,7 +211,7 @@ class Branch:
         self.base_drop(cascode, lines["VCB"].centre[1])
 
     def route_tail(self, lines):
-        sheet, rows = self.sheet, self.rows
+        sheet, plan = self.sheet, self.plan
         cascode, tail = self.cascode, self.tail
         x = self.x_middle
 
@@ -236,7 +233,7 @@ class Branch:
         sheet.rect("Metal3", Box(x - POWER / 2, landing.bottom, x + POWER / 2, tail["E"].top - 0.1))
 
     def route_power_switch(self, lines):
-        sheet, rows = self.sheet, self.rows
+        sheet, plan = self.sheet, self.plan
         device = self.switch
         active = device["active"]
 
@@ -401,26 +398,26 @@ class CapArray:
                 sheet.stack(Box.around(x, y, 0.6), "Metal4", "Metal5")
             self.z_link("Metal4", r, c, diagonal, 0.6, self.half + 0.6)
 
-        # across the centre: the two sides at different heights, so that they overlap nowhere
-        plate = self.units[1, 3]["plate"]
+        # across the centre: each side's run lies under the plates of a different row, so that the runs
+        # overlap nowhere and the plates screen them from the top-plate wiring
         edge = self.side / 2 + self.margin
-        for x_from, x_to, y, layer in ((self.x(3) + 1.0, self.x(0) + 1.0, self.y(1) - self.pitch / 2 + 0.7, "Metal4"),
-                                       (self.x(0) - 1.0, self.x(3) - 1.0, self.y(1) - self.pitch / 2 - 0.7, "Metal3")):
-            sheet.stack(Box.around(x_from, self.y(1) - edge + 0.5, 0.6), "Metal4", "Metal5")
-            sheet.stack(Box.around(x_to, self.y(2) + edge - 0.5, 0.6), "Metal4", "Metal5")
-            sheet.rect("Metal4", Box(x_from - 0.3, y - 0.3, x_from + 0.3, self.y(1) - edge + 0.5))
-            sheet.rect("Metal4", Box(x_to - 0.3, y - 0.3, x_to + 0.3, self.y(2) + edge - 0.5))
+        runs = ((self.x(3) + 1.0, self.x(0) + 1.0, self.y(1) - 1.5, "Metal4"),
+                (self.x(0) - 1.0, self.x(3) - 1.0, self.y(2) + 1.5, "Metal3"))
+        for x_from, x_to, y, layer in runs:
+            start = Box.around(x_from, self.y(1) - edge + 0.5, 0.6)
+            end = Box.around(x_to, self.y(2) + edge - 0.5, 0.6)
+            for box in (start, end):
+                sheet.stack(box, "Metal4", "Metal5")
+            sheet.rect("Metal4", Box(x_from - 0.3, y - 0.3, x_from + 0.3, start.centre[1]))
+            sheet.rect("Metal4", Box(x_to - 0.3, y - 0.3, x_to + 0.3, end.centre[1]))
             sheet.rect(layer, Box(min(x_from, x_to) - 0.3, y - 0.3, max(x_from, x_to) + 0.3, y + 0.3))
             if layer == "Metal3":
                 sheet.stack(Box.around(x_from, y, 0.6), "Metal3", "Metal4")
                 sheet.stack(Box.around(x_to, y, 0.6), "Metal3", "Metal4")
 
 
-def build(s, layout):
-    top = layout.create_cell("tha_sef")
-    sheet = Sheet(layout, top)
-
-    # probe sizes of the PCells
+def plan_rows(s, layout):
+    """Pitches and row heights of the branches, from trial copies of the PCells."""
     probe = layout.create_cell("probe")
     trial = Sheet(layout, probe)
     single = npn(trial, s["switch_nx"], 0, 0)
@@ -431,31 +428,33 @@ def build(s, layout):
     emitter = rppd(trial, s["r_emitter_w"], s["r_emitter_l"], 0, 0)
     layout.delete_cell(probe.cell_index())
     for cell in list(layout.top_cells()):
-        if cell.name != "tha_sef":
-            layout.delete_cell(cell.cell_index())
+        layout.delete_cell(cell.cell_index())
 
     ring = single["ring"]
-    rows = {"switch_pitch": snap(ring.width + 0.4), "switch_active": switch["active"].width}
-    rows["follower_shift"] = snap((follower["ring"].left + follower["ring"].right) / 2 - (ring.left + ring.right) / 2)
-    rows["wide_offset"] = snap((wide["ring"].left + wide["ring"].right) / 2)
-    rows["base_line"] = -1.8
-    rows["collector_reach"] = snap(ring.top - single["C"].top - 0.6)
+    plan = {"switch_pitch": snap(ring.width + 0.4), "switch_active": switch["active"].width}
+    plan["follower_shift"] = snap((follower["ring"].left + follower["ring"].right) / 2 - (ring.left + ring.right) / 2)
+    plan["wide_offset"] = snap((wide["ring"].left + wide["ring"].right) / 2)
+    plan["base_line"] = snap(follower["ring"].bottom + 0.25)
+    plan["collector_reach"] = snap(ring.top - single["C"].top - 0.6)
+    plan["collector_via"] = 0.8
     guard = GUARD_GAP + GUARD_WIDTH + GUARD_IMPLANT
-    rows["guard_reach"] = snap(follower["ring"].right - rows["follower_shift"] + guard)
-    guard_left = follower["ring"].left - rows["follower_shift"] - guard
-    left = min(-rows["switch_pitch"] + ring.left - 0.2, guard_left - EXT_GAP - s["r_hold_w"] - 0.4)
-    rows["column_pitch"] = snap(rows["guard_reach"] - left + COLUMN_GAP)
+    plan["guard_reach"] = snap(follower["ring"].right - plan["follower_shift"] + guard)
+    guard_left = follower["ring"].left - plan["follower_shift"] - guard
+    left = min(-plan["switch_pitch"] + ring.left - 0.2, guard_left - EXT_GAP - s["r_hold_w"] - 0.4)
+    plan["column_pitch"] = snap(plan["guard_reach"] - left + COLUMN_GAP)
 
-    # rows from the switch pair, whose collectors sit level with the first array row
-    rows["switch"] = -2.25
+    # rows, from the switch pair, whose collectors reach TopMetal2 level with the first array row
+    plan["switch"] = snap(-(single["C"].top + plan["collector_reach"] - plan["collector_via"] + TV2_PAD / 2))
     step = snap(ring.height + NPN_GAP)
-    rows["cascode"] = rows["switch"] - step
-    rows["tail"] = rows["cascode"] - step
-    rows["follower"] = snap(rows["switch"] + ring.top + 0.2 + 0.35 + GUARD_IMPLANT + GUARD_GAP + GUARD_WIDTH + (-follower["ring"].bottom))
+    plan["cascode"] = plan["switch"] - step
+    plan["tail"] = plan["cascode"] - step
+    plan["follower"] = snap(plan["switch"] + ring.top + 0.2 + 0.35 + GUARD_IMPLANT + GUARD_GAP + GUARD_WIDTH + (-follower["ring"].bottom))
     block_top = emitter["block"].top
-    rows["emitter_resistor"] = snap(rows["tail"] + ring.bottom - 0.2 - EXT_GAP - block_top)
-    rows["power_switch"] = snap(rows["emitter_resistor"] + emitter["block"].bottom - 1.25 - switch["active"].height)
-    return top, sheet, rows, unit
+    plan["emitter_resistor"] = snap(plan["tail"] + ring.bottom - 0.2 - EXT_GAP - block_top)
+    plan["power_switch"] = snap(plan["emitter_resistor"] + emitter["block"].bottom - 1.25 - switch["active"].height)
+    resistor_top = plan["follower"] + plan["base_line"] + 0.28 + s["r_hold_l"] + 0.61
+    plan["top"] = snap(max(plan["follower"] + follower["ring"].top + guard, resistor_top))
+    return plan, unit
 
 
 def crossings(sheet, array):
@@ -477,21 +476,20 @@ def crossings(sheet, array):
     sheet.rect("TopMetal2", Box(landing, y - TM2_WIDTH / 2, array.x(4), y + TM2_WIDTH / 2))
 
 
-def side(sheet, s, rows, array, lines, names, other_input):
+def side(sheet, s, plan, array, lines, names, other_input):
     """Both branches of one side and their wiring to the array, drawn for side P; side N is its mirror image."""
     g = array.pitch / 2
     trunk = Box(array.top_left - TM1_SPACE - TV2_PAD, array.y(2) - TV2_PAD / 2, array.top_left - TM1_SPACE, g + TV2_PAD / 2)
     feed_x = trunk.left - 2.5 - TV2_PAD / 2
     feed_plate = s["c_ff"] / 2 + 0.6
-    x_track = snap(feed_x - feed_plate - 1.0 - rows["guard_reach"])
-    principal = Branch(sheet, s, rows, x_track, {"follower": names["QF"]}, {})
-    stabilising = Branch(sheet, s, rows, snap(x_track - rows["column_pitch"]), {"follower": names["QG"]}, {})
+    x_track = snap(feed_x - feed_plate - 1.0 - plan["guard_reach"])
+    principal = Branch(sheet, s, plan, x_track, names["QF"])
+    stabilising = Branch(sheet, s, plan, snap(x_track - plan["column_pitch"]), names["QG"])
     for branch in (principal, stabilising):
         branch.route(lines)
 
     # hold node: track switch collector up to TopMetal2, through the feedforward capacitor to the array
     hold = principal.hold_node
-    sheet.stack(hold, "Metal3", "TopMetal2", pad=Box.around(*hold.centre, TV2_PAD))
     y = hold.centre[1]
     a = array.units[0, 0]["top"]
     sheet.rect("TopMetal2", Box(hold.centre[0] - TM2_WIDTH / 2, y - TM2_WIDTH / 2, a.right - TV2_PAD / 2 + TM2_WIDTH / 2, y + TM2_WIDTH / 2))
@@ -511,11 +509,9 @@ def side(sheet, s, rows, array, lines, names, other_input):
     tv2(sheet, trunk.centre[0], array.y(2))
     sheet.rect("TopMetal2", Box(trunk.centre[0], array.y(2) - TM2_WIDTH / 2, b.left + TV2_PAD, array.y(2) + TM2_WIDTH / 2))
     tv2(sheet, trunk.centre[0], g)
-    emitter = stabilising.follower["E"]
     x = stabilising.x_track
     sheet.rect("TopMetal2", Box(x - TM2_WIDTH / 2, g - TM2_WIDTH / 2, array.x(-1), g + TM2_WIDTH / 2))
-    sheet.rect("TopMetal2", Box(x - TM2_WIDTH / 2, g - TM2_WIDTH / 2, x + TM2_WIDTH / 2, emitter.top))
-    sheet.stack(Box(x - TV2_PAD / 2, emitter.top - TV2_PAD, x + TV2_PAD / 2, emitter.top), "Metal3", "TopMetal2")
+    tv2(sheet, x, g)
 
     # switch emitters to the bottom plates of C_H2
     source = principal.switch_emitters
@@ -544,42 +540,50 @@ def side(sheet, s, rows, array, lines, names, other_input):
     return principal, stabilising, feed_x
 
 
+def lines_for(plan, array):
+    """Heights of the lines that run across both sides: supplies, inputs and bias; x is set per side."""
+    def line(y, height=LINE):
+        return Box(-1.0, y - height / 2, 0, y + height / 2)
+
+    top = max(plan["top"], array.y(-1) + array.side / 2 + array.margin) + 1.0
+    lines = {
+        "VCC": line(top + RAIL / 2, RAIL),
+        "CKP": line(plan["switch"] - 1.8),
+        "CKN": line(plan["switch"] - 2.6),
+        "VCB": line(plan["cascode"] - 1.8),
+        "VTB": line(plan["tail"] - 1.8),
+        "EN": line(plan["power_switch"] - 1.3),
+        "GND": line(plan["power_switch"] - 2.1 - RAIL / 2, RAIL),
+    }
+    inputs = {"P": line(top + RAIL + 1.0, 0.6), "N": line(top + RAIL + 2.5, 0.6)}
+    return lines, inputs
+
+
 def main(sizing_path, out_path):
     s = sizing.sef(sizing.load(sizing_path))
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top, sheet, rows, unit = build(s, layout)
+    plan, unit = plan_rows(s, layout)
+    sheet = Sheet(layout, layout.create_cell("tha_sef"))
     array = CapArray(sheet, s, unit)
     array.draw()
     crossings(sheet, array)
 
-    half = 75.0
-    lines = {
-        "VCC": Box(-half, 12.0, 0, 15.0),
-        "CKP": Box(-half, rows["switch"] - 1.8 - LINE / 2, 0, rows["switch"] - 1.8 + LINE / 2),
-        "CKN": Box(-half, rows["switch"] - 2.6 - LINE / 2, 0, rows["switch"] - 2.6 + LINE / 2),
-        "VCB": Box(-half, rows["cascode"] - 1.8 - LINE / 2, 0, rows["cascode"] - 1.8 + LINE / 2),
-        "VTB": Box(-half, rows["tail"] - 1.8 - LINE / 2, 0, rows["tail"] - 1.8 + LINE / 2),
-        "EN": Box(-half, rows["power_switch"] - 1.3 - LINE / 2, 0, rows["power_switch"] - 1.3 + LINE / 2),
-        "GND": Box(-half, rows["power_switch"] - 3.3, 0, rows["power_switch"] - 2.1),
-    }
-    inputs = {"P": Box(-half, 15.7, 0, 16.3), "N": Box(-half, 17.2, 0, 17.8)}
+    lines, inputs = lines_for(plan, array)
     names = {"P": {"QF": "QFP", "QG": "QGP", "H": "HP"}, "N": {"QF": "QFN", "QG": "QGN", "H": "HN"}}
-    reach = {}
     for letter, other, drawn in (("P", "N", sheet), ("N", "P", sheet.mirrored())):
-        own = dict(lines, IN=inputs[letter])
-        principal, stabilising, feed_x = side(drawn, s, rows, array, own, names[letter], inputs[other])
-        reach[letter] = (stabilising.x_hold - 4.0, principal.hold_node.centre[0])
+        principal, stabilising, feed_x = side(drawn, s, plan, array, dict(lines, IN=inputs[letter]), names[letter], inputs[other])
+        left = stabilising.x_hold - 4.0
         for name, box in lines.items():
-            drawn.rect("Metal1" if name == "GND" else "Metal2", Box(reach[letter][0], box.bottom, 0, box.top))
+            drawn.rect("Metal1" if name == "GND" else "Metal2", Box(left, box.bottom, 0, box.top))
 
-    # the input lines run from the far resistor of their side to the feedforward capacitor of the other
-    left = reach["P"][0]
-    for letter, box in inputs.items():
-        sheet_side = sheet if letter == "P" else sheet.mirrored()
-        sheet_side.rect("Metal3", Box(left, box.bottom, -feed_x + 0.3, box.top))
-        sheet_side.port("IN" + letter, "Metal3", Box(left, box.bottom, left + 1.0, box.top))
+    # Each input runs from the far resistor of its side to the feedforward capacitor of the other. The two
+    # lines cross the centre, so they lie at different heights: the one exception to the mirror image.
+    for letter, drawn in (("P", sheet), ("N", sheet.mirrored())):
+        box = inputs[letter]
+        drawn.rect("Metal3", Box(left, box.bottom, -feed_x + 0.3, box.top))
+        drawn.port("IN" + letter, "Metal3", Box(left, box.bottom, left + 1.0, box.top))
 
     for name, box in lines.items():
         sheet.port(name, "Metal1" if name == "GND" else "Metal2", Box(-0.5, box.bottom, 0.5, box.top))
