@@ -36,10 +36,6 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
-def floor(value):
-    return round(math.floor(value / GRID + 1e-6) * GRID, 3)
-
-
 class Box:
     """An axis-parallel rectangle in um."""
 
@@ -112,10 +108,6 @@ class Shapes:
             found.append(Box(box.left, box.bottom, box.right, box.top))
         return sorted(found, key=lambda box: (box.bottom, box.left))
 
-    def extent(self):
-        box = self.master.dbbox().transformed(self.trans)
-        return Box(box.left, box.bottom, box.right, box.top)
-
 
 class Sheet:
     """Draws into one cell. A mirrored sheet draws the same shapes reflected about x = 0."""
@@ -140,10 +132,6 @@ class Sheet:
         if box.width > 0 and box.height > 0:
             self.cell.shapes(self.layer(name, purpose)).insert(box.dbox())
         return box
-
-    def rects(self, name, boxes):
-        for box in boxes:
-            self.rect(name, box)
 
     def path(self, name, points, width):
         """A Manhattan wire through points, drawn as one rectangle per leg with square ends."""

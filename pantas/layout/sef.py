@@ -14,10 +14,13 @@ from pantas import sizing  # noqa: E402
 from pantas.layout.draw import Box, Sheet, snap  # noqa: E402
 
 # Placement
-NPN_GAP = 0.75          # Activ rings of npn13G2 above each other, so that their pSD keeps its spacing
+NPN_IMPLANT = 0.2       # pSD of an npn13G2 beyond its Activ ring
+PSD_SPACE = 0.35
+NPN_GAP = 2 * NPN_IMPLANT + PSD_SPACE
 GUARD_GAP = 0.3         # npn13G2 ring to guard ring, Activ to Activ
 GUARD_WIDTH = 0.6
 GUARD_IMPLANT = 0.15    # pSD beyond the guard ring's Activ, so that it overlaps the npn13G2's own pSD
+RPPD_BLOCK = 0.2        # EXTBlock of an rppd beyond its body
 EXT_GAP = 0.35          # EXTBlock of an rppd to foreign pSD
 COLUMN_GAP = 0.5
 TM1_SPACE = 1.64
@@ -43,7 +46,7 @@ def npn(sheet, nx, x, y, flip=False):
     ring = max(shapes.boxes("Activ"), key=lambda box: box.width * box.height)
     windows = shapes.boxes("EmWind")
     centre = windows[0].joined(windows[-1]).centre
-    return {"C": collector, "B": base, "E": emitter, "ring": ring, "window": centre, "extent": shapes.extent()}
+    return {"C": collector, "B": base, "E": emitter, "ring": ring, "window": centre}
 
 
 def rppd(sheet, width, length, x, y):
@@ -112,15 +115,14 @@ class Branch:
         self.tail = npn(sheet, s["tail_nx"], self.x_middle - wide, plan["tail"])
         self.ring = guard_ring(sheet, self.follower["ring"])
 
-        # input resistor beside the ring, its lower contact level with the follower's base line
-        block = s["r_hold_w"] + 0.4
-        left = self.ring.left - GUARD_IMPLANT - EXT_GAP - block + 0.2
-        bottom = plan["follower"] + plan["base_line"] + 0.28
+        # input resistor beside the ring, lower contact level with the base line
+        left = self.ring.left - GUARD_IMPLANT - EXT_GAP - RPPD_BLOCK - s["r_hold_w"]
+        bottom = plan["follower"] + plan["base_line"] + plan["contact_drop"]
         self.input = rppd(sheet, s["r_hold_w"], s["r_hold_l"], snap(left), snap(bottom))
 
         self.emitter = rppd(sheet, s["r_emitter_w"], s["r_emitter_l"], snap(self.x_middle - s["r_emitter_w"] / 2),
                             plan["emitter_resistor"])
-        active = self.plan["switch_active"]
+        active = plan["switch_active"]
         self.switch = nmos(sheet, s["switch_w"], s["switch_l"], s["switch_ng"], snap(self.x_middle - active / 2),
                            plan["power_switch"])
 
@@ -171,8 +173,8 @@ class Branch:
         sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal2")
         sheet.rect("Metal2", Box(x - POWER / 2, pad.top - 1.0, x + POWER / 2, line_y))
 
-        # emitter: up to TopMetal1 at once and down to the track switch's collector, clear of the base
-        # The stack grows up towards the collector, not down towards the base, to hold four TopVia1.
+        # Emitter: up to TopMetal1 at once and down to the track switch's collector, clear of the base.
+        # The stack grows towards the collector, not the base, so that it holds four TopVia1.
         e = follower["E"]
         x = track["C"].centre[0]
         stack = Box(x - TV2_PAD / 2, e.bottom + 0.1, x + TV2_PAD / 2, e.bottom + 0.1 + TV2_PAD)
@@ -426,6 +428,7 @@ def plan_rows(s, layout):
     unit = cmim(trial, s["c_hold_unit"], 0, 0)
     switch = nmos(trial, s["switch_w"], s["switch_l"], s["switch_ng"], 0, 0)
     emitter = rppd(trial, s["r_emitter_w"], s["r_emitter_l"], 0, 0)
+    feed = rppd(trial, s["r_hold_w"], s["r_hold_l"], 0, 0)
     layout.delete_cell(probe.cell_index())
     for cell in list(layout.top_cells()):
         layout.delete_cell(cell.cell_index())
@@ -435,12 +438,13 @@ def plan_rows(s, layout):
     plan["follower_shift"] = snap((follower["ring"].left + follower["ring"].right) / 2 - (ring.left + ring.right) / 2)
     plan["wide_offset"] = snap((wide["ring"].left + wide["ring"].right) / 2)
     plan["base_line"] = snap(follower["ring"].bottom + 0.25)
+    plan["contact_drop"] = -feed["bottom"].centre[1]
     plan["collector_reach"] = snap(ring.top - single["C"].top - 0.6)
     plan["collector_via"] = 0.8
     guard = GUARD_GAP + GUARD_WIDTH + GUARD_IMPLANT
     plan["guard_reach"] = snap(follower["ring"].right - plan["follower_shift"] + guard)
     guard_left = follower["ring"].left - plan["follower_shift"] - guard
-    left = min(-plan["switch_pitch"] + ring.left - 0.2, guard_left - EXT_GAP - s["r_hold_w"] - 0.4)
+    left = min(-plan["switch_pitch"] + ring.left - NPN_IMPLANT, guard_left - EXT_GAP - s["r_hold_w"] - 2 * RPPD_BLOCK)
     plan["column_pitch"] = snap(plan["guard_reach"] - left + COLUMN_GAP)
 
     # rows, from the switch pair, whose collectors reach TopMetal2 level with the first array row
@@ -448,11 +452,10 @@ def plan_rows(s, layout):
     step = snap(ring.height + NPN_GAP)
     plan["cascode"] = plan["switch"] - step
     plan["tail"] = plan["cascode"] - step
-    plan["follower"] = snap(plan["switch"] + ring.top + 0.2 + 0.35 + GUARD_IMPLANT + GUARD_GAP + GUARD_WIDTH + (-follower["ring"].bottom))
-    block_top = emitter["block"].top
-    plan["emitter_resistor"] = snap(plan["tail"] + ring.bottom - 0.2 - EXT_GAP - block_top)
+    plan["follower"] = snap(plan["switch"] + ring.top + NPN_IMPLANT + PSD_SPACE + guard - follower["ring"].bottom)
+    plan["emitter_resistor"] = snap(plan["tail"] + ring.bottom - NPN_IMPLANT - EXT_GAP - emitter["block"].top)
     plan["power_switch"] = snap(plan["emitter_resistor"] + emitter["block"].bottom - 1.25 - switch["active"].height)
-    resistor_top = plan["follower"] + plan["base_line"] + 0.28 + s["r_hold_l"] + 0.61
+    resistor_top = plan["follower"] + plan["base_line"] + plan["contact_drop"] + feed["block"].top
     plan["top"] = snap(max(plan["follower"] + follower["ring"].top + guard, resistor_top))
     return plan, unit
 
@@ -561,6 +564,8 @@ def lines_for(plan, array):
 
 def main(sizing_path, out_path):
     s = sizing.sef(sizing.load(sizing_path))
+    if s["c_hold_units"] != len(ROWS):
+        raise sizing.SizingError(f"sizing: sef.c_hold_units = {s['c_hold_units']}, but the common-centroid array holds {len(ROWS)}")
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
