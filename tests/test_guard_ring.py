@@ -36,7 +36,7 @@ def test_device_ring_merged_into_guard_ring_passes(tmp_path):
 
 def test_device_rings_alone_are_no_guard_ring(tmp_path):
     failures = run(tmp_path, device_rings=True, no_ring=True)
-    assert any("outside the guard ring" in failure for failure in failures), failures
+    assert any("has no Cont" in failure for failure in failures), failures
 
 
 def test_tie_through_the_via_stack_to_topmetal1_passes(tmp_path):
@@ -51,8 +51,8 @@ BAD = {
     "untied": ({"tie": None}, "is not connected to GND"),
     "tied_to_vcc": ({"tie": "VCC"}, "is on net VCC, not GND"),
     "tie_through_mim": ({"ground_level": 5, "over_mim": True}, "is not connected to GND"),
-    "follower_outside": ({"moved": {"QGN": (36.0, 16.0)}}, "follower QGN at (36.000, 16.000) um is outside the guard ring"),
-    "split_rings": ({"second_ring": True, "moved": {"QGN": (47.0, 16.0)}}, "follower QGN at (47.000, 16.000) um is outside"),
+    "follower_outside": ({"moved": {"QGN": (36.0, 16.0)}}, "follower QGN at (36.000, 16.000) um is not inside a closed ptap ring"),
+    "split_rings": ({"second_ring": True, "moved": {"QGN": (47.0, 16.0)}}, "guard ring at (40.000, 0.000)-(54.000, 24.000) um has no Cont"),
     "ring_in_nwell": ({"nwell": True}, "no ptap"),
     "no_ring": ({"no_ring": True}, "no ptap"),
     "missing_follower": ({"omit": ("QGN",)}, "no follower label QGN on TEXT 63/0"),
@@ -162,10 +162,12 @@ def real_cell():
     layout, cell = guard_ring.load(REAL_GDS, REAL_CELL)
     cell.flatten(-1, True)
     flat = guard_ring.FlatCell(layout, cell)
-    labels = flat.followers(list(guard_ring.FOLLOWERS))
-    ring, held = guard_ring.guard_ring(flat.ptap(), labels)
-    assert ring is not None and held, "no ptap ring holds a follower in the real cell"
-    return layout, cell, flat, ring, held
+    name, point = flat.followers(list(guard_ring.FOLLOWERS))[0]
+    contacts = flat.region(layouts.CONT)
+    rings = [ring for ring in flat.ptap().each() if guard_ring.in_hole(ring, point)
+             and not (contacts & db.Region(ring)).is_empty()]
+    assert rings, f"no contacted ptap ring holds {name} in the real cell"
+    return layout, cell, flat, rings[0], [(name, point)]
 
 
 def replace(layout, cell, layer, region):
@@ -182,7 +184,7 @@ def test_real_cell_passes():
 def test_real_cell_with_cut_ring_fails(tmp_path):
     layout, cell, flat, ring, held = real_cell()
 
-    # Cut every ring shape in a 1 um band from the ring's outer edge to a follower, which opens any loop round it.
+    # Cut the contacted ring in a 1 um band from its outer edge to the follower; the kit HBT's own ring stays, uncontacted.
     _, point = held[0]
     half = flat.to_dbu(0.5)
     band = db.Region(db.Box(ring.bbox().left - half, point.y - half, point.x, point.y + half)) & db.Region(ring)
@@ -191,7 +193,7 @@ def test_real_cell_with_cut_ring_fails(tmp_path):
     path = tmp_path / "cut.gds"
     layout.write(str(path))
     failures = guard_ring.check(path, REAL_CELL)
-    assert any("open" in failure or "outside" in failure for failure in failures), failures
+    assert any("open" in failure or "has no Cont" in failure for failure in failures), failures
 
 
 def test_real_cell_without_tie_fails(tmp_path):

@@ -139,19 +139,6 @@ def inner_point(polygon):
     return db.Point(round(sum(p.x for p in corners) / len(corners)), round(sum(p.y for p in corners) / len(corners)))
 
 
-def guard_ring(ptap, labels):
-    """The ptap ring holding the most follower labels, the tightest one on a tie."""
-    rings = [polygon for polygon in ptap.each() if polygon.holes() > 0]
-    if not rings:
-        return None, []
-    scored = []
-    for ring in rings:
-        held = [label for label in labels if in_hole(ring, label[1])]
-        scored.append((len(held), -hull(ring).area(), ring, held))
-    _, _, ring, held = max(scored, key=lambda score: score[:2])
-    return ring, held
-
-
 def grow_within(seed, area, distance, step):
     """Grow seed by a Manhattan distance, measured along paths inside area."""
     grown = seed & area
@@ -186,9 +173,6 @@ class Check:
         self.names = list(followers)
         self.failures = []
 
-    def fail(self, message):
-        self.failures.append(message)
-
     def run(self):
         labels = self.flat.followers(self.names)
         if not labels:
@@ -199,32 +183,50 @@ class Check:
             if name not in found:
                 self.fail(f"no follower label {name} on TEXT {TEXT[0]}/{TEXT[1]}")
 
-        ring, held = self.closed(labels)
-        if ring is None or not held:
-            return self.failures
-        points = [point for _, point in held]
-        self.contacted(ring, points)
-        self.covered(ring, points)
-        self.tied(ring)
-        return self.failures
-
-    def closed(self, labels):
         ptap = self.flat.ptap()
         if ptap.is_empty():
             self.fail(f"no ptap (Activ {ACTIV[0]}/{ACTIV[1]} with pSD {PSD[0]}/{PSD[1]} outside NWell "
                       f"{NWELL[0]}/{NWELL[1]}) in {self.flat.cell.name}, so no guard ring")
-            return None, []
-        ring, held = guard_ring(ptap, labels)
-        if ring is None:
-            self.fail(f"no closed ptap ring in {self.flat.cell.name}: no ptap shape has a hole")
-        if held:
-            for name, point in labels:
-                if (name, point) not in held:
-                    self.fail(f"follower {name} at {self.flat.point(point)} is outside the guard ring "
-                              f"at {self.flat.box(ring.bbox())}")
-            return ring, held
+            return self.failures
 
-        # open ptap shapes round the followers
+        # One ring may hold every follower, or each may have its own; the kit's HBT draws an
+        # uncontacted ring of its own, so a follower passes when any ring round it passes.
+        rings = sorted((polygon for polygon in ptap.each() if polygon.holes() > 0), key=lambda ring: hull(ring).area())
+        verdicts = {}
+        outside = []
+        for name, point in labels:
+            around = [index for index, ring in enumerate(rings) if in_hole(ring, point)]
+            if not around:
+                outside.append((name, point))
+                continue
+            for index in around:
+                if index not in verdicts:
+                    held = [held_point for _, held_point in labels if in_hole(rings[index], held_point)]
+                    verdicts[index] = self.judge(rings[index], held)
+            results = [verdicts[index] for index in around]
+            if all(results):
+                for message in min(results, key=len):
+                    self.fail(message)
+        if outside:
+            self.open_rings(ptap, outside, bool(rings))
+        return self.failures
+
+    def fail(self, message):
+        if message not in self.failures:
+            self.failures.append(message)
+
+    def judge(self, ring, points):
+        """Failures of one closed ring round the given followers."""
+        kept, self.failures = self.failures, []
+        self.contacted(ring, points)
+        self.covered(ring, points)
+        self.tied(ring)
+        found, self.failures = self.failures, kept
+        return found
+
+    def open_rings(self, ptap, labels, any_closed):
+        if not any_closed:
+            self.fail(f"no closed ptap ring in {self.flat.cell.name}: no ptap shape has a hole")
         around = {}
         for name, point in labels:
             shapes = [polygon for polygon in ptap.each() if polygon.bbox().contains(point)]
@@ -240,7 +242,6 @@ class Check:
                 self.fail(f"ptap ring round {names} is open at {self.flat.box(piece.bbox())}")
             if not pieces:
                 self.fail(f"ptap at {self.flat.box(shape.bbox())} does not close round {names}")
-        return ring, []
 
     def contacted(self, ring, points):
         area = db.Region(ring)
