@@ -1,4 +1,4 @@
-# Switched emitter follower: first sizing
+# Switched emitter follower cell (tha_sef)
 
 The switched emitter follower (SEF) holds the sample. Each side has a follower Q_F whose base is fed from the SPA output through R_H and whose emitter is the hold node H with C_H to ground. A switched tail steers I_SEF either through the track switch Q_T into H, or through the hold switch Q_H into the base node B, so that B falls by I_SEF (R_L + R_H) and Q_F turns off. Under the two switches sit a cascode HBT, the tail HBT, its emitter resistor R_E and an sg13_lv_nmos power-down switch. The stabilisation branch is a copy of all of this (Q_G, R_J, its own switched tail) whose capacitor C_H2 = C_H runs from its emitter to the emitter node S of the principal branch's switches. While C_H charges, C_H2 injects the same current into S, so Q_F's emitter current and its Vbe stay constant. A MIM capacitor C_FF from the opposite input to H cancels the charge that crosses Q_F's base-emitter capacitance in hold.
 
@@ -57,16 +57,41 @@ The bench benches/sef.sp holds one copy of the cell in track and one in hold, dr
 
 A hand calculation gives the feedthrough as |C_be - C_FF| over the total held-node capacitance. Without C_FF it is C_be / (C_H + C_be), -26.8 dB at the hold point, against -27.1 dB simulated. With C_FF on the wrong polarity it is (C_be + C_FF) / (C_H + C_be + C_FF), -21.1 dB, against -21.4 dB simulated. The small difference is the track switch's collector capacitance, which the hand figure leaves out. tests/test_feedforward.py repeats both comparisons within 1 dB.
 
-On the schematic, `signoff sim signoff/tha.toml sef --schematic` gave:
+The schematic figures come from `signoff sim signoff/tha.toml sef --schematic`, the extracted ones from `signoff run signoff/tha.toml` (its spec/values.csv) on the layout of this sizing, with Magic's RC extraction. The limit is -30 dB.
 
-| corner | sef.feedthrough_db |
+| corner | schematic (dB) | extracted (dB) |
+|---|---|---|
+| tt | -52.5 | -50.6 |
+| ss_hot | -45.7 | -44.7 |
+| ss_cold | -49.6 | -47.4 |
+| ff_hot | -51.0 | -52.1 |
+| ff_cold | -49.2 | -52.3 |
+| skew_cap_low | -38.6 | -38.8 |
+| skew_cap_high | -39.7 | -42.1 |
+
+The skew corners set the margin, since C_FF and C_be move apart there. About 0.4 fF of coupling between H and B remains inside the npn13G2 PCell, between the emitter strip and the base bar, and the schematic does not have it. It moves the balance towards skew_cap_low, so a slightly larger C_FF would even out the two skew corners.
+
+The planted fault tests/faults/feedforward_same_polarity.patch wires each C_FF to its own side's input, in the template and in the layout generator. In the same sign-off run it gave -23.1 to -21.3 dB over the seven corners, so the row catches it.
+
+## Layout
+
+The layout is drawn by pantas/layout/sef.py with the kit's SG13_dev PCells from the same sizing file, into build/gds/tha_sef.gds (`make layout`). It measures 7457 um2.
+
+Each side has two columns, the principal branch next to the capacitor array and the stabilisation branch outside it. A column stacks, from VCC down, the follower with R_H beside it, the switch pair, the cascode, the tail, R_E and the power-down switch, with the clock and bias lines running across under each row. Side N is the mirror image of side P, except at four places where the two sides' wires must cross: the C_H links at the array's centre corner, the C_H2 top-plate links above the first core row, the C_H2 bottom-plate runs (SP on Metal4, SN on Metal3, of equal length), and the input lines, which cross the centre at different heights (INN has 4.5 um more wire).
+
+C_H and C_H2 of both sides share one array of 6 by 6 MIM units at 9 um pitch. The 4 by 4 core holds each capacitor once in every row and column (rows ACBD, CADB, BDAC, DBCA with A = CHP, B = CJP, C = CJN, D = CHN), and the outer ring holds dummy units with both plates on GND, which LVS drops.
+
+The hold node leaves the follower's emitter straight up on TopMetal1 and runs to the array on TopMetal2, so it does not pass over the follower's base wiring. An earlier route over the base wiring added 1.35 fF from H to B and gave -34.5 dB at skew_cap_low. Each follower has its own closed ptap ring with contacts and Metal1 all round, joined to GND by metal. The project's own check (`make guard`, pantas/layout/guard_ring.py) passes only if every follower lies inside a ring that is closed, has Cont at least every 2 um and closed Metal1 over it, and reaches a GND label through metal. The kit's HBT PCell draws an uncontacted ring of its own, which alone does not pass.
+
+| port | metal |
 |---|---|
-| tt | -52.5 |
-| ss_hot | -45.7 |
-| ss_cold | -49.6 |
-| ff_hot | -51.0 |
-| ff_cold | -49.2 |
-| skew_cap_low | -38.6 |
-| skew_cap_high | -39.7 |
+| INP, INN | Metal3 |
+| HP, HN | TopMetal2 |
+| CKP, CKN, VCB, VTB, EN, VCC | Metal2 |
+| GND | Metal1 |
 
-The limit is -30 dB. The extracted figures are in the sign-off report.
+Sign-off (`signoff run signoff/tha.toml`) passes DRC (kit KLayout deck, 10 s), LVS (Magic and netgen, 38 devices and 11 ports, 1 s) and extraction (277 fF of wiring, 543 wire resistors, 2 s) for this cell.
+
+## Run time after extraction
+
+The sampled transient benches/sef_tran.sp (4 ns at 1 ps steps, 8 GS/s clock, 1.0625 GHz input) took 2.27 s of CPU on the schematic and 8.43 s on the RC-extracted netlist, the least of three runs of each on one thread. The ratio of 3.7 is above the factor of 3 on which the CI budget of the full THA's transients rests, so their short forms must be cut further than planned.
