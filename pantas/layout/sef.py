@@ -202,15 +202,19 @@ class Branch:
 
         # joined emitters, then Metal3 down to the cascode's collector
         sheet.rect("Metal2", Box(hold["E"].left, hold["E"].bottom, track["E"].right, track["E"].top))
-        x = self.x_middle
-        sheet.stack(Box(x - POWER / 2, track["E"].bottom + 0.1, x + POWER / 2, track["E"].top - 0.1), "Metal2", "Metal3")
-        pad = self.collector_pad(cascode)
-        sheet.rect("Metal1", pad)
-        landing = sheet.stack(Box(x - POWER / 2, pad.top - 1.2, x + POWER / 2, pad.top - 0.1), "Metal1", "Metal3")
-        sheet.rect("Metal3", Box(x - POWER / 2, landing.bottom, x + POWER / 2, track["E"].top - 0.1))
+        self.emitter_to_collector(track["E"], cascode)
         self.switch_emitters = Box(hold["E"].left, hold["E"].bottom, track["E"].right, track["E"].top)
 
         self.base_drop(cascode, lines["VCB"].centre[1])
+
+    def emitter_to_collector(self, emitter, device):
+        """Metal3 from an emitter strip down the column's middle to the collector of the device below."""
+        sheet, x = self.sheet, self.x_middle
+        sheet.stack(Box(x - POWER / 2, emitter.bottom + 0.1, x + POWER / 2, emitter.top - 0.1), "Metal2", "Metal3")
+        pad = self.collector_pad(device)
+        sheet.rect("Metal1", pad)
+        landing = sheet.stack(Box(x - POWER / 2, pad.top - 1.2, x + POWER / 2, pad.top - 0.1), "Metal1", "Metal3")
+        sheet.rect("Metal3", Box(x - POWER / 2, landing.bottom, x + POWER / 2, emitter.top - 0.1))
 
     def route_tail(self, lines):
         sheet, plan = self.sheet, self.plan
@@ -218,11 +222,7 @@ class Branch:
         x = self.x_middle
 
         # cascode emitter to tail collector
-        sheet.stack(Box(x - POWER / 2, cascode["E"].bottom + 0.1, x + POWER / 2, cascode["E"].top - 0.1), "Metal2", "Metal3")
-        pad = self.collector_pad(tail)
-        sheet.rect("Metal1", pad)
-        landing = sheet.stack(Box(x - POWER / 2, pad.top - 1.2, x + POWER / 2, pad.top - 0.1), "Metal1", "Metal3")
-        sheet.rect("Metal3", Box(x - POWER / 2, landing.bottom, x + POWER / 2, cascode["E"].top - 0.1))
+        self.emitter_to_collector(cascode["E"], tail)
 
         self.base_drop(tail, lines["VTB"].centre[1])
 
