@@ -7,7 +7,6 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/tha.toml
-TEMPLATES := $(wildcard pantas/templates/*.j2)
 
 .PHONY: all venv render cells layout guard test pytest signoff pending clean
 

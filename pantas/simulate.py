@@ -21,11 +21,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def corner_lines(process="tt", res="typ", cap="typ", hbt="typ"):
-    sections = {"MOSlv": f"mos_{process}", "RES": f"res_{res}", "CAP": f"cap_{cap}", "HBT": f"hbt_{hbt}"}
-    return [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
-
-
 def run(deck, folder):
     """Run a deck in its own folder and return {name: value} of every 'name = number' it printed."""
     folder = Path(folder)
