@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from . import netlist, sizing
+from .equations import preamp
 
 
 def main(argv=None):
@@ -11,7 +12,20 @@ def main(argv=None):
     render.add_argument("--sizing", default=str(sizing.ROOT / "sizing" / "tha.toml"))
     render.add_argument("--out", default=str(sizing.ROOT / "cells"))
     render.add_argument("cells", nargs="*", default=sorted(netlist.CELLS))
+    spa = commands.add_parser("spa", help="print the SPA's hand sizing beside the paper's figures")
+    spa.add_argument("--main-tail-ma", type=float, default=1.6)
+    spa.add_argument("--load-ohm", type=float, default=147.0)
+    spa.add_argument("--temp-c", type=float, default=27.0)
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "spa":
+        try:
+            result = preamp.design(arguments.main_tail_ma * 1e-3, arguments.load_ohm, arguments.temp_c)
+        except ValueError as error:
+            print(f"pantas: {error}", file=sys.stderr)
+            return 2
+        print(preamp.report(result))
+        return 0
 
     try:
         point = sizing.load(arguments.sizing)

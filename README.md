@@ -15,6 +15,8 @@ On a fresh machine, two commands do everything:
 
 `make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make pytest`, `make signoff`.
 
+`.venv/bin/python -m pantas spa` prints the SPA's hand sizing (1.6 mA main tail and 147 ohm loads unless given) beside the paper's figures.
+
 ## Sign-off
 
 Sign-off is the machine's `signoff` command, a required tool. Only a last line of `SIGNOFF PASS` from `signoff run signoff/tha.toml` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason; those items are not signed off. The locked files under signoff/ are copies of the project's locked specification and must not be edited.
