@@ -2,10 +2,13 @@ import math
 
 import pytest
 
+from pantas import simulate, spec
 from pantas.equations import budgets
 
-# npn13G2 at Nx = 8 from the kit's VBIC card at the typical corner: re = 7.13 x 4/Nx
+# npn13G2 at Nx = 8 from the kit's VBIC card at the typical corner: re = 7.13 x 4/Nx, and
+# rbx + rbi = (6.93 + 22.0) x (4/Nx)^0.95 with rbi at zero bias
 EMITTER_OHM = 7.13 * 4 / 8
+BASE_OHM = (6.93 + 22.0) * (4 / 8) ** 0.95
 
 # output stage of the architecture's example: loads 0.3 V / 0.75 mA, 0.75 mA per tail.
 # R_D and r_e are picked for the 90% share: 540 / (540 + 2 x 30)
@@ -168,6 +171,82 @@ def test_tail_noise_of_the_architecture_at_27_c():
 def test_tail_noise_of_the_architecture_at_ss_cold():
     # gm R = 0.22 / 20.09 mV = 10.95 at -40 C
     assert budgets.degenerated_tail_noise_pa(TAIL_MA, 0.22 / 0.75e-3, -40) >= 6.9 - 0.05
+
+
+# follower against the kit's models
+
+def follower_deck(corner):
+    lines = "\n".join(spec.load().corner(corner).library_lines(simulate.MODELS))
+    return f"""* npn13G2 follower Nx=8 at 2 mA into 200 fF, and h21 of a copy at the same bias
+{lines}
+.temp {spec.load().corner(corner).temp_c}
+
+vcc vcc 0 3.3
+vin in 0 dc 2.2 ac 1
+xf vcc in out 0 npn13G2 Nx=8
+itail out 0 2m
+cload out 0 200f
+
+* the copy's emitter is held at AC ground by a large capacitor
+vcc2 c2 0 3.3
+vbase b2 0 dc 2.2 ac 1
+vprobe b2 b2i 0
+xq c2 b2i e2 0 npn13G2 Nx=8
+itail2 e2 0 2m
+cbig e2 0 1
+
+.control
+ac dec 100 1e6 1e12
+let gain = db(v(out)/v(in))
+meas ac gain_ref find gain at=1e8
+let target = gain_ref - 3
+meas ac f3db when gain=target fall=1
+let cin_ff = -imag(i(vin))/(2*pi*frequency)*1e15
+meas ac cin_40g find cin_ff at=40e9
+let h21 = abs(i(vcc2)/i(vprobe))
+meas ac beta_ac find h21 at=1e6
+meas ac h21_10g find h21 at=10e9
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def follower_tt(tmp_path_factory):
+    return simulate.run(follower_deck("tt"), tmp_path_factory.mktemp("follower_tt"))
+
+
+def test_follower_pole_against_ac(follower_tt):
+    # fT from |h21| x f at 10 GHz, beta from |h21| at 1 MHz. The DC beta is no use here, because
+    # weak avalanche at Vcb = 1.1 V reverses the base current in the operating point.
+    # The stiff base makes C_be a feedforward path, not a load, so only the 200 fF is counted.
+    # Run at tt, 27 C: fT 183 GHz, beta 905, -3 dB at 42.8 GHz; hand 12.93 + 3.57 + 2.8 ohm, 41.3 GHz.
+    # Without the base resistance term the hand pole would be 48.2 GHz.
+    ft_ghz = follower_tt["h21_10g"] * 10
+    frequency_ghz = ft_ghz
+    for _ in range(20):
+        output_ohm = budgets.follower_output_ohm(2, 27, EMITTER_OHM, BASE_OHM, follower_tt["beta_ac"],
+                                                 ft_ghz, frequency_ghz)
+        frequency_ghz = budgets.pole_ghz(output_ohm, 200)
+    assert 100 < ft_ghz < 400
+    assert frequency_ghz == pytest.approx(follower_tt["f3db"] / 1e9, rel=0.1)
+
+
+def test_follower_input_against_ac(follower_tt):
+    # C_bc from the card at Vcb = 1.1 V: 4.72 + 3.06 x (1 + 1.1/0.558)^-0.12 = 7.4 fF.
+    # The formula counts the size of the reflected load, most of which the run shows as a negative
+    # conductance, so it reads high: 51 fF against 31 fF at 40 GHz in the run at tt.
+    c_bc_ff = 2.36 * 2 + 1.53 * 2 * (1 + 1.1 / 0.558) ** -0.12
+    hand_ff = budgets.follower_input_ff(c_bc_ff, 200, follower_tt["h21_10g"] * 10, 40)
+    assert follower_tt["cin_40g"] < hand_ff < 2 * follower_tt["cin_40g"]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="Nx=8 at 2 mA into 200 fF reaches 32.5 GHz at ss_hot from an ideal source")
+def test_output_follower_share_at_ss_hot(tmp_path):
+    # the architecture's budget: the output follower into 200 fF above 35 GHz at ss_hot, about Nx=8 at 2 mA
+    found = simulate.run(follower_deck("ss_hot"), tmp_path)
+    assert found["f3db"] > 35e9
 
 
 # refused inputs
