@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/tha.toml
 
-.PHONY: all venv render cells layout guard test pytest signoff pending clean
+.PHONY: all venv render cells devices layout guard test pytest signoff pending clean
 
 all: render layout
 
@@ -27,6 +27,10 @@ render: venv
 # fresh netlists for the rebuilt check
 cells: venv
 	$(PYTHON) -m pantas render --sizing $(SIZING) --out build/cells
+
+# device facts from the kit's models, one ngspice run per corner
+devices: venv
+	$(PYTHON) -m pantas devices
 
 layout: build/gds/tha_sef.gds
 

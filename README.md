@@ -12,6 +12,7 @@ On a fresh machine, two commands do everything:
 |---|---|
 | `make` | makes the virtual environment, renders the cell netlists into cells/ and draws the layouts into build/gds |
 | `make test` | renders and draws afresh, runs the tests (pytest), runs `signoff run signoff/tha.toml` and prints signoff/pending |
+| `make devices` | measures the devices on the kit's models with ngspice, one run per corner, and rewrites sizing/devices.toml |
 
 `make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make pytest`, `make signoff`.
 
