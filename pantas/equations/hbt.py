@@ -23,3 +23,14 @@ def emitter_resistance_ohm(nx, scale=1.0):
     if not scale > 0:
         raise ValueError(f"emitter resistance scale {scale} is not positive")
     return EMITTER_OHM_NX1 * scale / nx
+
+
+# VBIC card: rbx + rbi = (6.93 + 22.0) ohm x (4/Nx)^0.95, times vbic_rbx
+BASE_OHM_NX4 = 28.93
+
+
+def base_resistance_ohm(nx, scale=1.0):
+    """Base resistance of an npn13G2 at zero bias, typical corner unless scale says otherwise."""
+    if nx != int(nx) or nx < 1:
+        raise ValueError(f"Nx = {nx} is not a whole count of at least 1")
+    return BASE_OHM_NX4 * scale * (4 / nx) ** 0.95
