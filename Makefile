@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/tha.toml
 
-.PHONY: all venv render cells devices layout guard test pytest signoff pending clean
+.PHONY: all venv render cells devices hand hand-check layout guard test pytest signoff pending clean
 
 all: render layout
 
@@ -19,6 +19,14 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
+
+# hand point and its report, from the specification and the device facts
+hand: venv
+	$(PYTHON) -m pantas hand
+
+# fresh hand point for the rebuilt check
+hand-check: venv
+	$(PYTHON) -m pantas hand --out build/hand/tha.toml --report build/hand/hand_point.md
 
 # committed netlists
 render: venv
@@ -44,7 +52,7 @@ guard: layout venv
 pytest: venv cells layout
 	$(PYTHON) -m pytest -q
 
-signoff: cells layout
+signoff: cells layout hand-check
 	signoff run signoff/tha.toml
 
 pending:
@@ -52,7 +60,7 @@ pending:
 	@cat signoff/pending
 
 # every step runs; the target fails if any did
-test: venv cells layout
+test: venv cells layout hand-check
 	@status=0; \
 	echo "== pytest ($$(date -u +%H:%M:%S))"; $(PYTHON) -m pytest -q || status=1; \
 	echo "== signoff ($$(date -u +%H:%M:%S))"; signoff run signoff/tha.toml || status=1; \

@@ -9,7 +9,8 @@
 .include ../cells/tha_sef.spice
 
 .param vdd=3.3 vdd_logic=1.2
-.param vin={vdd-0.25} vckh={vdd-1.1} vckl={vdd-1.5} vcb=1.65 iref=1.2m
+* hand point: SEF cascode line at 0.4938 VCC, tail replica resistor as R_E
+.param vin={vdd-0.25} vckh={vdd-1.1} vckl={vdd-1.5} vcb={0.4938*vdd} iref=1.2m
 
 * supplies and bias
 vcc vcc 0 {vdd}
@@ -17,7 +18,7 @@ ven en 0 {vdd_logic}
 vcb vcb 0 {vcb}
 iref vcc vtb {iref}
 xqb vtb vtb tb 0 npn13G2 Nx=2
-xrb tb db 0 rppd w=4u l=2.195u b=0
+xrb tb db 0 rppd w=4u l=1.775u b=0
 xmb db en 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
 
 * differential drive through the SPA load

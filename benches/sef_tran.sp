@@ -8,7 +8,7 @@
 .include ../cells/tha_sef.spice
 
 .param vdd=3.3 vdd_logic=1.2
-.param vin={vdd-0.25} vckm={vdd-1.3} vcb=1.65 iref=1.2m fclk=8g fin={17/128*8g}
+.param vin={vdd-0.25} vckm={vdd-1.3} vcb={0.4938*vdd} iref=1.2m fclk=8g fin={17/128*8g}
 
 * supplies and bias
 vcc vcc 0 {vdd}
@@ -16,7 +16,7 @@ ven en 0 {vdd_logic}
 vcb vcb 0 {vcb}
 iref vcc vtb {iref}
 xqb vtb vtb tb 0 npn13G2 Nx=2
-xrb tb db 0 rppd w=4u l=2.195u b=0
+xrb tb db 0 rppd w=4u l=1.775u b=0
 xmb db en 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
 
 * 0.5 Vpp differential input through the SPA load

@@ -1,9 +1,79 @@
 Design review findings
 ======================
 
-This table follows each finding on the plan of the track-and-hold to the test or run that covers it. The findings R1 to R11 of the first design review get their rows with the THA's hand equations; until then they stand in signoff/pending. The rows below are the cases of the second review of the plan ("Cases from a second review of the plan"), each checked by the shortest simulation that shows it.
+This table follows each finding on the plan of the track-and-hold to the test or run that covers it. The first design review's findings R1 to R11 are covered by the hand equations and the hand point (doc/hand_point.md, written by ``pantas hand``) and by sign-off where a bench exists. The cases of the second review of the plan ("Cases from a second review of the plan") were each checked by the shortest simulation that shows them. A row whose covering bench is not built yet says so, and its item stands in signoff/pending.
 
 The decks are in benches/review/. They run one ngspice process at one corner with the kit's models. The SEF cell is the real one (cells/tha_sef.spice), while the comparator's input stage, the output stage, the clock input stage and the bias lines are stand-ins sized from the plan, in benches/review/stand_ins.spice. Every figure below was printed by the deck named in its row.
+
+First review
+------------
+
+The hand figures are from ``pantas hand`` on the committed device facts (doc/hand_point.md); the extracted figures are from ``signoff run signoff/tha.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 34
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, and status
+   * - R1
+     - With every current off, follower emitters rise to a leakage Vbe below VCC and a plain tail under them sees 1.6 to 2.1 V.
+     - high
+     - Every current source under a follower or a pair is a tail HBT with a cascode, each cascode line at one level in both modes where one level serves. The voltage plan has a power-down column with each Vbe at the stack's leakage current, and an entry column with the lines still at their operating levels.
+     - Hand voltage plan, every stack at every corner (tests/test_voltage_plan.py): worst power-down Vce 1.47 V (CML1's tail cascode, ff_hot) and 1.47 V at power-down entry (the SPA's main tail, ff_hot); output follower tail cascode 1.32 V, SEF tail cascode 1.36 V. The soa bench is not built (tha:spec:hbt_vce in signoff/pending).
+   * - R2
+     - The hold-mode base drop I_SEF R_L of 0.18 V cannot cut Q_F off at the lowest sample.
+     - high
+     - Both branches' hold currents cross R_L, so the drop is I_SEF (2 R_L + R_H): 0.36 V before R_H. R_H is the least value that keeps Q_F under 0.24 uA at the lowest held sample at every corner, 60 ohm.
+     - pantas/equations/follower.py with tests/test_follower.py; the hand point's R_H and Q_F hold current at every corner (0.29 uA at most, ss_hot). The droop and hd3 benches are not built (pantas:stretch:droop, tha:spec:hd3).
+   * - R3
+     - Two followers put the THA output near 0.93 V at ss_cold, with no room for the comparator's tail.
+     - high
+     - A cascoded, degenerated output pair with loads near VCC and one follower per side.
+     - Hand output common mode at every corner: 1.93 V at ss_cold to 2.41 V at ff_hot, at least 0.28 V above what the comparator's input pair, tail and switch need. The comparator's benches are not built (comparator rows in signoff/pending).
+   * - R4
+     - The planned poles cascade to 8.4 to 11.2 GHz at ss_hot.
+     - high
+     - Each stage budgeted at ss_hot. Single RC poles misjudge followers, so the hand budget is a small-signal model of the whole track path; it agrees with ngspice AC runs of the output stage within 3% (tests/test_smallsignal.py, tests/test_budgets.py).
+     - Hand figure 12.6 GHz at ss_hot (16.7 GHz at tt), above the 12 GHz row but under the 14.5 GHz kept for extraction; the SPA load is the slowest stage. Open as pantas:hand:track_bandwidth; the track bench is not built (tha:spec:track_bandwidth).
+   * - R5
+     - The wrong-polarity feedforward fault cannot fail the whole block's hold row.
+     - high
+     - The SEF cell has its own bench and row, sef_hold_feedthrough.
+     - The [[fault]] feedforward_same_polarity fails spec:sef_hold_feedthrough in every sign-off run; the row holds at seven corners after extraction (-38.4 dB worst, skew_cap_low).
+   * - R6
+     - An additive auxiliary branch keeps HD3 within its row, so no sign-off row catches it.
+     - high
+     - A composition check on the SPA cell: the auxiliary branch must lower both a1 and a3.
+     - The SPA's equations and their fit are built (pantas/equations/preamp.py, pantas/measure.py, tests/test_preamp.py, tests/test_measure.py); the cell, its check and the fault are not (pantas:cells:tha_spa, pantas:faults:additive_auxiliary).
+   * - R7
+     - A dummy-junction feedforward capacitor conducts or breaks down.
+     - medium
+     - C_FF is a MIM equal to C_be at the hold point; the residual at the skew corners is reported.
+     - Hand residual at every corner (-37.8 dB at skew_cap_low, -39.5 dB at skew_cap_high); extracted -38.4 and -42.4 dB in sef_hold_feedthrough.
+   * - R8
+     - With a fixed 2.3 V input the SPA's input pair has 0.41 V at the positive peak at ss_cold.
+     - medium
+     - Input common mode at VCC - 1.1 V, quad and cascode bases on the SPA clock's high level near VCC - 0.3 V.
+     - Hand voltage plan: the SPA's input pairs keep at least 0.62 V in track at every corner (auxiliary pair, ss_hot) and 0.65 V at ss_cold. The soa bench is not built (tha:spec:hbt_vce).
+   * - R9
+     - The comparator's latch inputs reach 2.42 V in power-down.
+     - high
+     - The comparator's plan holds its latch inputs within the lv limits before it is built.
+     - Not built (comparator rows in signoff/pending).
+   * - R10
+     - The SNR budget counted only kT/C.
+     - medium
+     - The budget is taken at the output with the SPA's noise and gain and the output stage's.
+     - Hand SNR 44.4 dB at tt and 44.1 dB at ss_hot against the 50 dB stretch row: the SPA (0.66 mV), the output stage's resistors (0.65 mV) and tails (0.40 mV) and kT/C (0.33 mV). The noise bench is not built (pantas:stretch:snr).
+   * - R11
+     - The CI budget rested on schematic-speed transients.
+     - medium
+     - The first layout measured the extracted-to-schematic ratio (3.7), and the short forms are cut to fit.
+     - The CI step times recorded in each issue's closing note.
 
 Second review
 -------------

@@ -1,8 +1,9 @@
 import argparse
 import sys
+from pathlib import Path
 
-from . import devices, netlist, simulate, sizing, spec
-from .equations import preamp
+from . import devices, hand, netlist, simulate, sizing, spec
+from .equations import bias, preamp, voltage_plan
 
 
 def main(argv=None):
@@ -22,6 +23,11 @@ def main(argv=None):
     facts.add_argument("--jobs", type=int, choices=(1, 2), default=devices.jobs_default(),
                        help="ngspice runs at once")
     facts.add_argument("--build", default=str(devices.BUILD), help="folder for the run folders")
+    point = commands.add_parser("hand", help="write the hand point of every cell and its report")
+    point.add_argument("--limits", default=str(spec.LIMITS))
+    point.add_argument("--facts", default=str(devices.FACTS))
+    point.add_argument("--out", default=str(sizing.ROOT / "sizing" / "tha.toml"))
+    point.add_argument("--report", default=str(sizing.ROOT / "doc" / "hand_point.md"))
     arguments = parser.parse_args(argv)
 
     if arguments.command == "spa":
@@ -34,6 +40,8 @@ def main(argv=None):
         return 0
 
     try:
+        if arguments.command == "hand":
+            return write_hand(arguments)
         if arguments.command == "devices":
             names = [name.strip() for name in arguments.corners.split(",")] if arguments.corners else None
             seconds = devices.regenerate(arguments.out, names, arguments.jobs, arguments.build)
@@ -44,9 +52,24 @@ def main(argv=None):
         point = sizing.load(arguments.sizing)
         for cell in arguments.cells:
             print(netlist.write(cell, point, arguments.out))
-    except (sizing.SizingError, spec.SpecError, devices.DeviceError, simulate.SimulationError) as error:
+    except (sizing.SizingError, spec.SpecError, devices.DeviceError, simulate.SimulationError,
+            voltage_plan.PlanError, bias.BiasError) as error:
         print(f"pantas: {error}", file=sys.stderr)
         return 2
+    return 0
+
+
+def write_hand(arguments):
+    limits = spec.load(arguments.limits)
+    facts = devices.load(arguments.facts)
+    found = hand.make(limits, facts)
+    for path, text in ((arguments.out, hand.sizing_text(found)), (arguments.report, hand.report_text(found, limits, facts))):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(path)
+    for name, reason in hand.open_budgets(found, limits, facts):
+        print(f"open: {name}: {reason}")
     return 0
 
 

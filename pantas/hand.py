@@ -54,6 +54,7 @@ SWITCH_WIRING_FF = 20.0         # on each clock line
 EDGE_GHZ = 10.0                 # frequency at which a clock edge's loads are read
 COMPARATOR_PAIR_MA = 0.25       # the comparator's input device, for the output common mode
 COMPARATOR_ROOM_V = 0.65        # below its emitters, for its tail and switch
+BANDWIDTH_TARGET_GHZ = 14.5     # the row's 12 GHz with 20% kept for extraction
 
 # Bias
 REFERENCE_MA = 0.2              # the tail replica, one emitter
@@ -61,6 +62,7 @@ REFERENCE_CORE_MA = 0.1         # allowance for the reference core, sized with t
 DIVIDER_UA = 0.8
 LINE_FOLLOWER_MA = 0.02
 FOLLOWER_BASE_BELOW_V = 0.3     # a line follower's base below its line in power-down
+SLEEP_MARGIN_V = 0.1            # least margin kept when a power-down level moves towards the operating level
 HOLD_CASCODE_LINE_MA = 0.05
 
 
@@ -111,7 +113,7 @@ def initial_lines():
     """Every line with a starting level; choose_levels() moves the scanned ones."""
     lines = {}
     for name in tail_lines():
-        lines[name] = bias.Line(name, "tail", 0.0, "ratio", 0.32, supply="cascode_high", scan=("sleep_value", 0.2, 0.5))
+        lines[name] = bias.Line(name, "tail", REFERENCE_MA, "ratio", 0.32, supply="cascode_high", scan=("sleep_value", 0.2, 0.5))
     lines["sef_cascode"] = bias.Line("sef_cascode", "ratio", 0.49, supply="sef_hold_cascode", scan=("value", 0.35, 0.65))
     lines["out_cascode"] = bias.Line("out_cascode", "ratio", 0.47, supply="sef_hold_cascode", scan=("value", 0.35, 0.65))
     lines["cascode_clock"] = bias.Line("cascode_clock", "ratio", 0.53, supply="sef_hold_cascode", scan=("value", 0.35, 0.7))
@@ -195,6 +197,13 @@ def choose_levels(design, spec, facts, steps=48):
         margins = [margin(value) for value in grid]
         best = max(range(len(grid)), key=lambda index: (margins[index], -abs(index - steps / 2)))
         inside = [value for value, found in zip(grid, margins) if found >= 0]
+        if attribute == "sleep_value":
+            # a power-down level near the operating level keeps the step at each mode change small
+            nominal = facts.at(spec.corners[0].name)
+            target = line.level_v("track", nominal.vcc, nominal, nominal, design.tail_lines.get(name)) / nominal.vcc
+            enough = min(margins[best], SLEEP_MARGIN_V)
+            best = min((index for index in range(len(grid)) if margins[index] >= enough),
+                       key=lambda index: abs(grid[index] - target))
         level = round(grid[best], 4)
         design = design.with_line(name, **{attribute: level})
         chosen[name] = (level, margins[best], min(inside) if inside else None, max(inside) if inside else None)
@@ -497,7 +506,7 @@ def droop(design, sizes, spec, facts):
             "follower_ua": leak_ua,
             "follower_mv": follower.droop_mv(leak_ua, HOLD_PHASE_PS, c_hold),
             "base_common_mv": follower.droop_mv(common_ua, HOLD_PHASE_PS, c_hold),
-            "base_differential_mv": follower.droop_mv(differential_ua, HOLD_PHASE_PS, c_hold),
+            "base_differential_mv": follower.droop_mv(abs(differential_ua), HOLD_PHASE_PS, c_hold),
         }
     return found
 
@@ -732,7 +741,7 @@ def device_rows(checks, stack):
         headroom = voltage_plan.worst([check for check in own if check.quantity == "headroom"])
         cells.append(f"{headroom.value:.2f} ({headroom.limit}) {headroom.corner} {headroom.mode}" if headroom else "")
         reverse = voltage_plan.worst([check for check in own if check.quantity == "vbe_reverse"])
-        cells.append(f"{reverse.value:.2f}" if reverse else "")
+        cells.append(("none" if reverse.value <= 0 else f"{reverse.value:.2f} {reverse.corner}") if reverse else "")
         failed = any(check.margin < 0 for check in own)
         cells.append("**over**" if failed else "")
         rows.append(cells)
@@ -773,35 +782,12 @@ def report_text(point, spec, facts):
 
     # Summary
     add("## Budgets\n")
-    powers = b["power"]
-    worst_power = max(powers.items(), key=lambda item: item[1]["power_mw"])
-    sleep = b["sleep"]
-    worst_sleep = max(sleep.items(), key=lambda item: item[1]["total_ua"])
-    bandwidth = b["bandwidth"]["ss_hot"]["track path"]["ghz"]
-    snr = {name: value["snr_db"] for name, value in b["noise"].items()}
-    failures = voltage_plan.failures(point.checks)
-    output_margin = min(value["margin_v"] for value in b["output"].values())
-    clock = b["clock"]
-    droop_worst = max(abs(value["follower_mv"]) + abs(value["base_differential_mv"]) for value in b["droop"].values())
-    residual = max(value["residual_db"] for value in b["feedforward"].values())
-    spread = tail_spread(d, spec, facts)
-    rows = [
-        ["core power", f"{worst_power[1]['power_mw']:.1f} mW at {worst_power[0]}", "80 mW", mark(worst_power[1]["power_mw"] <= 80)],
-        ["power-down current", f"{worst_sleep[1]['total_ua']:.2f} uA at {worst_sleep[0]}", "5 uA", mark(worst_sleep[1]["total_ua"] <= 5)],
-        ["track bandwidth, ss_hot", f"{bandwidth:.1f} GHz", "12 GHz, 14.5 GHz before extraction",
-         mark(bandwidth >= 14.5) if bandwidth >= 12 else "**does not close**"],
-        ["voltage plan", f"{len(failures)} checks over their limit", "1.5 V, 1.0 V, 1.32 V; 0.3 V and 0.5 V of headroom",
-         mark(not failures)],
-        ["output common mode for the comparator", f"{output_margin:.2f} V least margin", "0.65 V under its input pair", mark(output_margin >= 0)],
-        ["SEF clock lead", f"{clock['least_ps']:.1f} to {clock['greatest_ps']:.1f} ps", "least below greatest, and a quarter of the hold phase at most",
-         mark(clock["least_ps"] < clock["greatest_ps"] and clock["chosen_ps"] <= HOLD_PHASE_PS / 4)],
-        ["tail currents over the corners", f"{spread:+.1f}% at most", "10%", mark(abs(spread) < 10)],
-        ["droop (stretch)", f"{droop_worst:.2f} mV", "2 mV", mark(droop_worst <= 2)],
-        ["SNR (stretch)", ", ".join(f"{value:.1f} dB at {name}" for name, value in snr.items()), "50 dB", mark(min(snr.values()) >= 50)],
-        ["feedforward residual of the SEF cell", f"{residual:.1f} dB worst", "-30 dB", mark(residual <= -30)],
-    ]
-    add(table(["budget", "hand figure", "limit or target", "status"], rows))
+    add(table(["budget", "hand figure", "limit or target", "status"],
+              [[label, figure, limit, mark(ok)] for key, label, figure, limit, ok in budget_rows(point, spec, facts)]))
     add("")
+    powers = b["power"]
+    sleep = b["sleep"]
+    clock = b["clock"]
 
     # SPA
     add("## Switched preamplifier\n")
@@ -962,6 +948,49 @@ def report_text(point, spec, facts):
     return "\n".join(out)
 
 
+def budget_rows(point, spec, facts):
+    """Each budget: key, label, hand figure, limit, whether it closes."""
+    b = point.budgets
+    worst_power = max(b["power"].items(), key=lambda item: item[1]["power_mw"])
+    worst_sleep = max(b["sleep"].items(), key=lambda item: item[1]["total_ua"])
+    bandwidth = b["bandwidth"]["ss_hot"]["track path"]["ghz"]
+    snr = {name: value["snr_db"] for name, value in b["noise"].items()}
+    failures = voltage_plan.failures(point.checks)
+    output_margin = min(value["margin_v"] for value in b["output"].values())
+    clock = b["clock"]
+    droop_worst = max(abs(value["follower_mv"]) + abs(value["base_differential_mv"]) for value in b["droop"].values())
+    residual = max(value["residual_db"] for value in b["feedforward"].values())
+    spread = tail_spread(point.design, spec, facts)
+    drawn = drawn_sef_hold_switch(point, spec, facts)
+    return [
+        ("core_power", "core power", f"{worst_power[1]['power_mw']:.1f} mW at {worst_power[0]}", "80 mW",
+         worst_power[1]["power_mw"] <= spec.limit("core_power")),
+        ("sleep_current", "power-down current", f"{worst_sleep[1]['total_ua']:.2f} uA at {worst_sleep[0]}", "5 uA",
+         worst_sleep[1]["total_ua"] <= spec.limit("sleep_current")),
+        ("track_bandwidth", "track bandwidth at ss_hot", f"{bandwidth:.1f} GHz", "14.5 GHz before extraction (row: 12 GHz)",
+         bandwidth >= BANDWIDTH_TARGET_GHZ),
+        ("voltage_plan", "voltage plan of every stack", f"{len(failures)} checks over their limit",
+         "1.5 V, 1.0 V, 1.32 V; 0.3 V and 0.5 V of headroom", not failures),
+        ("sef_as_drawn", "hold switch of the SEF cell as drawn", f"{drawn['value']:.2f} V at {drawn['corner']}", "1.5 V",
+         drawn["value"] <= spec.limit("hbt_vce")),
+        ("output_common_mode", "output common mode for the comparator", f"{output_margin:.2f} V least margin",
+         f"{COMPARATOR_ROOM_V} V under its input pair", output_margin >= 0),
+        ("clock_lead", "SEF clock lead", f"{clock['least_ps']:.1f} to {clock['greatest_ps']:.1f} ps, {clock['chosen_ps']:.1f} ps chosen",
+         "a quarter of the hold phase at most", clock["least_ps"] < clock["greatest_ps"] and clock["chosen_ps"] <= HOLD_PHASE_PS / 4),
+        ("tail_spread", "tail currents over the corners", f"{spread[0]:+.1f}% ({spread[1]} at {spread[2]})", "under 10%",
+         abs(spread[0]) < 10),
+        ("sef_feedforward", "feedforward residual of the SEF cell", f"{residual:.1f} dB worst", "-30 dB",
+         residual <= spec.limit("sef_hold_feedthrough")),
+        ("droop", "droop (stretch)", f"{droop_worst:.2f} mV", "2 mV", droop_worst <= spec.limit("droop")),
+        ("snr", "SNR (stretch)", ", ".join(f"{value:.1f} dB at {name}" for name, value in snr.items()), "50 dB",
+         min(snr.values()) >= spec.limit("snr")),
+    ]
+
+
+def open_budgets(point, spec, facts):
+    return [(key, f"{label}: {figure} against {limit}") for key, label, figure, limit, ok in budget_rows(point, spec, facts) if not ok]
+
+
 def drawn_sef_hold_switch(point, spec, facts):
     worst = None
     for corner in spec.corners:
@@ -974,13 +1003,34 @@ def drawn_sef_hold_switch(point, spec, facts):
 
 
 def tail_spread(design, spec, facts):
-    """Largest move of any tail current from its typical value, in percent."""
+    """Largest move of any tail current from its typical value: percent, tail, corner."""
     conditions = corner_conditions(design, spec, facts)
     nominal = conditions[spec.corners[0].name]
-    largest = 0.0
-    for op in conditions.values():
+    largest = (0.0, "", "")
+    for corner, op in conditions.items():
         for name in design.tails:
             move = (op.current[name] / nominal.current[name] - 1) * 100
-            if abs(move) > abs(largest):
-                largest = move
+            if abs(move) > abs(largest[0]):
+                largest = (move, name, corner)
     return largest
+
+
+def design_from_point(point, spec, facts):
+    """The design of a written hand point: sizes from the equations, line levels as the point gives them."""
+    nominal = facts.at(spec.corners[0].name)
+    spa = spa_sizes()
+    gain = spa["point"]["gain"]
+    _, r_hold = hold_resistor(spec, facts, gain, spa["load_ohm"])
+    design = build(dict(spa, r_hold_ohm=r_hold, r_degeneration_ohm=degeneration_ohm(nominal, gain)), nominal)
+    try:
+        written = point["bias"]["lines"]
+    except (KeyError, TypeError):
+        raise sizing.SizingError("sizing: the [bias.lines] table is missing") from None
+    for name in design.lines:
+        if name not in written:
+            raise sizing.SizingError(f"sizing: bias.lines.{name} is missing")
+        changes = {"value": sizing.need(written[name], "value", f"bias.lines.{name}")}
+        if "sleep_value" in written[name]:
+            changes["sleep_value"] = sizing.need(written[name], "sleep_value", f"bias.lines.{name}")
+        design = design.with_line(name, **changes)
+    return design

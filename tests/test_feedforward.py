@@ -56,7 +56,8 @@ def hand(vbe_hold, c_ff, same_polarity=False):
 
 def test_feedthrough_without_feedforward_against_hand(tmp_path):
     found = run_bench(tmp_path, lambda text: re.sub(r"(?m)^XCF.*\n", "", text))
-    assert 0.1 < found["vbe_hold"] < 0.4
+    # forward, and inside the depletion formula's range
+    assert 0.1 < found["vbe_hold"] < 0.5 * feedforward.PE_V
     assert found["feedthrough_db"] == pytest.approx(hand(found["vbe_hold"], 0.0), abs=1.0)
 
 

@@ -72,9 +72,9 @@ def test_droop_refuses(arguments):
         follower.droop_mv(*arguments)
 
 
-@pytest.mark.xfail(strict=True, reason="droop_mv checks the hold time and the capacitance but not the current, "
-                                       "so a negative current gives a negative droop")
-@pytest.mark.parametrize("current_ua", [0.0, -2.4])
+@pytest.mark.parametrize("current_ua", [
+    pytest.param(0.0, marks=pytest.mark.xfail(strict=True, reason="droop_mv takes no current as no droop and returns 0")),
+    -2.4])
 def test_droop_refuses_a_current_that_is_not_positive(current_ua):
     with pytest.raises(ValueError):
         follower.droop_mv(current_ua, 62.5, 100)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from pantas import sizing
+
 ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 EMITTER_WINDOW = (33, 0)
@@ -13,9 +15,13 @@ MIM = (36, 0)
 
 def draw(tmp_path, **changes):
     text = (ROOT / "sizing" / "tha.toml").read_text()
+    start = text.index("\n[sef]\n")
+    end = text.index("\n[", start + 1)
+    table = text[start:end]
     for key, value in changes.items():
-        text, count = re.subn(rf"(?m)^{key} = \S+", f"{key} = {value}", text)
+        table, count = re.subn(rf"(?m)^{key} = \S+", f"{key} = {value}", table)
         assert count == 1, key
+    text = text[:start] + table + text[end:]
     point = tmp_path / "tha.toml"
     point.write_text(text)
     out = tmp_path / "tha_sef.gds"
@@ -39,8 +45,9 @@ def test_sizing_change_redraws_layout(tmp_path):
 
     # four followers of 3 emitters, eight switches of 1, eight cascodes and tails of 2
     assert len(shapes(out, EMITTER_WINDOW)) == 4 * 3 + 8 * 1 + 8 * 2
+    unit = sizing.sef(sizing.load())["c_hold_unit"]
     sides = sorted(set(shapes(out, MIM)))
-    assert sides == [(2.0, 2.0), (4.05, 4.05)]
+    assert sides == [(2.0, 2.0), (unit, unit)]
 
 
 def test_array_of_other_size_is_refused(tmp_path):

@@ -36,7 +36,8 @@ def test_mim_capacitance_hand_point():
 def test_sef_sizes():
     sizes = sizing.sef(POINT)
     assert sizes["follower_nx"] == 2
-    assert sizes["r_hold_l"] > sizes["r_emitter_l"]
+    assert sizes["r_hold_l"] == sizing.rppd_length(sizes["r_hold"], sizes["r_hold_w"])
+    assert sizes["r_emitter_l"] == sizing.rppd_length(sizes["r_emitter"], sizes["r_emitter_w"])
     assert sizes["switch_w_finger"] == pytest.approx(2.5)
 
 

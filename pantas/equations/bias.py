@@ -99,7 +99,7 @@ class Line:
     """A base line and the law of its level in operation and in power-down.
 
     Laws: "ratio" is value x VCC, "below" is VCC - value, "vbe_below" is VCC less a Vbe at value mA,
-    "tail" is a TailLine's replica level, "fixed" is the value in volts.
+    "tail" is a TailLine's replica level (value: the replica's mA per emitter), "fixed" is the value in volts.
     """
     name: str
     law: str

@@ -43,7 +43,9 @@ def hold_vbe_v(base_hold_v, held_v):
 
 
 def droop_mv(current_ua, hold_ps, capacitance_ff):
-    """Change of a held node by a constant current over the hold phase."""
+    """Change of a held node by a constant current over the hold phase; no current is no droop."""
+    if not (isinstance(current_ua, (int, float)) and math.isfinite(current_ua) and current_ua >= 0):
+        raise ValueError(f"current_ua = {current_ua!r} is not a current of zero or more")
     _positive("hold_ps", hold_ps)
     _positive("capacitance_ff", capacitance_ff)
     return current_ua * hold_ps / capacitance_ff
@@ -59,7 +61,9 @@ def charging_current_ua(capacitance_ff, amplitude_v, frequency_ghz):
 def vbe_swing_mv(charging_ua, tail_ma, temp_c):
     """Peak-to-peak Vbe modulation of Q_F if it had to carry the charging current itself."""
     _positive("tail_ma", tail_ma)
+    if not (isinstance(charging_ua, (int, float)) and math.isfinite(charging_ua) and charging_ua >= 0):
+        raise ValueError(f"charging current {charging_ua!r} uA is not a current of zero or more")
     ratio = charging_ua * 1e-3 / tail_ma
-    if not 0 <= ratio < 1:
+    if not ratio < 1:
         raise ValueError(f"charging current {charging_ua} uA is not below the tail's {tail_ma} mA")
     return thermal_voltage_v(temp_c) * math.log((1 + ratio) / (1 - ratio)) * 1e3

@@ -2,17 +2,18 @@
 
 Pantas sizes the sampler of a burst-mode radar receiver: a track-and-hold (THA) and the comparator that follows it, in IHP SG13G2. It turns the THA's design equations into a starting point, renders the cell netlists from that point, draws the layouts from the same point with KLayout, and hands netlists and layouts to sign-off. A block is signed off only when every binding row of its specification holds at every corner, in layout, after extraction.
 
-The design and its budgets are described in the architecture document; the specification is the locked file signoff/tha.limits.toml.
+The design and its budgets are described in the architecture document, and the hand point of every cell, with its budgets and voltage plan, in doc/hand_point.md; the specification is the locked file signoff/tha.limits.toml.
 
 ## Set-up and use
 
-On a fresh machine, two commands do everything:
+On a fresh machine, the first two commands do everything; the other two regenerate committed inputs:
 
 | command | what it does |
 |---|---|
 | `make` | makes the virtual environment, renders the cell netlists into cells/ and draws the layouts into build/gds |
-| `make test` | renders and draws afresh, runs the tests (pytest), runs `signoff run signoff/tha.toml` and prints signoff/pending |
+| `make test` | renders, draws and computes the hand point afresh into build/, runs the tests (pytest), runs `signoff run signoff/tha.toml` (which compares the committed netlists and hand point with the fresh ones) and prints signoff/pending |
 | `make devices` | measures the devices on the kit's models with ngspice, one run per corner, and rewrites sizing/devices.toml |
+| `make hand` | computes the hand point of every cell from the specification and the device facts, and rewrites sizing/tha.toml and its report doc/hand_point.md |
 
 `make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make pytest`, `make signoff`.
 

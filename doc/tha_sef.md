@@ -2,16 +2,16 @@
 
 The switched emitter follower (SEF) holds the sample. Each side has a follower Q_F whose base is fed from the SPA output through R_H and whose emitter is the hold node H with C_H to ground. A switched tail steers I_SEF either through the track switch Q_T into H, or through the hold switch Q_H into the base node B, so that B falls by I_SEF (R_L + R_H) and Q_F turns off. Under the two switches sit a cascode HBT, the tail HBT, its emitter resistor R_E and an sg13_lv_nmos power-down switch. The stabilisation branch is a copy of all of this (Q_G, R_J, its own switched tail) whose capacitor C_H2 = C_H runs from its emitter to the emitter node S of the principal branch's switches. While C_H charges, C_H2 injects the same current into S, so Q_F's emitter current and its Vbe stay constant. A MIM capacitor C_FF from the opposite input to H cancels the charge that crosses Q_F's base-emitter capacitance in hold.
 
-The netlist is rendered from pantas/templates/tha_sef.spice.j2 and sizing/tha.toml into cells/tha_sef.spice. The sizing below is a first point from the architecture's budget; the hand equations of the THA will replace it.
+The netlist is rendered from pantas/templates/tha_sef.spice.j2 and sizing/tha.toml into cells/tha_sef.spice. The sizing is the hand point that `pantas hand` writes from the specification and the device facts (doc/hand_point.md). The hand point also plans a cascode between each hold switch and B, which this cell does not have yet (see the voltage plan below).
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
-| INP, INN | input | VCC - 0.25 V in track, 0.5 Vpp differential | SPA outputs, each with R_L = 147 ohm to VCC |
+| INP, INN | input | VCC - 0.25 V in track, 0.5 Vpp differential | SPA outputs, each with R_L = 148.5 ohm to VCC |
 | HP, HN | output | about VCC - 1.1 V | hold nodes, to the output pair |
 | CKP, CKN | input | high VCC - 1.1 V, low VCC - 1.5 V | SEF clock; CKP high means track |
-| VCB | input | 1.65 V | cascode base, from the bias cell in both modes |
+| VCB | input | 0.494 VCC (1.63 V at 3.3 V) | cascode base, from the bias cell in both modes |
 | VTB | input | about 1.1 V | tail base, from the reference cell |
 | EN | input | 1.2 V CMOS | high: active |
 | VCC, GND | supply | 3.3 V, 0 V | |
@@ -21,61 +21,64 @@ The netlist is rendered from pantas/templates/tha_sef.spice.j2 and sizing/tha.to
 | item | value | reason |
 |---|---|---|
 | I_SEF | 1.2 mA per branch, four branches | the architecture's SEF budget |
-| C_H, C_H2 | 4 MIM units of 4.05 um, 101 fF | near 100 fF, kT/C of 0.29 mV differential |
+| C_H, C_H2 | 4 MIM units of 4.03 um, 100.0 fF | the least array of at least 100 fF, kT/C of 0.29 mV differential |
 | Q_F, Q_G | npn13G2 Nx = 2 | see below |
 | Q_T, Q_H | Nx = 1 | 1.2 mA is near the peak fT of one emitter |
 | cascode, tail | Nx = 2 | lower Vbe, so more room in the stack |
-| R_H | 250 ohm, rppd 4 um wide | hold-mode base drop, below |
-| R_E | 160 ohm, rppd 4 um wide | 0.19 V across the tail's emitter resistor |
+| R_H | 60 ohm, rppd 4 um wide | hold-mode base drop, below |
+| R_E | 132.7 ohm, rppd 4 um wide | the tail line's replica runs at 0.2 mA per emitter and drops 0.2 V; this tail runs at 0.6 mA per emitter, so its higher Vbe leaves 0.16 V |
 | rppd width | 4 um | 1.2 mA at the kit's 0.3 mA per um |
 | power-down switch | sg13_lv_nmos 10 um / 0.13 um, 4 fingers | 83 mV at 1.2 mA, tt |
-| C_FF | MIM 1.75 um, 4.87 fF | equal to C_be of Q_F in hold |
+| C_FF | MIM 1.775 um, 5.01 fF | equal to C_be of Q_F in hold |
 
 The follower's size is a trade. Its output resistance, 1/gm plus the emitter resistance (28.5 ohm at Nx = 1), sets the hold-node pole with C_H. Its base-emitter capacitance in hold, about 2.4 fF per Nx, is what C_FF must cancel, and a MIM capacitor follows the cap corner while C_be follows the HBT corner. At Nx = 2 the residual at the skew corners stays about 8 dB inside the limit, and the output resistance is 36 ohm at tt, a 44 GHz pole with 101 fF. The hold-node pole at ss_hot is left to the THA's bandwidth budget.
 
-R_H follows from the hold-mode base drop. It must be at least 0.37 V at 125 C. At ff_hot rppd is 10% low (bcs) and 1.7% up with temperature, and the tail current may sit 10% low, so (R_L + R_H) 1.08 mA x 0.915 must reach 0.37 V, which asks for R_L + R_H of at least 374 ohm and R_H of at least 227 ohm. We take 250 ohm. In the cell, the stabilisation branch's hold current also crosses R_L, so the drop at B is 2 I_SEF R_L + I_SEF R_H, 0.64 V at tt in the bench.
+R_H follows from the hold-mode base drop. Both the principal and the stabilisation branch steer their tail into their own R_H in hold, and both R_H hang on the same SPA load, so the base of Q_F falls by I_SEF (2 R_L + R_H). 2 I_SEF R_L alone is 0.36 V. The hand point takes the least R_H that leaves Q_F under 0.24 uA (a tenth of the 2.4 uA droop budget) at the lowest held sample at every corner: 53 ohm at ss_hot and 54 ohm at ff_hot, rounded up to 60 ohm. An earlier hand figure of 250 ohm counted only one branch's current in R_L.
 
-C_FF equals C_be of Q_F at the hold operating point. With a sample at the common mode, B sits at 2.41 V and H at 2.19 V in hold, so Q_F has 0.22 V forward bias. The kit's VBIC card (cje 8.418 fF and cbeo 0.8 fF at Nx = 4, scaled by (Nx/4)^0.975, pe 0.92, me 0.12) gives 4.83 fF there. A MIM of 1.75 um by 1.75 um gives 4.87 fF.
+C_FF equals C_be of Q_F at the hold point. With a sample at the common mode, Q_F has 0.42 V forward bias in hold by hand (0.44 V in the bench), and the device facts give 5.02 fF there. A MIM of 1.775 um by 1.775 um gives 5.01 fF.
 
 ## Operating point at tt
 
-From the bench's operating point (benches/sef.sp at tt on the schematic, run through pantas.simulate):
+From the bench's operating point (benches/sef.sp at tt on the schematic, run through pantas.simulate), beside the hand voltage plan of the same stack (tests/test_hand.py compares them):
 
-| quantity | value |
-|---|---|
-| Q_F Vbe in track | 0.850 V |
-| base drop in hold | 0.638 V |
-| Q_F Vbe in hold | 0.223 V |
-| track switch Vce | 0.886 V |
-| cascode Vce | 0.517 V |
-| tail Vce | 0.525 V |
-| power-down switch Vds | 83 mV |
+| quantity | bench | hand |
+|---|---|---|
+| Q_F Vbe in track | 0.850 V | 0.852 V |
+| base drop in hold | 0.415 V | 0.428 V |
+| Q_F Vbe in hold | 0.440 V | 0.423 V |
+| track switch Vce | 0.886 V | 0.886 V |
+| cascode Vce | 0.537 V | 0.535 V |
+| tail Vce | 0.537 V | 0.540 V |
+| power-down switch Vds | 83 mV | 79 mV |
+| hold switch Vce in track (B - S) | 1.736 V | 1.737 V |
+
+The hand drop counts the SPA's own current in R_L, which the bench's ideal source does not carry. The hold switch's 1.74 V in track is over the 1.5 V limit; the hand point's cascode between the hold switch and B brings it to 0.82 V at most, and the cell gets it with its own issue.
 
 ## Hold-mode feedthrough
 
 The bench benches/sef.sp holds one copy of the cell in track and one in hold, drives each input through R_L from the SPA's track level, and prints the hold gain at 4 GHz relative to the track gain at 100 MHz as sef.feedthrough_db. The held nodes would float at DC, so they are held at the track level through 10 Mohm, from a low-pass copy that carries no signal.
 
-A hand calculation gives the feedthrough as |C_be - C_FF| over the total held-node capacitance. Without C_FF it is C_be / (C_H + C_be), -26.8 dB at the hold point, against -27.1 dB simulated. With C_FF on the wrong polarity it is (C_be + C_FF) / (C_H + C_be + C_FF), -21.1 dB, against -21.4 dB simulated. The small difference is the track switch's collector capacitance, which the hand figure leaves out. tests/test_feedforward.py repeats both comparisons within 1 dB.
+A hand calculation gives the feedthrough as |C_be - C_FF| over the total held-node capacitance. Without C_FF it is C_be / (C_H + C_be), -26.4 dB at the hold point, against -26.6 dB simulated. With C_FF on the wrong polarity it is (C_be + C_FF) / (C_H + C_be + C_FF), -20.8 dB, against -21.1 dB simulated. The small difference is the track switch's collector capacitance, which the hand figure leaves out. tests/test_feedforward.py repeats both comparisons within 1 dB.
 
 The schematic figures come from `signoff sim signoff/tha.toml sef --schematic`, the extracted ones from `signoff run signoff/tha.toml` (its spec/values.csv) on the layout of this sizing, with Magic's RC extraction. The limit is -30 dB.
 
-| corner | schematic (dB) | extracted (dB) |
-|---|---|---|
-| tt | -52.5 | -50.6 |
-| ss_hot | -45.7 | -44.7 |
-| ss_cold | -49.6 | -47.4 |
-| ff_hot | -51.0 | -52.1 |
-| ff_cold | -49.2 | -52.3 |
-| skew_cap_low | -38.6 | -38.8 |
-| skew_cap_high | -39.7 | -42.1 |
+| corner | hand (dB) | schematic (dB) | extracted (dB) |
+|---|---|---|---|
+| tt | -80.1 | -61.0 | -55.6 |
+| ss_hot | -51.4 | -49.5 | -48.3 |
+| ss_cold | -51.0 | -51.2 | -49.0 |
+| ff_hot | -49.8 | -50.4 | -57.4 |
+| ff_cold | -50.1 | -51.5 | -61.1 |
+| skew_cap_low | -37.8 | -38.0 | -38.4 |
+| skew_cap_high | -39.5 | -39.8 | -42.4 |
 
-The skew corners set the margin, since C_FF and C_be move apart there. About 0.4 fF of coupling between H and B remains inside the npn13G2 PCell, between the emitter strip and the base bar, and the schematic does not have it. It moves the balance towards skew_cap_low, so a slightly larger C_FF would even out the two skew corners.
+The hand column is the residual |C_be - C_FF| at each corner's hold point from doc/hand_point.md; at tt C_FF was sized to cancel C_be, so only the simulation sees what is left. The skew corners set the margin, since C_FF and C_be move apart there. About 0.4 fF of coupling between H and B remains inside the npn13G2 PCell, between the emitter strip and the base bar, and the schematic does not have it. It moves the balance towards skew_cap_low, so a slightly larger C_FF would even out the two skew corners.
 
-The planted fault tests/faults/feedforward_same_polarity.patch wires each C_FF to its own side's input, in the template and in the layout generator. In the same sign-off run it gave -23.1 to -21.3 dB over the seven corners, so the row catches it.
+The planted fault tests/faults/feedforward_same_polarity.patch wires each C_FF to its own side's input, in the template and in the layout generator. In the same sign-off run it gave -22.7 to -20.9 dB over the seven corners, so the row catches it.
 
 ## Layout
 
-The layout is drawn by pantas/layout/sef.py with the kit's SG13_dev PCells from the same sizing file, into build/gds/tha_sef.gds (`make layout`). It measures 7457 um2.
+The layout is drawn by pantas/layout/sef.py with the kit's SG13_dev PCells from the same sizing file, into build/gds/tha_sef.gds (`make layout`). It measures 7456 um2.
 
 Each side has two columns, the principal branch next to the capacitor array and the stabilisation branch outside it. A column stacks, from VCC down, the follower with R_H beside it, the switch pair, the cascode, the tail, R_E and the power-down switch, with the clock and bias lines running across under each row. Side N is the mirror image of side P, except at four places where the two sides' wires must cross: the C_H links at the array's centre corner, the C_H2 top-plate links above the first core row, the C_H2 bottom-plate runs (SP on Metal4, SN on Metal3, of equal length), and the input lines, which cross the centre at different heights (INN has 4.5 um more wire).
 
@@ -90,7 +93,7 @@ The hold node leaves the follower's emitter straight up on TopMetal1 and runs to
 | CKP, CKN, VCB, VTB, EN, VCC | Metal2 |
 | GND | Metal1 |
 
-Sign-off (`signoff run signoff/tha.toml`) passes DRC (kit KLayout deck, 10 s), LVS (Magic and netgen, 38 devices and 11 ports, 1 s) and extraction (277 fF of wiring, 543 wire resistors, 2 s) for this cell.
+Sign-off (`signoff run signoff/tha.toml`) passes DRC (kit KLayout deck, 12 s), LVS (Magic and netgen, 2 s) and extraction (274 fF of wiring, 3 s) for this cell.
 
 ## Run time after extraction
 
