@@ -96,7 +96,6 @@ class Design:
     clock_cml_cascode_nx: int = CLOCK["cml_cascode_nx"]
     clock_follower_nx: int = CLOCK["follower_nx"]
     clock_follower_cascode_nx: int = CLOCK["follower_cascode_nx"]
-    notes: dict = field(default_factory=dict)
 
     def with_line(self, name, **changes):
         lines = dict(self.lines)
@@ -473,40 +472,38 @@ def noise(design, sizes, spec, facts, corner):
 def output_common_mode(design, spec, facts):
     """Output common mode and its lowest level at every corner, against the comparator's input stage."""
     found = {}
-    nominal = facts.at(spec.corners[0].name)
-    for corner in spec.corners:
-        op = voltage_plan.Conditions(design, corner, facts.at(corner.name), nominal)
+    for name, op in corner_conditions(design, spec, facts).items():
         middle = voltage_plan.output_follower_nodes(op, "track", {"input": 0})["OUT"]
         lowest = voltage_plan.output_follower_nodes(op, "track", {"input": -1})["OUT"]
         sleep = voltage_plan.output_follower_nodes(op, "sleep", {"input": 0})["OUT"]
         room = lowest - op.facts.vbe_v(COMPARATOR_PAIR_MA) - COMPARATOR_ROOM_V
-        found[corner.name] = {"middle_v": middle, "lowest_v": lowest, "sleep_v": sleep, "below_vcc_sleep_v": corner.vcc - sleep,
-                              "margin_v": room}
+        found[name] = {"middle_v": middle, "lowest_v": lowest, "sleep_v": sleep, "below_vcc_sleep_v": op.vcc - sleep,
+                       "margin_v": room}
     return found
+
+
+def hold_vbe_v(op, held):
+    nodes = voltage_plan.sef_nodes(op, "hold", {"input": 0, "held": held})
+    return nodes["B"] - nodes["H"]
 
 
 def droop(design, sizes, spec, facts):
     """Droop of the held node over a hold phase at every corner, by cause, in mV."""
     found = {}
-    nominal = facts.at(spec.corners[0].name)
-    for corner in spec.corners:
-        cf = facts.at(corner.name)
-        op = voltage_plan.Conditions(design, corner, cf, nominal)
+    for name, op in corner_conditions(design, spec, facts).items():
+        cf = op.facts
         c_hold = HOLD_UNITS * cf.mim_ff(sizes["sef"]["c_hold_unit"])
-        worst_vbe = max(voltage_plan.sef_nodes(op, "hold", {"input": 0, "held": q})["B"]
-                        - voltage_plan.sef_nodes(op, "hold", {"input": 0, "held": q})["H"] for q in (-1, 0, 1))
+        worst_vbe = max(hold_vbe_v(op, held) for held in (-1, 0, 1))
         leak_ua = current_at_vbe_a(cf, worst_vbe, SEF["follower_nx"]) * 1e6
         half = op.current["out_pair"]
         signal = voltage_plan.output_pair_current(op, "hold", {"input": 0, "held": 1})
         beta = cf.beta(half, OUTPUT["pair_nx"])
-        common_ua = half / beta * 1e3
-        differential_ua = 2 * signal / beta * 1e3
-        found[corner.name] = {
+        found[name] = {
             "hold_vbe_v": worst_vbe,
             "follower_ua": leak_ua,
             "follower_mv": follower.droop_mv(leak_ua, HOLD_PHASE_PS, c_hold),
-            "base_common_mv": follower.droop_mv(common_ua, HOLD_PHASE_PS, c_hold),
-            "base_differential_mv": follower.droop_mv(abs(differential_ua), HOLD_PHASE_PS, c_hold),
+            "base_common_mv": follower.droop_mv(half / beta * 1e3, HOLD_PHASE_PS, c_hold),
+            "base_differential_mv": follower.droop_mv(abs(2 * signal / beta * 1e3), HOLD_PHASE_PS, c_hold),
         }
     return found
 
@@ -514,17 +511,14 @@ def droop(design, sizes, spec, facts):
 def feedforward_residual(design, sizes, spec, facts):
     """C_be of Q_F at the hold point against C_FF, and the residual feedthrough, at every corner."""
     found = {}
-    nominal = facts.at(spec.corners[0].name)
-    for corner in spec.corners:
-        cf = facts.at(corner.name)
-        op = voltage_plan.Conditions(design, corner, cf, nominal)
-        nodes = voltage_plan.sef_nodes(op, "hold", {"input": 0, "held": 0})
-        vbe = nodes["B"] - nodes["H"]
+    for name, op in corner_conditions(design, spec, facts).items():
+        cf = op.facts
+        vbe = hold_vbe_v(op, 0)
         c_be = cf.cbe_ff(vbe, SEF["follower_nx"])
         c_ff = cf.mim_ff(sizes["sef"]["c_ff"])
         c_hold = HOLD_UNITS * cf.mim_ff(sizes["sef"]["c_hold_unit"])
-        found[corner.name] = {"hold_vbe_v": vbe, "c_be_ff": c_be, "c_ff_ff": c_ff,
-                              "residual_db": feedforward.feedthrough_db(c_be, c_ff, c_hold + c_be + c_ff)}
+        found[name] = {"hold_vbe_v": vbe, "c_be_ff": c_be, "c_ff_ff": c_ff,
+                       "residual_db": feedforward.feedthrough_db(c_be, c_ff, c_hold + c_be + c_ff)}
     return found
 
 

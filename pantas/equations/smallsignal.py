@@ -46,11 +46,6 @@ class Hbt:
         z_pi = self.z_pi(omega)
         return (1 + self.gm_s * z_pi) * z_load / self.follower_input(omega, z_load)
 
-    def follower_output(self, omega, z_source):
-        """Impedance into the emitter with z_source at the base."""
-        z_pi = self.z_pi(omega)
-        return self.r_e_ohm + (z_source + self.r_b_ohm + z_pi) / (1 + self.gm_s * z_pi)
-
     def pair_transconductance(self, omega, degeneration_ohm):
         """Collector current over base voltage of one side of a pair with degeneration_ohm to a virtual ground."""
         z_pi = self.z_pi(omega)
