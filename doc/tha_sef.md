@@ -35,7 +35,7 @@ The follower's size is a trade. Its output resistance, 1/gm plus the emitter res
 
 R_H follows from the hold-mode base drop. Both the principal and the stabilisation branch steer their tail into their own R_H in hold, and both R_H hang on the same SPA load, so the base of Q_F falls by I_SEF (2 R_L + R_H). 2 I_SEF R_L alone is 0.36 V. The hand point takes the least R_H that leaves Q_F under 0.24 uA (a tenth of the 2.4 uA droop budget) at the lowest held sample at every corner: 53 ohm at ss_hot and 54 ohm at ff_hot, rounded up to 60 ohm. An earlier hand figure of 250 ohm counted only one branch's current in R_L.
 
-C_FF equals C_be of Q_F at the hold point. With a sample at the common mode, Q_F has 0.42 V forward bias in hold by hand (0.44 V in the bench), and the device facts give 5.02 fF there. A MIM of 1.775 um by 1.775 um gives 5.01 fF.
+C_FF equals C_be of Q_F at the hold point. With a sample at the common mode, Q_F has 0.42 V forward bias in hold in the hand point (0.44 V in the bench), and the device facts give 5.02 fF there. A MIM of 1.775 um by 1.775 um gives 5.01 fF.
 
 ## Operating point at tt
 
