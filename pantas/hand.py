@@ -219,10 +219,10 @@ def current_at_vbe_a(facts, vbe_v, nx=1):
     """Collector current at a Vbe, from the leakage table below 1 uA and the forward table above.
 
     At 125 C the model leaks more than the smallest table currents at Vbe = 0, so the search starts at
-    the least current the table reaches.
+    the least table current above that floor.
     """
-    low = next(current for current in (nx * 10.0 ** exponent for exponent in range(-12, -5))
-               if reachable(facts, current, nx))
+    floor = facts.leak_floor_a[facts.temps_c.index(facts.temp_c)]
+    low = next(nx * 10.0 ** exponent for exponent in range(-12, -5) if 10.0 ** exponent > floor)
     high = nx * 1e-6
     if vbe_v <= facts.vbe_leak_v(low, nx):
         return low
@@ -238,14 +238,6 @@ def current_at_vbe_a(facts, vbe_v, nx=1):
         else:
             low = middle
     return math.sqrt(low * high)
-
-
-def reachable(facts, current_a, nx):
-    try:
-        facts.vbe_leak_v(current_a, nx)
-    except ValueError:
-        return False
-    return True
 
 
 def input_ff(facts, current_ma, nx, loop_gain=0.0, vbe_v=0.6):
@@ -427,14 +419,13 @@ def bandwidth(design, sizes, spec, facts, corner="ss_hot"):
     return found
 
 
-def noise(design, sizes, spec, facts, corner):
-    """Noise at the output in mV rms, by part, and the SNR of a full-scale sine."""
+def noise(design, sizes, spec, facts, corner, found_poles):
+    """Noise at the output in mV rms, by part, and the SNR of a full-scale sine; found_poles is bandwidth() at the corner."""
     op = corner_conditions(design, spec, facts)[corner]
     cf = op.facts
     temp = cf.temp_c
     kt4 = 4 * 1.380649e-23 * (temp + 273.15)
     spa = sizes["spa"]
-    found_poles = bandwidth(design, sizes, spec, facts, corner)
     front = budgets.noise_bandwidth_ghz([found_poles[name]["ghz"] for name in ("input", "SPA load", "hold node")])
     back = budgets.noise_bandwidth_ghz([found_poles[name]["ghz"] for name in ("output pair", "output follower")])
     gain_out = sizes["output"]["gain"]
@@ -599,11 +590,12 @@ def make(spec, facts):
     emitter = thermal_voltage_v(27.0) / (OUTPUT_PAIR_MA * 1e-3) + nominal.re_ohm(OUTPUT["pair_nx"])
     sizes["output"] = {"r_out": r_out, "r_degeneration": r_d, "gain": 2 * r_out / (r_d + 2 * emitter)}
 
+    found_bandwidth = {name: bandwidth(design, sizes, spec, facts, name) for name in ("tt", "ss_hot")}
     found = {
         "power": power(design, spec, facts),
         "sleep": sleep_current(design, spec, facts),
-        "bandwidth": {name: bandwidth(design, sizes, spec, facts, name) for name in ("tt", "ss_hot")},
-        "noise": {name: noise(design, sizes, spec, facts, name) for name in ("tt", "ss_hot")},
+        "bandwidth": found_bandwidth,
+        "noise": {name: noise(design, sizes, spec, facts, name, found_bandwidth[name]) for name in ("tt", "ss_hot")},
         "output": output_common_mode(design, spec, facts),
         "droop": droop(design, sizes, spec, facts),
         "feedforward": feedforward_residual(design, sizes, spec, facts),

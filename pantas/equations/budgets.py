@@ -4,6 +4,8 @@ import math
 
 from scipy import integrate, optimize
 
+from .hbt import thermal_voltage_v
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS_K = 273.15
@@ -36,10 +38,6 @@ def _poles(poles_ghz):
     return poles
 
 
-def _thermal_voltage_v(temp_c):
-    return BOLTZMANN * _kelvin(temp_c) / CHARGE
-
-
 # poles
 
 def pole_ghz(resistance_ohm, capacitance_ff):
@@ -67,7 +65,7 @@ def follower_output_ohm(current_ma, temp_c, emitter_ohm, source_ohm, beta, ft_gh
     if ft_ghz is not None:
         ratio = _positive("ft_ghz", ft_ghz) / _positive("frequency_ghz", frequency_ghz)
         gain = min(gain, ratio)
-    return _thermal_voltage_v(temp_c) / (current_ma * 1e-3) + emitter_ohm + source_ohm / (gain + 1)
+    return thermal_voltage_v(temp_c) / (current_ma * 1e-3) + emitter_ohm + source_ohm / (gain + 1)
 
 
 def follower_input_ff(c_bc_ff, load_ff, ft_ghz, frequency_ghz):
@@ -210,7 +208,7 @@ def degenerated_tail_noise_pa(current_ma, r_emitter_ohm, temp_c, emitter_ohm=0):
     current_a = _positive("current_ma", current_ma) * 1e-3
     resistance_ohm = _positive("r_emitter_ohm", r_emitter_ohm) + _not_negative("emitter_ohm", emitter_ohm)
     kelvin = _kelvin(temp_c)
-    gm = current_a / _thermal_voltage_v(temp_c)
+    gm = current_a / thermal_voltage_v(temp_c)
     loop = gm * resistance_ohm
     power = (2 * CHARGE * current_a + 4 * BOLTZMANN * kelvin * resistance_ohm * gm ** 2) / (1 + loop) ** 2
     return 1e12 * math.sqrt(power)

@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import bias
+from .hbt import thermal_voltage_v
 
 MODES = ("track", "hold", "sleep", "entry")
 OPERATING = ("track", "hold")
@@ -370,7 +371,7 @@ def sef_nodes(op, mode, drive):
             n["S"] = n["CKP"] - op.vbe(current / d.sef_switch_nx)
 
             # the hold switch is off, so its cascode's emitter floats at the switch's off-current
-            off_ma = current * math.exp(-(n["CKP"] - n["CKN"]) / thermal_voltage(op.corner.temp_c))
+            off_ma = current * math.exp(-(n["CKP"] - n["CKN"]) / thermal_voltage_v(op.corner.temp_c))
             nx = d.sef_hold_cascode_nx
             off_a = min(max(off_ma * 1e-3, nx * 1e-12), nx * 1e-6)
             n["K"] = op.line("sef_hold_cascode", mode) - op.facts.vbe_leak_v(off_a, nx)
@@ -552,10 +553,6 @@ def hold_cascode_line_nodes(op, mode, drive):
 HOLD_CASCODE_LINE = Stack("hold cascode line", "tha_bias", hold_cascode_line_nodes, tuple(
     [Npn("diode follower", "VCC", "VCC", "LINE", CONDUCTING)] + tail_devices("LINE", "tail_bias", "cascode_high")),
     lambda mode: [{}])
-
-
-def thermal_voltage(temp_c):
-    return 8.617333e-5 * (temp_c + 273.15)
 
 
 def stacks(design):
