@@ -61,6 +61,13 @@ def test_feedthrough_without_feedforward_against_hand(tmp_path):
     assert found["feedthrough_db"] == pytest.approx(hand(found["vbe_hold"], 0.0), abs=1.0)
 
 
+@pytest.mark.xfail(strict=True, reason="with R_H = 60 ohm from the hand point, Q_F sits 0.44 V forward in hold at tt, "
+                                       "past the 0.4 V this case was written for")
+def test_hold_point_between_a_tenth_and_four_tenths_of_a_volt(tmp_path):
+    found = run_bench(tmp_path, lambda text: text)
+    assert 0.1 < found["vbe_hold"] < 0.4
+
+
 def test_feedthrough_wrong_polarity_against_hand(tmp_path):
     swap = {"XCFP HP INN": "XCFP HP INP", "XCFN HN INP": "XCFN HN INN"}
     found = run_bench(tmp_path, lambda text: re.sub("|".join(swap), lambda match: swap[match[0]], text))
