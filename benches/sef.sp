@@ -16,6 +16,9 @@
 vcc vcc 0 {vdd}
 ven en 0 {vdd_logic}
 vcb vcb 0 {vcb}
+* hold-cascode line: a diode-connected npn13G2 from VCC at 50 uA, as the bias cell drives it
+xqh vcc vcc vch 0 npn13G2 Nx=1
+ich vch 0 50u
 iref vcc vtb {iref}
 xqb vtb vtb tb 0 npn13G2 Nx=2
 xrb tb db 0 rppd w=4u l=1.775u b=0
@@ -33,8 +36,8 @@ xrln2 sn inn2 0 rppd w=4u l=2u b=0
 vckh ckh 0 {vckh}
 vckl ckl 0 {vckl}
 
-x1 inp1 inn1 htp htn ckh ckl vcb vtb en vcc 0 tha_sef
-x2 inp2 inn2 hhp hhn ckl ckh vcb vtb en vcc 0 tha_sef
+x1 inp1 inn1 htp htn ckh ckl vch vcb vtb en vcc 0 tha_sef
+x2 inp2 inn2 hhp hhn ckl ckh vch vcb vtb en vcc 0 tha_sef
 
 * The held nodes would float at DC, pulled down by the track switch's leakage.
 * Hold them at the track level, low-pass filtered so no signal comes along,
@@ -52,7 +55,7 @@ rhn hgn hhn 10meg
 
 .control
 op
-print v(htp) v(hhp) v(x2.bp) v(x1.bp) v(x1.sp) v(x1.cp) v(x1.tp) v(vtb)
+print v(htp) v(hhp) v(x2.bp) v(x1.bp) v(x1.kp) v(x1.sp) v(x2.kp) v(x2.sp) v(x1.cp) v(x1.tp) v(vtb) v(vch)
 ac dec 20 10e6 40e9
 let track = db(v(htp)-v(htn))
 let hold = db(v(hhp)-v(hhn))

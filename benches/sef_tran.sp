@@ -14,6 +14,9 @@
 vcc vcc 0 {vdd}
 ven en 0 {vdd_logic}
 vcb vcb 0 {vcb}
+* hold-cascode line: a diode-connected npn13G2 from VCC at 50 uA, as the bias cell drives it
+xqh vcc vcc vch 0 npn13G2 Nx=1
+ich vch 0 50u
 iref vcc vtb {iref}
 xqb vtb vtb tb 0 npn13G2 Nx=2
 xrb tb db 0 rppd w=4u l=1.775u b=0
@@ -29,7 +32,7 @@ xrln sn inn 0 rppd w=4u l=2u b=0
 vckp ckp 0 sin({vckm} 0.2 {fclk})
 vckn ckn 0 sin({vckm} -0.2 {fclk})
 
-x1 inp inn hp hn ckp ckn vcb vtb en vcc 0 tha_sef
+x1 inp inn hp hn ckp ckn vch vcb vtb en vcc 0 tha_sef
 
 .control
 tran 1p 4n

@@ -75,9 +75,9 @@ def sef(point):
     if not isinstance(bias, dict):
         raise SizingError("sizing: the [sef.bias] table is missing")
     values = {key: need(table, key, "sef") for key in (
-        "i_tail", "follower_nx", "switch_nx", "cascode_nx", "tail_nx", "r_hold", "r_hold_w", "r_emitter",
+        "i_tail", "follower_nx", "switch_nx", "cascode_nx", "tail_nx", "hold_cascode_nx", "r_hold", "r_hold_w", "r_emitter",
         "r_emitter_w", "c_hold_unit", "c_hold_units", "c_ff", "switch_w", "switch_l", "switch_ng")}
-    for key in ("follower_nx", "switch_nx", "cascode_nx", "tail_nx", "c_hold_units", "switch_ng"):
+    for key in ("follower_nx", "switch_nx", "cascode_nx", "tail_nx", "hold_cascode_nx", "c_hold_units", "switch_ng"):
         if values[key] != int(values[key]) or not 1 <= values[key] <= (10 if key.endswith("nx") else 64):
             raise SizingError(f"sizing: sef.{key} = {values[key]} is not a whole count in range")
         values[key] = int(values[key])

@@ -18,7 +18,7 @@ def test_first_line_names_generator():
 
 def test_ports():
     text = netlist.render("tha_sef", POINT)
-    assert re.search(r"(?m)^\.subckt tha_sef INP INN HP HN CKP CKN VCB VTB EN VCC GND$", text)
+    assert re.search(r"(?m)^\.subckt tha_sef INP INN HP HN CKP CKN VCH VCB VTB EN VCC GND$", text)
 
 
 def test_feedforward_cross_connected():
@@ -31,6 +31,18 @@ def test_stabilisation_capacitor_on_track_switch_emitter():
     found = devices(netlist.render("tha_sef", POINT))
     assert found["XCJP"][:2] == ["HJP", "SP"]
     assert found["XQTP"][:3] == ["HP", "CKP", "SP"]
+
+
+def test_hold_switches_reach_the_base_through_cascodes():
+    found = devices(netlist.render("tha_sef", POINT))
+    for side in "PN":
+        assert found[f"XQK{side}"][:3] == [f"B{side}", "VCH", f"K{side}"]
+        assert found[f"XQH{side}"][:3] == [f"K{side}", "CKN", f"S{side}"]
+        assert found[f"XQL{side}"][:3] == [f"BJ{side}", "VCH", f"KJ{side}"]
+        assert found[f"XQI{side}"][:3] == [f"KJ{side}", "CKN", f"SJ{side}"]
+    collectors = [nodes[0] for name, nodes in found.items() if name.startswith("XQ")]
+    assert not {"BP", "BN"} & {nodes[0] for name, nodes in found.items() if name[:3] in ("XQH", "XQI")}
+    assert collectors.count("BP") == 1 and collectors.count("BJP") == 1
 
 
 def test_only_kit_devices():
