@@ -28,13 +28,13 @@ hand: venv
 hand-check: venv
 	$(PYTHON) -m pantas hand --out build/hand/tha.toml --report build/hand/hand_point.md
 
-# committed netlists
+# committed netlists and generated benches
 render: venv
-	$(PYTHON) -m pantas render --sizing $(SIZING) --out cells
+	$(PYTHON) -m pantas render --sizing $(SIZING) --out cells --benches benches
 
-# fresh netlists for the rebuilt check
+# fresh ones for the rebuilt check
 cells: venv
-	$(PYTHON) -m pantas render --sizing $(SIZING) --out build/cells
+	$(PYTHON) -m pantas render --sizing $(SIZING) --out build/cells --benches build/benches
 
 # device facts from the kit's models, one ngspice run per corner
 devices: venv

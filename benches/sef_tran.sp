@@ -14,8 +14,8 @@
 vcc vcc 0 {vdd}
 ven en 0 {vdd_logic}
 vcb vcb 0 {vcb}
-* hold-cascode line: a diode-connected npn13G2 from VCC at 50 uA, as the bias cell drives it
-xqh vcc vcc vch 0 npn13G2 Nx=1
+* hold-cascode line: a diode-connected npn13G2 from VCC, as the bias cell drives it
+xqh vcc vcc vch 0 npn13G2 Nx=4
 ich vch 0 50u
 iref vcc vtb {iref}
 xqb vtb vtb tb 0 npn13G2 Nx=2

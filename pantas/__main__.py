@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import devices, hand, netlist, simulate, sizing, spec
+from . import devices, hand, netlist, simulate, sizing, soa, spec
 from .equations import bias, preamp, voltage_plan
 
 
@@ -12,6 +12,7 @@ def main(argv=None):
     render = commands.add_parser("render", help="write cell netlists from the sizing point")
     render.add_argument("--sizing", default=str(sizing.ROOT / "sizing" / "tha.toml"))
     render.add_argument("--out", default=str(sizing.ROOT / "cells"))
+    render.add_argument("--benches", help="folder for the generated benches (the soa bench of tha_sef)")
     render.add_argument("cells", nargs="*", default=sorted(netlist.CELLS))
     spa = commands.add_parser("spa", help="print the SPA's hand sizing beside the paper's figures")
     spa.add_argument("--main-tail-ma", type=float, default=1.6)
@@ -52,8 +53,14 @@ def main(argv=None):
         point = sizing.load(arguments.sizing)
         for cell in arguments.cells:
             print(netlist.write(cell, point, arguments.out))
+        if arguments.benches:
+            design = hand.design_from_point(point, spec.load(), devices.load())
+            path = Path(arguments.benches) / "sef_soa.sp"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(soa.deck_text(point, design))
+            print(path)
     except (sizing.SizingError, spec.SpecError, devices.DeviceError, simulate.SimulationError,
-            voltage_plan.PlanError, bias.BiasError) as error:
+            voltage_plan.PlanError, bias.BiasError, soa.SoaError) as error:
         print(f"pantas: {error}", file=sys.stderr)
         return 2
     return 0

@@ -509,6 +509,26 @@ class CornerFacts:
                               f"{self.leak_floor_a[row]:.3g} A")
         return value
 
+    def leak_span_v(self, temp_c=None):
+        """Least and greatest Vbe of the leakage table that the model reaches."""
+        voltages, _ = self._leak_points(temp_c)
+        return voltages[0], voltages[-1]
+
+    def leak_current_a(self, vbe_v, nx=1, temp_c=None):
+        """Collector current at a Vbe inside the leakage table, the inverse of vbe_leak_v."""
+        nx = self._nx(nx)
+        voltages, logs = self._leak_points(temp_c)
+        span = f"{voltages[0]:.4g} to {voltages[-1]:.4g} V"
+        return nx * math.exp(interpolate(voltages, logs, vbe_v, f"{self._where}: leakage current at Vbe = {vbe_v} V", span))
+
+    def _leak_points(self, temp_c):
+        row = self._temperature(temp_c)
+        points = [(v, math.log(a)) for v, a in zip(self._leak_vbe[row], self._leak_a) if not math.isnan(v)]
+        if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise DeviceError(f"{self._where}: the leakage table at {self.temps_c[row]:g} C is not a rising curve")
+        voltages, logs = zip(*points)
+        return list(voltages), list(logs)
+
     # npn13G2 against bias, at the corner's temperature
 
     def cbe_ff(self, vbe_v, nx=1):

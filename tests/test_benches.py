@@ -41,3 +41,13 @@ def test_drive_levels_follow_the_hand_point():
     low = round(bias["clock_high_below_vcc"] + bias["clock_swing"], 3)
     assert found["vckl"] == f"{{vdd-{low}}}"
 
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_hold_cascode_line_follows_the_hand_point(bench):
+    text = (ROOT / bench).read_text()
+    follower = re.search(r"(?m)^xqh vcc vcc vch 0 npn13G2 Nx=(\d+)$", text)
+    sink = re.search(r"(?m)^ich vch 0 (\S+)u$", text)
+    assert follower and sink, "no hold-cascode line"
+    assert int(follower[1]) == POINT["bias"]["hold_cascode_line_nx"]
+    assert float(sink[1]) * 1e-3 == pytest.approx(POINT["bias"]["hold_cascode_line"])

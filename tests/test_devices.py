@@ -156,6 +156,35 @@ def test_leakage_below_the_model_floor_fails():
         tt.vbe_leak_v(5e-11, temp_c=125)
 
 
+def test_leakage_current_inverts_the_leakage_vbe():
+    tt = FACTS.at("tt")
+    for current in (3e-12, 4.2e-9, 7e-7):
+        assert tt.leak_current_a(tt.vbe_leak_v(current)) == pytest.approx(current, rel=1e-9)
+    assert tt.leak_current_a(0.4825, nx=2) == pytest.approx(2e-9, rel=1e-3)
+    # a decade per 61 mV at 27 C, so 0.1 V more is 43 times the current, not twice or half
+    assert tt.leak_current_a(0.5825) / tt.leak_current_a(0.4825) == pytest.approx(43, rel=0.1)
+
+
+def test_leakage_current_outside_the_reached_table_fails():
+    tt = FACTS.at("tt")
+    low, high = tt.leak_span_v(temp_c=125)
+    assert (low, high) == (pytest.approx(0.1214), pytest.approx(0.5221))
+    with pytest.raises(devices.DeviceError, match="outside the table"):
+        tt.leak_current_a(low - 0.001, temp_c=125)
+    with pytest.raises(devices.DeviceError, match="outside the table"):
+        tt.leak_current_a(high + 0.001, temp_c=125)
+    with pytest.raises(devices.DeviceError, match="not a number"):
+        tt.leak_current_a(float("nan"))
+
+
+def test_leakage_table_that_falls_fails(tmp_path):
+    text = TEXT.replace("[0.2995, 0.3606, 0.4216, 0.4825,", "[0.2995, 0.3606, 0.4216, 0.4116,", 1)
+    assert text != TEXT
+    tt = devices.load(write(tmp_path, text)).at("tt")
+    with pytest.raises(devices.DeviceError, match="not a rising curve"):
+        tt.leak_current_a(0.45)
+
+
 # npn13G2 against hand figures
 
 def test_nx_scaling(sample):

@@ -18,8 +18,8 @@ def bench(tmp_path_factory):
     deck = deck.replace("\nop\n", "\nop\n"
                         "let vbe_track = v(x1.bp) - v(htp)\nlet vce_switch = v(htp) - v(x1.sp)\n"
                         "let vce_cascode = v(x1.sp) - v(x1.cp)\nlet vce_tail = v(x1.cp) - v(x1.tp)\n"
-                        "let base_hold = v(x2.bp)\nlet base_track = v(x1.bp)\nlet drawn_hold_switch = v(x1.bp) - v(x1.sp)\n"
-                        "print vbe_track vce_switch vce_cascode vce_tail base_hold base_track drawn_hold_switch\n")
+                        "let base_hold = v(x2.bp)\nlet base_track = v(x1.bp)\nlet hold_pair = v(x1.bp) - v(x1.sp)\n"
+                        "print vbe_track vce_switch vce_cascode vce_tail base_hold base_track hold_pair\n")
     return simulate.run(deck, tmp_path_factory.mktemp("sef"))
 
 
@@ -30,7 +30,7 @@ def test_voltage_plan_against_sef_bench(bench):
     assert nodes["H"] - nodes["S"] == pytest.approx(bench["vce_switch"], abs=0.01)
     assert nodes["S"] - nodes["TC"] == pytest.approx(bench["vce_cascode"], abs=0.02)
     assert nodes["TC"] - nodes["TE"] == pytest.approx(bench["vce_tail"], abs=0.02)
-    assert nodes["B"] - nodes["S"] == pytest.approx(bench["drawn_hold_switch"], abs=0.02)
+    assert nodes["B"] - nodes["S"] == pytest.approx(bench["hold_pair"], abs=0.02)
 
 
 def test_base_drop_against_sef_bench(bench):

@@ -370,11 +370,15 @@ def sef_nodes(op, mode, drive):
             n["CKP"], n["CKN"] = clocks["sef_high"], clocks["sef_low"]
             n["S"] = n["CKP"] - op.vbe(current / d.sef_switch_nx)
 
-            # the hold switch is off, so its cascode's emitter floats at the switch's off-current
-            off_ma = current * math.exp(-(n["CKP"] - n["CKN"]) / thermal_voltage_v(op.corner.temp_c))
+            # The hold switch is off, so its cascode carries the switch's off-current, read from the leakage
+            # table at the switch's own Vbe. A swing over the clock's Vt scale would miss it by 50 mV.
             nx = d.sef_hold_cascode_nx
-            off_a = min(max(off_ma * 1e-3, nx * 1e-12), nx * 1e-6)
-            n["K"] = op.line("sef_hold_cascode", mode) - op.facts.vbe_leak_v(off_a, nx)
+            off_vbe = n["CKN"] - n["S"]
+            table = op.facts
+            low, high = table.leak_span_v()
+            off_a = table.leak_current_a(min(max(off_vbe, low), high), d.sef_switch_nx)
+            off_a = min(max(off_a, nx * 1e-12), nx * 1e-6)
+            n["K"] = op.line("sef_hold_cascode", mode) - table.vbe_leak_v(off_a, nx)
         else:
             n["B"] = spa_load(op, "hold", 0) - op.ohm("sef_hold") * current * 1e-3
             n["H"] = hold_node(op, drive["held"])

@@ -10,12 +10,12 @@ On a fresh machine, the first two commands do everything; the other two regenera
 
 | command | what it does |
 |---|---|
-| `make` | makes the virtual environment, renders the cell netlists into cells/ and draws the layouts into build/gds |
+| `make` | makes the virtual environment, renders the cell netlists into cells/ and the generated benches into benches/, and draws the layouts into build/gds |
 | `make test` | renders, draws and computes the hand point afresh into build/, runs the tests (pytest), runs `signoff run signoff/tha.toml` (which compares the committed netlists and hand point with the fresh ones) and prints signoff/pending |
 | `make devices` | measures the devices on the kit's models with ngspice, one run per corner, and rewrites sizing/devices.toml |
 | `make hand` | computes the hand point of every cell from the specification and the device facts, and rewrites sizing/tha.toml and its report doc/hand_point.md |
 
-`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make pytest`, `make signoff`.
+`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the SEF cell's soa bench into benches/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make pytest`, `make signoff`.
 
 `.venv/bin/python -m pantas spa` prints the SPA's hand sizing (1.6 mA main tail and 147 ohm loads unless given) beside the paper's figures.
 
@@ -43,7 +43,7 @@ Every package listed in pyproject.toml is served by PyPI, so none was replaced. 
 | pantas/ | the tool: sizing, netlist rendering, simulation, equations, layout generators |
 | sizing/tha.toml | the sizing point |
 | cells/ | generated SPICE schematics, committed with their generator named in the first line |
-| benches/ | plain ngspice decks that sign-off runs |
+| benches/ | plain ngspice decks that sign-off runs; sef_soa.sp is generated, with its generator named in the first line |
 | signoff/ | configuration, locked limits, the pending list |
 | doc/ | design notes |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted bugs |

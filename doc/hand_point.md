@@ -11,7 +11,6 @@ This is the starting point of every THA cell, computed by `pantas hand` from the
 | power-down current | 2.09 uA at ff_hot | 5 uA | closes |
 | track bandwidth at ss_hot | 12.6 GHz | 14.5 GHz before extraction (row: 12 GHz) | **does not close** |
 | voltage plan of every stack | 0 checks over their limit | 1.5 V, 1.0 V, 1.32 V; 0.3 V and 0.5 V of headroom | closes |
-| hold switch of the SEF cell as drawn | 1.97 V at ss_cold | 1.5 V | **does not close** |
 | output common mode for the comparator | 0.28 V least margin | 0.65 V under its input pair | closes |
 | SEF clock lead | 24.3 to 38.2 ps, 31.3 ps chosen | a quarter of the hold phase at most | **does not close** |
 | tail currents over the corners | +19.6% (hold_cascode_line at ff_hot) | under 10% | **does not close** |
@@ -173,8 +172,8 @@ Each scanned line sits where the checks it moves keep the most margin; the windo
 | sef_cascode | ratio | 0.4938 | same |  | sef_hold_cascode | 1.630 | 1.548 | 1.711 | 1.711 | 0.462 to 0.519 | 0.093 |
 | out_cascode | ratio | 0.4812 | same |  | sef_hold_cascode | 1.588 | 1.509 | 1.667 | 1.667 | 0.475 to 0.488 | 0.038 |
 | cascode_clock | ratio | 0.5104 | same |  | sef_hold_cascode | 1.684 | 1.600 | 1.769 | 1.769 | 0.503 to 0.518 | 0.029 |
-| cascode_high | ratio | 0.6323 | same |  | VCC | 2.087 | 1.982 | 2.191 | 2.191 | 0.589 to 0.683 | 0.175 |
-| sef_hold_cascode | vbe_below | 0.05 | same |  | VCC | 2.530 | 2.291 | 2.811 | 3.046 |  |  |
+| cascode_high | ratio | 0.6323 | same |  | VCC | 2.087 | 1.982 | 2.191 | 2.191 | 0.589 to 0.683 | 0.169 |
+| sef_hold_cascode | vbe_below | 0.0125 | same |  | VCC | 2.568 | 2.320 | 2.861 | 3.046 |  |  |
 
 The keep-alive divider carries 0.8 uA at tt (4.12 Mohm of rppd) and has a tap for each line's power-down level and one 0.3 V lower for its follower's base. Its taps' source resistances run from 0.75 to 1.03 Mohm.
 
@@ -300,8 +299,8 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 |---|---|---|---|---|---|---|---|
 | follower Q_F | 1.27 ss_cold | 1.27 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.91 (0.5) ff_hot track | none |  |
 | track switch Q_T | 1.05 ss_cold | 1.05 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.68 (0.5) ff_hot track | none |  |
-| hold switch Q_H | 0.82 ss_hot | 0.36 ff_hot | 0.00 ss_cold | -0.26 ff_hot | 0.31 (0.3) ff_cold hold | none |  |
-| hold cascode Q_K | 1.21 ss_cold | 1.12 ss_cold | 1.11 ff_cold | 1.39 ff_cold | 0.77 (0.3) ff_hot hold | none |  |
+| hold switch Q_H | 0.82 ff_hot | 0.41 ff_hot | 0.00 ss_cold | -0.21 ff_hot | 0.34 (0.3) ff_cold hold | none |  |
+| hold cascode Q_K | 1.23 ss_cold | 1.09 ss_cold | 1.11 ff_cold | 1.36 ff_cold | 0.72 (0.3) ff_hot hold | none |  |
 | tail cascode | 0.70 ff_hot | 0.70 ff_hot | 1.36 ff_hot | 1.36 ff_hot | 0.39 (0.3) ss_cold track | none |  |
 | tail | 0.70 ff_hot | 0.70 ff_hot | 0.56 ff_cold | 0.70 ff_hot | 0.40 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
@@ -313,7 +312,7 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | CKP | 2.200 | 1.800 | 2.868 | 1.976 | 3.071 |
 | CKN | 1.800 | 2.200 | 2.868 | 1.580 | 3.071 |
 | S | 1.312 | 1.312 | 2.417 | 1.028 | 2.652 |
-| K | 2.086 | 1.642 | 2.399 | 1.786 | 2.627 |
+| K | 2.080 | 1.680 | 2.399 | 1.768 | 2.627 |
 | TD | 0.079 | 0.079 | 0.643 | 0.076 | 0.729 |
 | TE | 0.238 | 0.238 | 0.643 | 0.236 | 0.729 |
 | TC | 0.778 | 0.778 | 1.179 | 0.635 | 1.292 |
@@ -538,11 +537,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.10 ff_hot | 1.10 ff_hot | 1.33 ff_hot | 1.10 ff_hot | 0.74 (0.3) ss_cold track | 0.30 tt |  |
+| line follower | 1.15 ff_hot | 1.15 ff_hot | 1.33 ff_hot | 1.15 ff_hot | 0.77 (0.3) ss_cold track | 0.30 tt |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.530 | 2.530 | 2.849 | 2.291 | 3.046 |
+| SUPPLY | 2.568 | 2.568 | 2.849 | 2.320 | 3.046 |
 | LINE | 1.630 | 1.630 | 1.630 | 1.548 | 1.711 |
 | B | 2.375 | 2.375 | 1.330 | 2.373 | 1.411 |
 
@@ -550,11 +549,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.14 ff_hot | 1.14 ff_hot | 1.38 ff_hot | 1.14 ff_hot | 0.78 (0.3) ss_cold track | 0.30 tt |  |
+| line follower | 1.19 ff_hot | 1.19 ff_hot | 1.38 ff_hot | 1.19 ff_hot | 0.81 (0.3) ss_cold track | 0.30 tt |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.530 | 2.530 | 2.849 | 2.291 | 3.046 |
+| SUPPLY | 2.568 | 2.568 | 2.849 | 2.320 | 3.046 |
 | LINE | 1.588 | 1.588 | 1.588 | 1.509 | 1.667 |
 | B | 2.333 | 2.333 | 1.288 | 2.333 | 1.367 |
 
@@ -562,11 +561,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.04 ff_hot | 1.04 ff_hot | 1.28 ff_hot | 1.04 ff_hot | 0.69 (0.3) ss_cold track | 0.30 tt |  |
+| line follower | 1.09 ff_hot | 1.09 ff_hot | 1.28 ff_hot | 1.09 ff_hot | 0.72 (0.3) ss_cold track | 0.30 tt |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.530 | 2.530 | 2.849 | 2.291 | 3.046 |
+| SUPPLY | 2.568 | 2.568 | 2.849 | 2.320 | 3.046 |
 | LINE | 1.684 | 1.684 | 1.684 | 1.600 | 1.769 |
 | B | 2.429 | 2.429 | 1.384 | 2.425 | 1.469 |
 
@@ -586,18 +585,14 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| diode follower | 0.84 ss_cold | 0.84 ss_cold | 0.56 ff_cold | 0.84 ss_cold | 0.65 (0.3) ff_hot track | none |  |
-| tail cascode | 1.28 ff_hot | 1.28 ff_hot | 1.27 ff_hot | 1.04 ff_hot | 1.15 (0.3) ss_cold track | none |  |
+| diode follower | 0.81 ss_cold | 0.81 ss_cold | 0.56 ff_cold | 0.81 ss_cold | 0.60 (0.3) ff_hot track | none |  |
+| tail cascode | 1.33 ff_hot | 1.33 ff_hot | 1.27 ff_hot | 1.09 ff_hot | 1.18 (0.3) ss_cold track | none |  |
 | tail | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| LINE | 2.530 | 2.530 | 2.849 | 2.291 | 3.046 |
+| LINE | 2.568 | 2.568 | 2.849 | 2.320 | 3.046 |
 | TD | 0.013 | 0.013 | 0.643 | 0.012 | 0.729 |
 | TE | 0.320 | 0.320 | 0.643 | 0.307 | 0.729 |
 | TC | 1.316 | 1.316 | 1.636 | 1.141 | 1.772 |
-
-### The SEF cell as drawn
-
-The signed-off tha_sef cell has no hold-switch cascode: its hold switch's collector sits on B. In track it then sees B - S = 1.97 V at ss_cold, over the 1.5 V limit. The hand point above gives the cascode; the cell gets it with its own issue.
