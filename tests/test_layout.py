@@ -40,11 +40,11 @@ def shapes(path, layer):
 
 
 def test_sizing_change_redraws_layout(tmp_path):
-    done, out = draw(tmp_path, follower_nx=3, c_ff=2.0)
+    done, out = draw(tmp_path, follower_nx=3, hold_cascode_nx=2, c_ff=2.0)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    # four followers of 3 emitters, eight switches of 1, eight cascodes and tails of 2
-    assert len(shapes(out, EMITTER_WINDOW)) == 4 * 3 + 8 * 1 + 8 * 2
+    # four followers of 3 emitters, eight switches of 1, four hold cascodes of 2, eight cascodes and tails of 2
+    assert len(shapes(out, EMITTER_WINDOW)) == 4 * 3 + 8 * 1 + 4 * 2 + 8 * 2
     unit = sizing.sef(sizing.load())["c_hold_unit"]
     sides = sorted(set(shapes(out, MIM)))
     assert sides == [(2.0, 2.0), (unit, unit)]

@@ -94,13 +94,15 @@ def ptap(sheet, box):
 
 
 class Branch:
-    """One branch of one side: input resistor, follower, switch pair, cascode, tail, emitter resistor and
-    power-down switch, stacked in a column. x is the first emitter of the track switch."""
+    """One branch of one side: input resistor, follower, switch pair with the hold switch's cascode beside it,
+    cascode, tail, emitter resistor and power-down switch, stacked in a column. x is the first emitter of the
+    track switch."""
 
     def __init__(self, sheet, s, plan, x, label):
         self.sheet, self.s, self.plan, self.label = sheet, s, plan, label
         self.x_track = x
         self.x_hold = x - plan["switch_pitch"]
+        self.x_hold_cascode = self.x_hold - plan["hold_cascode_pitch"]
         self.x_follower = x - plan["follower_shift"]
         self.x_middle = (self.x_track + self.x_hold) / 2
         self.place()
@@ -110,6 +112,7 @@ class Branch:
         self.follower = npn(sheet, s["follower_nx"], self.x_follower, plan["follower"])
         self.track = npn(sheet, s["switch_nx"], self.x_track, plan["switch"])
         self.hold = npn(sheet, s["switch_nx"], self.x_hold, plan["switch"])
+        self.hold_cascode = npn(sheet, s["hold_cascode_nx"], self.x_hold_cascode, plan["switch"])
         wide = plan["wide_offset"]
         self.cascode = npn(sheet, s["cascode_nx"], self.x_middle - wide, plan["cascode"])
         self.tail = npn(sheet, s["tail_nx"], self.x_middle - wide, plan["tail"])
@@ -148,7 +151,7 @@ class Branch:
 
     def route_follower(self, lines):
         sheet, plan = self.sheet, self.plan
-        follower, hold, track = self.follower, self.hold, self.track
+        follower, hold_cascode, track = self.follower, self.hold_cascode, self.track
 
         # collector to VCC over the guard ring
         pad = self.collector_pad(follower)
@@ -166,9 +169,9 @@ class Branch:
         sheet.stack(Box(tap.left, line_y - SIGNAL / 2, tap.right, line_y + SIGNAL / 2), "Metal1", "Metal2")
         bottom = self.input["bottom"]
         sheet.stack(bottom.grown(-0.05, 0), "Metal1", "Metal2", pad=Box(bottom.left, line_y - POWER / 2, bottom.right, line_y + POWER / 2))
-        x = hold["C"].centre[0]
+        x = hold_cascode["C"].centre[0]
         sheet.rect("Metal2", Box(x, line_y - SIGNAL / 2, tap.right, line_y + SIGNAL / 2))
-        pad = self.collector_pad(hold)
+        pad = self.collector_pad(hold_cascode)
         sheet.rect("Metal1", pad)
         sheet.stack(pad.grown(-0.05, -0.3).moved(0, 0.25), "Metal1", "Metal2")
         sheet.rect("Metal2", Box(x - POWER / 2, pad.top - 1.0, x + POWER / 2, line_y))
@@ -194,11 +197,24 @@ class Branch:
 
     def route_switches(self, lines):
         sheet, plan = self.sheet, self.plan
-        hold, track, cascode = self.hold, self.track, self.cascode
+        hold, track, cascode, hold_cascode = self.hold, self.track, self.cascode, self.hold_cascode
 
-        # bases to the clock lines
+        # bases to the clock lines and VCH
         self.base_drop(track, lines["CKP"].centre[1])
         self.base_drop(hold, lines["CKN"].centre[1])
+        self.base_drop(hold_cascode, lines["VCH"].centre[1])
+
+        # Node K on Metal3, from the hold cascode's emitter along the emitter row and up onto the hold switch's
+        # collector. It passes over the switch emitters rather than over the cascode's collector, which is B.
+        e = hold_cascode["E"]
+        x = e.centre[0]
+        start = sheet.stack(Box(x - POWER / 2, e.bottom + 0.1, x + POWER / 2, e.top - 0.1), "Metal2", "Metal3")
+        pad = self.collector_pad(hold)
+        sheet.rect("Metal1", pad)
+        x_hold = hold["C"].centre[0]
+        landing = sheet.stack(Box(x_hold - POWER / 2, pad.bottom + 0.3, x_hold + POWER / 2, pad.top - 0.05), "Metal1", "Metal3")
+        sheet.rect("Metal3", Box(start.left, start.bottom, landing.right, start.top))
+        sheet.rect("Metal3", Box(landing.left, start.bottom, landing.right, landing.top))
 
         # joined emitters, then Metal3 down to the cascode's collector
         sheet.rect("Metal2", Box(hold["E"].left, hold["E"].bottom, track["E"].right, track["E"].top))
@@ -423,6 +439,7 @@ def plan_rows(s, layout):
     probe = layout.create_cell("probe")
     trial = Sheet(layout, probe)
     single = npn(trial, s["switch_nx"], 0, 0)
+    hold_cascode = npn(trial, s["hold_cascode_nx"], 0, 0)
     wide = npn(trial, s["cascode_nx"], 0, 0)
     follower = npn(trial, s["follower_nx"], 0, 0)
     unit = cmim(trial, s["c_hold_unit"], 0, 0)
@@ -435,6 +452,7 @@ def plan_rows(s, layout):
 
     ring = single["ring"]
     plan = {"switch_pitch": snap(ring.width + 0.4), "switch_active": switch["active"].width}
+    plan["hold_cascode_pitch"] = snap(hold_cascode["ring"].right - ring.left + 0.4)
     plan["follower_shift"] = snap((follower["ring"].left + follower["ring"].right) / 2 - (ring.left + ring.right) / 2)
     plan["wide_offset"] = snap((wide["ring"].left + wide["ring"].right) / 2)
     plan["base_line"] = snap(follower["ring"].bottom + 0.25)
@@ -444,7 +462,8 @@ def plan_rows(s, layout):
     guard = GUARD_GAP + GUARD_WIDTH + GUARD_IMPLANT
     plan["guard_reach"] = snap(follower["ring"].right - plan["follower_shift"] + guard)
     guard_left = follower["ring"].left - plan["follower_shift"] - guard
-    left = min(-plan["switch_pitch"] + ring.left - NPN_IMPLANT, guard_left - EXT_GAP - s["r_hold_w"] - 2 * RPPD_BLOCK)
+    x_hold_cascode = -plan["switch_pitch"] - plan["hold_cascode_pitch"]
+    left = min(x_hold_cascode + hold_cascode["ring"].left - NPN_IMPLANT, guard_left - EXT_GAP - s["r_hold_w"] - 2 * RPPD_BLOCK)
     plan["column_pitch"] = snap(plan["guard_reach"] - left + COLUMN_GAP)
 
     # rows, from the switch pair, whose collectors reach TopMetal2 level with the first array row
@@ -536,7 +555,7 @@ def side(sheet, s, plan, array, lines, names, other_input):
     # ground rail: substrate ties under it, and down from the array's grounded plates
     rail = lines["GND"]
     for branch in (principal, stabilising):
-        tie = Box(branch.x_hold - 3.0, rail.bottom + 0.1, branch.x_track + 3.0, rail.top - 0.1)
+        tie = Box(branch.x_hold_cascode - 3.0, rail.bottom + 0.1, branch.x_track + 3.0, rail.top - 0.1)
         ptap(sheet, tie)
     for x in (array.x(-1), array.x(0)):
         sheet.stack(Box(x - 0.8, rail.bottom + 0.05, x + 0.8, rail.top - 0.05), "Metal1", "Metal5")
@@ -553,6 +572,7 @@ def lines_for(plan, array):
         "VCC": line(top + RAIL / 2, RAIL),
         "CKP": line(plan["switch"] - 1.8),
         "CKN": line(plan["switch"] - 2.6),
+        "VCH": line(plan["switch"] - 3.4),
         "VCB": line(plan["cascode"] - 1.8),
         "VTB": line(plan["tail"] - 1.8),
         "EN": line(plan["power_switch"] - 1.3),
@@ -579,7 +599,7 @@ def main(sizing_path, out_path):
     names = {"P": {"QF": "QFP", "QG": "QGP", "H": "HP"}, "N": {"QF": "QFN", "QG": "QGN", "H": "HN"}}
     for letter, other, drawn in (("P", "N", sheet), ("N", "P", sheet.mirrored())):
         principal, stabilising, feed_x = side(drawn, s, plan, array, dict(lines, IN=inputs[letter]), names[letter], inputs[other])
-        left = stabilising.x_hold - 4.0
+        left = stabilising.x_hold_cascode - 4.0
         for name, box in lines.items():
             drawn.rect("Metal1" if name == "GND" else "Metal2", Box(left, box.bottom, 0, box.top))
 

@@ -60,17 +60,17 @@ The bench benches/sef.sp holds one copy of the cell in track and one in hold, dr
 
 A hand calculation gives the feedthrough as |C_be - C_FF| over the total held-node capacitance. Without C_FF it is C_be / (C_H + C_be), -26.4 dB at the hold point, against -26.6 dB simulated. With C_FF on the wrong polarity it is (C_be + C_FF) / (C_H + C_be + C_FF), -20.8 dB, against -21.1 dB simulated. The small difference is the track switch's collector capacitance, which the hand figure leaves out. tests/test_feedforward.py repeats both comparisons within 1 dB.
 
-The schematic figures come from `signoff sim signoff/tha.toml sef --schematic`, the extracted ones from `signoff run signoff/tha.toml` (its spec/values.csv) on the layout of this sizing, with Magic's RC extraction. The limit is -30 dB.
+The schematic figures come from `signoff sim signoff/tha.toml sef --corner NAME --schematic`, the extracted ones from the same command without --schematic, on the layout of this sizing with the hold-switch cascodes, with Magic's RC extraction. The limit is -30 dB.
 
 | corner | hand (dB) | schematic (dB) | extracted (dB) |
 |---|---|---|---|
-| tt | -80.1 | -61.0 | -55.6 |
-| ss_hot | -51.4 | -49.5 | -48.3 |
-| ss_cold | -51.0 | -51.2 | -49.0 |
-| ff_hot | -49.8 | -50.4 | -57.4 |
-| ff_cold | -50.1 | -51.5 | -61.1 |
-| skew_cap_low | -37.8 | -38.0 | -38.4 |
-| skew_cap_high | -39.5 | -39.8 | -42.4 |
+| tt | -80.1 | -60.8 | -57.8 |
+| ss_hot | -51.4 | -49.1 | -48.9 |
+| ss_cold | -51.0 | -51.2 | -50.1 |
+| ff_hot | -49.8 | -50.5 | -55.1 |
+| ff_cold | -50.1 | -51.5 | -57.5 |
+| skew_cap_low | -37.8 | -37.9 | -38.7 |
+| skew_cap_high | -39.5 | -39.9 | -42.0 |
 
 The hand column is the residual |C_be - C_FF| at each corner's hold point from doc/hand_point.md; at tt C_FF was sized to cancel C_be, so only the simulation sees what is left. The skew corners set the margin, since C_FF and C_be move apart there. About 0.4 fF of coupling between H and B remains inside the npn13G2 PCell, between the emitter strip and the base bar, and the schematic does not have it. It moves the balance towards skew_cap_low, so a slightly larger C_FF would even out the two skew corners.
 
@@ -78,9 +78,9 @@ The planted fault tests/faults/feedforward_same_polarity.patch wires each C_FF t
 
 ## Layout
 
-The layout is drawn by pantas/layout/sef.py with the kit's SG13_dev PCells from the same sizing file, into build/gds/tha_sef.gds (`make layout`). It measures 7456 um2.
+The layout is drawn by pantas/layout/sef.py with the kit's SG13_dev PCells from the same sizing file, into build/gds/tha_sef.gds (`make layout`). It measures 157.5 um by 57.0 um, 8984 um2.
 
-Each side has two columns, the principal branch next to the capacitor array and the stabilisation branch outside it. A column stacks, from VCC down, the follower with R_H beside it, the switch pair, the cascode, the tail, R_E and the power-down switch, with the clock and bias lines running across under each row. Side N is the mirror image of side P, except at four places where the two sides' wires must cross: the C_H links at the array's centre corner, the C_H2 top-plate links above the first core row, the C_H2 bottom-plate runs (SP on Metal4, SN on Metal3, of equal length), and the input lines, which cross the centre at different heights (INN has 4.5 um more wire).
+Each side has two columns, the principal branch next to the capacitor array and the stabilisation branch outside it. A column stacks, from VCC down, the follower with R_H beside it, the switch row, the cascode, the tail, R_E and the power-down switch, with the clock and bias lines running across under each row. The switch row holds, from the outside in, the hold switch's cascode Q_K (Q_L in the stabilisation branch), the hold switch and the track switch. Q_K's collector rises to the base line of the follower, which the hold switch's collector did before, and node K runs on Metal3 from Q_K's emitter along the emitter row and up onto the hold switch's collector, one switch pitch (6.7 um) across and clear of B. VCH runs on Metal2 under CKN. Q_K keeps the column outside the follower's guard ring but widens it from 15.7 um to 22.4 um, and the cell from 130.7 um to 157.5 um. Side N is the mirror image of side P, except at four places where the two sides' wires must cross: the C_H links at the array's centre corner, the C_H2 top-plate links above the first core row, the C_H2 bottom-plate runs (SP on Metal4, SN on Metal3, of equal length), and the input lines, which cross the centre at different heights (INN has 4.5 um more wire).
 
 C_H and C_H2 of both sides share one array of 6 by 6 MIM units at 9 um pitch. The 4 by 4 core holds each capacitor once in every row and column (rows ACBD, CADB, BDAC, DBCA with A = CHP, B = CJP, C = CJN, D = CHN), and the outer ring holds dummy units with both plates on GND, which LVS drops.
 
@@ -90,10 +90,10 @@ The hold node leaves the follower's emitter straight up on TopMetal1 and runs to
 |---|---|
 | INP, INN | Metal3 |
 | HP, HN | TopMetal2 |
-| CKP, CKN, VCB, VTB, EN, VCC | Metal2 |
+| CKP, CKN, VCH, VCB, VTB, EN, VCC | Metal2 |
 | GND | Metal1 |
 
-Sign-off (`signoff run signoff/tha.toml`) passes DRC (kit KLayout deck, 12 s), LVS (Magic and netgen, 2 s) and extraction (274 fF of wiring, 3 s) for this cell.
+Sign-off (`signoff run signoff/tha.toml`) passes DRC (kit KLayout deck, 14 s), LVS (Magic and netgen, 2 s) and extraction (324 fF of wiring, 4 s) for this cell.
 
 ## Run time after extraction
 
