@@ -23,7 +23,7 @@ The hand figures are from ``pantas hand`` on the committed device facts (doc/han
      - With every current off, follower emitters rise to a leakage Vbe below VCC and a plain tail under them sees 1.6 to 2.1 V.
      - high
      - Every current source under a follower or a pair is a tail HBT with a cascode, each cascode line at one level in both modes where one level serves. The voltage plan has a power-down column with each Vbe at the stack's leakage current, and an entry column with the lines still at their operating levels.
-     - Hand voltage plan, every stack at every corner (tests/test_voltage_plan.py): worst power-down Vce 1.47 V (CML1's tail cascode, ff_hot) and 1.47 V at power-down entry (the SPA's main tail, ff_hot); output follower tail cascode 1.32 V, SEF tail cascode 1.36 V. The soa bench is not built (tha:spec:hbt_vce in signoff/pending).
+     - Hand voltage plan, every stack at every corner (tests/test_voltage_plan.py): worst power-down Vce 1.47 V (CML1's tail cascode, ff_hot) and 1.47 V at power-down entry (the SPA's main tail, ff_hot); output follower tail cascode 1.32 V, SEF tail cascode 1.36 V. The SEF cell's own soa bench gives 1.37 V at most after extraction (its tail cascode with the clock path asleep, ff_hot; rows sef_hbt_vce, sef_hbt_vbe_reverse and sef_lv_mos_voltage). The THA's soa bench is not built (tha:spec:hbt_vce in signoff/pending).
    * - R2
      - The hold-mode base drop I_SEF R_L of 0.18 V cannot cut Q_F off at the lowest sample.
      - high
@@ -112,3 +112,26 @@ Second review
      - case5_clock_common_mode_cold.sp, ss_cold: a sine biased like the input (VCC - 1.1 V) leaves the first CML pair's emitters 0.053 V above its tail's emitter, and its current falls by 24%. case5_clock_common_mode_hot.sp, ff_hot: a CML source at VCC - 0.25 V puts 1.72 V on the first CML stage's plain tail in operation, and 2.08 V if the clock runs while the path sleeps. With plain tails the range that works is VCC - 1.01 V to VCC - 0.47 V, or to VCC - 0.84 V if the clock may run during sleep.
      - The port table gives the clock common mode against VCC and the coupling. The clock input stage is designed for that range at ss_cold and ff_hot, with cascoded tails where it sees VCC in sleep, and the sample and wake benches run at both ends of the range. The AC-coupled case was not simulated.
      - holds, and the CML source fails too; clock path not built, listed in signoff/pending
+
+Simulation check of the revised plan
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and status
+   * - F1
+     - The hold switch is off in track with its collector on B and its emitter on S, so it sees B - S, over 1.5 V at every corner, and so does its copy in the stabilisation branch.
+     - high
+     - Each hold switch reaches B through its own cascode (Q_K, Q_L, npn13G2 Nx = 1) whose base is the new port VCH, a Vbe at 12.5 uA per emitter below VCC from a diode-connected follower of Nx = 4 at 50 uA. The voltage plan takes K from the hold switch's off current in track and from I_SEF in hold. The layout has the cascodes in each branch's switch row, mirrored, outside the followers' guard rings.
+     - The SEF cell's soa bench (benches/sef_soa.sp, rows sef_hbt_vce, sef_hbt_vbe_reverse, sef_lv_mos_voltage), seven corners, extracted: hold switch 0.82 V in track and 0.94 V in power-down at most, against 1.97 V and 1.66 V for the first cell on the schematic; hold cascode 1.24 V at most; every device 1.37 V at most. The planted fault hold_cascode_shorted gives 1.64 to 1.97 V and is caught. tests/test_soa.py compares the bench's track point with the voltage plan within 50 mV. Met.
+   * - F2
+     - The cascode's Vce is the hold node (or output) less its line whether or not its tail conducts, so a two-level cascode line cannot follow power-down entry. The SEF's tail cascode line was fixed at 1.65 V and reached 1.63 V in sleep at ff_hot.
+     - high
+     - VCB sits at one level, 0.4938 VCC, in both modes, and VCH stays a Vbe below VCC in operation and rises to a leakage Vbe below it in power-down, which only lowers its cascodes' stress.
+     - The SEF's soa bench in power-down with the clock held each way and with the clock path asleep: tail cascode 1.37 V at ff_hot, extracted. Power-down entry itself is the THA's row hbt_vce_sleep_entry, whose bench waits for the whole block and its bias cell (tha:spec:hbt_vce_sleep_entry in signoff/pending); the hand plan's entry column gives the SEF's tail cascode 1.36 V and the hold cascode 1.36 V at ff_cold.
