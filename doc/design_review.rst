@@ -129,7 +129,7 @@ Simulation check of the revised plan
      - The hold switch is off in track with its collector on B and its emitter on S, so it sees B - S, over 1.5 V at every corner, and so does its copy in the stabilisation branch.
      - high
      - Each hold switch reaches B through its own cascode (Q_K, Q_L, npn13G2 Nx = 1) whose base is the new port VCH, a Vbe at 12.5 uA per emitter below VCC from a diode-connected follower of Nx = 4 at 50 uA. The voltage plan takes K from the hold switch's off current in track and from I_SEF in hold. The layout has the cascodes in each branch's switch row, mirrored, outside the followers' guard rings.
-     - The SEF cell's soa bench (benches/sef_soa.sp, rows sef_hbt_vce, sef_hbt_vbe_reverse, sef_lv_mos_voltage), seven corners, extracted: hold switch 0.82 V in track and 0.94 V in power-down at most, against 1.97 V and 1.66 V for the first cell on the schematic; hold cascode 1.24 V at most; every device 1.37 V at most. The planted fault hold_cascode_shorted gives 1.64 to 1.97 V and is caught. tests/test_soa.py compares the bench's track point with the voltage plan within 50 mV. Met.
+     - The SEF cell's soa bench (benches/sef_soa.sp, rows sef_hbt_vce, sef_hbt_vbe_reverse, sef_lv_mos_voltage), seven corners, extracted: hold switch 0.82 V in track and 0.93 V in power-down at most, against 1.97 V and 1.67 V for the first cell on the schematic; hold cascode 1.24 V at most; every device 1.37 V at most. The planted fault hold_cascode_shorted gives 1.64 to 1.97 V and is caught. tests/test_soa.py compares the bench's track point with the voltage plan within 50 mV. Met.
    * - F2
      - The cascode's Vce is the hold node (or output) less its line whether or not its tail conducts, so a two-level cascode line cannot follow power-down entry. The SEF's tail cascode line was fixed at 1.65 V and reached 1.63 V in sleep at ff_hot.
      - high

@@ -86,7 +86,7 @@ The hand drop counts the SPA's own current in R_L, which this bench's ideal sour
 
 ## Safe operating area
 
-benches/sef_soa.sp is written by `pantas render --benches` (pantas/soa.py) from the hand point. It holds seven copies of the cell at their operating points: track with the full-scale input each way (xtp, xtn), hold with the SPA silenced and each hold node held at a full-scale sample through 10 Mohm (xhp, xhn), and power-down with the SPA asleep, once with the clock held each way at its operating levels (xst, xsh) and once with the clock path asleep (xsa). The inputs see R_L from VCC with the SPA's current at the full-scale input. The lines are driven as the bias cell will drive them: VCH by a diode-connected follower over a cascoded, switched tail, the SEF clock through F2 from stand-ins of CML2's loads, VCB and the cascode lines by sources at one level in both modes, and VTB by the replica in operation and 0.3313 VCC asleep. The deck prints every node of every copy to a file, and `python -m pantas.soa`, run by signoff after each run, prints the largest collector-emitter voltage, reverse base-emitter voltage and lv device voltage. Three rows of signoff/tha.toml hold them at the specification's limits at seven corners on the extracted netlist. The reverse base-emitter figure is negative where every junction is forward-biased, and the bench lists it as printed so.
+benches/sef_soa.sp is written by `pantas render --benches` (pantas/soa.py) from the hand point. It holds seven copies of the cell at their operating points: track with the full-scale input each way (xtp, xtn), hold with the SPA silenced and each hold node held at a full-scale sample through 10 Mohm (xhp, xhn), and power-down with the SPA asleep, once with the clock held each way at its operating levels (xst, xsh) and once with the clock path asleep (xsa). The inputs see R_L from VCC with the SPA's current at the full-scale input. The lines are driven as the bias cell will drive them: VCH by a diode-connected follower over a cascoded, switched tail, the SEF clock through F2 from stand-ins of CML2's loads, VCB and the cascode lines by sources at one level in both modes, and VTB by the replica in operation and 0.3313 VCC asleep. The deck prints every node of every copy to a file, and `python -m pantas.soa`, run by signoff after each run, prints the largest collector-emitter voltage, reverse base-emitter voltage and lv device voltage. Three rows of signoff/tha.toml hold them at the specification's limits at seven corners on the extracted netlist. The reverse base-emitter figure is negative where every junction is forward-biased, and the bench lists it as printed so. In power-down every current is off and the copies' nodes are set by leakage alone. On one of five extractions of the same layout the operating point at ss_hot did not converge, so the deck puts 1e13 ohm from every node to ground (ngspice's rshunt). Over the five extractions and seven corners this moved the figures by 2 mV at most, except the reverse base-emitter figure at ss_cold (-0.055 V to -0.085 V), which pA of leakage sets.
 
 | row | limit | worst, extracted | where |
 |---|---|---|---|
@@ -102,16 +102,16 @@ The table gives the largest collector-emitter voltage of each device class in ea
 |---|---|---|---|---|
 | follower | track | 1.30 V (ss_cold) | 1.30 V (ss_cold) | 1.30 V (ss_cold) |
 | follower | hold | 1.30 V (ss_cold) | 1.30 V (ss_cold) | 1.29 V (ss_cold) |
-| follower | power-down | 0.53 V (ff_cold) | 0.53 V (ff_cold) | 0.53 V (ff_cold) |
+| follower | power-down | 0.54 V (ff_cold) | 0.54 V (ff_cold) | 0.54 V (ff_cold) |
 | track switch | track | 1.06 V (ss_cold) | 1.06 V (ss_cold) | 1.06 V (ss_cold) |
 | track switch | hold | 1.05 V (ss_cold) | 1.06 V (ss_cold) | 1.06 V (ss_cold) |
 | track switch | power-down | 1.24 V (ff_hot) | 1.24 V (ff_hot) | 1.24 V (ff_hot) |
 | hold switch | track | **1.97 V (ss_cold)** | 0.82 V (ss_hot) | 0.82 V (ss_hot) |
 | hold switch | hold | 1.42 V (ff_cold) | 0.40 V (ss_hot) | 0.41 V (ss_hot) |
-| hold switch | power-down | **1.66 V (ff_cold)** | 0.93 V (ss_hot) | 0.94 V (ss_hot) |
+| hold switch | power-down | **1.67 V (ss_cold)** | 0.93 V (ss_hot) | 0.93 V (ss_hot) |
 | hold cascode | track | none | 1.25 V (ff_cold) | 1.24 V (ff_cold) |
 | hold cascode | hold | none | 1.11 V (ff_cold) | 1.13 V (ff_cold) |
-| hold cascode | power-down | none | 1.04 V (ff_cold) | 1.04 V (ff_cold) |
+| hold cascode | power-down | none | 1.06 V (ff_cold) | 1.06 V (ff_cold) |
 | tail cascode | track | 0.73 V (ff_hot) | 0.73 V (ff_hot) | 0.73 V (ff_hot) |
 | tail cascode | hold | 0.73 V (ff_hot) | 0.72 V (ff_hot) | 0.73 V (ff_hot) |
 | tail cascode | power-down | 1.38 V (ff_hot) | 1.37 V (ff_hot) | 1.37 V (ff_hot) |
@@ -120,7 +120,7 @@ The table gives the largest collector-emitter voltage of each device class in ea
 | tail | power-down | 0.56 V (ff_hot) | 0.56 V (ff_hot) | 0.56 V (ff_hot) |
 | power-down switch | track | 1.26 V (ff_hot) | 1.26 V (ff_hot) | 1.26 V (ff_hot) |
 | power-down switch | hold | 1.26 V (ff_hot) | 1.26 V (ff_hot) | 1.26 V (ff_hot) |
-| power-down switch | power-down | 0.84 V (ss_cold) | 0.84 V (ss_cold) | 0.87 V (ss_cold) |
+| power-down switch | power-down | 0.76 V (ff_hot) | 0.76 V (ff_hot) | 0.76 V (ff_hot) |
 
 The least collector-emitter voltage of a conducting device in hold is Q_H's, 0.32 V at ff_cold on the schematic, just over the voltage plan's 0.3 V rule, and Q_K keeps at least 0.77 V (ss_hot). The tail and its cascode keep 0.37 V at ss_cold in track.
 
