@@ -14,7 +14,6 @@ import jinja2
 from . import netlist, sizing
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-DECK = sizing.ROOT / "benches" / "sef_soa.sp"
 CELL = sizing.ROOT / "cells" / "tha_sef.spice"
 NODES = "soa_nodes.txt"
 
@@ -88,21 +87,29 @@ def deck_text(point, design):
     load = {p: round(main * (1 + p * design.steer_main) + aux * (1 - p * design.steer_aux), 4) for p in (-1, 0, 1)}
     r_load = design.resistors["spa_load"]
 
-    instances = [Instance("xtp", ("iptp", "intp", "htpp", "htpn", "ckh", "ckl", "vch", "vcb", "vtb", "en", "vcc", "0")),
-                 Instance("xtn", ("iptn", "intn", "htnp", "htnn", "ckh", "ckl", "vch", "vcb", "vtb", "en", "vcc", "0")),
-                 Instance("xhp", ("iphp", "inhp", "hhpp", "hhpn", "ckl", "ckh", "vch", "vcb", "vtb", "en", "vcc", "0")),
-                 Instance("xhn", ("iphn", "inhn", "hhnp", "hhnn", "ckl", "ckh", "vch", "vcb", "vtb", "en", "vcc", "0")),
-                 Instance("xst", ("ipst", "inst", "hstp", "hstn", "ckh", "ckl", "vchs", "vcb", "vtbs", "0", "vcc", "0")),
-                 Instance("xsh", ("ipsh", "insh", "hshp", "hshn", "ckl", "ckh", "vchs", "vcb", "vtbs", "0", "vcc", "0")),
-                 Instance("xsa", ("ipsa", "insa", "hsap", "hsan", "cks", "cks", "vchs", "vcb", "vtbs", "0", "vcc", "0"))]
+    # each copy's nets by port; the clock and lines differ by mode
+    common = {"VCB": "vcb", "VCC": "vcc", "GND": "0"}
+    awake = dict(common, VCH="vch", VTB="vtb", EN="en")
+    asleep = dict(common, VCH="vchs", VTB="vtbs", EN="0")
+    track, held = {"CKP": "ckh", "CKN": "ckl"}, {"CKP": "ckl", "CKN": "ckh"}
+    copies = [("xtp", "iptp", "intp", "htpp", "htpn", awake, track), ("xtn", "iptn", "intn", "htnp", "htnn", awake, track),
+              ("xhp", "iphp", "inhp", "hhpp", "hhpn", awake, held), ("xhn", "iphn", "inhn", "hhnp", "hhnn", awake, held),
+              ("xst", "ipst", "inst", "hstp", "hstn", asleep, track), ("xsh", "ipsh", "insh", "hshp", "hshn", asleep, held),
+              ("xsa", "ipsa", "insa", "hsap", "hsan", asleep, {"CKP": "cks", "CKN": "cks"})]
+    cell = netlist.render("tha_sef", point)
+    ports, _ = cell_netlist(cell)
+    instances = []
+    for name, inp, inn, hp, hn, bias_nets, clock in copies:
+        nets = dict(bias_nets, **clock, INP=inp, INN=inn, HP=hp, HN=hn)
+        if set(nets) != set(ports):
+            raise SoaError(f"soa deck: copy {name} drives {sorted(nets)}, but tha_sef has ports {ports}")
+        instances.append(Instance(name, tuple(nets[port] for port in ports)))
     # input node, SPA current in mA (none when asleep)
     inputs = [("iptp", load[1]), ("intp", load[-1]), ("iptn", load[-1]), ("intn", load[1])]
     inputs += [(name, load[0]) for name in ("iphp", "inhp", "iphn", "inhn")]
     inputs += [(name, None) for name in ("ipst", "inst", "ipsh", "insh", "ipsa", "insa")]
     holds = [("hhpp", "htpp"), ("hhpn", "htpn"), ("hhnp", "htnp"), ("hhnn", "htnn")]
 
-    cell = netlist.render("tha_sef", point)
-    ports, _ = cell_netlist(cell)
     nodes = []
     for instance in instances:
         for net in sorted(cell_nets(cell)):
@@ -122,8 +129,8 @@ def deck_text(point, design):
     return environment.get_template("sef_soa.sp.j2").render(
         s=s, levels=levels, cml=cml,
         r_load={"w": 4.0, "l": sizing.rppd_length(r_load, 4.0)}, inputs=inputs, holds=holds, instances=instances,
-        line=tail_stand_in(design.tails["hold_cascode_line"]), line_nx=design.hold_cascode_line_nx, clock=tail_stand_in(design.tails["clock_f2"]),
-        nodes=nodes)
+        line=tail_stand_in(design.tails["hold_cascode_line"]), line_nx=design.hold_cascode_line_nx,
+        clock=tail_stand_in(design.tails["clock_f2"]), nodes=nodes)
 
 
 # Reader
@@ -235,8 +242,8 @@ def stresses(cell_text, deck, nodes):
     return found
 
 
-def worst(found, figure, key=None):
-    chosen = [stress for stress in found if stress.figure == figure and (key is None or key(stress))]
+def worst(found, figure):
+    chosen = [stress for stress in found if stress.figure == figure]
     if not chosen:
         raise SoaError(f"no device gives {figure}")
     return max(chosen, key=lambda stress: stress.volts)

@@ -198,3 +198,21 @@ def test_post_step_prints_the_figures(tmp_path, capsys):
     printed.write_text("".join(f"{name} = {value}\n" for name, value in nodes().items()))
     assert soa.main(["--cell", str(cell), str(deck), str(printed)]) == 0
     assert "vce_max_v = 1.8000" in capsys.readouterr().out
+
+
+def test_deck_wires_each_copy_by_port_name(monkeypatch):
+    cell = netlist.render("tha_sef", POINT)
+    reordered = cell.replace(" CKP CKN VCH VCB ", " VCB VCH CKN CKP ")
+    assert reordered != cell
+    monkeypatch.setattr(soa.netlist, "render", lambda name, point: reordered)
+    ports = soa.cell_netlist(reordered)[0]
+    for instance in soa.deck_instances(soa.deck_text(POINT, DESIGN)):
+        nets = dict(zip(ports, instance.nets))
+        assert nets["VCH"] in ("vch", "vchs") and nets["VCB"] == "vcb", instance.name
+
+
+def test_deck_refuses_a_port_it_does_not_drive(monkeypatch):
+    cell = netlist.render("tha_sef", POINT).replace(" EN VCC GND", " EN VCC GND VEE")
+    monkeypatch.setattr(soa.netlist, "render", lambda name, point: cell)
+    with pytest.raises(soa.SoaError, match="copy xtp drives"):
+        soa.deck_text(POINT, DESIGN)
