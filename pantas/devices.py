@@ -9,7 +9,6 @@ import bisect
 import math
 import os
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -406,14 +405,7 @@ def write(tables, path=FACTS):
 
 def read_tables(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DeviceError(f"device facts {path}: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceError(f"device facts {path}: {error}") from None
+    data = spec.read_toml(path, DeviceError, "device facts")
     corners = data.get("corner")
     if not isinstance(corners, dict) or not corners:
         raise DeviceError(f"device facts {path}: no [corner.*] tables")

@@ -1,8 +1,9 @@
 """The sizing point and the device sizes that follow from it."""
 
 import math
-import tomllib
 from pathlib import Path
+
+from . import spec
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
@@ -29,15 +30,7 @@ def snap(value):
 
 
 def load(path=ROOT / "sizing" / "tha.toml"):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"sizing file {path}: {error.strerror}") from None
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"sizing file {path}: {error}") from None
+    return spec.read_toml(path, SizingError, "sizing file")
 
 
 def need(table, key, where):

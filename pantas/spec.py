@@ -100,14 +100,20 @@ def _choice(table, key, choices, where, default=None):
     return value
 
 
-def load(path=LIMITS):
+def read_toml(path, error, what):
+    """A TOML file's tables; an unreadable or garbled file raises error, naming what the file is."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SpecError(f"limits file {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"limits file {path}: {error}") from None
+        return tomllib.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{what} {path}: {failure.strerror}") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{what} {path}: {failure}") from None
+
+
+def load(path=LIMITS):
+    path = Path(path)
+    data = read_toml(path, SpecError, "limits file")
 
     corners = []
     for index, table in enumerate(data.get("corner", [])):
