@@ -41,11 +41,11 @@ C_FF equals C_be of Q_F at the hold point. With a sample at the common mode, Q_F
 
 ## The hold-switch stack
 
-Without its cascode the hold switch is off in track with its collector on B, one Vbe above H, and its emitter on S, one Vbe below the clock, so it sees B - S. In the first cell that was 1.64 to 1.97 V over the corners against the 1.5 V limit. Raising the clock does not help, because the hold switch's Vce less the track switch's is Q_F's Vbe plus the signal swing, and at ss_cold the track switch would be left with about 0.28 V.
+Without its cascode the hold switch is off in track with its collector on B, one Vbe above H, and its emitter on S, one Vbe below the clock, so it sees B - S. In the first cell that was 1.64 to 1.97 V over the corners against the 1.5 V limit (the planted fault hold_cascode_shorted, which puts it back, in `signoff run signoff/tha.toml`, extracted). Raising the clock does not help, because the hold switch's Vce less the track switch's is Q_F's Vbe plus the signal swing, and at ss_cold the track switch would be left with about 0.28 V.
 
 With Q_K the stack from B down is Q_K, Q_H, then the tail cascode and tail shared with Q_T. In track Q_H is off, and K floats at the Vbe that carries Q_H's off current below VCH. Q_H and Q_K then share B - S, each about 1 V. In hold Q_H carries I_SEF from B through Q_K. Q_H's Vce is then VCH less the clock's high level (with equal Vbe in Q_K and Q_H), and Q_K's is B less VCH plus a Vbe.
 
-VCH cannot sit as high as VCC - 0.5 V, because it comes from an npn13G2 follower whose base is at VCC at most, and it must not go lower than needed, because in hold Q_H has only VCH less the clock's high level. The clock's high level is CML2's common drop (0.26 V) and a Vbe of F2 at 0.45 mA per emitter below VCC, so Q_H gets that drop plus the difference of the two Vbe. The hand point first took VCH a Vbe at 50 uA below VCC (Nx = 1), which left Q_H 0.29 V in hold at ff_cold in the soa bench. The line's follower now has Nx = 4 at the same 50 uA, a Vbe at 12.5 uA per emitter, which is 38 mV higher at tt. In power-down the follower's tail is off, so VCH rises to a leakage Vbe below VCC. VCB keeps its one level, 0.4938 VCC, in both modes, so the tail cascodes see the same line on entering power-down as in sleep.
+VCH cannot sit as high as VCC - 0.5 V, because it comes from an npn13G2 follower whose base is at VCC at most, and it must not go lower than needed, because in hold Q_H has only VCH less the clock's high level. The clock's high level is CML2's common drop (0.26 V) and a Vbe of F2 at 0.45 mA per emitter below VCC, so Q_H gets that drop plus the difference of the two Vbe. The hand point first took VCH a Vbe at 50 uA below VCC (Nx = 1), which left Q_H 0.29 V in hold at ff_cold in the soa bench (ngspice on the schematic at each corner). The line's follower now has Nx = 4 at the same 50 uA, a Vbe at 12.5 uA per emitter, which is 38 mV higher at tt. In power-down the follower's tail is off, so VCH rises to a leakage Vbe below VCC. VCB keeps its one level, 0.4938 VCC, in both modes, so the tail cascodes see the same line on entering power-down as in sleep.
 
 | node | track (V) | hold (V) | power-down (V) |
 |---|---|---|---|
@@ -86,7 +86,7 @@ The hand drop counts the SPA's own current in R_L, which this bench's ideal sour
 
 ## Safe operating area
 
-benches/sef_soa.sp is written by `pantas render --benches` (pantas/soa.py) from the hand point. It holds seven copies of the cell at their operating points: track with the full-scale input each way (xtp, xtn), hold with the SPA silenced and each hold node held at a full-scale sample through 10 Mohm (xhp, xhn), and power-down with the SPA asleep, once with the clock held each way at its operating levels (xst, xsh) and once with the clock path asleep (xsa). The inputs see R_L from VCC with the SPA's current at the full-scale input. The lines are driven as the bias cell will drive them: VCH by a diode-connected follower over a cascoded, switched tail, the SEF clock through F2 from stand-ins of CML2's loads, VCB and the cascode lines by sources at one level in both modes, and VTB by the replica in operation and 0.3313 VCC asleep. The deck prints every node of every copy to a file, and `python -m pantas.soa`, run by signoff after each run, prints the largest collector-emitter voltage, reverse base-emitter voltage and lv device voltage. Three rows of signoff/tha.toml hold them at the specification's limits at seven corners on the extracted netlist. The reverse base-emitter figure is negative where every junction is forward-biased, and the bench lists it as printed so. In power-down every current is off and the copies' nodes are set by leakage alone. On one of five extractions of the same layout the operating point at ss_hot did not converge, so the deck puts 1e13 ohm from every node to ground (ngspice's rshunt). Over the five extractions and seven corners this moved the figures by 2 mV at most, except the reverse base-emitter figure at ss_cold (-0.055 V to -0.085 V), which pA of leakage sets.
+benches/sef_soa.sp is written by `pantas render --benches` (pantas/soa.py) from the hand point. It holds seven copies of the cell at their operating points: track with the full-scale input each way (xtp, xtn), hold with the SPA silenced and each hold node held at a full-scale sample through 10 Mohm (xhp, xhn), and power-down with the SPA asleep, once with the clock held each way at its operating levels (xst, xsh) and once with the clock path asleep (xsa). The inputs see R_L from VCC with the SPA's current at the full-scale input. The lines are driven as the bias cell will drive them: VCH by a diode-connected follower over a cascoded, switched tail, the SEF clock through F2 from stand-ins of CML2's loads, VCB and the cascode lines by sources at one level in both modes, and VTB by the replica in operation and 0.3313 VCC asleep. The deck prints every node of every copy to a file, and `python -m pantas.soa`, run by signoff after each run, prints the largest collector-emitter voltage, reverse base-emitter voltage and lv device voltage. Three rows of signoff/tha.toml hold them at the specification's limits at seven corners on the extracted netlist. The reverse base-emitter figure is negative where every junction is forward-biased, and the bench lists it as printed so. In power-down every current is off and the copies' nodes are set by leakage alone. Six extractions of the same layout gave five different netlists, and on one of them the operating point at ss_hot did not converge, so the deck puts 1e13 ohm from every node to ground (ngspice's rshunt). Over the five netlists and seven corners (ngspice on each signoff run deck) this moved the figures by 2 mV at most, except the reverse base-emitter figure at ss_cold (-0.055 V to -0.085 V), which pA of leakage sets.
 
 | row | limit | worst, extracted | where |
 |---|---|---|---|
