@@ -7,8 +7,16 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/tha.toml
+EDGES := low high
+LAYOUT_SOURCES := pantas/sizing.py pantas/cells/sef.py $(wildcard pantas/layout/*.py)
 
-.PHONY: all venv render cells devices hand hand-check layout guard test pytest signoff pending clean
+# The kit's PCell library writes its modules under fixed names in the temporary folder, so KLayout runs side
+# by side break each other. Each run gets a folder of its own.
+define klayout
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
+endef
+
+.PHONY: all venv render cells devices hand hand-check layout guard edges signoff-edges test pytest signoff pending clean
 
 all: render layout
 
@@ -42,9 +50,30 @@ devices: venv
 
 layout: build/gds/tha_sef.gds
 
-build/gds/tha_sef.gds: $(SIZING) pantas/sizing.py $(wildcard pantas/layout/*.py)
+build/gds/tha_sef.gds: $(SIZING) $(LAYOUT_SOURCES)
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pantas/layout/sef.py -rd sizing=$(SIZING) -rd out=$@
+	$(call klayout,pantas/layout/sef.py -rd sizing=$(SIZING) -rd out=$@)
+
+# tha_sef with every size at the low or the high end of its range
+.SECONDARY: $(foreach edge,$(EDGES),build/edge/$(edge)/tha.toml)
+
+edges: $(foreach edge,$(EDGES),build/edge/$(edge)/cells/tha_sef.spice build/edge/$(edge)/gds/tha_sef.gds)
+
+build/edge/%/tha.toml: $(SIZING) pantas/cells/sef.py | venv
+	$(PYTHON) -m pantas edge $* --sizing $(SIZING) --out $@
+
+build/edge/%/cells/tha_sef.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
+	$(PYTHON) -m pantas render --sizing $< --out $(@D) tha_sef
+
+build/edge/%/gds/tha_sef.gds: build/edge/%/tha.toml $(LAYOUT_SOURCES)
+	mkdir -p $(@D)
+	$(call klayout,pantas/layout/sef.py -rd sizing=$< -rd out=$@)
+
+signoff-edges: edges
+	@status=0; for edge in $(EDGES); do \
+	  signoff run signoff/tha.toml -D variant=$$edge -D gds=build/edge/$$edge/gds -D netlists=build/edge/$$edge/cells \
+	    --only drc,lvs,pex || status=1; \
+	done; exit $$status
 
 guard: layout venv
 	$(PYTHON) -m pantas.layout.guard_ring build/gds/tha_sef.gds tha_sef
@@ -60,10 +89,11 @@ pending:
 	@cat signoff/pending
 
 # every step runs; the target fails if any did
-test: venv cells layout hand-check
+test: venv cells layout edges hand-check
 	@status=0; \
 	echo "== pytest ($$(date -u +%H:%M:%S))"; $(PYTHON) -m pytest -q || status=1; \
 	echo "== signoff ($$(date -u +%H:%M:%S))"; signoff run signoff/tha.toml || status=1; \
+	echo "== signoff at the sizing edges ($$(date -u +%H:%M:%S))"; $(MAKE) --no-print-directory signoff-edges || status=1; \
 	echo "== pending ($$(date -u +%H:%M:%S))"; $(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import devices, hand, netlist, simulate, sizing, soa, spec
+from .cells import sef
 from .equations import bias, preamp, voltage_plan
 
 
@@ -14,6 +15,10 @@ def main(argv=None):
     render.add_argument("--out", default=str(sizing.ROOT / "cells"))
     render.add_argument("--benches", help="folder for the generated benches (the soa bench of tha_sef)")
     render.add_argument("cells", nargs="*", default=sorted(netlist.CELLS))
+    edge = commands.add_parser("edge", help="write a sizing file with every tha_sef size at one end of its range")
+    edge.add_argument("edge", choices=("low", "high"))
+    edge.add_argument("--sizing", default=str(sizing.ROOT / "sizing" / "tha.toml"))
+    edge.add_argument("--out", required=True)
     spa = commands.add_parser("spa", help="print the SPA's hand sizing beside the paper's figures")
     spa.add_argument("--main-tail-ma", type=float, default=1.6)
     spa.add_argument("--load-ohm", type=float, default=147.0)
@@ -43,6 +48,9 @@ def main(argv=None):
     try:
         if arguments.command == "hand":
             return write_hand(arguments)
+        if arguments.command == "edge":
+            print(sef.write_edge(arguments.sizing, arguments.edge, arguments.out))
+            return 0
         if arguments.command == "devices":
             names = [name.strip() for name in arguments.corners.split(",")] if arguments.corners else None
             seconds = devices.regenerate(arguments.out, names, arguments.jobs, arguments.build)

@@ -5,10 +5,11 @@ from pathlib import Path
 import jinja2
 
 from . import sizing
+from .cells import sef
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-CELLS = {"tha_sef": sizing.sef}
+CELLS = {"tha_sef": sef.sizes}
 
 
 def render(cell, point):

@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from . import netlist, sizing
+from .cells import sef
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CELL = sizing.ROOT / "cells" / "tha_sef.spice"
@@ -71,7 +72,7 @@ def tail_stand_in(tail):
 
 def deck_text(point, design):
     """The soa bench of tha_sef from the sizing point and its design (hand.design_from_point)."""
-    s = sizing.sef(point)
+    s = sef.sizes(point)
     lines = design.lines
     for name, law in (("sef_cascode", "ratio"), ("cascode_high", "ratio"), ("cascode_clock", "ratio"),
                       ("sef_hold_cascode", "vbe_below")):

@@ -3,10 +3,11 @@ import re
 import pytest
 
 from pantas import sizing
+from pantas.cells import sef
 
 ROOT = sizing.ROOT
 POINT = sizing.load()
-SIZES = sizing.sef(POINT)
+SIZES = sef.sizes(POINT)
 BENCHES = ["benches/sef.sp", "benches/sef_tran.sp"]
 
 

@@ -5,11 +5,12 @@ from pathlib import Path
 import pytest
 
 from pantas import netlist, simulate, sizing
+from pantas.cells import sef
 from pantas.equations import feedforward
 
 ROOT = Path(__file__).resolve().parent.parent
 POINT = sizing.load()
-SIZES = sizing.sef(POINT)
+SIZES = sef.sizes(POINT)
 
 
 def test_cbe_hand_point():
@@ -25,6 +26,13 @@ def test_cbe_limit_of_formula():
     feedforward.cbe_npn13g2_ff(2, 0.455)
     with pytest.raises(ValueError, match="depletion"):
         feedforward.cbe_npn13g2_ff(2, 0.46)
+
+
+@pytest.mark.parametrize("nx", [0, -1])
+def test_cbe_needs_an_emitter(nx):
+    feedforward.cbe_npn13g2_ff(1, 0.0)
+    with pytest.raises(ValueError, match="not positive"):
+        feedforward.cbe_npn13g2_ff(nx, 0.0)
 
 
 def test_feedthrough_polarity():

@@ -2,6 +2,7 @@ import pytest
 
 from pantas import __main__ as cli
 from pantas import devices, hand, simulate, sizing, spec
+from pantas.cells import sef
 from pantas.equations import voltage_plan
 
 ROOT = sizing.ROOT
@@ -36,7 +37,7 @@ def test_voltage_plan_against_sef_bench(bench):
 def test_base_drop_against_sef_bench(bench):
     # the bench's load is an ideal source behind R_L, without the SPA's own current
     drop = bench["base_track"] - bench["base_hold"]
-    sizes = sizing.sef(POINT)
+    sizes = sef.sizes(POINT)
     hand_drop = (2 * sizes["i_tail"] * sizing.rppd_resistance(2.0, 4.0) + sizes["i_tail"] * sizes["r_hold"]) * 1e-3
     assert drop == pytest.approx(hand_drop, abs=0.02)
 

@@ -6,14 +6,30 @@ from pathlib import Path
 import klayout.db as db
 
 from pantas import sizing
+from pantas.cells import sef
 
 ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 EMITTER_WINDOW = (33, 0)
 MIM = (36, 0)
+GENERATOR = ROOT / "pantas" / "layout" / "sef.py"
 
 
-def draw(tmp_path, **changes):
+def start(folder, *arguments):
+    """The layout generator in KLayout, with a temporary folder of its own."""
+    temporary = Path(folder) / "klayout_tmp"
+    temporary.mkdir(parents=True, exist_ok=True)
+    return subprocess.Popen(["klayout", "-zz", "-r", str(GENERATOR), *arguments],
+                            env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=str(temporary)),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def finish(process):
+    out, _ = process.communicate(timeout=600)
+    return subprocess.CompletedProcess(process.args, process.returncode, out, "")
+
+
+def point_with(tmp_path, **changes):
     text = (ROOT / "sizing" / "tha.toml").read_text()
     start = text.index("\n[sef]\n")
     end = text.index("\n[", start + 1)
@@ -24,11 +40,31 @@ def draw(tmp_path, **changes):
     text = text[:start] + table + text[end:]
     point = tmp_path / "tha.toml"
     point.write_text(text)
+    return point
+
+
+def draw(tmp_path, **changes):
+    point = point_with(tmp_path, **changes)
     out = tmp_path / "tha_sef.gds"
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "pantas" / "layout" / "sef.py"),
-                           "-rd", f"sizing={point}", "-rd", f"out={out}"],
-                          env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH)), capture_output=True, text=True)
-    return done, out
+    return finish(start(tmp_path, "-rd", f"sizing={point}", "-rd", f"out={out}")), out
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def same_drawing(first, second):
+    """Layers whose shapes differ between two GDS files."""
+    (layout_a, cell_a), (layout_b, cell_b) = read(first), read(second)
+    differ = []
+    for info in {*layout_a.layer_infos(), *layout_b.layer_infos()}:
+        region_a = db.Region(cell_a.begin_shapes_rec(layout_a.layer(info)))
+        region_b = db.Region(cell_b.begin_shapes_rec(layout_b.layer(info)))
+        if not (region_a ^ region_b).is_empty():
+            differ.append(str(info))
+    return differ
 
 
 def shapes(path, layer):
@@ -45,7 +81,7 @@ def test_sizing_change_redraws_layout(tmp_path):
 
     # four followers of 3 emitters, eight switches of 1, four hold cascodes of 2, eight cascodes and tails of 2
     assert len(shapes(out, EMITTER_WINDOW)) == 4 * 3 + 8 * 1 + 4 * 2 + 8 * 2
-    unit = sizing.sef(sizing.load())["c_hold_unit"]
+    unit = sef.sizes(sizing.load())["c_hold_unit"]
     sides = sorted(set(shapes(out, MIM)))
     assert sides == [(2.0, 2.0), (unit, unit)]
 
@@ -55,3 +91,27 @@ def test_array_of_other_size_is_refused(tmp_path):
     assert done.returncode != 0
     assert "c_hold_units" in done.stdout + done.stderr
     assert not out.exists()
+
+
+def test_default_sizing_point_is_the_committed_one(tmp_path):
+    out = tmp_path / "default.gds"
+    done = finish(start(tmp_path / "default", "-rd", f"out={out}"))
+    assert done.returncode == 0, done.stdout
+    committed = tmp_path / "committed.gds"
+    done = finish(start(tmp_path / "committed", "-rd", f"sizing={ROOT / 'sizing' / 'tha.toml'}", "-rd", f"out={committed}"))
+    assert done.returncode == 0, done.stdout
+    assert same_drawing(out, committed) == []
+
+
+def test_two_layouts_drawn_at_once(tmp_path):
+    committed = ROOT / "sizing" / "tha.toml"
+    changed = point_with(tmp_path, follower_nx=3)
+    runs = [(start(tmp_path / name, "-rd", f"sizing={point}", "-rd", f"out={tmp_path / name / 'tha_sef.gds'}"), name, point)
+            for name, point in (("first", committed), ("second", changed), ("third", committed))]
+    for process, name, _ in runs:
+        done = finish(process)
+        assert done.returncode == 0, f"{name}: {done.stdout}"
+    follower_nx = {"first": 2, "second": 3, "third": 2}
+    for _, name, _ in runs:
+        assert len(shapes(tmp_path / name / "tha_sef.gds", EMITTER_WINDOW)) == 4 * follower_nx[name] + 8 * 1 + 4 * 1 + 8 * 2
+    assert same_drawing(tmp_path / "first" / "tha_sef.gds", tmp_path / "third" / "tha_sef.gds") == []

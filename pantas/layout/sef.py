@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
+from pantas.cells import sef as cell  # noqa: E402
 from pantas.layout.draw import Box, Sheet, snap  # noqa: E402
 
 # Placement
@@ -583,7 +584,7 @@ def lines_for(plan, array):
 
 
 def main(sizing_path, out_path):
-    s = sizing.sef(sizing.load(sizing_path))
+    s = cell.sizes(sizing.load(sizing_path))
     if s["c_hold_units"] != len(ROWS):
         raise sizing.SizingError(f"sizing: sef.c_hold_units = {s['c_hold_units']}, but the common-centroid array holds {len(ROWS)}")
     layout = db.Layout()
