@@ -75,6 +75,52 @@ def test_single_defect_gives_one_failure(tmp_path, case):
     assert len(run(tmp_path, **options)) == 1
 
 
+def test_ground_text_off_metal_is_named(tmp_path):
+    failures = run(tmp_path, **layouts.CASES["ground_off_metal"])
+    assert failures == [
+        "no GND port label on a metal: the kit's LVS reads port labels from "
+        "8/25, 10/25, 30/25, 50/25, 67/25, 126/25, 134/25; "
+        "the GND text at (-10.000, 12.000) um on 10/25 lies on no metal"
+    ]
+
+
+# open ptap only
+
+NO_HOLE = f"no closed ptap ring in {layouts.CELL}: no ptap shape has a hole"
+ALL = ", ".join(layouts.FOLLOWERS)
+
+OPEN = {
+    "ring_gap": ({"ring_gap": True}, f"ptap ring round {ALL} is open at (29.000, 11.000)-(30.000, 11.500) um"),
+    "open_l": (layouts.CASES["open_l"], f"ptap at (0.000, 0.000)-(30.000, 24.000) um does not close round {ALL}"),
+    "nested_open": (layouts.CASES["nested_open"], f"ptap ring round {ALL} is open at (3.000, 11.000)-(4.000, 11.500) um"),
+}
+
+
+@pytest.mark.parametrize("case", OPEN)
+def test_open_ptap_gives_exact_failures(tmp_path, case):
+    options, expected = OPEN[case]
+    assert run(tmp_path, **options) == [NO_HOLE, expected]
+
+
+# The tightest bounding box is wanted whichever shape the merge lists first, so both orders are drawn.
+TIGHTEST = {
+    "interleaved_narrow_down": (["(-6.000, -8.000)-(36.000, 32.000) um", "(5.000, 2.000)-(25.000, 35.000) um"],
+                                "(12.000, 2.000)-(18.000, 3.000) um"),
+    "interleaved_narrow_up": (["(5.000, -11.000)-(25.000, 22.000) um", "(-6.000, -8.000)-(36.000, 32.000) um"],
+                              "(12.000, 21.000)-(18.000, 22.000) um"),
+}
+
+
+@pytest.mark.parametrize("case", TIGHTEST)
+def test_tightest_open_shape_is_reported(tmp_path, case):
+    listed, gap = TIGHTEST[case]
+    path = layouts.draw(tmp_path / "case.gds", **layouts.CASES[case])
+    flat = guard_ring.FlatCell(*guard_ring.load(path, layouts.CELL))
+    assert [flat.box(polygon.bbox()) for polygon in flat.ptap().each()] == listed
+
+    assert guard_ring.check(path, layouts.CELL) == [NO_HOLE, f"ptap ring round {ALL} is open at {gap}"]
+
+
 @pytest.mark.parametrize("gap, passes", [
     (guard_ring.MAX_UNCONTACTED - 0.01, True),
     (guard_ring.MAX_UNCONTACTED, True),

@@ -27,6 +27,18 @@ VIAS = (19, 29, 49, 66, 125)
 # where the tie strap leaves the left side of the ring, and the pads it can reach
 STRAP = {"GND": 12.0, "VCC": 18.0}
 
+# bare open ptap for open_rings, as (frame, opening)
+L_SHAPE = (OUTER, (1.0, 1.0, 31.0, 25.0))
+INNER_OPEN = ((3.0, 3.0, 27.0, 21.0), (2.5, 11.0, 4.5, 11.5))
+
+# Interleaved C shapes: the narrow one passes through the wide one's opening without touching it.
+# Each opening closes before the closing in guard_ring.gaps() fills the inside: 22 um shuts at a
+# 12.8 um closing against a 38 um inside, 6 um at 3.2 um against 18 um.
+WIDE_UP = ((-6.0, -8.0, 36.0, 32.0), (4.0, 30.5, 26.0, 32.5))
+NARROW_DOWN = ((5.0, 2.0, 25.0, 35.0), (12.0, 1.5, 18.0, 3.5))
+WIDE_DOWN = ((-6.0, -8.0, 36.0, 32.0), (4.0, -8.5, 26.0, -6.5))
+NARROW_UP = ((5.0, -11.0, 25.0, 22.0), (12.0, 20.5, 18.0, 22.5))
+
 
 class Drawing:
     def __init__(self):
@@ -106,6 +118,15 @@ def ring(drawing, outer=OUTER, contact_gap=None, corner_run=None, contacts=True,
         drawing.region((METALS[0], 0), frame(outer, METAL_INSET, WIDTH - 2 * METAL_INSET))
 
 
+def open_ring(drawing, outer, opening):
+    """A bare ptap frame with the box opening cut out of it; no Cont, no Metal1."""
+    left, bottom, right, top = opening
+    cut = db.Region(db.DBox(left, bottom, right, top).to_itype(drawing.layout.dbu))
+    shape = frame(outer, 0.0, WIDTH) - cut
+    drawing.region(ACTIV, shape)
+    drawing.region(PSD, shape)
+
+
 def device_ring(drawing, x, y):
     """The uncontacted substrate ring that the kit's npn13G2 cell draws round itself."""
     drawing.region(ACTIV, frame((x - 3.15, y - 2.72, x + 3.15, y + 3.17), 0.0, 0.5))
@@ -125,7 +146,7 @@ def stack(drawing, x, y, level, over_mim=False):
 
 def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, corner_run=None, contacts=True, tie="GND",
          ground_level=1, ground_purpose=25, over_mim=False, moved=None, omit=(), nwell=False,
-         second_ring=False, no_ring=False, device_rings=False):
+         second_ring=False, no_ring=False, device_rings=False, open_rings=(), ground_at=None):
     drawing = Drawing()
     left, bottom, right, top = OUTER
 
@@ -139,6 +160,8 @@ def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, corner_run=Non
         drawing.box(NWELL, left - 1.0, bottom - 1.0, right + 1.0, top + 1.0)
     if second_ring:
         ring(drawing, outer=(right + 10.0, bottom, right + 24.0, top), contacts=False, metal=False)
+    for outer, opening in open_rings:
+        open_ring(drawing, outer, opening)
 
     # follower stand-ins
     positions = dict(FOLLOWERS)
@@ -154,8 +177,9 @@ def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, corner_run=Non
     for net, y in STRAP.items():
         stack(drawing, left - 4.0, y, ground_level, over_mim and net == tie)
         purpose = ground_purpose if net == "GND" else 25
+        place = ground_at if net == "GND" and ground_at is not None else (left - 4.0, y)
         if purpose is not None:
-            drawing.text((METALS[ground_level], purpose), net, left - 4.0, y)
+            drawing.text((METALS[ground_level], purpose), net, *place)
     if tie is not None:
         drawing.box((METALS[0], 0), left - 4.0, STRAP[tie] - 0.5, left + METAL_INSET + 0.1, STRAP[tie] + 0.5)
 
@@ -174,6 +198,11 @@ CASES = {
     "device_rings": {"device_rings": True},
     "device_ring_on_guard": {"device_rings": True, "moved": {"QFP": (3.5, 3.5)}},
     "split_rings": {"second_ring": True, "moved": {"QGN": (47.0, 16.0)}},
+    "ground_off_metal": {"ground_at": (-10.0, 12.0)},
+    "open_l": {"no_ring": True, "open_rings": (L_SHAPE,)},
+    "nested_open": {"ring_gap": True, "open_rings": (INNER_OPEN,)},
+    "interleaved_narrow_down": {"no_ring": True, "open_rings": (WIDE_UP, NARROW_DOWN)},
+    "interleaved_narrow_up": {"no_ring": True, "open_rings": (WIDE_DOWN, NARROW_UP)},
 }
 
 
