@@ -5,8 +5,8 @@ from pathlib import Path
 
 from ..sizing import MIM_MIN_SIDE, RPPD_CURRENT, SizingError, load, need, rppd_length, snap
 
-# Ranges the optimiser may explore, and the edges at which sign-off draws the cell. The currents and
-# resistors span half to twice the hand point, where I_tail (1.2 mA) sets R_E and the least R_H.
+# Ranges the optimiser may explore, and the edges at which sign-off draws the cell. I_tail spans half to
+# twice the hand point, and R_H and R_E follow it.
 RANGES = {
     "i_tail": (0.6, 2.4),           # mA
     "follower_nx": (1, 4),          # 0.6 mA or more per emitter at the top of i_tail, fT near its peak
@@ -14,9 +14,9 @@ RANGES = {
     "cascode_nx": (1, 4),
     "tail_nx": (1, 4),
     "hold_cascode_nx": (1, 4),
-    "r_hold": (55.0, 240.0),        # ohm
+    "r_hold": (55.0, 400.0),        # ohm, least R_H 370 at 0.6 mA, none at 2.4 mA
     "r_hold_w": (4.0, 8.0),         # um
-    "r_emitter": (60.0, 270.0),     # ohm
+    "r_emitter": (50.0, 350.0),     # ohm, 66 to 349 with Nx = 4; 4 um of rppd can't go under 50
     "r_emitter_w": (4.0, 8.0),      # um
     "c_hold_unit": (2.8, 5.8),      # um, MIM side: half to twice the hold capacitance
     "c_hold_units": (4, 4),         # the common-centroid array holds four units a capacitor

@@ -11,17 +11,19 @@ On a fresh machine, the first two commands do everything; the other two regenera
 | command | what it does |
 |---|---|
 | `make` | makes the virtual environment, renders the cell netlists into cells/ and the generated benches into benches/, and draws the layouts into build/gds |
-| `make test` | renders, draws and computes the hand point afresh into build/, runs the tests (pytest), runs `signoff run signoff/tha.toml` (which compares the committed netlists and hand point with the fresh ones) and prints signoff/pending |
+| `make test` | renders, draws and computes the hand point afresh into build/, runs the tests (pytest), runs `signoff run signoff/tha.toml` (which compares the committed netlists and hand point with the fresh ones), signs off the SEF layout at the edges of its size ranges, and prints signoff/pending |
 | `make devices` | measures the devices on the kit's models with ngspice, one run per corner, and rewrites sizing/devices.toml |
 | `make hand` | computes the hand point of every cell from the specification and the device facts, and rewrites sizing/tha.toml and its report doc/hand_point.md |
 
-`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the SEF cell's soa bench into benches/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make pytest`, `make signoff`.
+`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the SEF cell's soa bench into benches/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make edges` (the SEF cell's netlist and layout with every size at the low and at the high end of its range, into build/edge/), `make signoff-edges`, `make pytest`, `make signoff`.
+
+Every KLayout run gets a temporary folder of its own (TMPDIR), because the kit's PCell library writes its modules there under fixed names and runs side by side would otherwise break each other.
 
 `.venv/bin/python -m pantas spa` prints the SPA's hand sizing (1.6 mA main tail and 147 ohm loads unless given) beside the paper's figures.
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, a required tool. Only a last line of `SIGNOFF PASS` from `signoff run signoff/tha.toml` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason; those items are not signed off. The locked files under signoff/ are copies of the project's locked specification and must not be edited.
+Sign-off is the machine's `signoff` command, a required tool. Only a last line of `SIGNOFF PASS` from `signoff run signoff/tha.toml` is signed off. The configuration has variants: the committed sizing is variant base, and `make signoff-edges` runs variants low and high (every SEF size at one end of its range, with `-D variant=... -D gds=... -D netlists=...`) through DRC, LVS and extraction only, where `SIGNOFF PARTIAL` with no failure is their pass. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason; those items are not signed off. The locked files under signoff/ are copies of the project's locked specification and must not be edited.
 
 ## Tools
 
@@ -40,7 +42,7 @@ Every package listed in pyproject.toml is served by PyPI, so none was replaced. 
 
 | path | contents |
 |---|---|
-| pantas/ | the tool: sizing, netlist rendering, simulation, equations, layout generators |
+| pantas/ | the tool: sizing, cell modules with their size ranges, netlist rendering, simulation, equations, layout generators |
 | sizing/tha.toml | the sizing point |
 | cells/ | generated SPICE schematics, committed with their generator named in the first line |
 | benches/ | plain ngspice decks that sign-off runs; sef_soa.sp is generated, with its generator named in the first line |

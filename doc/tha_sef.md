@@ -39,6 +39,26 @@ R_H follows from the hold-mode base drop. Both the principal and the stabilisati
 
 C_FF equals C_be of Q_F at the hold point. With a sample at the common mode, Q_F has 0.42 V forward bias in hold in the hand point (0.44 V in the bench), and the device facts give 5.02 fF there. A MIM of 1.775 um by 1.775 um gives 5.01 fF. The hand point counts Q_K's collector capacitance on B, where Q_H's used to be; with the same Nx the two are alike, and `pantas hand` left C_FF at 1.775 um after the cascode went in.
 
+## Size ranges
+
+Every size of the cell has a range in pantas/cells/sef.py, and the sizing is refused outside it. The optimiser may move each size anywhere within its range, so the layout generator must be clean over the whole of it, not only at the hand point. CI therefore draws the cell twice more, with every size at the low end of its range and with every size at the high end (`make edges`, which writes build/edge/low and build/edge/high), and signs both off through DRC, LVS and extraction (`make signoff-edges`).
+
+| size | low | high | reason |
+|---|---|---|---|
+| I_SEF | 0.6 mA | 2.4 mA | half to twice the hand point; R_E and the least R_H scale with it |
+| Nx of every HBT | 1 | 4 | 0.6 mA or more per emitter at 2.4 mA, where fT stays near its peak |
+| R_H | 55 ohm | 400 ohm | the least R_H over the corners is 365 ohm at 0.6 mA (Nx = 1) and none at 2.4 mA (Nx = 4), where 2 I_SEF R_L alone drops enough |
+| R_E | 50 ohm | 350 ohm | 66 ohm at 2.4 mA to 349 ohm at 0.6 mA with Nx = 4 from the tail equation at tt; 4 um of rppd cannot go under 50 ohm, so at 2.4 mA the tail needs Nx = 2 or more (51.5 ohm) |
+| rppd width, R_H and R_E | 4 um | 8 um | 0.3 mA per um at the top of I_SEF |
+| C_H unit side | 2.8 um | 5.8 um | half to twice the hold capacitance |
+| C_H units | 4 | 4 | the common-centroid array holds four units for each capacitor |
+| C_FF side | 1.145 um | 3.0 um | C_be of one to four emitters with the corners' spread; the low end is the kit's least MIM area (MIM.f, 1.30 um2) |
+| power-down switch width | 5 um | 20 um | Ron scales with I_SEF |
+| power-down switch length | 0.13 um | 0.13 um | the least length; a longer one only costs width |
+| power-down switch fingers | 2 | 8 | 2.5 um fingers at both ends |
+
+The sizing also checks the rppd current density (0.3 mA per um of width) and the rppd's least length, so not every combination inside the ranges is allowed. Both edges are. The R_H and R_E figures above come from the hand point's own equations (`hold_resistor` and the tail equation in pantas/hand.py and pantas/equations/bias.py), run with I_SEF and Nx set to the ends of their ranges.
+
 ## The hold-switch stack
 
 Without its cascode the hold switch is off in track with its collector on B, one Vbe above H, and its emitter on S, one Vbe below the clock, so it sees B - S. In the first cell that was 1.64 to 1.97 V over the corners against the 1.5 V limit (the planted fault hold_cascode_shorted, which puts it back, in `signoff run signoff/tha.toml`, extracted). Raising the clock does not help, because the hold switch's Vce less the track switch's is Q_F's Vbe plus the signal swing, and at ss_cold the track switch would be left with about 0.28 V.
