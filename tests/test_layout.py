@@ -86,6 +86,26 @@ def test_sizing_change_redraws_layout(tmp_path):
     assert sides == [(2.0, 2.0), (unit, unit)]
 
 
+def window_rows(path):
+    """Centres of the emitter windows, row by row from the bottom, each row sorted by x."""
+    layout = db.Layout()
+    layout.read(str(path))
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*EMITTER_WINDOW)))
+    rows = {}
+    for box in (polygon.bbox() for polygon in region.each()):
+        rows.setdefault(box.center().y, []).append(box.center().x * layout.dbu)
+    return [sorted(rows[y]) for y in sorted(rows)]
+
+
+def test_tail_and_cascode_of_other_widths_share_a_centre(tmp_path):
+    done, out = draw(tmp_path, cascode_nx=4, tail_nx=1)
+    assert done.returncode == 0, done.stdout + done.stderr
+    tails, cascodes = window_rows(out)[:2]
+    assert len(tails) == 4 and len(cascodes) == 16
+    middles = [sum(cascodes[i:i + 4]) / 4 for i in range(0, 16, 4)]
+    assert [round(x, 3) for x in tails] == [round(x, 3) for x in middles]
+
+
 def test_array_of_other_size_is_refused(tmp_path):
     done, out = draw(tmp_path, c_hold_units=6)
     assert done.returncode != 0

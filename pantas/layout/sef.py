@@ -12,7 +12,7 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import sef as cell  # noqa: E402
-from pantas.layout.draw import Box, Sheet, snap  # noqa: E402
+from pantas.layout.draw import CUT_RULES, Box, Sheet, snap  # noqa: E402
 
 # Placement
 NPN_IMPLANT = 0.2       # pSD of an npn13G2 beyond its Activ ring
@@ -24,10 +24,14 @@ GUARD_IMPLANT = 0.15    # pSD beyond the guard ring's Activ, so that it overlaps
 RPPD_BLOCK = 0.2        # EXTBlock of an rppd beyond its body
 EXT_GAP = 0.35          # EXTBlock of an rppd to foreign pSD
 COLUMN_GAP = 0.5
+METAL1_SPACE = 0.22     # M1.e, the wide-line space
 TM1_SPACE = 1.64
 TM1_WIDTH = 1.64
+TM2_SPACE = 2.0
 TM2_WIDTH = 2.0
 TV2_PAD = 1.9           # TopMetal1 or TopMetal2 around one TopVia2
+TV1_SIZE, _, _, TV1_COVER = CUT_RULES["TopVia1"]
+TV2_SIZE, TV2_SPACE, _, _ = CUT_RULES["TopVia2"]
 
 # Wire widths; Metal1 to Metal5 carry about 1 mA per um, and a tail carries 1.2 mA
 POWER = 1.5
@@ -114,9 +118,8 @@ class Branch:
         self.track = npn(sheet, s["switch_nx"], self.x_track, plan["switch"])
         self.hold = npn(sheet, s["switch_nx"], self.x_hold, plan["switch"])
         self.hold_cascode = npn(sheet, s["hold_cascode_nx"], self.x_hold_cascode, plan["switch"])
-        wide = plan["wide_offset"]
-        self.cascode = npn(sheet, s["cascode_nx"], self.x_middle - wide, plan["cascode"])
-        self.tail = npn(sheet, s["tail_nx"], self.x_middle - wide, plan["tail"])
+        self.cascode = npn(sheet, s["cascode_nx"], self.x_middle - plan["cascode_offset"], plan["cascode"])
+        self.tail = npn(sheet, s["tail_nx"], self.x_middle - plan["tail_offset"], plan["tail"])
         self.ring = guard_ring(sheet, self.follower["ring"])
 
         # input resistor beside the ring, lower contact level with the base line
@@ -284,10 +287,16 @@ class Branch:
         contacts = Box(strap.left + 0.07, strap.bottom + 0.07, strap.right - 0.07, strap.top - 0.09)
         sheet.cut_array("Cont", contacts)
         sheet.rect("Metal1", Box(strap.left, strap.bottom + 0.02, strap.right, strap.top - 0.04))
+        # one drop at each end, or one in the middle where two would crowd each other
         line = lines["EN"]
-        for left in (strap.left, strap.right - 0.4):
-            sheet.rect("Metal1", Box(left, line.bottom - 0.05, left + 0.4, strap.top - 0.04))
-            sheet.stack(Box(left, line.bottom, left + 0.4, line.top), "Metal1", "Metal2")
+        drop = 0.4
+        if strap.width - 2 * drop >= CUT_RULES["Via1"][1]:
+            lefts = (strap.left, strap.right - drop)
+        else:
+            lefts = (strap.centre[0] - drop / 2,)
+        for left in lefts:
+            sheet.rect("Metal1", Box(left, line.bottom - 0.05, left + drop, strap.top - 0.04))
+            sheet.stack(Box(left, line.bottom, left + drop, line.top), "Metal1", "Metal2")
 
 
 def tv2(sheet, x, y):
@@ -307,8 +316,13 @@ class CapArray:
         self.side = s["c_hold_unit"]
         self.plate = unit["top"].width
         self.margin = (unit["plate"].width - unit["mim"].width) / 2
-        # room in every gap for a TopMetal1 wire wide enough for a TopVia2, spaced from both plates
-        self.pitch = snap(self.plate + 2 * TM1_SPACE + TV2_PAD + 0.04)
+        # Room in every gap for a TopMetal1 wire wide enough for a TopVia2, spaced from both plates. Small units
+        # also need a TopMetal2 wire along a gap to clear a pad centred on a row, and large ones the two dummy
+        # tops that reach into one gap to clear each other.
+        self.tip = self.side / 2 + self.margin + TV1_SIZE / 2
+        self.reach = self.tip + TV1_SIZE / 2 + TV1_COVER
+        self.pitch = snap(max(self.plate + 2 * TM1_SPACE + TV2_PAD + 0.04, 2 * (TM2_WIDTH + TM2_SPACE),
+                              2 * self.reach + TM1_SPACE))
         self.gap = self.pitch - self.plate
         self.half = (self.pitch - (self.side + 2 * self.margin)) / 2
         self.units = {}
@@ -337,11 +351,26 @@ class CapArray:
         self.landings = {}
         for r, c in ((1, 1), (1, 3), (2, 2), (3, 1), (3, 3)):
             self.corner_links(r, c)
-        # a plate with two landings gets one TopMetal2 patch over both, so no neck joins them
-        for pads in self.landings.values():
-            if len(pads) > 1:
-                self.sheet.rect("TopMetal2", pads[0].joined(pads[1]))
+        for spots in self.landings.values():
+            self.land(spots)
         self.emitter_plates()
+
+    def land(self, spots):
+        """TopVia2 onto one plate where its links arrive. Two landings share one TopMetal2 patch, so that no
+        neck joins them, and on a plate too small to keep two TopVia2 apart one TopVia2 between them serves both."""
+        sheet = self.sheet
+        if len(spots) == 1:
+            tv2(sheet, *spots[0])
+            return
+        (x1, y1), (x2, y2) = spots
+        gap_x = max(0.0, abs(x1 - x2) - TV2_SIZE)
+        gap_y = max(0.0, abs(y1 - y2) - TV2_SIZE)
+        if (gap_x ** 2 + gap_y ** 2) ** 0.5 >= TV2_SPACE:
+            for x, y in spots:
+                tv2(sheet, x, y)
+        else:
+            tv2(sheet, (x1 + x2) / 2, (y1 + y2) / 2)
+        sheet.rect("TopMetal2", Box.around(x1, y1, TM2_WIDTH).joined(Box.around(x2, y2, TM2_WIDTH)))
 
     def ground_plates(self):
         """Metal5 joins the bottom plates of the dummies, C_H and C_H2 of both sides into one ground."""
@@ -370,8 +399,7 @@ class CapArray:
 
     def dummy_tops(self):
         """Each dummy's top plate reaches out past its MIM onto the grounded Metal5 beside it."""
-        sheet = self.sheet
-        reach = self.side / 2 + 0.6 + 0.42 + 0.42
+        sheet, reach = self.sheet, self.reach
         for (r, c), unit in self.units.items():
             if unit["net"] != "dummy":
                 continue
@@ -380,8 +408,8 @@ class CapArray:
                 dx, dy = 0, -1
             else:
                 dx, dy = (1 if c <= 1 else -1), 0
-            tip_x, tip_y = x + dx * (self.side / 2 + 0.81), y + dy * (self.side / 2 + 0.81)
-            sheet.rect("TopVia1", Box.around(tip_x, tip_y, 0.42))
+            tip_x, tip_y = x + dx * self.tip, y + dy * self.tip
+            sheet.rect("TopVia1", Box.around(tip_x, tip_y, TV1_SIZE))
             end_x, end_y = x + dx * reach, y + dy * reach
             if dx:
                 sheet.rect("TopMetal1", Box(x, y - TM1_WIDTH / 2, end_x, y + TM1_WIDTH / 2))
@@ -400,8 +428,7 @@ class CapArray:
         ux, uy = xk + sign * (g + step), yk + g + step
         lx, ly = xk - sign * (g + step), yk - g - step
         for x, y, unit in ((ux, uy, (r - 1, c - 1 if over else c)), (lx, ly, (r, c if over else c - 1))):
-            tv2(sheet, x, y)
-            self.landings.setdefault(unit, []).append(Box.around(x, y, TM2_WIDTH))
+            self.landings.setdefault(unit, []).append((x, y))
         sheet.path("TopMetal2", [(ux, uy), (ux, yk), (lx, yk), (lx, ly)], TM2_WIDTH)
         # TopMetal1 pair: the other diagonal
         self.z_link("TopMetal1", r, c, not over, w, g)
@@ -441,7 +468,8 @@ def plan_rows(s, layout):
     trial = Sheet(layout, probe)
     single = npn(trial, s["switch_nx"], 0, 0)
     hold_cascode = npn(trial, s["hold_cascode_nx"], 0, 0)
-    wide = npn(trial, s["cascode_nx"], 0, 0)
+    cascode = npn(trial, s["cascode_nx"], 0, 0)
+    tail = npn(trial, s["tail_nx"], 0, 0)
     follower = npn(trial, s["follower_nx"], 0, 0)
     unit = cmim(trial, s["c_hold_unit"], 0, 0)
     switch = nmos(trial, s["switch_w"], s["switch_l"], s["switch_ng"], 0, 0)
@@ -455,17 +483,23 @@ def plan_rows(s, layout):
     plan = {"switch_pitch": snap(ring.width + 0.4), "switch_active": switch["active"].width}
     plan["hold_cascode_pitch"] = snap(hold_cascode["ring"].right - ring.left + 0.4)
     plan["follower_shift"] = snap((follower["ring"].left + follower["ring"].right) / 2 - (ring.left + ring.right) / 2)
-    plan["wide_offset"] = snap((wide["ring"].left + wide["ring"].right) / 2)
+    plan["cascode_offset"] = snap(cascode["ring"].centre[0])
+    plan["tail_offset"] = snap(tail["ring"].centre[0])
     plan["base_line"] = snap(follower["ring"].bottom + 0.25)
     plan["contact_drop"] = -feed["bottom"].centre[1]
     plan["collector_reach"] = snap(ring.top - single["C"].top - 0.6)
     plan["collector_via"] = 0.8
     guard = GUARD_GAP + GUARD_WIDTH + GUARD_IMPLANT
-    plan["guard_reach"] = snap(follower["ring"].right - plan["follower_shift"] + guard)
+    # A column reaches right to the follower's guard ring, or past it where the track switch, the cascode or
+    # the tail has more emitters than the follower.
+    middle = -plan["switch_pitch"] / 2
+    plan["column_reach"] = snap(max(follower["ring"].right - plan["follower_shift"] + guard, ring.right + NPN_IMPLANT,
+                                   middle + cascode["ring"].width / 2 + NPN_IMPLANT,
+                                   middle + tail["ring"].width / 2 + NPN_IMPLANT))
     guard_left = follower["ring"].left - plan["follower_shift"] - guard
     x_hold_cascode = -plan["switch_pitch"] - plan["hold_cascode_pitch"]
     left = min(x_hold_cascode + hold_cascode["ring"].left - NPN_IMPLANT, guard_left - EXT_GAP - s["r_hold_w"] - 2 * RPPD_BLOCK)
-    plan["column_pitch"] = snap(plan["guard_reach"] - left + COLUMN_GAP)
+    plan["column_pitch"] = snap(plan["column_reach"] - left + COLUMN_GAP)
 
     # rows, from the switch pair, whose collectors reach TopMetal2 level with the first array row
     plan["switch"] = snap(-(single["C"].top + plan["collector_reach"] - plan["collector_via"] + TV2_PAD / 2))
@@ -505,7 +539,7 @@ def side(sheet, s, plan, array, lines, names, other_input):
     trunk = Box(array.top_left - TM1_SPACE - TV2_PAD, array.y(2) - TV2_PAD / 2, array.top_left - TM1_SPACE, g + TV2_PAD / 2)
     feed_x = trunk.left - 2.5 - TV2_PAD / 2
     feed_plate = s["c_ff"] / 2 + 0.6
-    x_track = snap(feed_x - feed_plate - 1.0 - plan["guard_reach"])
+    x_track = snap(feed_x - feed_plate - 1.0 - plan["column_reach"])
     principal = Branch(sheet, s, plan, x_track, names["QF"])
     stabilising = Branch(sheet, s, plan, snap(x_track - plan["column_pitch"]), names["QG"])
     for branch in (principal, stabilising):
@@ -532,7 +566,7 @@ def side(sheet, s, plan, array, lines, names, other_input):
     tv2(sheet, trunk.centre[0], array.y(2))
     sheet.rect("TopMetal2", Box(trunk.centre[0], array.y(2) - TM2_WIDTH / 2, b.left + TV2_PAD, array.y(2) + TM2_WIDTH / 2))
     tv2(sheet, trunk.centre[0], g)
-    x = stabilising.x_track
+    x = stabilising.hold_node.centre[0]
     sheet.rect("TopMetal2", Box(x - TM2_WIDTH / 2, g - TM2_WIDTH / 2, array.x(-1), g + TM2_WIDTH / 2))
     tv2(sheet, x, g)
 
@@ -546,9 +580,15 @@ def side(sheet, s, plan, array, lines, names, other_input):
     sheet.rect("Metal4", Box(feed_x - 0.3, y - 0.3, edge + 0.8, y + 0.3))
     sheet.stack(Box(edge + 0.2, y - 0.3, edge + 0.8, y + 0.3), "Metal4", "Metal5")
 
-    # guard rings to ground: to each other on Metal1, and on Metal5 to the array's grounded plates
+    # Guard rings to ground: to each other on Metal1, and on Metal5 to the array's grounded plates. A long
+    # input resistor brings its upper contact up to the top of the rings; the Metal1 link then drops below
+    # that contact, across the resistor's body.
     ring, other = principal.ring, stabilising.ring
-    sheet.rect("Metal1", Box(other.right - GUARD_WIDTH, ring.top - GUARD_WIDTH, ring.left + GUARD_WIDTH, ring.top))
+    contact = principal.input["top"]
+    top = ring.top
+    if contact.bottom < top + METAL1_SPACE and contact.top > top - GUARD_WIDTH - METAL1_SPACE:
+        top = contact.bottom - METAL1_SPACE
+    sheet.rect("Metal1", Box(other.right - GUARD_WIDTH, top - GUARD_WIDTH, ring.left + GUARD_WIDTH, top))
     strap = Box(ring.right - GUARD_WIDTH, ring.top - 2.5, ring.right, ring.top - 1.0)
     sheet.stack(strap, "Metal1", "Metal5")
     sheet.rect("Metal5", Box(strap.left, strap.bottom, array.left + 1.0, strap.top))
