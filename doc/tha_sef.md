@@ -57,6 +57,14 @@ Every size of the cell has a range in pantas/cells/sef.py, and the sizing is ref
 | power-down switch length | 0.13 um | 0.13 um | the least length; a longer one only costs width |
 | power-down switch fingers | 2 | 8 | 2.5 um fingers at both ends |
 
+| sizing | area | DRC, LVS, extraction |
+|---|---|---|
+| committed point | 8984 um2 | pass (full sign-off) |
+| every size at its low end | 7465 um2 | pass |
+| every size at its high end | 15335 um2 | pass |
+
+The edge figures come from `make signoff-edges` on the working tree of commit 11e2154, and the committed point's from `signoff run signoff/tha.toml` in CI. To hold at the edges the generator derives the capacitor array's pitch from the TopMetal1 and TopMetal2 rules as well as from the unit, shares one TopVia2 between two landings on a small top plate, lands C_H2's wire on the stabilising follower's emitter wire at any switch Nx, centres the tail and the cascode on their own widths, and widens a column to its widest row. At the committed point none of this moves a shape (an XOR of the old and new layouts is empty). Ten mixed points (for example every Nx at 4 with the other sizes at their low ends) were drawn once and passed DRC and LVS, with R_H and R_E ranges of 240 and 270 ohm at their top, before these were widened.
+
 The sizing also checks the rppd current density (0.3 mA per um of width) and the rppd's least length, so not every combination inside the ranges is allowed. Both edges are. The R_H and R_E figures above come from the hand point's own equations (`hold_resistor` and the tail equation in pantas/hand.py and pantas/equations/bias.py), run with I_SEF and Nx set to the ends of their ranges.
 
 ## The hold-switch stack
