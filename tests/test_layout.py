@@ -135,3 +135,13 @@ def test_two_layouts_drawn_at_once(tmp_path):
     for _, name, _ in runs:
         assert len(shapes(tmp_path / name / "tha_sef.gds", EMITTER_WINDOW)) == 4 * follower_nx[name] + 8 * 1 + 4 * 1 + 8 * 2
     assert same_drawing(tmp_path / "first" / "tha_sef.gds", tmp_path / "third" / "tha_sef.gds") == []
+
+
+def test_every_klayout_run_of_the_makefile_has_its_own_temporary_folder():
+    targets = ["build/gds/tha_sef.gds", *(f"build/edge/{edge}/gds/tha_sef.gds" for edge in ("low", "high"))]
+    done = subprocess.run(["make", "-n", "-B", *targets], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    runs = [line for line in done.stdout.splitlines() if "klayout " in line]
+    assert len(runs) == len(targets)
+    for line in runs:
+        assert re.match(r"tmp=\$\(mktemp -d\) && TMPDIR=\$tmp .*klayout -zz -r ", line), line

@@ -65,6 +65,8 @@ Every size of the cell has a range in pantas/cells/sef.py, and the sizing is ref
 
 The edge figures come from `make signoff-edges` on the working tree of commit 11e2154, and the committed point's from `signoff run signoff/tha.toml` in CI. To hold at the edges the generator derives the capacitor array's pitch from the TopMetal1 and TopMetal2 rules as well as from the unit, shares one TopVia2 between two landings on a small top plate, lands C_H2's wire on the stabilising follower's emitter wire at any switch Nx, centres the tail and the cascode on their own widths, and widens a column to its widest row. At the committed point none of this moves a shape (an XOR of the old and new layouts is empty). Ten mixed points (for example every Nx at 4 with the other sizes at their low ends) were drawn once and passed DRC and LVS, with R_H and R_E ranges of 240 and 270 ohm at their top, before these were widened.
 
+The planted fault tests/faults/topvia2_every_landing.patch gives every landing on a hold-capacitor top plate its own TopVia2, as the generator did before. The committed array is drawn as before, and only the low edge shows it (TV2.a at two places, where two TopVia2 overlap on a 2.52 um plate). Its [[fault]] entry runs `make signoff-edges` on the faulty copy, and `signoff run signoff/tha.toml --only faults` caught it in a trial run.
+
 The sizing also checks the rppd current density (0.3 mA per um of width) and the rppd's least length, so not every combination inside the ranges is allowed. Both edges are. The R_H and R_E figures above come from the hand point's own equations (`hold_resistor` and the tail equation in pantas/hand.py and pantas/equations/bias.py), run with I_SEF and Nx set to the ends of their ranges.
 
 ## The hold-switch stack
