@@ -68,9 +68,7 @@ def same_drawing(first, second):
 
 
 def shapes(path, layer):
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.top_cell()
+    layout, cell = read(path)
     region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
     return [(round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3)) for box in (p.bbox() for p in region.each())]
 
@@ -88,9 +86,8 @@ def test_sizing_change_redraws_layout(tmp_path):
 
 def window_rows(path):
     """Centres of the emitter windows, row by row from the bottom, each row sorted by x."""
-    layout = db.Layout()
-    layout.read(str(path))
-    region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*EMITTER_WINDOW)))
+    layout, cell = read(path)
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*EMITTER_WINDOW)))
     rows = {}
     for box in (polygon.bbox() for polygon in region.each()):
         rows.setdefault(box.center().y, []).append(box.center().x * layout.dbu)
@@ -126,13 +123,14 @@ def test_default_sizing_point_is_the_committed_one(tmp_path):
 def test_two_layouts_drawn_at_once(tmp_path):
     committed = ROOT / "sizing" / "tha.toml"
     changed = point_with(tmp_path, follower_nx=3)
-    runs = [(start(tmp_path / name, "-rd", f"sizing={point}", "-rd", f"out={tmp_path / name / 'tha_sef.gds'}"), name, point)
-            for name, point in (("first", committed), ("second", changed), ("third", committed))]
-    for process, name, _ in runs:
+    points = {"first": committed, "second": changed, "third": committed}
+    runs = {name: start(tmp_path / name, "-rd", f"sizing={point}", "-rd", f"out={tmp_path / name / 'tha_sef.gds'}")
+            for name, point in points.items()}
+    for name, process in runs.items():
         done = finish(process)
         assert done.returncode == 0, f"{name}: {done.stdout}"
     follower_nx = {"first": 2, "second": 3, "third": 2}
-    for _, name, _ in runs:
+    for name in runs:
         assert len(shapes(tmp_path / name / "tha_sef.gds", EMITTER_WINDOW)) == 4 * follower_nx[name] + 8 * 1 + 4 * 1 + 8 * 2
     assert same_drawing(tmp_path / "first" / "tha_sef.gds", tmp_path / "third" / "tha_sef.gds") == []
 

@@ -14,12 +14,12 @@ RANGES = {
     "cascode_nx": (1, 4),
     "tail_nx": (1, 4),
     "hold_cascode_nx": (1, 4),
-    "r_hold": (55.0, 400.0),        # ohm, least R_H 370 at 0.6 mA, none at 2.4 mA
+    "r_hold": (55.0, 400.0),        # ohm, least R_H 365 at 0.6 mA, none at 2.4 mA
     "r_hold_w": (4.0, 8.0),         # um
     "r_emitter": (50.0, 350.0),     # ohm, 66 to 349 with Nx = 4; 4 um of rppd can't go under 50
     "r_emitter_w": (4.0, 8.0),      # um
     "c_hold_unit": (2.8, 5.8),      # um, MIM side: half to twice the hold capacitance
-    "c_hold_units": (4, 4),         # the common-centroid array holds four units a capacitor
+    "c_hold_units": (4, 4),         # the layout's common-centroid array holds four units a capacitor
     "c_ff": (MIM_MIN_SIDE, 3.0),    # um, C_be of one to four follower emitters with the corners' spread
     "switch_w": (5.0, 20.0),        # um
     "switch_l": (0.13, 0.13),       # um

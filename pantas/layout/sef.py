@@ -625,8 +625,6 @@ def lines_for(plan, array):
 
 def main(sizing_path, out_path):
     s = cell.sizes(sizing.load(sizing_path))
-    if s["c_hold_units"] != len(ROWS):
-        raise sizing.SizingError(f"sizing: sef.c_hold_units = {s['c_hold_units']}, but the common-centroid array holds {len(ROWS)}")
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
