@@ -8,6 +8,7 @@ the cells instantiate. Larger devices are read from the Nx = 1 tables by the car
 import bisect
 import math
 import os
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,6 +50,13 @@ RPPD_LENGTHS = (2.0, 20.0)
 RPPD_VOLTS = 0.01
 # The kit widens rppd by 6 nm in its subcircuit and by another 6 nm (xw) in the r3_cmc card.
 RPPD_WIDTH_BIAS = 0.012
+# Each end's capacitance to the substrate is bilinear in the drawn size in the r3_cmc card, so two widths
+# and two lengths give its four terms.
+RPPD_CAP_WIDTHS = (1.0, 4.0)
+RPPD_CAP_LENGTHS = (2.0, 20.0)
+# local variation of rppd, read from the kit's mismatch card rather than simulated
+MISMATCH_CARD = "resistors_mod_mismatch.lib"
+MISMATCH_KEYS = ("smm_rsh", "smm_w", "smm_l")
 MIM_SIDES = (5.0, 20.0)
 NMOS_WIDTH = 10.0
 NMOS_LENGTH = 0.13
@@ -116,6 +124,10 @@ def deck(corner):
              "* rppd"]
     for index, length in enumerate(RPPD_LENGTHS):
         lines += [f"vr{index} r{index} 0 {RPPD_VOLTS}", f"xr{index} r{index} 0 0 rppd w={RPPD_WIDTH}u l={length}u b=0"]
+    lines += ["", "* rppd, one end driven and the other held at 0 V"]
+    for index, (width, length) in enumerate(rppd_cap_sizes()):
+        lines += [f"vq{index} q{index} 0 dc 0 ac 1", f"xq{index} q{index} g{index} 0 rppd w={width:g}u l={length:g}u b=0",
+                  f"vg{index} g{index} 0 0"]
     lines += ["", "* cap_cmim"]
     for index, side in enumerate(MIM_SIDES):
         lines += [f"vm{index} m{index} 0 dc 0 ac 1", f"xm{index} m{index} 0 cap_cmim w={side}u l={side}u"]
@@ -201,6 +213,8 @@ def control(corner):
               "print re_gm re_zout"]
     lines += [f"let mim_{index} = -imag(i(vm{index}))/{omega}" for index in range(len(MIM_SIDES))]
     lines += ["print " + " ".join(f"mim_{index}" for index in range(len(MIM_SIDES)))]
+    lines += [f"let rppd_c_{index} = -imag(i(vq{index}))/{omega}" for index in range(len(rppd_cap_sizes()))]
+    lines += ["print " + " ".join(f"rppd_c_{index}" for index in range(len(rppd_cap_sizes())))]
 
     # junction capacitances; the base-collector bench sets Vbc through its collector
     for name, source, ammeter, biases, sign in (("cbe", "vjb", "vje", CBE_VBE, 1),
@@ -279,7 +293,9 @@ def measure(corner, folder):
     slope = (long - short) / (RPPD_LENGTHS[1] - RPPD_LENGTHS[0])
     rppd = {"width_um": RPPD_WIDTH, "lengths_um": list(RPPD_LENGTHS),
             "sheet_ohm": significant(slope * (RPPD_WIDTH + RPPD_WIDTH_BIAS), 5),
-            "end_ohm_um": significant((short - slope * RPPD_LENGTHS[0]) * RPPD_WIDTH / 2)}
+            "end_ohm_um": significant((short - slope * RPPD_LENGTHS[0]) * RPPD_WIDTH / 2),
+            **rppd_end_capacitance([get(f"rppd_c_{index}") * 1e15 for index in range(len(rppd_cap_sizes()))], corner.name),
+            **rppd_mismatch()}
 
     small, large = MIM_SIDES
     c_small, c_large = (get(f"mim_{index}") * 1e15 for index in range(len(MIM_SIDES)))
@@ -296,6 +312,48 @@ def measure(corner, folder):
              "npn13g2": npn, "rppd": rppd, "cap_cmim": mim, "sg13_lv_nmos": nmos}
     check_nx(CornerFacts(corner.name, table))
     return table
+
+
+def rppd_cap_sizes():
+    return [(width, length) for width in RPPD_CAP_WIDTHS for length in RPPD_CAP_LENGTHS]
+
+
+def rppd_end_capacitance(measured_ff, corner_name):
+    """The four terms of one end's capacitance, c + c_w w + c_l l + c_a w l, from the four measured sizes."""
+    if len(measured_ff) != 4 or any(not math.isfinite(value) or value <= 0 for value in measured_ff):
+        raise DeviceError(f"corner {corner_name}: rppd end capacitances {measured_ff} are not four positive numbers")
+    (w1, l1), (_, l2), (w2, _), _ = rppd_cap_sizes()
+    c11, c12, c21, c22 = measured_ff
+    area = (c22 - c21 - c12 + c11) / ((w2 - w1) * (l2 - l1))
+    per_length = (c12 - c11) / (l2 - l1) - area * w1
+    per_width = (c21 - c11) / (w2 - w1) - area * l1
+    constant = c11 - per_width * w1 - per_length * l1 - area * w1 * l1
+    return {"cap_widths_um": list(RPPD_CAP_WIDTHS), "cap_lengths_um": list(RPPD_CAP_LENGTHS), "end_ff": significant(constant),
+            "end_ff_um_width": significant(per_width), "end_ff_um_length": significant(per_length),
+            "end_ff_um2": significant(area)}
+
+
+def rppd_mismatch(models=None):
+    """The rppd card's local variation: smm_rsh in % um, smm_w and smm_l in um^1.5."""
+    path = Path(models or simulate.MODELS) / MISMATCH_CARD
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise DeviceError(f"rppd mismatch card {path}: {failure.strerror}") from None
+    start = text.find(".subckt rppd ")
+    end = text.find(".ends rppd", start)
+    if start < 0 or end < 0:
+        raise DeviceError(f"rppd mismatch card {path}: no .subckt rppd")
+    found = {}
+    for key in MISMATCH_KEYS:
+        match = re.search(rf"^\+\s*{key}\s*=\s*([0-9.eE+-]+)", text[start:end], re.MULTILINE)
+        if not match:
+            raise DeviceError(f"rppd mismatch card {path}: no {key} in the rppd card")
+        value = float(match[1])
+        if not math.isfinite(value) or value <= 0:
+            raise DeviceError(f"rppd mismatch card {path}: {key} = {match[1]} is not a positive number")
+        found[key] = value
+    return found
 
 
 def check_nx(facts):
@@ -394,7 +452,9 @@ def table_lines(prefix, table):
 def write(tables, path=FACTS):
     lines = [HEADER,
              "# The npn13G2 tables are at Nx = 1 and Vce = 1 V with the kit's self-heating. Their rows run -40, 27 and 125 C.",
-             "# A leakage point the model does not reach at Vbe >= 0 is nan, and ic_vbe0_a is the collector current at Vbe = 0."]
+             "# A leakage point the model does not reach at Vbe >= 0 is nan, and ic_vbe0_a is the collector current at Vbe = 0.",
+             "# Each end of an rppd has end_ff + end_ff_um_width w + end_ff_um_length l + end_ff_um2 w l to the substrate;",
+             "# smm_rsh, smm_w and smm_l are the local variation of the kit's rppd mismatch card."]
     for name, table in tables.items():
         lines += [""] + table_lines(f"corner.{name}", table)
     path = Path(path)
@@ -465,6 +525,8 @@ class CornerFacts:
         rppd = self._table(table, "rppd")
         self.rppd_sheet_ohm = self._number(rppd, "sheet_ohm", "rppd")
         self.rppd_end_ohm_um = self._number(rppd, "end_ohm_um", "rppd")
+        self._rppd_cap = [self._number(rppd, key, "rppd") for key in ("end_ff", "end_ff_um_width", "end_ff_um_length", "end_ff_um2")]
+        self._rppd_mismatch = [self._number(rppd, key, "rppd") for key in MISMATCH_KEYS]
         mim = self._table(table, "cap_cmim")
         self.mim_area_ff_um2 = self._number(mim, "area_ff_um2", "cap_cmim")
         self.mim_perimeter_ff_um = self._number(mim, "perimeter_ff_um", "cap_cmim")
@@ -547,6 +609,21 @@ class CornerFacts:
         length = self._positive(length_um, "rppd length")
         width = self._positive(width_um, "rppd width")
         return self.rppd_sheet_ohm * length / (width + RPPD_WIDTH_BIAS) + 2 * self.rppd_end_ohm_um / width
+
+    def rppd_end_ff(self, length_um, width_um):
+        """Capacitance to the substrate at each end of an rppd; the card puts the same at both ends."""
+        length = self._positive(length_um, "rppd length")
+        width = self._positive(width_um, "rppd width")
+        constant, per_width, per_length, area = self._rppd_cap
+        return constant + per_width * width + per_length * length + area * width * length
+
+    def rppd_sigma(self, length_um, width_um):
+        """Relative standard deviation of one rppd's resistance from local variation of sheet, width and length."""
+        length = self._positive(length_um, "rppd length")
+        width = self._positive(width_um, "rppd width")
+        sheet, across, along = self._rppd_mismatch
+        return math.sqrt((sheet / 100) ** 2 / (length * width) + (across / width) ** 2 / length
+                         + (along / length) ** 2 / width)
 
     def mim_ff(self, side_um):
         side = self._positive(side_um, "MIM side")

@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+import statistics
 import tomllib
 
 import pytest
@@ -269,6 +270,90 @@ def test_rppd_against_kit_model_point():
     assert tt.rppd_ohm(2.0, 4.0) == pytest.approx(147.14, rel=5e-4)
     assert tt.rppd_sheet_ohm == pytest.approx(260.0, rel=0.002)
     assert tt.rppd_end_ohm_um == pytest.approx(35.0, rel=0.002)
+
+
+def rppd_ac_deck(corner, width, length):
+    """One rppd at 1 GHz, each end driven in turn with the other end held, and the same with the ends swapped."""
+    return "\n".join([f"* one rppd at corner {corner.name}", *corner.library_lines(simulate.MODELS), f".temp {corner.temp_c:g}",
+                      "va a 0 dc 0 ac 1", f"xa a b 0 rppd w={width}u l={length}u b=0", "vb b 0 0",
+                      "vc c 0 0", f"xc c d 0 rppd w={width}u l={length}u b=0", "vd d 0 dc 0 ac 1",
+                      ".control", "ac lin 1 1e9 1e9", "let first = -imag(i(va)) / (2 * pi * 1e9)",
+                      "let second = -imag(i(vd)) / (2 * pi * 1e9)", "print first second", ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_rppd_end_capacitance_against_ac(tmp_path, corner):
+    # a size between the four the facts were fitted at, as R_A is drawn
+    found = simulate.run(rppd_ac_deck(SPEC.corner(corner), 1.5, 13.0), tmp_path)
+    hand = FACTS.at(corner).rppd_end_ff(13.0, 1.5)
+    assert hand == pytest.approx(found["first"] * 1e15, rel=0.01)
+    assert hand == pytest.approx(found["second"] * 1e15, rel=0.01)
+
+
+def test_rppd_end_capacitance_hand_point():
+    # the card's ca = 0.09 fF/um2 on half of (l + 0.86 um) w, cp = 0.025 fF/um on l + 0.86 um + w:
+    # 4 x 20 um gives 3.755 + 0.622 = 4.38 fF at each end, and the fit reads within 2% of it
+    assert FACTS.at("tt").rppd_end_ff(20.0, 4.0) == pytest.approx(4.38, rel=0.02)
+
+
+def test_rppd_end_capacitance_from_four_sizes():
+    # 0.01 + 0.05 w + 0.03 l + 0.04 w l at the four sizes returns its own terms
+    terms = (0.01, 0.05, 0.03, 0.04)
+    measured = [terms[0] + terms[1] * w + terms[2] * l + terms[3] * w * l for w, l in devices.rppd_cap_sizes()]
+    found = devices.rppd_end_capacitance(measured, "tt")
+    assert [found[key] for key in ("end_ff", "end_ff_um_width", "end_ff_um_length", "end_ff_um2")] == pytest.approx(terms)
+
+
+@pytest.mark.parametrize("measured", [[1.0, 2.0, 3.0], [1.0, 2.0, 3.0, 0.0], [1.0, math.nan, 3.0, 4.0]])
+def test_rppd_end_capacitance_refuses_bad_runs(measured):
+    with pytest.raises(devices.DeviceError, match="not four positive numbers"):
+        devices.rppd_end_capacitance(measured, "tt")
+
+
+def rppd_monte_carlo_deck(width, length, count, seed):
+    lines = ["* rppd local variation", f".lib {simulate.MODELS}/cornerRES.lib res_typ_mismatch", f".option seed={seed}",
+             "vsupply a 0 0.01"]
+    for index in range(count):
+        lines += [f"x{index} a b{index} 0 rppd w={width}u l={length}u b=0", f"v{index} b{index} 0 0"]
+    lines += [".control", "op"] + [f"print 0.01 / i(v{index})" for index in range(count)] + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_rppd_sigma_against_monte_carlo(tmp_path):
+    # 300 resistors of 1 x 10 um: the card's terms give 0.58%; the sample's own sigma is good to about 4%
+    count = 300
+    simulate.run(rppd_monte_carlo_deck(1.0, 10.0, count, 20261220), tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    values = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith("0.01 / i(")]
+    assert len(values) == count
+    spread = statistics.stdev(values) / statistics.mean(values)
+    assert FACTS.at("tt").rppd_sigma(10.0, 1.0) == pytest.approx(spread, rel=0.15)
+
+
+def test_rppd_sigma_hand_point():
+    # 1.5 % um over sqrt(10 um2), 0.01 um^1.5 / 1 um over sqrt(10 um), 0.01 / 10 um over sqrt(1 um)
+    expected = math.sqrt(0.015 ** 2 / 10 + (0.01 / 1.0) ** 2 / 10 + (0.01 / 10) ** 2 / 1.0)
+    assert FACTS.at("tt").rppd_sigma(10.0, 1.0) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(0.00579, rel=1e-3)
+
+
+def test_rppd_mismatch_card_read(tmp_path):
+    assert devices.rppd_mismatch() == {"smm_rsh": 1.5, "smm_w": 0.01, "smm_l": 0.01}
+
+
+@pytest.mark.parametrize("change", ["absent", "no subcircuit", "no smm_w", "garbled"])
+def test_rppd_mismatch_card_faults_fail(tmp_path, change):
+    card = (simulate.MODELS / devices.MISMATCH_CARD).read_text()
+    if change == "no subcircuit":
+        card = card.replace(".subckt rppd ", ".subckt nokit_rppd ")
+    elif change == "no smm_w":
+        card = card.replace("+smm_w=", "+smm_x=")
+    elif change == "garbled":
+        card = card.replace("+smm_rsh=1.5", "+smm_rsh=-1.5")
+    if change != "absent":
+        (tmp_path / devices.MISMATCH_CARD).write_text(card)
+    with pytest.raises(devices.DeviceError, match="rppd mismatch card"):
+        devices.rppd_mismatch(tmp_path)
 
 
 @pytest.mark.parametrize("corner", [corner.name for corner in SPEC.corners if corner.temp_c == 27])
