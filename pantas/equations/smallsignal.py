@@ -46,10 +46,23 @@ class Hbt:
         z_pi = self.z_pi(omega)
         return (1 + self.gm_s * z_pi) * z_load / self.follower_input(omega, z_load)
 
-    def pair_transconductance(self, omega, degeneration_ohm):
-        """Collector current over base voltage of one side of a pair with degeneration_ohm to a virtual ground."""
+    def pair_transconductance(self, omega, z_degeneration):
+        """Collector current over base voltage of one side of a pair with z_degeneration to a virtual ground.
+
+        The collector sits on a cascode's emitter, so C_mu's current from the base reaches the load
+        too, against the transistor's own current.
+        """
         z_pi = self.z_pi(omega)
-        return self.gm_s * z_pi / self.follower_input(omega, degeneration_ohm)
+        return self.gm_s * z_pi / self.follower_input(omega, z_degeneration) - 1j * omega * self.c_mu_ff * 1e-15
+
+
+    def common_base_gain(self, omega, c_emitter_ff):
+        """Collector current over the current fed into the emitter of a common-base stage (base at AC
+        ground), with c_emitter_ff from the emitter node to ground."""
+        z_pi = self.z_pi(omega)
+        z_emitter = (z_pi + self.r_b_ohm) / (1 + self.gm_s * z_pi) + self.r_e_ohm
+        alpha = self.gm_s * z_pi / (1 + self.gm_s * z_pi)
+        return alpha / (1 + 1j * omega * c_emitter_ff * 1e-15 * z_emitter)
 
 
 def capacitor(omega, c_ff):
