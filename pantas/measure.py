@@ -97,3 +97,47 @@ def read_wrdata(path, names=()):
         raise ValueError(f"wrdata table {path} has {len(rows)} rows of data, too few for a sweep")
     columns = np.array(rows).T
     return {name: column for name, column in zip(header, columns)}
+
+
+SPAN_TOLERANCE = 1e-6           # of a period, for a whole number of them
+STEP_TOLERANCE = 1e-6           # of the step
+
+
+def harmonic_dbc(time_s, values, frequency_hz, order=3):
+    """A harmonic of a coherently sampled record over its fundamental, in dBc.
+
+    The record must hold a whole number of the fundamental's periods at one time step; a last sample
+    that closes the span (as ngspice's linearize writes it) is dropped.
+    """
+    time = np.asarray(time_s, dtype=float)
+    y = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != y.shape:
+        raise ValueError(f"time and values are not one-dimensional and of equal length ({time.shape}, {y.shape})")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(y))):
+        raise ValueError("the record holds values that are not finite")
+    if isinstance(order, bool) or not isinstance(order, int) or order < 2:
+        raise ValueError(f"harmonic {order!r} is not a whole number of at least 2")
+    if not (isinstance(frequency_hz, (int, float)) and math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise ValueError(f"frequency {frequency_hz!r} Hz is not positive")
+    if len(time) < 4:
+        raise ValueError(f"{len(time)} samples are too few")
+
+    steps = np.diff(time)
+    step = float(np.mean(steps))
+    if step <= 0 or np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
+        raise ValueError("the samples are not at one time step")
+    periods = (time[-1] - time[0]) * frequency_hz
+    if abs(periods - round(periods)) <= SPAN_TOLERANCE:
+        time, y = time[:-1], y[:-1]
+    periods = len(time) * step * frequency_hz
+    cycles = round(periods)
+    if cycles < 1 or abs(periods - cycles) > SPAN_TOLERANCE:
+        raise ValueError(f"the record spans {periods:.6f} periods, not a whole number")
+    if order * cycles >= len(time) / 2:
+        raise ValueError(f"{len(time)} samples over {cycles} periods cannot show harmonic {order}")
+
+    spectrum = np.abs(np.fft.rfft(y - np.mean(y)))
+    if spectrum[cycles] == 0:
+        raise ValueError("the record has no fundamental")
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(spectrum[order * cycles] / spectrum[cycles]))

@@ -98,3 +98,67 @@ def test_read_wrdata_refuses(tmp_path, text, names, message):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(ValueError, match="No such file"):
         measure.read_wrdata(tmp_path / "nothere.txt")
+
+
+# coherent harmonics
+
+def record(points=257, cycles=4, third=1e-3, fifth=0.0, frequency=1e9):
+    time = np.arange(points) * cycles / frequency / (points - 1 if points % 2 else points)
+    phase = 2 * np.pi * frequency * time
+    return time, np.sin(phase) + third * np.sin(3 * phase + 0.3) + fifth * np.sin(5 * phase) + 0.2
+
+
+@pytest.mark.parametrize("points", [256, 257])
+def test_harmonic_of_a_known_record(points):
+    # 1e-3 of the fundamental is -60 dBc, 1e-4 is -80 dBc; the closing sample of 257 is dropped
+    time, values = record(points, third=1e-3, fifth=1e-4)
+    assert measure.harmonic_dbc(time, values, 1e9, 3) == pytest.approx(-60.0, abs=1e-6)
+    assert measure.harmonic_dbc(time, values, 1e9, 5) == pytest.approx(-80.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset, passes", [(5e-7, True), (2e-6, False)])
+def test_harmonic_span_limit(offset, passes):
+    # the record must span a whole number of periods within a millionth of one
+    time, values = record(256)
+    frequency = 1e9 * (1 + offset / 4)
+    if passes:
+        measure.harmonic_dbc(time, values, frequency)
+    else:
+        with pytest.raises(ValueError, match="not a whole number"):
+            measure.harmonic_dbc(time, values, frequency)
+
+
+@pytest.mark.parametrize("points, passes", [(26, True), (24, False)])
+def test_harmonic_sample_limit(points, passes):
+    # the third harmonic of four periods sits in bin 12, which needs more than 24 samples
+    time, values = record(points, third=0.0)
+    if passes:
+        measure.harmonic_dbc(time, values, 1e9)
+    else:
+        with pytest.raises(ValueError, match="cannot show harmonic 3"):
+            measure.harmonic_dbc(time, values, 1e9)
+
+
+def test_harmonic_uneven_step_fails():
+    time, values = record(256)
+    time[100] += 1e-14
+    with pytest.raises(ValueError, match="one time step"):
+        measure.harmonic_dbc(time, values, 1e9)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "order", "frequency", "flat"])
+def test_harmonic_garbled_input_fails(change):
+    time, values = record(256)
+    arguments = {"time_s": time, "values": values, "frequency_hz": 1e9, "order": 3}
+    if change == "nan":
+        values[7] = math.nan
+    elif change == "short":
+        arguments["values"] = values[:-1]
+    elif change == "order":
+        arguments["order"] = 1
+    elif change == "frequency":
+        arguments["frequency_hz"] = -1e9
+    else:
+        arguments["values"] = np.zeros_like(values)
+    with pytest.raises(ValueError):
+        measure.harmonic_dbc(**arguments)
