@@ -19,6 +19,11 @@ CLOCK_PEAK_V = (0.1, 0.25)      # per pin, 0.4 to 1.0 Vpp differential
 SPA_MAIN_MA = 1.6               # per half
 SPA_LOAD_DROP_V = 0.25          # SPA output below VCC in track
 SPA = {"main_nx": 2, "aux_nx": 1, "quad_nx": 2, "cascode_nx": 2, "main_tail_nx": 8, "aux_tail_nx": 1}
+RATIO_SPAN = (8.0, 40.0)        # I_M / I_A scanned for the least HD3 at the worst corner
+AUX_SPREAD = 0.5                # T_A scanned this far either side of exact cancellation
+AUX_STEPS = 21
+AUX_ERROR_BUDGET = 0.01         # R_A's local variation in the auxiliary current, three sigma
+RPPD_WIDTHS_UM = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)     # R_A's candidates, from Rppd.a
 
 # Switched emitter follower
 SEF_MA = 1.2
@@ -45,7 +50,8 @@ HOLD_UNITS = 4                  # MIM units per hold capacitor in the common-cen
 DROOP_UA = 2.4                  # Q_F's current at the lowest held sample, the droop budget
 DROOP_SHARE = 0.1               # R_H leaves Q_F at this share of the budget at the worst corner
 HOLD_PHASE_PS = 62.5
-RPPD_WIDTH_UM = 4.0             # every rppd of the signal path and the tails
+RPPD_WIDTH_UM = 4.0             # every rppd of the signal path and the tails but R_A
+SPA_EXTRA_FF = 20.0             # fixed load per side in the SPA's own bandwidth figures
 INPUT_GHZ = 17 / 128 * 8        # the hd3 row's input frequency
 SOURCE_OHM = 50.0               # per side
 LOAD_FF = 200.0                 # per output
@@ -75,6 +81,7 @@ class Design:
     resistors: dict
     steer_main: float
     steer_aux: float
+    widths: dict = field(default_factory=dict)
     input_below_vcc: float = INPUT_BELOW_VCC
     peak_v: float = FULL_SCALE_VPP / 4
     clock_peak_v: tuple = CLOCK_PEAK_V
@@ -167,11 +174,20 @@ def build(spa, nominal):
         "clock_collector2": common2 / CLOCK_MA["f2"] * 1e3,
     }
     return Design(tails=tails, tail_lines=lines, lines=initial_lines(), resistors=resistors,
-                  steer_main=spa["steer_main"], steer_aux=spa["steer_aux"])
+                  steer_main=spa["steer_main"], steer_aux=spa["steer_aux"],
+                  widths={"spa_aux_emitter": spa.get("r_aux_w", RPPD_WIDTH_UM)})
 
 
 def key(check):
     return (check.stack, check.device, check.corner, check.mode, check.drive, check.quantity)
+
+
+def best_index(margins):
+    """Index of the largest margin; of equal ones, the one nearest the middle of the scan."""
+    if not margins:
+        raise ValueError("no margins to choose from")
+    middle = (len(margins) - 1) / 2
+    return max(range(len(margins)), key=lambda index: (margins[index], -abs(index - middle)))
 
 
 def choose_levels(design, spec, facts, steps=48):
@@ -198,7 +214,7 @@ def choose_levels(design, spec, facts, steps=48):
 
         grid = [low + (high - low) * index / steps for index in range(steps + 1)]
         margins = [margin(value) for value in grid]
-        best = max(range(len(grid)), key=lambda index: (margins[index], -abs(index - steps / 2)))
+        best = best_index(margins)
         inside = [value for value, found in zip(grid, margins) if found >= 0]
         if attribute == "sleep_value":
             # a power-down level near the operating level keeps the step at each mode change small
@@ -257,22 +273,156 @@ def collector_ff(facts, nx):
 
 # Cell sizes
 
-def spa_sizes():
-    """SPA from its equations; R_L puts the output SPA_LOAD_DROP_V below VCC."""
+@dataclass(frozen=True)
+class SpaCorner:
+    """The SPA's tails, rppd scale and device emitter resistances at one corner."""
+    name: str
+    temp_c: float
+    main_a: float
+    aux_a: float
+    resistor: float
+    main_re_ohm: float
+    aux_re_ohm: float
+
+    def loop_gains(self, r_main_ohm, r_aux_ohm):
+        """T_M and T_A at this corner for resistors given at the typical corner; r_aux_ohm may be an array."""
+        vt = thermal_voltage_v(self.temp_c)
+        return (self.main_a * (r_main_ohm * self.resistor + self.main_re_ohm) / (2 * vt),
+                self.aux_a * (np.asarray(r_aux_ohm) * self.resistor + self.aux_re_ohm) / (2 * vt))
+
+
+def spa_corners(spec, facts, aux_ma):
+    """The SPA at every corner, its tails sized as build() sizes them."""
+    nominal = facts.at(spec.corners[0].name)
+    line = tail_lines()["tail_spa"]
+    main = bias.Tail("spa_main", SPA_MAIN_MA, SPA["main_tail_nx"], line, 2).sized(nominal)
+    aux = bias.Tail("spa_aux", aux_ma, SPA["aux_tail_nx"], line, 2).sized(nominal)
+    found = []
+    for corner in spec.corners:
+        cf = facts.at(corner.name)
+        found.append(SpaCorner(corner.name, cf.temp_c, main.current_at(cf, nominal) * 1e-3, aux.current_at(cf, nominal) * 1e-3,
+                               bias.resistor_scale(cf, nominal), cf.re_ohm(SPA["main_nx"]), cf.re_ohm(SPA["aux_nx"])))
+    return found
+
+
+def worst_corner(values):
+    """The corner with the highest (worst) distortion figure: (name, value)."""
+    if not values:
+        raise ValueError("no corners given")
+    return max(values.items(), key=lambda item: item[1])
+
+
+def spa_linearity(spec, facts, aux_ma, r_main_ohm, r_aux_ohm):
+    """HD3 and HD5 at full scale and the worst HD3 over amplitude, at every corner with its own currents and temperature."""
+    amplitudes = preamp.SCAN_AMPLITUDES * preamp.FULL_SCALE_V
+    found = {}
+    for corner in spa_corners(spec, facts, aux_ma):
+        t_main, t_aux = corner.loop_gains(r_main_ohm, r_aux_ohm)
+        t_aux = float(t_aux)
+        args = (corner.main_a, t_main, corner.aux_a, t_aux, corner.temp_c)
+        found[corner.name] = {
+            "t_main": t_main, "t_aux": t_aux, "main_ma": corner.main_a * 1e3, "aux_ma": corner.aux_a * 1e3,
+            "hd3_dbc": preamp.spa_harmonic_dbc(preamp.FULL_SCALE_V, *args, order=3),
+            "hd5_dbc": preamp.spa_harmonic_dbc(preamp.FULL_SCALE_V, *args, order=5),
+            "worst_hd3_dbc": float(np.max(preamp.spa_harmonic_dbc(amplitudes, *args, order=3))),
+        }
+    return found
+
+
+def choose_aux(spec, facts, t_main):
+    """I_A and T_A that give the least worst-case HD3 at the worst corner, within the gain-loss budget at 27 C.
+
+    A coarse scan of the tail ratio and of T_A about exact cancellation is refined once about its best.
+    Returns (aux tail in A, T_A, the worst HD3 in dBc).
+    """
+    main_a = SPA_MAIN_MA * 1e-3
+    vt = thermal_voltage_v(27.0)
+    r_main = 2 * vt * t_main / main_a - hbt.emitter_resistance_ohm(SPA["main_nx"])
+    amplitudes = preamp.SCAN_AMPLITUDES * preamp.FULL_SCALE_V
+
+    def scan(ratios, shares):
+        best = (math.inf, None, None)
+        for ratio in ratios:
+            aux_a = main_a / ratio
+            t_aux = shares * preamp.exact_aux_loop_gain(t_main, ratio)
+            r_aux = 2 * vt * t_aux / aux_a - hbt.emitter_resistance_ohm(SPA["aux_nx"])
+            loss = -20 * np.log10(1 - (aux_a / (1 + t_aux)) / (main_a / (1 + t_main)))
+            usable = (r_aux > 0) & (t_aux < t_main) & (loss <= preamp.GAIN_LOSS_BUDGET_DB)
+            if not np.any(usable):
+                continue
+            t_aux, r_aux, share = t_aux[usable], r_aux[usable], shares[usable]
+            worst = np.full(len(t_aux), -np.inf)
+            for corner in spa_corners(spec, facts, aux_a * 1e3):
+                corner_main, corner_aux = corner.loop_gains(r_main, r_aux)
+                hd3 = preamp.spa_harmonic_dbc(amplitudes, corner.main_a, corner_main, corner.aux_a, corner_aux, corner.temp_c)
+                worst = np.maximum(worst, np.max(hd3, axis=-1))
+            index = int(np.argmin(worst))
+            if worst[index] < best[0]:
+                best = (float(worst[index]), float(ratio), float(share[index]))
+        if best[1] is None:
+            raise ValueError("no auxiliary branch in the scan keeps the gain loss within its budget")
+        return best
+
+    coarse = np.linspace(*RATIO_SPAN, 17)
+    shares = np.linspace(1 - AUX_SPREAD, 1 + AUX_SPREAD, AUX_STEPS)
+    _, ratio, share = scan(coarse, shares)
+    ratio_step = coarse[1] - coarse[0]
+    share_step = shares[1] - shares[0]
+    fine_ratios = np.linspace(max(ratio - ratio_step, RATIO_SPAN[0]), min(ratio + ratio_step, RATIO_SPAN[1]), 17)
+    worst, ratio, share = scan(fine_ratios, np.linspace(share - share_step, share + share_step, AUX_STEPS))
+    return main_a / ratio, share * preamp.exact_aux_loop_gain(t_main, ratio), worst
+
+
+def aux_width(spec, facts, r_aux_ohm, t_aux, aux_ma):
+    """R_A's width: the narrowest rppd whose local variation keeps the auxiliary current within AUX_ERROR_BUDGET.
+
+    The auxiliary pair's small-signal current moves by T_A / (1 + T_A) of R_A's relative error. Returns
+    the width and one row per candidate.
+    """
+    nominal = facts.at(spec.corners[0].name)
+    rows = []
+    for width in RPPD_WIDTHS_UM:
+        if aux_ma / 2 > sizing.RPPD_CURRENT * width:
+            continue
+        length = sizing.rppd_length(r_aux_ohm, width)
+        sigma = nominal.rppd_sigma(length, width)
+        rows.append({"width": width, "length": length, "end_ff": nominal.rppd_end_ff(length, width), "sigma": sigma,
+                     "error": 3 * sigma * t_aux / (1 + t_aux)})
+    fitting = [row for row in rows if row["error"] <= AUX_ERROR_BUDGET]
+    if not fitting:
+        raise sizing.SizingError(f"no R_A width up to {RPPD_WIDTHS_UM[-1]} um keeps the auxiliary current within "
+                                 f"{AUX_ERROR_BUDGET:.0%} at three sigma")
+    return fitting[0]["width"], rows
+
+
+def spa_sizes(spec, facts, chosen=None):
+    """SPA from its equations; R_L puts the output SPA_LOAD_DROP_V below VCC.
+
+    chosen gives (I_A in mA, T_A, R_A's width in um) of a written point; without it the auxiliary branch and
+    R_A's width are chosen afresh.
+    """
     main_a = SPA_MAIN_MA * 1e-3
     first = preamp.design(main_tail_a=main_a, load_ohm=147.0, main_nx=SPA["main_nx"], aux_nx=SPA["aux_nx"])
-    chosen = first["chosen"]
-    load = SPA_LOAD_DROP_V / (main_a + chosen["aux_tail_a"])
-    point = preamp.spa_point(main_a, chosen["t_main"], chosen["aux_tail_a"], chosen["t_aux"], load,
-                             main_nx=SPA["main_nx"], aux_nx=SPA["aux_nx"])
+    t_main = first["chosen"]["t_main"]
+    if chosen is None:
+        aux_a, t_aux, _ = choose_aux(spec, facts, t_main)
+    else:
+        aux_a, t_aux = chosen[0] * 1e-3, chosen[1]
+    load = SPA_LOAD_DROP_V / (main_a + aux_a)
+    point = preamp.spa_point(main_a, t_main, aux_a, t_aux, load, main_nx=SPA["main_nx"], aux_nx=SPA["aux_nx"])
+    if chosen is None:
+        width, widths = aux_width(spec, facts, point["aux_emitter_ohm"], t_aux, aux_a * 1e3)
+    else:
+        width, widths = chosen[2], []
     peak = FULL_SCALE_VPP / 2
     main_device = hbt.emitter_resistance_ohm(SPA["main_nx"])
     aux_device = hbt.emitter_resistance_ohm(SPA["aux_nx"])
     steer_main = float(preamp.pair_current_a(peak, main_a, point["main_emitter_ohm"], device_ohm=main_device)) / main_a
     steer_aux = float(preamp.pair_current_a(peak, point["aux_tail_a"], point["aux_emitter_ohm"], device_ohm=aux_device)) / point["aux_tail_a"]
-    return {"point": point, "exact": first["exact"], "load_ohm": load, "steer_main": steer_main, "steer_aux": steer_aux,
-            "i_aux_ma": point["aux_tail_a"] * 1e3, "r_main_ohm": point["main_emitter_ohm"],
-            "r_aux_ohm": point["aux_emitter_ohm"]}
+    return {"point": point, "exact": first["exact"], "room_temperature": first["chosen"], "load_ohm": load,
+            "steer_main": steer_main, "steer_aux": steer_aux, "i_aux_ma": point["aux_tail_a"] * 1e3,
+            "r_main_ohm": point["main_emitter_ohm"], "r_aux_ohm": point["aux_emitter_ohm"], "r_aux_w": width,
+            "widths": widths}
 
 
 def hold_unit_um():
@@ -360,6 +510,98 @@ def device(cf, current_ma, nx, vbc_v=-0.5):
 STAGES = {"input": 50.0, "SPA load": 30.0, "hold node": 40.0, "output pair": 40.0, "output follower": 35.0}
 
 
+def resistor_end_ff(op, name):
+    """Capacitance to the substrate at each end of a resistor of the track path, at this corner."""
+    width = op.design.widths.get(name, RPPD_WIDTH_UM)
+    return op.facts.rppd_end_ff(sizing.rppd_length(op.design.resistors[name], width), width)
+
+
+def degeneration(op, omega, name, share=1.0):
+    """An emitter resistor (share of it, to the pair's virtual ground) with its emitter end's capacitance."""
+    return smallsignal.parallel(op.ohm(name) * share, smallsignal.capacitor(omega, resistor_end_ff(op, name)))
+
+
+def spa_stage(op):
+    """Both SPA halves into one output node: their transconductance and the node's own admittance, as functions of omega.
+
+    Each pair's current reaches the load through the cascode (or the quad's conducting device), whose
+    emitter carries both pairs' collectors.
+    """
+    cf = op.facts
+    main = device(cf, op.current["spa_main"] / 2, SPA["main_nx"])
+    aux = device(cf, op.current["spa_aux"] / 2, SPA["aux_nx"])
+    cascode = device(cf, (op.current["spa_main"] + op.current["spa_aux"]) / 2, SPA["cascode_nx"], vbc_v=0.0)
+    c_collectors = collector_ff(cf, SPA["main_nx"]) + collector_ff(cf, SPA["aux_nx"])
+    c_own = collector_ff(cf, SPA["cascode_nx"]) + 2 * collector_ff(cf, SPA["quad_nx"]) + resistor_end_ff(op, "spa_load")
+
+    def at(omega):
+        g = 2 * (main.pair_transconductance(omega, degeneration(op, omega, "spa_main_emitter"))
+                 - aux.pair_transconductance(omega, degeneration(op, omega, "spa_aux_emitter")))
+        g *= cascode.common_base_gain(omega, c_collectors)
+        return g, 1 / op.ohm("spa_load") + 1j * omega * c_own * 1e-15
+    return at
+
+
+def sef_stage(op, sizes):
+    """One side of the SEF: the admittance its two branches put on the SEF input node, and the transfer
+    from that node to the hold node, as a function of omega and of what else the hold node drives.
+
+    The stabilisation branch charges C_H2 into the track switch's emitter, and that current leaves Q_F's
+    emitter current, so Q_F drives only what hangs on H besides C_H. The stabilising follower drives
+    C_H2 through the track switch's 1/gm.
+    """
+    cf = op.facts
+    follower = device(cf, op.current["sef"], SEF["follower_nx"])
+    c_hold = HOLD_UNITS * cf.mim_ff(sizes["sef"]["c_hold_unit"])
+    c_ff = cf.mim_ff(sizes["sef"]["c_ff"])
+    c_switch = collector_ff(cf, SEF["switch_nx"])
+    c_hold_end = resistor_end_ff(op, "sef_hold")
+    c_base = follower.c_mu_ff + collector_ff(cf, SEF["hold_cascode_nx"]) + c_hold_end
+    switch_ohm = thermal_voltage_v(cf.temp_c) / (op.current["sef"] * 1e-3) + cf.re_ohm(SEF["switch_nx"])
+    r_hold = op.ohm("sef_hold")
+    cap, par = smallsignal.capacitor, smallsignal.parallel
+
+    def at(omega, y_hold):
+        # C_FF runs to the other side's input or hold node, which moves the other way
+        principal = 1 / (1j * omega * (2 * c_ff + c_switch) * 1e-15 + y_hold)
+        stabilisation = cap(omega, c_hold + c_switch) + switch_ohm
+        y_input = 1j * omega * (2 * c_ff + 2 * c_hold_end) * 1e-15
+        transfer = None
+        for load in (principal, stabilisation):
+            base = par(follower.follower_input(omega, load), cap(omega, c_base))
+            y_input += 1 / (r_hold + base)
+            if transfer is None:
+                transfer = base / (r_hold + base) * follower.follower_gain(omega, load)
+        return y_input, transfer
+    return at
+
+
+def spa_bandwidth_ghz(design, spec, facts, corner, extra_ff=0.0):
+    """-3 dB point of the SPA alone into its loads, with extra_ff more on each output."""
+    nominal = facts.at(spec.corners[0].name)
+    stage = spa_stage(voltage_plan.Conditions(design, spec.corner(corner), facts.at(corner), nominal))
+
+    def transfer(omega):
+        g, y = stage(omega)
+        return g / (y + 1j * omega * extra_ff * 1e-15)
+    return smallsignal.bandwidth_ghz(transfer)
+
+
+def sef_bench_bandwidths_ghz(design, sizes, spec, facts, corner, source_ohm, source_ff=0.0):
+    """-3 dB points of the SEF cell's input node and hold node, each input driven through source_ohm
+    with source_ff of the source's own capacitance on the input node, as the SEF bench drives them."""
+    nominal = facts.at(spec.corners[0].name)
+    stage = sef_stage(voltage_plan.Conditions(design, spec.corner(corner), facts.at(corner), nominal), sizes)
+
+    def node(omega):
+        y_input, hold = stage(omega, 0)
+        input_node = 1 / (1 + source_ohm * (y_input + 1j * omega * source_ff * 1e-15))
+        return input_node, input_node * hold
+
+    return {"input": smallsignal.bandwidth_ghz(lambda omega: node(omega)[0]),
+            "hold node": smallsignal.bandwidth_ghz(lambda omega: node(omega)[1])}
+
+
 def track_path(design, sizes, spec, facts, corner="ss_hot"):
     """Transfers of the track path's stages (half circuit, one side) at one corner.
 
@@ -369,40 +611,34 @@ def track_path(design, sizes, spec, facts, corner="ss_hot"):
     cf = op.facts
     cap = smallsignal.capacitor
     par = smallsignal.parallel
+    wiring = WIRING_FF * 1e-15
 
+    spa = spa_stage(op)
+    sef = sef_stage(op, sizes)
     main = device(cf, op.current["spa_main"] / 2, SPA["main_nx"])
     aux = device(cf, op.current["spa_aux"] / 2, SPA["aux_nx"])
-    r_main, r_aux = op.ohm("spa_main_emitter"), op.ohm("spa_aux_emitter")
-    sef = device(cf, op.current["sef"], SEF["follower_nx"])
     pair = device(cf, op.current["out_pair"], OUTPUT["pair_nx"])
     out = device(cf, op.current["out_follower"], OUTPUT["follower_nx"])
-    c_hold = HOLD_UNITS * cf.mim_ff(sizes["sef"]["c_hold_unit"]) + WIRING_FF
-    c_ff = cf.mim_ff(sizes["sef"]["c_ff"])
-    c_spa = collector_ff(cf, SPA["cascode_nx"]) + 2 * collector_ff(cf, SPA["quad_nx"]) + 2 * c_ff + WIRING_FF
-    c_track_switch = collector_ff(cf, SEF["switch_nx"])
-    c_base = collector_ff(cf, SEF["hold_cascode_nx"])
-    c_out = collector_ff(cf, OUTPUT["top_cascode_nx"]) + WIRING_FF
+    c_out = collector_ff(cf, OUTPUT["top_cascode_nx"]) + resistor_end_ff(op, "out_load") + WIRING_FF
     c_load = LOAD_FF + collector_ff(cf, OUTPUT["follower_cascode_nx"])
-    r_hold, r_load, r_out = op.ohm("sef_hold"), op.ohm("spa_load"), op.ohm("out_load")
-    half_degeneration = op.ohm("out_degeneration") / 2
 
     def stages(omega):
-        z_pair_in = par(pair.follower_input(omega, half_degeneration), cap(omega, pair.c_mu_ff))
-        z_hold = par(cap(omega, c_hold + c_ff + c_track_switch), z_pair_in)
-        base = par(sef.follower_input(omega, z_hold), cap(omega, sef.c_mu_ff + c_base))
-        z_sef_in = r_hold + base
+        z_degeneration = degeneration(op, omega, "out_degeneration", 0.5)
+        z_pair_in = par(pair.follower_input(omega, z_degeneration), cap(omega, pair.c_mu_ff))
+        y_sef, hold = sef(omega, 1 / z_pair_in + 1j * omega * wiring)
+        g_spa, y_spa = spa(omega)
         # the principal and the stabilisation branch both hang on the SPA load
-        z_spa = par(r_load, cap(omega, c_spa), z_sef_in / 2)
-        y_input = sum(2 / par(d.follower_input(omega, r), cap(omega, d.c_mu_ff)) for d, r in ((main, r_main), (aux, r_aux)))
-        y_input += 1j * omega * WIRING_FF * 1e-15
-        g_spa = 2 * (main.pair_transconductance(omega, r_main) - aux.pair_transconductance(omega, r_aux))
+        z_spa = 1 / (y_spa + y_sef + 1j * omega * wiring)
+        y_input = sum(2 / par(d.follower_input(omega, degeneration(op, omega, name)), cap(omega, d.c_mu_ff))
+                      for d, name in ((main, "spa_main_emitter"), (aux, "spa_aux_emitter")))
+        y_input += 1j * omega * wiring
         z_follower_in = par(out.follower_input(omega, cap(omega, c_load)), cap(omega, out.c_mu_ff))
-        z_out = par(r_out, cap(omega, c_out), z_follower_in)
+        z_out = par(op.ohm("out_load"), cap(omega, c_out), z_follower_in)
         return {
             "input": 1 / (1 + SOURCE_OHM * y_input),
             "SPA load": g_spa * z_spa,
-            "hold node": base / (r_hold + base) * sef.follower_gain(omega, z_hold),
-            "output pair": pair.pair_transconductance(omega, half_degeneration) * z_out,
+            "hold node": hold,
+            "output pair": pair.pair_transconductance(omega, z_degeneration) * z_out,
             "output follower": out.follower_gain(omega, cap(omega, c_load)),
         }
     return stages
@@ -579,18 +815,34 @@ def sef_sizes(spa, design, spec, facts, needed, r_hold):
 
 
 def make(spec, facts):
+    spa = spa_sizes(spec, facts)
+    design, levels = choose_levels(spa_design(spa, spec, facts), spec, facts)
+    return evaluate(design, spa, levels, spec, facts)
+
+
+def written_point(point, spec, facts):
+    """The hand point of a written sizing point, its auxiliary branch and line levels as written; no scan runs."""
+    return evaluate(design_from_point(point, spec, facts), spa_sizes(spec, facts, written_spa(point)), {}, spec, facts)
+
+
+def spa_design(spa, spec, facts):
+    """The design at the SPA's sizes, R_H and R_D from its gain, lines at their starting levels."""
     nominal = facts.at(spec.corners[0].name)
-    spa = spa_sizes()
     gain = spa["point"]["gain"]
-    needed, r_hold = hold_resistor(spec, facts, gain, spa["load_ohm"])
-    r_d = degeneration_ohm(nominal, gain)
-    design = build(dict(spa, r_hold_ohm=r_hold, r_degeneration_ohm=r_d), nominal)
-    design, levels = choose_levels(design, spec, facts)
+    _, r_hold = hold_resistor(spec, facts, gain, spa["load_ohm"])
+    return build(dict(spa, r_hold_ohm=r_hold, r_degeneration_ohm=degeneration_ohm(nominal, gain)), nominal)
+
+
+def evaluate(design, spa, levels, spec, facts):
+    """Sizes, voltage plan checks and budgets of a design."""
+    nominal = facts.at(spec.corners[0].name)
+    needed, r_hold = hold_resistor(spec, facts, spa["point"]["gain"], spa["load_ohm"])
     checks = voltage_plan.evaluate(design, spec, facts)
 
     sizes = {"spa": spa}
     sizes["sef"] = sef_sizes(spa, design, spec, facts, needed, r_hold)
     r_out = design.resistors["out_load"]
+    r_d = design.resistors["out_degeneration"]
     emitter = thermal_voltage_v(27.0) / (OUTPUT_PAIR_MA * 1e-3) + nominal.re_ohm(OUTPUT["pair_nx"])
     sizes["output"] = {"r_out": r_out, "r_degeneration": r_d, "gain": 2 * r_out / (r_d + 2 * emitter)}
 
@@ -605,8 +857,21 @@ def make(spec, facts):
         "feedforward": feedforward_residual(design, sizes, spec, facts),
         "clock": clock_timing(design, spec, facts),
         "stabilisation": stabilisation(design, sizes, spec, facts),
+        "spa": spa_figures(design, spa, spec, facts),
     }
     return HandPoint(design, sizes, levels, checks, found)
+
+
+def spa_figures(design, spa, spec, facts):
+    """The SPA's linearity at every corner beside the 27 C rule's, its own bandwidths, and R_A's width candidates."""
+    room = spa["room_temperature"]
+    linearity = spa_linearity(spec, facts, spa["i_aux_ma"], spa["r_main_ohm"], spa["r_aux_ohm"])
+    room_linearity = spa_linearity(spec, facts, room["aux_tail_a"] * 1e3, room["main_emitter_ohm"], room["aux_emitter_ohm"])
+    alone = {(corner, extra): spa_bandwidth_ghz(design, spec, facts, corner, extra)
+             for corner in ("tt", "ss_hot") for extra in (0.0, SPA_EXTRA_FF)}
+    widths = [dict(row, ghz=spa_bandwidth_ghz(dataclasses.replace(design, widths={"spa_aux_emitter": row["width"]}),
+                                              spec, facts, "ss_hot", SPA_EXTRA_FF)) for row in spa["widths"]]
+    return {"linearity": linearity, "room": room, "room_linearity": room_linearity, "alone": alone, "widths": widths}
 
 
 def stabilisation(design, sizes, spec, facts):
@@ -636,9 +901,10 @@ def tables(point):
     clock = point.budgets["clock"]
     found = {}
     found["spa"] = {
-        "r_load": round(d.resistors["spa_load"], 1), "i_main": SPA_MAIN_MA, "i_aux": round(spa["i_aux_ma"], 4),
+        "r_load": round(d.resistors["spa_load"], 1), "i_main": SPA_MAIN_MA, "i_aux": round(spa["i_aux_ma"], 6),
         "r_main": round(spa["r_main_ohm"], 1), "r_aux": round(spa["r_aux_ohm"], 1),
-        "loop_gain_main": round(spa["point"]["t_main"], 3), "loop_gain_aux": round(spa["point"]["t_aux"], 3),
+        "r_load_w": RPPD_WIDTH_UM, "r_main_w": RPPD_WIDTH_UM, "r_aux_w": spa["r_aux_w"],
+        "loop_gain_main": round(spa["point"]["t_main"], 6), "loop_gain_aux": round(spa["point"]["t_aux"], 6),
         "main_nx": SPA["main_nx"], "aux_nx": SPA["aux_nx"], "quad_nx": SPA["quad_nx"], "cascode_nx": SPA["cascode_nx"],
         **tail_table(d.tails["spa_main"], "main_"), **tail_table(d.tails["spa_aux"], "aux_")}
     found["sef"] = {
@@ -784,24 +1050,63 @@ def report_text(point, spec, facts):
     add("## Switched preamplifier\n")
     point_spa = spa["point"]
     exact = spa["exact"]
-    add(f"The main pair's loop gain T_M = {point_spa['t_main']:.2f} makes it steer half its tail at the 0.25 V full-scale peak. "
-        f"The auxiliary tail is the one whose exact third-order cancellation costs 1 dB, and T_A = {point_spa['t_aux']:.2f} is then "
-        f"retuned for the least worst-case HD3 over amplitude. R_L = {d.resistors['spa_load']:.1f} ohm puts the output "
-        f"{SPA_LOAD_DROP_V} V below VCC.\n")
-    add(table(["", "exact cancellation", "hand point", "paper"], [
-        ["T_M, T_A", f"{exact['t_main']:.2f}, {exact['t_aux']:.2f}", f"{point_spa['t_main']:.2f}, {point_spa['t_aux']:.2f}", ""],
-        ["I_M / I_A", f"{exact['ratio']:.1f}", f"{point_spa['ratio']:.1f}", "more than 11"],
-        ["gain loss", f"{exact['gain_loss_db']:.2f} dB", f"{point_spa['gain_loss_db']:.2f} dB", "0.9 dB"],
-        ["I_A", f"{exact['aux_tail_a'] * 1e6:.1f} uA", f"{point_spa['aux_tail_a'] * 1e6:.1f} uA", ""],
+    figures = b["spa"]
+    linearity = figures["linearity"]
+    room = figures["room"]
+    worst_name, worst_hd3 = worst_corner({name: row["worst_hd3_dbc"] for name, row in linearity.items()})
+    room_worst_name, room_worst_hd3 = worst_corner({name: row["worst_hd3_dbc"] for name, row in figures["room_linearity"].items()})
+    add(f"The main pair's loop gain T_M = {point_spa['t_main']:.2f} makes it steer half its tail at the 0.25 V full-scale peak at 27 C. "
+        f"The loop gains I R / (2 V_T) fall as V_T rises and rise with the cold corners' currents, so a branch ratio set at 27 C "
+        f"cancels less at the other corners. The tail ratio and T_A are therefore scanned together, each corner at its own tail "
+        f"currents, rppd corner and temperature, for the least worst-case HD3 over amplitude (a tenth of full scale up to full scale) "
+        f"at the worst corner, and the gain loss at 27 C is held within {preamp.GAIN_LOSS_BUDGET_DB:.0f} dB. The chosen point has "
+        f"I_M / I_A = {point_spa['ratio']:.2f} and T_A = {point_spa['t_aux']:.3f}. Its worst corner is {worst_name} at "
+        f"{worst_hd3:.1f} dBc, and tt keeps {linearity['tt']['hd3_dbc']:.1f} dBc at full scale. The earlier rule, exact cancellation at "
+        f"1 dB with T_A tuned at 27 C (I_M / I_A = {room['ratio']:.1f}, T_A = {room['t_aux']:.2f}), gives "
+        f"{figures['room_linearity']['tt']['hd3_dbc']:.1f} dBc at tt but {room_worst_hd3:.1f} dBc at {room_worst_name}. "
+        f"R_L = {d.resistors['spa_load']:.1f} ohm puts the output {SPA_LOAD_DROP_V} V below VCC.\n")
+    add(table(["", "exact cancellation at 27 C", "27 C rule", "hand point", "paper"], [
+        ["T_M, T_A", f"{exact['t_main']:.2f}, {exact['t_aux']:.2f}", f"{room['t_main']:.2f}, {room['t_aux']:.2f}",
+         f"{point_spa['t_main']:.2f}, {point_spa['t_aux']:.2f}", ""],
+        ["I_M / I_A", f"{exact['ratio']:.1f}", f"{room['ratio']:.1f}", f"{point_spa['ratio']:.1f}", "more than 11"],
+        ["gain loss", f"{exact['gain_loss_db']:.2f} dB", f"{room['gain_loss_db']:.2f} dB", f"{point_spa['gain_loss_db']:.2f} dB", "0.9 dB"],
+        ["I_A", f"{exact['aux_tail_a'] * 1e6:.1f} uA", f"{room['aux_tail_a'] * 1e6:.1f} uA", f"{point_spa['aux_tail_a'] * 1e6:.1f} uA", ""],
         ["R_M, R_A", f"{exact['main_emitter_ohm']:.0f}, {exact['aux_emitter_ohm']:.0f} ohm",
+         f"{room['main_emitter_ohm']:.0f}, {room['aux_emitter_ohm']:.0f} ohm",
          f"{point_spa['main_emitter_ohm']:.0f}, {point_spa['aux_emitter_ohm']:.0f} ohm", ""],
-        ["differential gain", f"{exact['gain']:.3f}", f"{point_spa['gain']:.3f}", ""],
-        ["HD3 at 0.5 Vpp", f"{exact['hd3_dbc']:.1f} dBc", f"{point_spa['hd3_dbc']:.1f} dBc", ""],
-        ["HD3 of the main pair alone", f"{exact['main_hd3_dbc']:.1f} dBc", f"{point_spa['main_hd3_dbc']:.1f} dBc", ""],
+        ["differential gain", f"{exact['gain']:.3f}", f"{room['gain']:.3f}", f"{point_spa['gain']:.3f}", ""],
+        ["HD3 at 0.5 Vpp, 27 C", f"{exact['hd3_dbc']:.1f} dBc", f"{room['hd3_dbc']:.1f} dBc", f"{point_spa['hd3_dbc']:.1f} dBc", ""],
+        ["HD3 of the main pair alone, 27 C", f"{exact['main_hd3_dbc']:.1f} dBc", f"{room['main_hd3_dbc']:.1f} dBc",
+         f"{point_spa['main_hd3_dbc']:.1f} dBc", ""],
     ]))
+    add("")
+    add("Each corner below has its own tail currents, rppd sheet and temperature; HD3 and HD5 are at the 0.5 Vpp full scale.\n")
+    add(table(["corner", "I_M (mA)", "I_A (uA)", "T_M", "T_A", "HD3 (dBc)", "HD5 (dBc)", "worst HD3 over amplitude (dBc)",
+               "27 C rule: HD3 (dBc)"],
+              [[name, f"{row['main_ma']:.3f}", f"{row['aux_ma'] * 1e3:.1f}", f"{row['t_main']:.2f}", f"{row['t_aux']:.2f}",
+                f"{row['hd3_dbc']:.1f}", f"{row['hd5_dbc']:.1f}", f"{row['worst_hd3_dbc']:.1f}",
+                f"{figures['room_linearity'][name]['hd3_dbc']:.1f}"] for name, row in linearity.items()]))
     add("")
     add(preamp.paper_comparison(point_spa["ratio"], point_spa["gain_loss_db"]))
     add("")
+    chosen_width = spa["r_aux_w"]
+    add(f"Every rppd has capacitance to the substrate at both ends, which on the long R_A bypasses the auxiliary degeneration at "
+        f"GHz frequencies, so the subtracted current rises with frequency and the SPA slows down. That capacitance follows R_A's area, "
+        f"which at a fixed resistance grows as the square of its width, while R_A's local variation grows as the width falls. "
+        f"The auxiliary pair's current moves by T_A / (1 + T_A) of R_A's error, and the composition tolerates about "
+        f"{AUX_ERROR_BUDGET:.0%} of auxiliary current error, so R_A takes the narrowest width whose three-sigma error stays within "
+        f"that: {chosen_width} um. The other resistors of the SPA stay {RPPD_WIDTH_UM} um wide, where their capacitance is small "
+        f"beside the collectors on the same nodes.\n")
+    add(table(["R_A width (um)", "length (um)", "capacitance at each end (fF)", "sigma of R_A", "auxiliary current error, three sigma",
+               f"SPA alone at ss_hot, {SPA_EXTRA_FF:.0f} fF more per side (GHz)"],
+              [[f"{row['width']}", f"{row['length']}", f"{row['end_ff']:.2f}", f"{row['sigma']:.2%}", f"{row['error']:.2%}",
+                f"{row['ghz']:.1f}"] for row in figures["widths"]]))
+    add("")
+    alone = figures["alone"]
+    add(f"The SPA alone into its loads, with only its own capacitances and with {SPA_EXTRA_FF:.0f} fF more per side, has its -3 dB "
+        f"point at {alone[('tt', 0.0)]:.1f} and {alone[('tt', SPA_EXTRA_FF)]:.1f} GHz at tt and at {alone[('ss_hot', 0.0)]:.1f} and "
+        f"{alone[('ss_hot', SPA_EXTRA_FF)]:.1f} GHz at ss_hot. tests/test_hand.py sets these beside ngspice AC runs of a plain deck "
+        f"of the same SPA (ideal tails and lines, rppd resistors), and the HD3 at ss_hot beside a coherent-sampled transient of it.\n")
     add(f"In hold the two halves cancel to the extent that they match: a gain mismatch of 1% leaves "
         f"{preamp.hold_residual_db(0.01):.1f} dB of the track output, 0.1% leaves {preamp.hold_residual_db(0.001):.1f} dB.\n")
 
@@ -841,8 +1146,13 @@ def report_text(point, spec, facts):
     # Bandwidth
     add("## Bandwidth\n")
     add("The track path is a chain of complex stage transfers (hybrid-pi HBTs from the device facts, followers loaded as built). "
-        "Each stage's -3 dB point is read from its own transfer in the chain. The model was compared with ngspice AC runs "
-        "of the output stage and of the SEF bench (tests/test_hand.py).\n")
+        "Each stage's -3 dB point is read from its own transfer in the chain. Every rppd of the path carries its capacitance to "
+        "the substrate at both ends, as the kit's card splits it, and each pair's C_mu passes its own current to the cascode "
+        "above it. The SPA's currents reach its loads through the cascodes' common-base transfer. In the SEF the stabilisation "
+        "branch charges C_H2 into the track switch's emitter, which takes C_H's charging current out of Q_F's emitter current, "
+        "so the principal follower drives only C_FF, the track switch and the output pair, and only the stabilising follower "
+        "loads the SEF input with a follower into C_H. The model is compared with ngspice AC runs of the output stage, of the "
+        "SPA alone and of the SEF bench in tests/test_smallsignal.py and tests/test_hand.py.\n")
     rows = []
     for name, share in STAGES.items():
         tt, hot = b["bandwidth"]["tt"][name], b["bandwidth"]["ss_hot"][name]
@@ -987,13 +1297,17 @@ def tail_spread(design, spec, facts):
     return largest
 
 
+def written_spa(point):
+    """The auxiliary branch of a written point: (I_A in mA, T_A, R_A's width in um)."""
+    table = point.get("spa") if isinstance(point, dict) else None
+    if not isinstance(table, dict):
+        raise sizing.SizingError("sizing: the [spa] table is missing")
+    return tuple(sizing.need(table, key, "spa") for key in ("i_aux", "loop_gain_aux", "r_aux_w"))
+
+
 def design_from_point(point, spec, facts):
     """The design of a written hand point: sizes from the equations, line levels as the point gives them."""
-    nominal = facts.at(spec.corners[0].name)
-    spa = spa_sizes()
-    gain = spa["point"]["gain"]
-    _, r_hold = hold_resistor(spec, facts, gain, spa["load_ohm"])
-    design = build(dict(spa, r_hold_ohm=r_hold, r_degeneration_ohm=degeneration_ohm(nominal, gain)), nominal)
+    design = spa_design(spa_sizes(spec, facts, written_spa(point)), spec, facts)
     try:
         written = point["bias"]["lines"]
     except (KeyError, TypeError):

@@ -1,7 +1,8 @@
 import pytest
 
+from cases import spa_plain
 from pantas import __main__ as cli
-from pantas import devices, hand, simulate, sizing, spec
+from pantas import devices, hand, measure, simulate, sizing, spec
 from pantas.cells import sef
 from pantas.equations import voltage_plan
 
@@ -22,6 +23,25 @@ def bench(tmp_path_factory):
                         "let base_hold = v(x2.bp)\nlet base_track = v(x1.bp)\nlet hold_pair = v(x1.bp) - v(x1.sp)\n"
                         "print vbe_track vce_switch vce_cascode vce_tail base_hold base_track hold_pair\n")
     return simulate.run(deck, tmp_path_factory.mktemp("sef"))
+
+
+def sef_bench_ac(folder):
+    """The SEF bench's AC run at tt: -3 dB points of the input node and the hold node in track."""
+    deck = (ROOT / "benches" / "sef.sp").read_text().replace("../cells/tha_sef.spice", str(ROOT / "cells" / "tha_sef.spice"))
+    measured = ("let input = mag(v(inp1) - v(inn1))\nlet input_low = input[0]\nlet input_edge = input_low / sqrt(2)\n"
+                "meas ac input_bw when input=$&input_edge fall=1\n"
+                "let held = mag(v(htp) - v(htn))\nlet held_low = held[0]\nlet held_edge = held_low / sqrt(2)\n"
+                "meas ac hold_bw when held=$&held_edge fall=1\n")
+    deck = deck.replace("ac dec 20 10e6 40e9\n", "ac dec 50 10e6 200e9\n" + measured)
+    return simulate.run(deck, folder)
+
+
+def spa_deck(corner_name, **options):
+    """The plain SPA deck at the committed point, its tails at the hand design's currents for the corner."""
+    op = hand.corner_conditions(DESIGN, SPEC, FACTS)[corner_name]
+    clocks = voltage_plan.clock_levels(op, "track")
+    levels = {"input": op.vcc - DESIGN.input_below_vcc, "quad_high": clocks["spa_high"], "quad_low": clocks["spa_low"]}
+    return spa_plain.deck(SPEC.corner(corner_name), simulate.MODELS, POINT["spa"], op.current, levels, **options)
 
 
 def test_voltage_plan_against_sef_bench(bench):
@@ -87,3 +107,63 @@ def test_limits_without_a_row_the_plan_needs_fail(tmp_path):
     limits.write_text(spec.LIMITS.read_text().replace('name = "hbt_vce"', 'name = "nokit_vce"', 1))
     with pytest.raises(spec.SpecError, match="hbt_vce"):
         voltage_plan.Limits.from_spec(spec.load(limits))
+
+
+# the SPA alone against ngspice
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+@pytest.mark.parametrize("extra_ff", [0.0, hand.SPA_EXTRA_FF])
+def test_spa_bandwidth_against_ac(tmp_path, corner, extra_ff):
+    # with R_A 4 um wide and no rppd capacitance the model read 63 GHz where ngspice gave 43 GHz at tt
+    found = simulate.run(spa_deck(corner, extra_ff=extra_ff), tmp_path)
+    assert hand.spa_bandwidth_ghz(DESIGN, SPEC, FACTS, corner, extra_ff) == pytest.approx(found["bw"] * 1e-9, rel=0.10)
+
+
+def test_spa_gain_against_ac(tmp_path):
+    found = simulate.run(spa_deck("tt"), tmp_path)
+    assert POINT["spa"]["r_load"] * hand.spa_sizes(SPEC, FACTS, hand.written_spa(POINT))["point"]["a1_a_per_v"] == \
+        pytest.approx(found["gain_low"], rel=0.05)
+
+
+def spa_hd3_by_transient(folder, corner):
+    simulate.run(spa_deck(corner, analysis="tran", frequency_ghz=1.0), folder)
+    record = measure.read_wrdata(folder / "out.txt", ["time", "out"])
+    return measure.harmonic_dbc(record["time"], record["out"], 1e9, 3)
+
+
+def hand_hd3(corner):
+    spa = hand.spa_sizes(SPEC, FACTS, hand.written_spa(POINT))
+    return hand.spa_linearity(SPEC, FACTS, spa["i_aux_ma"], spa["r_main_ohm"], spa["r_aux_ohm"])[corner]["hd3_dbc"]
+
+
+def test_spa_hd3_at_ss_hot_against_transient(tmp_path):
+    # 1 GHz, 0.5 Vpp differential, four coherent periods after two
+    assert hand_hd3("ss_hot") == pytest.approx(spa_hd3_by_transient(tmp_path, "ss_hot"), abs=3.0)
+
+
+@pytest.mark.xfail(strict=True, reason="at tt the hand point sits in the cancellation notch (-83.8 dBc); the transient "
+                                       "gives -71.9 dBc, where the model's small departures from the kit's devices decide")
+def test_spa_hd3_at_tt_against_transient(tmp_path):
+    assert hand_hd3("tt") == pytest.approx(spa_hd3_by_transient(tmp_path, "tt"), abs=3.0)
+
+
+# the SEF cell's own bench
+
+@pytest.fixture(scope="module")
+def sef_ac(tmp_path_factory):
+    found = sef_bench_ac(tmp_path_factory.mktemp("sef_ac"))
+    source_ohm = sizing.rppd_resistance(2.0, 4.0)
+    tt = FACTS.at("tt")
+    model = hand.sef_bench_bandwidths_ghz(DESIGN, {"sef": POINT["sef"]}, SPEC, FACTS, "tt", source_ohm, tt.rppd_end_ff(2.0, 4.0))
+    return found, model
+
+
+def test_sef_input_node_against_ac(sef_ac):
+    # both branches loaded as followers into C_H read 31.9 GHz against 33.6 GHz; with the stabilisation 34.5 GHz
+    found, model = sef_ac
+    assert model["input"] == pytest.approx(found["input_bw"] * 1e-9, rel=0.10)
+
+
+def test_sef_hold_node_against_ac(sef_ac):
+    found, model = sef_ac
+    assert model["hold node"] == pytest.approx(found["hold_bw"] * 1e-9, rel=0.10)

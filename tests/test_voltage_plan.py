@@ -121,7 +121,7 @@ def test_failures():
 def design():
     # the first lines of hand.make; choose_levels is left out, so the lines keep their starting levels
     nominal = FACTS.at("tt")
-    spa = hand.spa_sizes()
+    spa = hand.spa_sizes(SPEC, FACTS)
     gain = spa["point"]["gain"]
     _, r_hold = hand.hold_resistor(SPEC, FACTS, gain, spa["load_ohm"])
     r_d = hand.degeneration_ohm(nominal, gain)

@@ -132,17 +132,23 @@ def spa_current_a(x_v, main_tail_a, t_main, aux_tail_a, t_aux, temp_c=27.0):
     return HALVES * (main_tail_a * _steered(drive, t_main) - aux_tail_a * _steered(drive, t_aux))
 
 
-def _hd3_dbc(transfer, amplitude_v):
+def _harmonic_dbc(transfer, amplitude_v, order=3):
     amplitudes = np.asarray(amplitude_v, dtype=float)
     if not np.all(np.isfinite(amplitudes)) or np.any(amplitudes <= 0):
         raise ValueError(f"amplitude {amplitude_v!r} V is not positive")
+    if order not in (3, 5):
+        raise ValueError(f"harmonic {order!r} is not 3 or 5")
     phase = 2 * np.pi * np.arange(HD3_POINTS) / HD3_POINTS
     spectrum = np.abs(np.fft.rfft(transfer(amplitudes[..., None] * np.sin(phase)), axis=-1))
     if np.any(spectrum[..., 1] == 0):
         raise ValueError("the transfer has no fundamental")
     with np.errstate(divide="ignore"):
-        hd3 = 20 * np.log10(spectrum[..., 3] / spectrum[..., 1])
-    return float(hd3) if hd3.ndim == 0 else hd3
+        found = 20 * np.log10(spectrum[..., order] / spectrum[..., 1])
+    return float(found) if found.ndim == 0 else found
+
+
+def _hd3_dbc(transfer, amplitude_v):
+    return _harmonic_dbc(transfer, amplitude_v, 3)
 
 
 def pair_hd3_dbc(amplitude_v, t, temp_c=27.0):
@@ -154,6 +160,29 @@ def pair_hd3_dbc(amplitude_v, t, temp_c=27.0):
 
 def spa_hd3_dbc(amplitude_v, main_tail_a, t_main, aux_tail_a, t_aux, temp_c=27.0):
     return _hd3_dbc(lambda x: spa_current_a(x, main_tail_a, t_main, aux_tail_a, t_aux, temp_c), amplitude_v)
+
+
+def spa_harmonic_dbc(amplitude_v, main_tail_a, t_main, aux_tail_a, t_aux, temp_c=27.0, order=3):
+    """Third or fifth harmonic of the SPA in track, in dBc.
+
+    t_aux may be an array of candidates; the result then has one row per candidate and one
+    column per amplitude.
+    """
+    _positive("main_tail_a", main_tail_a)
+    _positive("aux_tail_a", aux_tail_a)
+    _not_negative("t_main", t_main)
+    candidates = np.asarray(t_aux, dtype=float)
+    if not np.all(np.isfinite(candidates)) or np.any(candidates < 0):
+        raise ValueError(f"t_aux = {t_aux!r} holds a value that is not a number of at least zero")
+    scale = 2 * thermal_voltage_v(temp_c)
+    shape = candidates.shape + (1,) * (np.ndim(amplitude_v) + 1)
+    t = candidates.reshape(shape)
+
+    def transfer(x):
+        drive = x / scale
+        return main_tail_a * _steered(drive, t_main) - aux_tail_a * _steered(drive, t)
+
+    return _harmonic_dbc(transfer, amplitude_v, order)
 
 
 # hold mode

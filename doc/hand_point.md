@@ -9,33 +9,45 @@ This is the starting point of every THA cell, computed by `pantas hand` from the
 |---|---|---|---|
 | core power | 77.5 mW at ff_cold | 80 mW | closes |
 | power-down current | 2.09 uA at ff_hot | 5 uA | closes |
-| track bandwidth at ss_hot | 12.6 GHz | 14.5 GHz before extraction (row: 12 GHz) | **does not close** |
+| track bandwidth at ss_hot | 13.1 GHz | 14.5 GHz before extraction (row: 12 GHz) | **does not close** |
 | voltage plan of every stack | 0 checks over their limit | 1.5 V, 1.0 V, 1.32 V; 0.3 V and 0.5 V of headroom | closes |
 | output common mode for the comparator | 0.28 V least margin | 0.65 V under its input pair | closes |
 | SEF clock lead | 24.3 to 38.2 ps, 31.3 ps chosen | a quarter of the hold phase at most | **does not close** |
 | tail currents over the corners | +19.6% (hold_cascode_line at ff_hot) | under 10% | **does not close** |
 | feedforward residual of the SEF cell | -37.8 dB worst | -30 dB | closes |
 | droop (stretch) | 2.46 mV | 2 mV | **does not close** |
-| SNR (stretch) | 44.4 dB at tt, 44.1 dB at ss_hot | 50 dB | **does not close** |
+| SNR (stretch) | 44.1 dB at tt, 43.6 dB at ss_hot | 50 dB | **does not close** |
 
 ## Switched preamplifier
 
-The main pair's loop gain T_M = 8.57 makes it steer half its tail at the 0.25 V full-scale peak. The auxiliary tail is the one whose exact third-order cancellation costs 1 dB, and T_A = 3.94 is then retuned for the least worst-case HD3 over amplitude. R_L = 148.5 ohm puts the output 0.25 V below VCC.
+The main pair's loop gain T_M = 8.57 makes it steer half its tail at the 0.25 V full-scale peak at 27 C. The loop gains I R / (2 V_T) fall as V_T rises and rise with the cold corners' currents, so a branch ratio set at 27 C cancels less at the other corners. The tail ratio and T_A are therefore scanned together, each corner at its own tail currents, rppd corner and temperature, for the least worst-case HD3 over amplitude (a tenth of full scale up to full scale) at the worst corner, and the gain loss at 27 C is held within 1 dB. The chosen point has I_M / I_A = 17.25 and T_A = 4.101. Its worst corner is ff_hot at -59.7 dBc, and tt keeps -83.8 dBc at full scale. The earlier rule, exact cancellation at 1 dB with T_A tuned at 27 C (I_M / I_A = 19.3, T_A = 3.94), gives -74.7 dBc at tt but -58.0 dBc at ss_cold. R_L = 147.7 ohm puts the output 0.25 V below VCC.
 
-|  | exact cancellation | hand point | paper |
-|---|---|---|---|
-| T_M, T_A | 8.57, 3.57 | 8.57, 3.94 |  |
-| I_M / I_A | 19.3 | 19.3 | more than 11 |
-| gain loss | 1.00 dB | 0.92 dB | 0.9 dB |
-| I_A | 83.1 uA | 83.1 uA |  |
-| R_M, R_A | 263, 2193 ohm | 263, 2426 ohm |  |
-| differential gain | 0.847 | 0.864 |  |
-| HD3 at 0.5 Vpp | -56.1 dBc | -74.3 dBc |  |
-| HD3 of the main pair alone | -51.5 dBc | -51.5 dBc |  |
+|  | exact cancellation at 27 C | 27 C rule | hand point | paper |
+|---|---|---|---|---|
+| T_M, T_A | 8.57, 3.57 | 8.57, 3.94 | 8.57, 4.10 |  |
+| I_M / I_A | 19.3 | 19.3 | 17.2 | more than 11 |
+| gain loss | 1.00 dB | 0.92 dB | 1.00 dB | 0.9 dB |
+| I_A | 83.1 uA | 83.1 uA | 92.8 uA |  |
+| R_M, R_A | 263, 2193 ohm | 263, 2426 ohm | 263, 2259 ohm |  |
+| differential gain | 0.847 | 0.855 | 0.851 |  |
+| HD3 at 0.5 Vpp, 27 C | -56.1 dBc | -74.3 dBc | -82.9 dBc |  |
+| HD3 of the main pair alone, 27 C | -51.5 dBc | -51.5 dBc | -51.5 dBc |  |
+
+Each corner below has its own tail currents, rppd sheet and temperature; HD3 and HD5 are at the 0.5 Vpp full scale.
+
+| corner | I_M (mA) | I_A (uA) | T_M | T_A | HD3 (dBc) | HD5 (dBc) | worst HD3 over amplitude (dBc) | 27 C rule: HD3 (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.600 | 92.8 | 8.56 | 4.10 | -83.8 | -73.5 | -73.5 | -74.7 |
+| ss_hot | 1.463 | 89.0 | 6.63 | 3.33 | -61.0 | -83.1 | -61.0 | -61.5 |
+| ss_cold | 1.453 | 82.8 | 11.06 | 5.15 | -59.8 | -68.0 | -59.8 | -58.0 |
+| ff_hot | 1.789 | 108.9 | 6.53 | 3.32 | -59.7 | -83.9 | -59.7 | -60.1 |
+| ff_cold | 1.774 | 100.5 | 10.84 | 5.09 | -60.3 | -67.8 | -60.3 | -58.4 |
+| skew_cap_low | 1.600 | 93.0 | 8.68 | 4.12 | -75.9 | -73.4 | -75.5 | -71.0 |
+| skew_cap_high | 1.600 | 92.5 | 8.44 | 4.08 | -88.4 | -73.6 | -71.6 | -81.7 |
 
                             Pantas           paper
-tail ratio I_M / I_A          19.3    more than 11
-gain loss (dB)                0.92             0.9
+tail ratio I_M / I_A          17.2    more than 11
+gain loss (dB)                1.00             0.9
 
 At exact third-order cancellation the ratio fixes the gain loss at -20 log10(1 - r^-0.75).
 A ratio of 11 would cost 1.57 dB, and 0.9 dB needs a ratio of 22.0.
@@ -43,45 +55,60 @@ The paper's two figures fit one exact-cancellation point only if its ratio is ne
 which 'more than 11' allows but does not say. Its condition is written for branches that
 differ only by a stretch in gain and input range, while the circuit sets them by transistor
 size, tail current and resistor, so the built branch need not sit exactly at cancellation.
-Our point is off exact cancellation as well: it loses 0.92 dB where exact
-cancellation at a ratio of 19.3 would lose 1.00 dB.
+Our point is off exact cancellation as well: it loses 1.00 dB where exact
+cancellation at a ratio of 17.2 would lose 1.09 dB.
+
+Every rppd has capacitance to the substrate at both ends, which on the long R_A bypasses the auxiliary degeneration at GHz frequencies, so the subtracted current rises with frequency and the SPA slows down. That capacitance follows R_A's area, which at a fixed resistance grows as the square of its width, while R_A's local variation grows as the width falls. The auxiliary pair's current moves by T_A / (1 + T_A) of R_A's error, and the composition tolerates about 1% of auxiliary current error, so R_A takes the narrowest width whose three-sigma error stays within that: 1.5 um. The other resistors of the SPA stay 4.0 um wide, where their capacitance is small beside the collectors on the same nodes.
+
+| R_A width (um) | length (um) | capacitance at each end (fF) | sigma of R_A | auxiliary current error, three sigma | SPA alone at ss_hot, 20 fF more per side (GHz) |
+|---|---|---|---|---|---|
+| 0.5 | 4.125 | 0.23 | 1.48% | 3.56% | 24.8 |
+| 1.0 | 8.47 | 0.65 | 0.63% | 1.52% | 24.7 |
+| 1.5 | 12.81 | 1.27 | 0.39% | 0.95% | 24.4 |
+| 2.0 | 17.155 | 2.09 | 0.29% | 0.69% | 24.1 |
+| 2.5 | 21.5 | 3.10 | 0.22% | 0.54% | 23.5 |
+| 3.0 | 25.84 | 4.31 | 0.18% | 0.44% | 22.8 |
+| 3.5 | 30.185 | 5.71 | 0.16% | 0.38% | 21.9 |
+| 4.0 | 34.53 | 7.31 | 0.14% | 0.33% | 20.9 |
+
+The SPA alone into its loads, with only its own capacitances and with 20 fF more per side, has its -3 dB point at 64.6 and 29.1 GHz at tt and at 49.8 and 24.4 GHz at ss_hot. tests/test_hand.py sets these beside ngspice AC runs of a plain deck of the same SPA (ideal tails and lines, rppd resistors), and the HD3 at ss_hot beside a coherent-sampled transient of it.
 
 In hold the two halves cancel to the extent that they match: a gain mismatch of 1% leaves -46.1 dB of the track output, 0.1% leaves -66.0 dB.
 
 ## Switched emitter follower
 
-C_H is 4 MIM units of 4.03 um, 100.0 fF at tt. In hold both branches' tails cross R_L, so Q_F's base falls by I_SEF (2 R_L + R_H). R_H is the least value, rounded up to 10 ohm, that leaves Q_F below 0.24 uA at the lowest held sample at every corner: 60 ohm. The stabilisation branch injects up to 72 uA into the switch node at the full-scale 1.06 GHz input; without it Q_F's Vbe would swing by 3.11 mV peak to peak.
+C_H is 4 MIM units of 4.03 um, 100.0 fF at tt. In hold both branches' tails cross R_L, so Q_F's base falls by I_SEF (2 R_L + R_H). R_H is the least value, rounded up to 10 ohm, that leaves Q_F below 0.24 uA at the lowest held sample at every corner: 60 ohm. The stabilisation branch injects up to 71 uA into the switch node at the full-scale 1.06 GHz input; without it Q_F's Vbe would swing by 3.07 mV peak to peak.
 
 | corner | R_H needed (ohm) | Q_F hold Vbe, lowest sample (V) | Q_F current (uA) | droop by Q_F (mV) | droop by output pair base current, differential (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | 0.531 | 0.013 | 0.008 | 0.98 |
-| ss_hot | 53 | 0.464 | 0.288 | 0.164 | 2.29 |
+| tt | 0 | 0.532 | 0.013 | 0.008 | 0.98 |
+| ss_hot | 53 | 0.464 | 0.290 | 0.165 | 2.29 |
 | ss_cold | 0 | 0.590 | 0.000 | 0.000 | 0.73 |
-| ff_hot | 54 | 0.442 | 0.267 | 0.185 | 1.14 |
-| ff_cold | 0 | 0.568 | 0.000 | 0.000 | 0.37 |
+| ff_hot | 54 | 0.442 | 0.270 | 0.187 | 1.14 |
+| ff_cold | 0 | 0.569 | 0.000 | 0.000 | 0.37 |
 | skew_cap_low | 0 | 0.549 | 0.018 | 0.013 | 1.86 |
 | skew_cap_high | 0 | 0.516 | 0.009 | 0.005 | 0.49 |
 
-C_FF equals Q_F's C_be at the typical hold point (0.423 V forward, 5.02 fF): a MIM of 1.775 um. A MIM follows the cap corner and C_be the HBT corner, so the residual moves with them.
+C_FF equals Q_F's C_be at the typical hold point (0.425 V forward, 5.02 fF): a MIM of 1.775 um. A MIM follows the cap corner and C_be the HBT corner, so the residual moves with them.
 
 | corner | hold Vbe (V) | C_be (fF) | C_FF (fF) | residual feedthrough (dB) |
 |---|---|---|---|---|
-| tt | 0.423 | 5.02 | 5.01 | -80.1 |
-| ss_hot | 0.353 | 5.81 | 5.49 | -51.4 |
-| ss_cold | 0.483 | 5.82 | 5.48 | -51.0 |
-| ff_hot | 0.332 | 4.22 | 4.54 | -49.8 |
-| ff_cold | 0.461 | 4.23 | 4.54 | -50.1 |
-| skew_cap_low | 0.441 | 5.83 | 4.54 | -37.8 |
-| skew_cap_high | 0.408 | 4.22 | 5.48 | -39.5 |
+| tt | 0.425 | 5.02 | 5.01 | -78.3 |
+| ss_hot | 0.355 | 5.81 | 5.49 | -51.4 |
+| ss_cold | 0.485 | 5.82 | 5.48 | -51.0 |
+| ff_hot | 0.334 | 4.22 | 4.54 | -49.9 |
+| ff_cold | 0.463 | 4.23 | 4.54 | -50.2 |
+| skew_cap_low | 0.443 | 5.83 | 4.54 | -37.8 |
+| skew_cap_high | 0.410 | 4.22 | 5.48 | -39.5 |
 
 ## Output stage
 
-The output pair has split tails of 1.125 mA and loads of 267 ohm (0.3 V below VCC). R_D = 358.5 ohm gives the stage a gain of 1.157, which restores the SPA's loss for a THA gain of one. Each output follower carries 2.0 mA at Nx = 4.
+The output pair has split tails of 1.125 mA and loads of 267 ohm (0.3 V below VCC). R_D = 351.6 ohm gives the stage a gain of 1.175, which restores the SPA's loss for a THA gain of one. Each output follower carries 2.0 mA at Nx = 4.
 
 | corner | output common mode (V) | lowest output (V) | in power-down (V) | below VCC in power-down (V) | margin for the comparator (V) |
 |---|---|---|---|---|---|
 | tt | 2.156 | 2.032 | 2.886 | 0.414 | 0.563 |
-| ss_hot | 2.059 | 1.938 | 2.889 | 0.246 | 0.550 |
+| ss_hot | 2.059 | 1.939 | 2.889 | 0.246 | 0.550 |
 | ss_cold | 1.933 | 1.811 | 2.653 | 0.482 | 0.276 |
 | ff_hot | 2.406 | 2.280 | 3.096 | 0.369 | 0.914 |
 | ff_cold | 2.276 | 2.148 | 2.938 | 0.527 | 0.628 |
@@ -92,27 +119,27 @@ The comparator's margin is the lowest output less a Vbe at 0.25 mA and less the 
 
 ## Bandwidth
 
-The track path is a chain of complex stage transfers (hybrid-pi HBTs from the device facts, followers loaded as built). Each stage's -3 dB point is read from its own transfer in the chain. The model was compared with ngspice AC runs of the output stage and of the SEF bench (tests/test_hand.py).
+The track path is a chain of complex stage transfers (hybrid-pi HBTs from the device facts, followers loaded as built). Each stage's -3 dB point is read from its own transfer in the chain. Every rppd of the path carries its capacitance to the substrate at both ends, as the kit's card splits it, and each pair's C_mu passes its own current to the cascode above it. The SPA's currents reach its loads through the cascodes' common-base transfer. In the SEF the stabilisation branch charges C_H2 into the track switch's emitter, which takes C_H's charging current out of Q_F's emitter current, so the principal follower drives only C_FF, the track switch and the output pair, and only the stabilising follower loads the SEF input with a follower into C_H. The model is compared with ngspice AC runs of the output stage, of the SPA alone and of the SEF bench in tests/test_smallsignal.py and tests/test_hand.py.
 
 | stage | tt (GHz) | ss_hot (GHz) | share (GHz) | status at ss_hot |
 |---|---|---|---|---|
-| input | 119.5 | 109.4 | 50 | closes |
-| SPA load | 20.8 | 16.2 | 30 | **does not close** |
-| hold node | 43.6 | 28.2 | 40 | **does not close** |
-| output pair | 25.7 | 20.4 | 40 | **does not close** |
+| input | 118.6 | 107.6 | 50 | closes |
+| SPA load | 20.3 | 16.3 | 30 | **does not close** |
+| hold node | 133.3 | 95.8 | 40 | closes |
+| output pair | 25.2 | 20.1 | 40 | **does not close** |
 | output follower | 41.3 | 29.2 | 35 | **does not close** |
-| track path | 16.7 | 12.6 | 14.5 (12 after extraction) | **does not close** |
+| track path | 16.6 | 13.1 | 14.5 (12 after extraction) | **does not close** |
 
-The DC gain of the track path is 0.996 at tt.
+The DC gain of the track path is 0.995 at tt.
 
 ## Noise
 
 | corner | SPA (mV rms) | kT/C (mV rms) | output stage tails (mV rms) | output stage resistors (mV rms) | total (mV rms) | SNR (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.662 | 0.333 | 0.398 | 0.646 | 1.061 | 44.4 |
-| ss_hot | 0.686 | 0.366 | 0.401 | 0.677 | 1.107 | 44.1 |
+| tt | 0.730 | 0.338 | 0.394 | 0.644 | 1.104 | 44.1 |
+| ss_hot | 0.788 | 0.372 | 0.398 | 0.676 | 1.172 | 43.6 |
 
-The SPA's input-referred density is 4.54 nV/rtHz at tt, over a 21.2 GHz noise bandwidth to the hold node. The output stage's noise is taken over 24.9 GHz.
+The SPA's input-referred density is 4.57 nV/rtHz at tt, over a 25.5 GHz noise bandwidth to the hold node. The output stage's noise is taken over 24.6 GHz.
 
 ## Clock
 
@@ -137,7 +164,7 @@ One replica at 0.2 mA per emitter sets every tail line; each tail's resistor is 
 | tail | count | Nx | R (ohm) | switch (um) | tt (mA) | ss_hot (mA) | ss_cold (mA) | ff_hot (mA) | ff_cold (mA) | skew_cap_low (mA) | skew_cap_high (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | spa_main | 2 | 8 | 130.5 | 15.0 | 1.600 | 1.463 | 1.453 | 1.789 | 1.774 | 1.600 | 1.600 |
-| spa_aux | 2 | 1 | 3411.6 | 2.5 | 0.083 | 0.080 | 0.074 | 0.098 | 0.090 | 0.083 | 0.083 |
+| spa_aux | 2 | 1 | 2993.4 | 2.5 | 0.093 | 0.089 | 0.083 | 0.109 | 0.100 | 0.093 | 0.093 |
 | sef | 4 | 2 | 132.7 | 10.0 | 1.200 | 1.054 | 1.106 | 1.303 | 1.377 | 1.186 | 1.214 |
 | out_pair | 2 | 6 | 184.0 | 10.0 | 1.125 | 1.028 | 1.021 | 1.256 | 1.247 | 1.125 | 1.125 |
 | out_follower | 2 | 10 | 101.9 | 17.5 | 2.000 | 1.822 | 1.817 | 2.228 | 2.220 | 2.000 | 2.000 |
@@ -150,13 +177,13 @@ One replica at 0.2 mA per emitter sets every tail line; each tail's resistor is 
 
 | corner | current (mA) | power (mW) | power-down current (uA) |
 |---|---|---|---|
-| tt | 19.95 | 65.8 | 0.81 |
-| ss_hot | 18.01 | 56.5 | 0.80 |
-| ss_cold | 18.19 | 57.0 | 0.76 |
-| ff_hot | 22.09 | 76.5 | 2.09 |
-| ff_cold | 22.36 | 77.5 | 0.84 |
-| skew_cap_low | 19.88 | 65.6 | 0.81 |
-| skew_cap_high | 20.01 | 66.0 | 0.81 |
+| tt | 19.96 | 65.9 | 0.81 |
+| ss_hot | 18.03 | 56.5 | 0.80 |
+| ss_cold | 18.21 | 57.1 | 0.76 |
+| ff_hot | 22.11 | 76.6 | 2.09 |
+| ff_cold | 22.38 | 77.5 | 0.84 |
+| skew_cap_low | 19.90 | 65.7 | 0.81 |
+| skew_cap_high | 20.03 | 66.1 | 0.81 |
 
 ## Bias lines
 
@@ -170,7 +197,7 @@ Each scanned line sits where the checks it moves keep the most margin; the windo
 | tail_clock | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
 | tail_bias | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
 | sef_cascode | ratio | 0.4938 | same |  | sef_hold_cascode | 1.630 | 1.548 | 1.711 | 1.711 | 0.462 to 0.519 | 0.093 |
-| out_cascode | ratio | 0.4812 | same |  | sef_hold_cascode | 1.588 | 1.509 | 1.667 | 1.667 | 0.475 to 0.488 | 0.038 |
+| out_cascode | ratio | 0.4812 | same |  | sef_hold_cascode | 1.588 | 1.509 | 1.667 | 1.667 | 0.475 to 0.494 | 0.039 |
 | cascode_clock | ratio | 0.5104 | same |  | sef_hold_cascode | 1.684 | 1.600 | 1.769 | 1.769 | 0.503 to 0.518 | 0.029 |
 | cascode_high | ratio | 0.6323 | same |  | VCC | 2.087 | 1.982 | 2.191 | 2.191 | 0.589 to 0.683 | 0.169 |
 | sef_hold_cascode | vbe_below | 0.0125 | same |  | VCC | 2.568 | 2.320 | 2.861 | 3.046 |  |  |
@@ -187,18 +214,18 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 |---|---|---|---|---|---|---|---|
 | pair P | 0.92 ff_cold | 0.92 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.67 (0.5) ff_hot track | none |  |
 | pair N | 0.92 ff_cold | 0.92 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.67 (0.5) ff_hot track | none |  |
-| cascode P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
-| cascode N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
+| cascode P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
+| cascode N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
 | tail | 1.11 ff_hot | 1.11 ff_hot | 1.34 ff_hot | 1.47 ff_hot | 0.66 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| LP | 3.050 | 2.693 | 3.300 | 2.995 | 3.465 |
-| LN | 3.050 | 2.693 | 3.300 | 2.781 | 3.465 |
+| LP | 3.050 | 2.696 | 3.300 | 2.993 | 3.465 |
+| LN | 3.050 | 2.696 | 3.300 | 2.783 | 3.465 |
 | INP | 2.200 | 2.200 | 2.200 | 1.910 | 2.490 |
 | INN | 2.200 | 2.200 | 2.200 | 2.160 | 2.240 |
-| CP | 2.162 | 2.162 | 2.849 | 1.957 | 3.046 |
+| CP | 2.162 | 2.162 | 2.849 | 1.956 | 3.046 |
 | CN | 2.162 | 2.162 | 2.849 | 1.925 | 3.046 |
 | CKH | 3.000 | 3.000 | 3.300 | 2.837 | 3.465 |
 | CKL | 2.700 | 2.700 | 3.300 | 2.540 | 3.465 |
@@ -214,20 +241,20 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 |---|---|---|---|---|---|---|---|
 | pair P | 0.92 ff_cold | 0.92 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.67 (0.5) ff_hot track | none |  |
 | pair N | 0.92 ff_cold | 0.92 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.67 (0.5) ff_hot track | none |  |
-| quad on P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
+| quad on P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
 | quad off P | 1.07 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold |  | none |  |
-| quad on N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
+| quad on N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
 | quad off N | 1.07 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold |  | none |  |
 | tail | 1.11 ff_hot | 1.11 ff_hot | 1.34 ff_hot | 1.47 ff_hot | 0.66 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| LP | 3.050 | 2.693 | 3.300 | 2.995 | 3.465 |
-| LN | 3.050 | 2.693 | 3.300 | 2.781 | 3.465 |
+| LP | 3.050 | 2.696 | 3.300 | 2.993 | 3.465 |
+| LN | 3.050 | 2.696 | 3.300 | 2.783 | 3.465 |
 | INP | 2.200 | 2.200 | 2.200 | 1.910 | 2.490 |
 | INN | 2.200 | 2.200 | 2.200 | 2.160 | 2.240 |
-| CP | 2.162 | 2.162 | 2.849 | 1.957 | 3.046 |
+| CP | 2.162 | 2.162 | 2.849 | 1.956 | 3.046 |
 | CN | 2.162 | 2.162 | 2.849 | 1.925 | 3.046 |
 | CKH | 3.000 | 3.000 | 3.300 | 2.837 | 3.465 |
 | CKL | 2.700 | 2.700 | 3.300 | 2.540 | 3.465 |
@@ -241,57 +268,57 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| pair P | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.62 (0.5) ss_hot track | none |  |
-| pair N | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.62 (0.5) ss_hot track | none |  |
-| cascode P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
-| cascode N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
+| pair P | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.63 (0.5) ss_hot track | none |  |
+| pair N | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.63 (0.5) ss_hot track | none |  |
+| cascode P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
+| cascode N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
 | tail | 1.29 ff_hot | 1.29 ff_hot | 1.34 ff_hot | 1.47 ff_hot | 0.80 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| LP | 3.050 | 2.693 | 3.300 | 2.995 | 3.465 |
-| LN | 3.050 | 2.693 | 3.300 | 2.781 | 3.465 |
+| LP | 3.050 | 2.696 | 3.300 | 2.993 | 3.465 |
+| LN | 3.050 | 2.696 | 3.300 | 2.783 | 3.465 |
 | INP | 2.200 | 2.200 | 2.200 | 1.910 | 2.490 |
 | INN | 2.200 | 2.200 | 2.200 | 2.160 | 2.240 |
-| CP | 2.162 | 2.162 | 2.849 | 1.957 | 3.046 |
+| CP | 2.162 | 2.162 | 2.849 | 1.956 | 3.046 |
 | CN | 2.162 | 2.162 | 2.849 | 1.925 | 3.046 |
 | CKH | 3.000 | 3.000 | 3.300 | 2.837 | 3.465 |
 | CKL | 2.700 | 2.700 | 3.300 | 2.540 | 3.465 |
-| EP | 1.435 | 1.435 | 1.749 | 1.116 | 2.071 |
-| EN_ | 1.435 | 1.435 | 1.749 | 1.308 | 2.071 |
-| TAIL | 1.334 | 1.334 | 1.749 | 1.114 | 2.071 |
-| TD | 0.022 | 0.022 | 0.643 | 0.020 | 0.729 |
-| TE | 0.305 | 0.305 | 0.643 | 0.296 | 0.729 |
+| EP | 1.432 | 1.432 | 1.749 | 1.111 | 2.071 |
+| EN_ | 1.432 | 1.432 | 1.749 | 1.306 | 2.071 |
+| TAIL | 1.327 | 1.327 | 1.749 | 1.107 | 2.071 |
+| TD | 0.024 | 0.024 | 0.643 | 0.023 | 0.729 |
+| TE | 0.302 | 0.302 | 0.643 | 0.293 | 0.729 |
 
 ### SPA aux pair, switched half (tha_spa)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| pair P | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.62 (0.5) ss_hot track | none |  |
-| pair N | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.62 (0.5) ss_hot track | none |  |
-| quad on P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
+| pair P | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.63 (0.5) ss_hot track | none |  |
+| pair N | 0.82 ff_cold | 0.82 ff_cold | 1.10 ff_hot | 1.10 ff_hot | 0.63 (0.5) ss_hot track | none |  |
+| quad on P | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
 | quad off P | 1.07 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold |  | none |  |
-| quad on N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.41 (0.3) ff_hot hold | none |  |
+| quad on N | 1.04 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.42 (0.3) ff_hot hold | none |  |
 | quad off N | 1.07 ss_cold | 0.61 ss_cold | 0.56 ff_cold | 0.56 ff_cold |  | none |  |
 | tail | 1.29 ff_hot | 1.29 ff_hot | 1.34 ff_hot | 1.47 ff_hot | 0.80 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| LP | 3.050 | 2.693 | 3.300 | 2.995 | 3.465 |
-| LN | 3.050 | 2.693 | 3.300 | 2.781 | 3.465 |
+| LP | 3.050 | 2.696 | 3.300 | 2.993 | 3.465 |
+| LN | 3.050 | 2.696 | 3.300 | 2.783 | 3.465 |
 | INP | 2.200 | 2.200 | 2.200 | 1.910 | 2.490 |
 | INN | 2.200 | 2.200 | 2.200 | 2.160 | 2.240 |
-| CP | 2.162 | 2.162 | 2.849 | 1.957 | 3.046 |
+| CP | 2.162 | 2.162 | 2.849 | 1.956 | 3.046 |
 | CN | 2.162 | 2.162 | 2.849 | 1.925 | 3.046 |
 | CKH | 3.000 | 3.000 | 3.300 | 2.837 | 3.465 |
 | CKL | 2.700 | 2.700 | 3.300 | 2.540 | 3.465 |
-| EP | 1.435 | 1.435 | 1.749 | 1.116 | 2.071 |
-| EN_ | 1.435 | 1.435 | 1.749 | 1.308 | 2.071 |
-| TAIL | 1.334 | 1.334 | 1.749 | 1.114 | 2.071 |
-| TD | 0.022 | 0.022 | 0.643 | 0.020 | 0.729 |
-| TE | 0.305 | 0.305 | 0.643 | 0.296 | 0.729 |
+| EP | 1.432 | 1.432 | 1.749 | 1.111 | 2.071 |
+| EN_ | 1.432 | 1.432 | 1.749 | 1.306 | 2.071 |
+| TAIL | 1.327 | 1.327 | 1.749 | 1.107 | 2.071 |
+| TD | 0.024 | 0.024 | 0.643 | 0.023 | 0.729 |
+| TE | 0.302 | 0.302 | 0.643 | 0.293 | 0.729 |
 
 ### SEF branch (tha_sef)
 
@@ -307,8 +334,8 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| B | 3.050 | 2.621 | 3.300 | 2.995 | 3.465 |
-| H | 2.198 | 2.198 | 2.868 | 2.082 | 3.071 |
+| B | 3.050 | 2.624 | 3.300 | 2.993 | 3.465 |
+| H | 2.198 | 2.198 | 2.868 | 2.080 | 3.071 |
 | CKP | 2.200 | 1.800 | 2.868 | 1.976 | 3.071 |
 | CKN | 1.800 | 2.200 | 2.868 | 1.580 | 3.071 |
 | S | 1.312 | 1.312 | 2.417 | 1.028 | 2.652 |
@@ -334,14 +361,14 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| HP | 2.198 | 2.198 | 2.868 | 2.082 | 3.071 |
-| HN | 2.198 | 2.198 | 2.868 | 1.868 | 3.071 |
+| HP | 2.198 | 2.198 | 2.868 | 2.080 | 3.071 |
+| HN | 2.198 | 2.198 | 2.868 | 1.870 | 3.071 |
 | LP | 3.000 | 3.000 | 3.300 | 2.716 | 3.465 |
 | LN | 3.000 | 3.000 | 3.300 | 2.961 | 3.465 |
 | CP | 2.116 | 2.116 | 2.849 | 1.871 | 3.046 |
 | CN | 2.116 | 2.116 | 2.849 | 1.921 | 3.046 |
-| EP | 1.314 | 1.314 | 2.417 | 1.116 | 2.652 |
-| EN_ | 1.314 | 1.314 | 2.417 | 0.952 | 2.652 |
+| EP | 1.314 | 1.314 | 2.417 | 1.114 | 2.652 |
+| EN_ | 1.314 | 1.314 | 2.417 | 0.953 | 2.652 |
 | PTD | 0.074 | 0.074 | 0.643 | 0.070 | 0.729 |
 | PTE | 0.281 | 0.281 | 0.643 | 0.275 | 0.729 |
 | PTC | 0.755 | 0.755 | 1.137 | 0.614 | 1.248 |
