@@ -4,14 +4,21 @@ import subprocess
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from pantas import sizing
 from pantas.cells import sef
+from pantas.layout.draw import GRID
 
 ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 EMITTER_WINDOW = (33, 0)
 MIM = (36, 0)
+ACTIV = (1, 0)
+GATE_POLY = (5, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
 GENERATOR = ROOT / "pantas" / "layout" / "sef.py"
 
 
@@ -101,6 +108,67 @@ def test_tail_and_cascode_of_other_widths_share_a_centre(tmp_path):
     assert len(tails) == 4 and len(cascodes) == 16
     middles = [sum(cascodes[i:i + 4]) / 4 for i in range(0, 16, 4)]
     assert [round(x, 3) for x in tails] == [round(x, 3) for x in middles]
+
+
+def power_switches(path):
+    """Centres in x of the sg13_lv_nmos devices, each the Activ under its gate poly, in um."""
+    layout, cell = read(path)
+
+    def region(layer):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+    active = region(ACTIV)
+    gates = (region(GATE_POLY) & active) - region(PSD) - region(NWELL) - region(THICK_OXIDE)
+    boxes = [polygon.bbox() for polygon in active.interacting(gates).merged().each()]
+    return sorted((box.left + box.right) / 2 * layout.dbu for box in boxes)
+
+
+def branch_centres(row, outer, inner):
+    """Mean x of some emitter windows of each branch in one row, in um. From the outer edge of a side inwards,
+    a branch has outer windows to pass over and then inner ones to average."""
+    branch = outer + inner
+    assert len(row) == 4 * branch, row
+    centres = []
+    for sign in (-1, 1):
+        outward = sorted((abs(x) for x in row if sign * x > 0), reverse=True)
+        for first in range(0, len(outward), branch):
+            picked = outward[first + outer:first + branch]
+            centres.append(sign * sum(picked) / len(picked))
+    return sorted(centres)
+
+
+def assert_centred(switches, centres):
+    assert len(switches) == 4, switches
+    offsets = [round(switch - centre, 4) for switch, centre in zip(switches, centres)]
+    assert all(abs(offset) <= GRID for offset in offsets), f"switches {switches}, centres {centres}, offsets {offsets}"
+
+
+WIDE_SWITCHES = {"switch_nx": 2, "hold_cascode_nx": 3, "tail_nx": 3, "switch_w": 20.0, "switch_ng": 8}
+
+
+@pytest.mark.parametrize("changes", [
+    pytest.param({}, id="committed"),
+    pytest.param(WIDE_SWITCHES, id="wide_switches", marks=pytest.mark.xfail(strict=True, reason=(
+        "the column's stack, power switch included, lines up on the first emitters of the track and hold "
+        "switches, so with switch_nx above 1 it sits (switch_nx - 1) / 2 emitter pitches outside their middle"))),
+])
+def test_power_switch_is_centred_under_its_switch_pair(tmp_path, changes):
+    done, out = draw(tmp_path, **changes)
+    assert done.returncode == 0, done.stdout + done.stderr
+    counts = dict(sef.sizes(sizing.load()), **changes)
+
+    pairs = branch_centres(window_rows(out)[2], counts["hold_cascode_nx"], 2 * counts["switch_nx"])
+    assert_centred(power_switches(out), pairs)
+
+
+@pytest.mark.parametrize("changes", [{}, WIDE_SWITCHES], ids=["committed", "wide_switches"])
+def test_power_switch_is_centred_under_its_tail(tmp_path, changes):
+    done, out = draw(tmp_path, **changes)
+    assert done.returncode == 0, done.stdout + done.stderr
+    counts = dict(sef.sizes(sizing.load()), **changes)
+
+    tails = branch_centres(window_rows(out)[0], 0, counts["tail_nx"])
+    assert_centred(power_switches(out), tails)
 
 
 def test_array_of_other_size_is_refused(tmp_path):
