@@ -121,6 +121,17 @@ def test_tightest_open_shape_is_reported(tmp_path, case):
     assert guard_ring.check(path, layouts.CELL) == [NO_HOLE, f"ptap ring round {ALL} is open at {gap}"]
 
 
+# The tab's Metal1 is one plain rectangle, so its check probes a shape that decomposes into a single trapezoid.
+def test_tab_metal1_tied_through_metal2_passes(tmp_path):
+    assert run(tmp_path, **layouts.CASES["tab_tied"]) == []
+
+
+def test_floating_tab_metal1_fails(tmp_path):
+    assert run(tmp_path, **layouts.CASES["tab_floating"]) == [
+        "guard ring Metal1 near (-1.300, 5.000) um is not connected to GND"
+    ]
+
+
 @pytest.mark.parametrize("gap, passes", [
     (guard_ring.MAX_UNCONTACTED - 0.01, True),
     (guard_ring.MAX_UNCONTACTED, True),

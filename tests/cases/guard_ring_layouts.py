@@ -27,6 +27,12 @@ VIAS = (19, 29, 49, 66, 125)
 # where the tie strap leaves the left side of the ring, and the pads it can reach
 STRAP = {"GND": 12.0, "VCC": 18.0}
 
+# A ptap tab on the left side of the ring, with a Metal1 pad of its own clear of the ring's Metal1. The pad is
+# one plain rectangle; it reaches GND, when tied, through Via1 and Metal2 to the GND pad.
+TAB = (-2.0, 4.0, 0.5, 6.0)
+TAB_METAL = (-1.8, 4.2, -0.8, 5.8)
+TAB_CONTACTS = ((-1.3, 4.5), (-1.3, 5.0), (-1.3, 5.5))
+
 # bare open ptap for open_rings, as (frame, opening)
 L_SHAPE = (OUTER, (1.0, 1.0, 31.0, 25.0))
 INNER_OPEN = ((3.0, 3.0, 27.0, 21.0), (2.5, 11.0, 4.5, 11.5))
@@ -133,6 +139,22 @@ def device_ring(drawing, x, y):
     drawing.region(PSD, frame((x - 3.35, y - 2.92, x + 3.35, y + 3.37), 0.0, 0.9))
 
 
+def tab(drawing, tied):
+    left, bottom, right, top = TAB
+    drawing.box(ACTIV, left, bottom, right, top)
+    drawing.box(PSD, left - 0.2, bottom - 0.2, right, top + 0.2)
+    half = CONTACT / 2
+    for x, y in TAB_CONTACTS:
+        drawing.box(CONT, x - half, y - half, x + half, y + half)
+    drawing.box((METALS[0], 0), *TAB_METAL)
+    if tied:
+        x, y = TAB_CONTACTS[1]
+        pad_x, pad_y = OUTER[0] - 4.0, STRAP["GND"]
+        drawing.box((VIAS[0], 0), x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        drawing.box((METALS[1], 0), pad_x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        drawing.box((METALS[1], 0), pad_x - 0.2, y - 0.2, pad_x + 0.2, pad_y)
+
+
 def stack(drawing, x, y, level, over_mim=False):
     """Metal and vias from Metal1 up to METALS[level] at (x, y)."""
     half = 0.5
@@ -146,7 +168,8 @@ def stack(drawing, x, y, level, over_mim=False):
 
 def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, corner_run=None, contacts=True, tie="GND",
          ground_level=1, ground_purpose=25, over_mim=False, moved=None, omit=(), nwell=False,
-         second_ring=False, no_ring=False, device_rings=False, open_rings=(), ground_at=None):
+         second_ring=False, no_ring=False, device_rings=False, open_rings=(), ground_at=None, with_tab=False,
+         tab_tied=True):
     drawing = Drawing()
     left, bottom, right, top = OUTER
 
@@ -162,6 +185,8 @@ def draw(path, ring_gap=False, metal_gap=False, contact_gap=None, corner_run=Non
         ring(drawing, outer=(right + 10.0, bottom, right + 24.0, top), contacts=False, metal=False)
     for outer, opening in open_rings:
         open_ring(drawing, outer, opening)
+    if with_tab:
+        tab(drawing, tab_tied)
 
     # follower stand-ins
     positions = dict(FOLLOWERS)
@@ -203,6 +228,8 @@ CASES = {
     "nested_open": {"ring_gap": True, "open_rings": (INNER_OPEN,)},
     "interleaved_narrow_down": {"no_ring": True, "open_rings": (WIDE_UP, NARROW_DOWN)},
     "interleaved_narrow_up": {"no_ring": True, "open_rings": (WIDE_DOWN, NARROW_UP)},
+    "tab_tied": {"with_tab": True},
+    "tab_floating": {"with_tab": True, "tab_tied": False},
 }
 
 
