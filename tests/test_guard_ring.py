@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,8 @@ from pantas.layout import guard_ring
 ROOT = Path(__file__).resolve().parent.parent
 REAL_GDS = ROOT / "build" / "gds" / "tha_sef.gds"
 REAL_CELL = "tha_sef"
+REAL_SOURCES = [ROOT / "sizing" / "tha.toml", ROOT / "pantas" / "sizing.py", ROOT / "pantas" / "cells" / "sef.py",
+                *sorted((ROOT / "pantas" / "layout").glob("*.py"))]
 
 
 def run(tmp_path, **options):
@@ -214,9 +217,61 @@ def test_module_runs_from_the_shell(tmp_path):
 
 # the real cell
 
+def fresh(gds, sources):
+    """gds, once it is known to exist and to be no older than any of its sources."""
+    assert gds.is_file(), f"{gds} is missing: build the layout first (make layout)"
+    missing = [str(source) for source in sources if not source.is_file()]
+    assert not missing, f"sources of {gds} are missing: {', '.join(missing)}"
+    drawn = gds.stat().st_mtime_ns
+    newer = [str(source) for source in sources if source.stat().st_mtime_ns > drawn]
+    assert not newer, f"{gds} is older than {', '.join(newer)}: redraw it (make layout)"
+    return gds
+
+
+def real_gds():
+    return fresh(REAL_GDS, REAL_SOURCES)
+
+
+def dated(path, seconds):
+    path.write_text("")
+    os.utime(path, (seconds, seconds))
+    return path
+
+
+@pytest.mark.parametrize("drawn, stale", [(2000, []), (1000, []), (950, ["sef.py"]), (500, ["sef.py", "tha.toml"])])
+def test_gds_older_than_a_source_is_refused(tmp_path, drawn, stale):
+    sources = [dated(tmp_path / "sef.py", 1000), dated(tmp_path / "tha.toml", 900)]
+    gds = dated(tmp_path / "tha_sef.gds", drawn)
+    if not stale:
+        assert fresh(gds, sources) == gds
+        return
+    with pytest.raises(AssertionError) as refused:
+        fresh(gds, sources)
+    listed = ", ".join(str(tmp_path / name) for name in stale)
+    assert f"{gds} is older than {listed}: redraw it (make layout)" in str(refused.value)
+
+
+def test_missing_gds_is_refused(tmp_path):
+    sources = [dated(tmp_path / "sef.py", 1000)]
+    with pytest.raises(AssertionError, match="tha_sef.gds is missing"):
+        fresh(tmp_path / "tha_sef.gds", sources)
+
+
+def test_missing_source_is_refused(tmp_path):
+    gds = dated(tmp_path / "tha_sef.gds", 2000)
+    with pytest.raises(AssertionError, match="sources of .* are missing: .*sef.py"):
+        fresh(gds, [tmp_path / "sef.py"])
+
+
+def test_real_sources_are_the_makefiles():
+    done = subprocess.run(["make", "-qp", "build/gds/tha_sef.gds"], cwd=ROOT, capture_output=True, text=True)
+    rules = [line for line in done.stdout.splitlines() if line.startswith("build/gds/tha_sef.gds:")]
+    assert len(rules) == 1, done.stderr
+    assert sorted(ROOT / name for name in rules[0].split(":", 1)[1].split()) == sorted(REAL_SOURCES)
+
+
 def real_cell():
-    assert REAL_GDS.is_file(), f"{REAL_GDS} is missing: build the layout first (make layout)"
-    layout, cell = guard_ring.load(REAL_GDS, REAL_CELL)
+    layout, cell = guard_ring.load(real_gds(), REAL_CELL)
     cell.flatten(-1, True)
     flat = guard_ring.FlatCell(layout, cell)
     name, point = flat.followers(list(guard_ring.FOLLOWERS))[0]
@@ -234,8 +289,7 @@ def replace(layout, cell, layer, region):
 
 
 def test_real_cell_passes():
-    assert REAL_GDS.is_file(), f"{REAL_GDS} is missing: build the layout first (make layout)"
-    assert guard_ring.check(REAL_GDS, REAL_CELL) == []
+    assert guard_ring.check(real_gds(), REAL_CELL) == []
 
 
 def test_real_cell_with_cut_ring_fails(tmp_path):
