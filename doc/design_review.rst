@@ -38,7 +38,7 @@ The hand figures are from ``pantas hand`` on the committed device facts (doc/han
      - The planned poles cascade to 8.4 to 11.2 GHz at ss_hot.
      - high
      - Each stage budgeted at ss_hot. Single RC poles misjudge followers, so the hand budget is a small-signal model of the whole track path; it agrees with ngspice AC runs of the output stage within 3% (tests/test_smallsignal.py, tests/test_budgets.py).
-     - Hand figure 12.6 GHz at ss_hot (16.7 GHz at tt), above the 12 GHz row but under the 14.5 GHz kept for extraction; the SPA load is the slowest stage. Open as pantas:hand:track_bandwidth; the track bench is not built (tha:spec:track_bandwidth).
+     - Hand figure 13.1 GHz at ss_hot (16.6 GHz at tt), with rppd capacitance and the stabilised SEF in the model (F3), above the 12 GHz row but under the 14.5 GHz kept for extraction; the SPA load is the slowest stage. Open as pantas:hand:track_bandwidth; the track bench is not built (tha:spec:track_bandwidth).
    * - R5
      - The wrong-polarity feedforward fault cannot fail the whole block's hold row.
      - high
@@ -68,7 +68,7 @@ The hand figures are from ``pantas hand`` on the committed device facts (doc/han
      - The SNR budget counted only kT/C.
      - medium
      - The budget is taken at the output with the SPA's noise and gain and the output stage's.
-     - Hand SNR 44.4 dB at tt and 44.1 dB at ss_hot against the 50 dB stretch row: the SPA (0.66 mV), the output stage's resistors (0.65 mV) and tails (0.40 mV) and kT/C (0.33 mV). The noise bench is not built (pantas:stretch:snr).
+     - Hand SNR 44.1 dB at tt and 43.6 dB at ss_hot against the 50 dB stretch row: the SPA (0.73 mV), the output stage's resistors (0.64 mV) and tails (0.39 mV) and kT/C (0.34 mV). The noise bench is not built (pantas:stretch:snr).
    * - R11
      - The CI budget rested on schematic-speed transients.
      - medium
@@ -135,3 +135,28 @@ Simulation check of the revised plan
      - high
      - VCB sits at one level, 0.4938 VCC, in both modes, and VCH stays a Vbe below VCC in operation and rises to a leakage Vbe below it in power-down, which only lowers its cascodes' stress.
      - The SEF's soa bench in power-down with the clock held each way and with the clock path asleep: tail cascode 1.37 V at ff_hot, extracted. Power-down entry itself is the THA's row hbt_vce_sleep_entry, whose bench waits for the whole block and its bias cell (tha:spec:hbt_vce_sleep_entry in signoff/pending); the hand plan's entry column gives the SEF's tail cascode 1.36 V and the hold cascode 1.36 V at ff_cold.
+
+Simulation check of the hand point
+----------------------------------
+
+The ngspice figures below come from the plain SPA deck of tests/cases/spa_plain.py (both halves, ideal tails and lines, rppd resistors at the point's lengths and widths) and from benches/sef.sp, each run as tests/test_hand.py runs it, on the hand point of commit 88c9841.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and status
+   * - F3
+     - The hand model treated every resistor as pure. The kit's rppd has capacitance to the substrate at both ends, which on the long auxiliary degeneration R_A (4 um wide, 7.3 fF at each end) bypasses it at GHz frequencies, so the subtracted current rises with frequency and the SPA alone came out tens of percent slower than the model.
+     - high
+     - ``pantas devices`` measures each end's capacitance at every corner in the card's own form (bilinear in width and length), and every rppd of the track path carries it in the model. R_A takes the narrowest width whose three-sigma local variation, from the kit's mismatch card, keeps the auxiliary current within 1%: 1.5 um, 1.27 fF at each end. The model also counts each pair's C_mu current into its cascode, the cascodes' common-base transfer and the stabilisation branch, which takes C_H's charging current out of Q_F's emitter.
+     - SPA alone, ngspice against the model: 62.5 against 64.6 GHz at tt and 48.4 against 49.8 GHz at ss_hot with its own capacitances, 29.3 against 29.1 GHz and 25.0 against 24.4 GHz with 20 fF more per side. SEF bench at tt: input node 33.6 against 35.4 GHz, hold node 35.3 against 36.7 GHz. tests/test_devices.py holds the end capacitance within 1% of one AC run and the local variation within 15% of 300 Monte Carlo resistors. The track path reads 13.1 GHz at ss_hot, open as pantas:hand:track_bandwidth; the track bench waits for the whole block.
+   * - F4
+     - The branch current ratio was chosen at 27 C. The loop gains fall at 125 C and rise with the cold corners' currents, so the ratio cancels less at the other corners, and the report gave HD3 at 27 C only.
+     - medium
+     - The hand point scans the tail ratio and T_A with each corner's tail currents, rppd sheet and temperature and takes the least worst-case HD3 at the worst corner, within the 1 dB gain-loss budget at 27 C. The report gives HD3 and HD5 at every corner.
+     - Hand point: ratio 17.25, worst corner ff_hot at -59.7 dBc, tt -83.8 dBc; the 27 C rule gave -58.0 dBc at ss_cold. At ss_hot the model gives -61.0 dBc and a coherent-sampled transient of the plain deck -60.2 dBc (1 GHz, 0.5 Vpp differential). At tt the point sits in a cancellation notch, where the transient gives -71.9 dBc; tests/test_hand.py lists that case as a miss. The SPA's own HD3 bench waits for the SPA cell (pantas:cells:tha_spa).

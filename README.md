@@ -19,7 +19,7 @@ On a fresh machine, the first two commands do everything; the other two regenera
 
 Every KLayout run gets a temporary folder of its own (TMPDIR), because the kit's PCell library writes its modules there under fixed names and runs side by side would otherwise break each other.
 
-`.venv/bin/python -m pantas spa` prints the SPA's hand sizing (1.6 mA main tail and 147 ohm loads unless given) beside the paper's figures.
+`.venv/bin/python -m pantas spa` prints the SPA's sizing at one temperature (1.6 mA main tail and 147 ohm loads unless given) beside the paper's figures. That is the 27 C rule; the hand point chooses the auxiliary branch over every corner, as doc/hand_point.md describes.
 
 ## Sign-off
 

@@ -8,7 +8,7 @@ The netlist is rendered from pantas/templates/tha_sef.spice.j2 and sizing/tha.to
 
 | port | direction | level | function |
 |---|---|---|---|
-| INP, INN | input | VCC - 0.25 V in track, 0.5 Vpp differential | SPA outputs, each with R_L = 148.5 ohm to VCC |
+| INP, INN | input | VCC - 0.25 V in track, 0.5 Vpp differential | SPA outputs, each with R_L (147.7 ohm in the hand point) to VCC |
 | HP, HN | output | about VCC - 1.1 V | hold nodes, to the output pair |
 | CKP, CKN | input | high VCC - 1.1 V, low VCC - 1.5 V | SEF clock; CKP high means track |
 | VCH | input | VCC less a Vbe at 12.5 uA per emitter (2.57 V at tt), in both modes | hold-cascode base, from the bias cell |
@@ -113,6 +113,10 @@ From the bench's operating point (benches/sef.sp at tt on the schematic, run thr
 | power-down switch Vds | 83 mV | 79 mV |
 
 The hand drop counts the SPA's own current in R_L, which this bench's ideal source does not carry.
+
+## Track response
+
+On its own bench (benches/sef.sp at tt on the schematic, each input driven from an ideal source through a 2 um rppd) the input node falls 3 dB at 33.6 GHz and the hold node at 35.3 GHz (ngspice AC as tests/test_hand.py runs it, on the cell of commit 88c9841). The hand model gives 35.4 and 36.7 GHz. It comes this close only because it counts the stabilisation branch. C_H2's charging current leaves Q_F's emitter current, so Q_F drives C_FF and its track switch but not C_H, and only Q_G loads the input with a follower into 100 fF. A model that loads both followers with C_H puts twice that follower's input impedance on the SPA load and reads the input node with a resonance that the cell does not have.
 
 ## Safe operating area
 
