@@ -145,3 +145,62 @@ def test_spa_load_node_sum(written, corner):
     _, admittance = hand.spa_stage(op)(omega)
     assert admittance.imag / omega * 1e15 == pytest.approx(expected, rel=1e-9)
     assert admittance.real == pytest.approx(1 / (written.design.resistors["spa_load"] * op.resistor), rel=1e-9)
+
+
+# the SPA's auxiliary branch
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_hot"), ("ff_hot", "ss_hot", "tt")])
+def test_worst_corner_in_either_order(order):
+    values = {"tt": -83.8, "ss_hot": -61.0, "ff_hot": -59.7}
+    assert hand.worst_corner({name: values[name] for name in order}) == ("ff_hot", -59.7)
+
+
+def test_worst_corner_of_nothing_fails():
+    with pytest.raises(ValueError, match="no corners"):
+        hand.worst_corner({})
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    spa = hand.spa_sizes(SPEC, FACTS)
+    return spa, hand.choose_aux(SPEC, FACTS, spa["point"]["t_main"])
+
+
+def test_chosen_branch_is_the_written_one(chosen):
+    spa, _ = chosen
+    assert hand.written_spa(POINT) == pytest.approx((spa["i_aux_ma"], spa["point"]["t_aux"], spa["r_aux_w"]), rel=1e-5)
+
+
+def test_chosen_branch_reports_its_worst_corner(chosen):
+    # the scan's figure is the largest of the corners' worst HD3, and the gain loss stays within budget
+    spa, (_, _, worst) = chosen
+    rows = hand.spa_linearity(SPEC, FACTS, spa["i_aux_ma"], spa["r_main_ohm"], spa["r_aux_ohm"])
+    assert worst == pytest.approx(max(row["worst_hd3_dbc"] for row in rows.values()), abs=1e-6)
+    assert spa["point"]["gain_loss_db"] <= 1.0 + 1e-9
+
+
+def test_chosen_branch_does_not_hang_on_corner_order(chosen):
+    _, first = chosen
+    corners = (SPEC.corners[0], *reversed(SPEC.corners[1:]))
+    reordered = dataclasses.replace(SPEC, corners=corners)
+    spa = hand.spa_sizes(reordered, FACTS)
+    assert hand.choose_aux(reordered, FACTS, spa["point"]["t_main"]) == pytest.approx(first, rel=1e-12)
+
+
+@pytest.mark.parametrize("t_aux, width", [(5.40, 1.5), (5.50, 2.0)])
+def test_aux_width_limit(t_aux, width):
+    # R_A of 2258.5 ohm at 1.5 um has sigma 0.395%, so three sigma times T_A / (1 + T_A) passes 1% up to T_A = 5.43
+    assert hand.aux_width(SPEC, FACTS, 2258.5, t_aux, 0.0928)[0] == width
+
+
+def test_aux_width_needs_one_that_fits(monkeypatch):
+    monkeypatch.setattr(hand, "AUX_ERROR_BUDGET", 0.001)
+    with pytest.raises(sizing.SizingError, match="no R_A width"):
+        hand.aux_width(SPEC, FACTS, 2258.5, 4.1, 0.0928)
+
+
+def test_written_point_without_aux_width_fails():
+    point = copy.deepcopy(POINT)
+    del point["spa"]["r_aux_w"]
+    with pytest.raises(sizing.SizingError, match="spa.r_aux_w is missing"):
+        hand.design_from_point(point, SPEC, FACTS)

@@ -211,3 +211,33 @@ def test_pair_against_ngspice(tmp_path):
     # At this point they leave a1 about 1% and a3 about 2% under the formula.
     assert a1 == pytest.approx(a1_hand, rel=0.03)
     assert a3 == pytest.approx(a3_hand, rel=0.08)
+
+
+def test_harmonic_over_candidates_matches_one_at_a_time():
+    amplitudes = np.array([0.05, 0.15, 0.25])
+    candidates = np.array([3.5, 4.1, 4.7])
+    rows = preamp.spa_harmonic_dbc(amplitudes, 1.6e-3, 8.57, 92.8e-6, candidates, 125.0)
+    assert rows.shape == (3, 3)
+    for row, t_aux in zip(rows, candidates):
+        assert row == pytest.approx(preamp.spa_hd3_dbc(amplitudes, 1.6e-3, 8.57, 92.8e-6, float(t_aux), 125.0), abs=1e-9)
+
+
+def test_fifth_harmonic_of_one_pair_against_series():
+    # An undegenerated pair steers tanh(y) = y - y^3 / 3 + 2 y^5 / 15 - ...; sin^5 holds sin 5x / 16, so at y = 0.1
+    # the fifth harmonic over the fundamental is 2 / 15 / 16 x 0.1^4 = 8.33e-7, -121.6 dBc
+    vt = 2 * hbt.thermal_voltage_v(27.0)
+    hd5 = preamp.spa_harmonic_dbc(0.1 * vt, 1e-3, 0.0, 1e-9, 0.0, 27.0, order=5)
+    assert hd5 == pytest.approx(20 * math.log10(2 / 15 / 16 * 0.1 ** 4), abs=0.5)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(order=4), "not 3 or 5"),
+    (dict(t_aux=-1.0), "at least zero"),
+    (dict(t_aux=math.nan), "at least zero"),
+    (dict(amplitude_v=0.0), "not positive"),
+])
+def test_harmonic_refuses_nonsense(arguments, message):
+    given = dict(amplitude_v=0.25, main_tail_a=1.6e-3, t_main=8.57, aux_tail_a=92.8e-6, t_aux=4.1, temp_c=27.0, order=3)
+    given.update(arguments)
+    with pytest.raises(ValueError, match=message):
+        preamp.spa_harmonic_dbc(**given)
