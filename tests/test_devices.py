@@ -117,6 +117,13 @@ def test_missing_key_fails(tmp_path):
         devices.load(write(tmp_path, text))
 
 
+@pytest.mark.parametrize("key", ["end_ff_um2", "smm_w"])
+def test_missing_rppd_fact_fails(tmp_path, key):
+    text = "\n".join(line for line in TEXT.splitlines() if not line.startswith(f"{key} ="))
+    with pytest.raises(devices.DeviceError, match=f"corner tt: rppd.{key} is missing"):
+        devices.load(write(tmp_path, text))
+
+
 def test_table_edges():
     tt = FACTS.at("tt")
     tt.vbe_v(0.001)
