@@ -139,8 +139,7 @@ def build(spa, nominal):
     """
     lines = tail_lines()
     unsized = [
-        bias.Tail("spa_main", SPA_MAIN_MA, SPA["main_tail_nx"], lines["tail_spa"], 2),
-        bias.Tail("spa_aux", spa["i_aux_ma"], SPA["aux_tail_nx"], lines["tail_spa"], 2),
+        *spa_tails(spa["i_aux_ma"], lines["tail_spa"]),
         bias.Tail("sef", SEF_MA, SEF["tail_nx"], lines["tail_sef"], 4),
         bias.Tail("out_pair", OUTPUT_PAIR_MA, OUTPUT["tail_nx"], lines["tail_out"], 2),
         bias.Tail("out_follower", OUTPUT_FOLLOWER_MA, OUTPUT["follower_tail_nx"], lines["tail_out"], 2),
@@ -176,6 +175,12 @@ def build(spa, nominal):
     return Design(tails=tails, tail_lines=lines, lines=initial_lines(), resistors=resistors,
                   steer_main=spa["steer_main"], steer_aux=spa["steer_aux"],
                   widths={"spa_aux_emitter": spa.get("r_aux_w", RPPD_WIDTH_UM)})
+
+
+def spa_tails(aux_ma, line):
+    """The SPA's main and auxiliary tails, two of each, before sizing."""
+    return [bias.Tail("spa_main", SPA_MAIN_MA, SPA["main_tail_nx"], line, 2),
+            bias.Tail("spa_aux", aux_ma, SPA["aux_tail_nx"], line, 2)]
 
 
 def key(check):
@@ -294,9 +299,7 @@ class SpaCorner:
 def spa_corners(spec, facts, aux_ma):
     """The SPA at every corner, its tails sized as build() sizes them."""
     nominal = facts.at(spec.corners[0].name)
-    line = tail_lines()["tail_spa"]
-    main = bias.Tail("spa_main", SPA_MAIN_MA, SPA["main_tail_nx"], line, 2).sized(nominal)
-    aux = bias.Tail("spa_aux", aux_ma, SPA["aux_tail_nx"], line, 2).sized(nominal)
+    main, aux = (tail.sized(nominal) for tail in spa_tails(aux_ma, tail_lines()["tail_spa"]))
     found = []
     for corner in spec.corners:
         cf = facts.at(corner.name)
@@ -822,7 +825,8 @@ def make(spec, facts):
 
 def written_point(point, spec, facts):
     """The hand point of a written sizing point, its auxiliary branch and line levels as written; no scan runs."""
-    return evaluate(design_from_point(point, spec, facts), spa_sizes(spec, facts, written_spa(point)), {}, spec, facts)
+    spa = spa_sizes(spec, facts, written_spa(point))
+    return evaluate(written_lines(spa_design(spa, spec, facts), point), spa, {}, spec, facts)
 
 
 def spa_design(spa, spec, facts):
@@ -1307,7 +1311,11 @@ def written_spa(point):
 
 def design_from_point(point, spec, facts):
     """The design of a written hand point: sizes from the equations, line levels as the point gives them."""
-    design = spa_design(spa_sizes(spec, facts, written_spa(point)), spec, facts)
+    return written_lines(spa_design(spa_sizes(spec, facts, written_spa(point)), spec, facts), point)
+
+
+def written_lines(design, point):
+    """The design with its line levels as the written point gives them."""
     try:
         written = point["bias"]["lines"]
     except (KeyError, TypeError):

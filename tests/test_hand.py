@@ -13,11 +13,14 @@ POINT = sizing.load()
 DESIGN = hand.design_from_point(POINT, SPEC, FACTS)
 
 
+def sef_deck():
+    return (ROOT / "benches" / "sef.sp").read_text().replace("../cells/tha_sef.spice", str(ROOT / "cells" / "tha_sef.spice"))
+
+
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     """The SEF bench's operating point at tt on the schematic."""
-    deck = (ROOT / "benches" / "sef.sp").read_text().replace("../cells/tha_sef.spice", str(ROOT / "cells" / "tha_sef.spice"))
-    deck = deck.replace("\nop\n", "\nop\n"
+    deck = sef_deck().replace("\nop\n", "\nop\n"
                         "let vbe_track = v(x1.bp) - v(htp)\nlet vce_switch = v(htp) - v(x1.sp)\n"
                         "let vce_cascode = v(x1.sp) - v(x1.cp)\nlet vce_tail = v(x1.cp) - v(x1.tp)\n"
                         "let base_hold = v(x2.bp)\nlet base_track = v(x1.bp)\nlet hold_pair = v(x1.bp) - v(x1.sp)\n"
@@ -27,12 +30,11 @@ def bench(tmp_path_factory):
 
 def sef_bench_ac(folder):
     """The SEF bench's AC run at tt: -3 dB points of the input node and the hold node in track."""
-    deck = (ROOT / "benches" / "sef.sp").read_text().replace("../cells/tha_sef.spice", str(ROOT / "cells" / "tha_sef.spice"))
     measured = ("let input = mag(v(inp1) - v(inn1))\nlet input_low = input[0]\nlet input_edge = input_low / sqrt(2)\n"
                 "meas ac input_bw when input=$&input_edge fall=1\n"
                 "let held = mag(v(htp) - v(htn))\nlet held_low = held[0]\nlet held_edge = held_low / sqrt(2)\n"
                 "meas ac hold_bw when held=$&held_edge fall=1\n")
-    deck = deck.replace("ac dec 20 10e6 40e9\n", "ac dec 50 10e6 200e9\n" + measured)
+    deck = sef_deck().replace("ac dec 20 10e6 40e9\n", "ac dec 50 10e6 200e9\n" + measured)
     return simulate.run(deck, folder)
 
 
@@ -114,7 +116,7 @@ def test_limits_without_a_row_the_plan_needs_fail(tmp_path):
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 @pytest.mark.parametrize("extra_ff", [0.0, hand.SPA_EXTRA_FF])
 def test_spa_bandwidth_against_ac(tmp_path, corner, extra_ff):
-    # with R_A 4 um wide and no rppd capacitance the model read 63 GHz where ngspice gave 43 GHz at tt
+    # at the earlier hand point (R_A 4 um wide) a model without rppd capacitance read 63 GHz where ngspice gave 43 GHz at tt
     found = simulate.run(spa_deck(corner, extra_ff=extra_ff), tmp_path)
     assert hand.spa_bandwidth_ghz(DESIGN, SPEC, FACTS, corner, extra_ff) == pytest.approx(found["bw"] * 1e-9, rel=0.10)
 
@@ -159,7 +161,7 @@ def sef_ac(tmp_path_factory):
 
 
 def test_sef_input_node_against_ac(sef_ac):
-    # both branches loaded as followers into C_H read 31.9 GHz against 33.6 GHz; with the stabilisation 34.5 GHz
+    # at 88c9841 ngspice gave 33.6 GHz and the model, which counts the stabilisation branch, 35.4 GHz
     found, model = sef_ac
     assert model["input"] == pytest.approx(found["input_bw"] * 1e-9, rel=0.10)
 

@@ -10,7 +10,7 @@ RECORD_PERIODS = 4
 def deck(corner, models, spa, currents, levels, extra_ff=0.0, analysis="ac", frequency_ghz=1.0, amplitude_v=0.25):
     """spa is the sizing point's [spa] table; currents holds the corner's spa_main and spa_aux tails in mA;
     levels holds input, quad_high and quad_low in volts. amplitude_v is the differential peak."""
-    widths = {"r_load": spa.get("r_load_w", 4.0), "r_main": spa.get("r_main_w", 4.0), "r_aux": spa.get("r_aux_w", 4.0)}
+    widths = {key: spa[f"{key}_w"] for key in ("r_load", "r_main", "r_aux")}
     lengths = {key: sizing.rppd_length(spa[key], width) for key, width in widths.items()}
 
     def rppd(name, plus, minus, key):
