@@ -38,6 +38,23 @@ def test_follower_into_capacitor():
     assert smallsignal.bandwidth_ghz(transfer) == pytest.approx(39.53, rel=0.02)
 
 
+def test_common_base_into_emitter_capacitor():
+    # alpha = 100 / 101 at low frequency; fT of 1e6 GHz leaves the emitter node's pole alone:
+    # 1/gm + r_e + r_b / 101 = 12.93 + 7 + 0.2 = 20.13 ohm on 100 fF gives 79.06 GHz
+    device = smallsignal.Hbt.at(2.0, 27, 1e6, 100, 0.0, 20, 7)
+    assert abs(device.common_base_gain(2 * math.pi * 1e6, 100)) == pytest.approx(100 / 101, rel=1e-4)
+    assert smallsignal.bandwidth_ghz(lambda omega: device.common_base_gain(omega, 100)) == pytest.approx(79.06, rel=0.02)
+
+
+def test_pair_carries_its_c_mu_current():
+    # with fT of 1e6 GHz the device itself is flat, so at 50 GHz only C_mu's 2 fF adds -j 0.628 mS
+    device = smallsignal.Hbt.at(1.0, 27, 1e6, 1e6, 2.0, 0.0, 0.0)
+    omega = 2 * math.pi * 50e9
+    without = device.gm_s / (1 + device.gm_s * 500)
+    assert device.pair_transconductance(omega, 500).imag == pytest.approx(-omega * 2e-15, rel=0.01)
+    assert device.pair_transconductance(omega, 500).real == pytest.approx(without, rel=0.01)
+
+
 def test_single_pole():
     # 1 / (2 pi x 100 ohm x 100 fF) = 15.9155 GHz
     def transfer(omega):
