@@ -51,6 +51,7 @@ DROOP_UA = 2.4                  # Q_F's current at the lowest held sample, the d
 DROOP_SHARE = 0.1               # R_H leaves Q_F at this share of the budget at the worst corner
 HOLD_PHASE_PS = 62.5
 RPPD_WIDTH_UM = 4.0             # every rppd of the signal path and the tails but R_A
+SPA_AUX_TAIL_WIDTH_UM = 1.0     # the auxiliary tail's resistor, 46 um long at 4 um
 SPA_EXTRA_FF = 20.0             # fixed load per side in the SPA's own bandwidth figures
 INPUT_GHZ = 17 / 128 * 8        # the hd3 row's input frequency
 SOURCE_OHM = 50.0               # per side
@@ -174,7 +175,13 @@ def build(spa, nominal):
     }
     return Design(tails=tails, tail_lines=lines, lines=initial_lines(), resistors=resistors,
                   steer_main=spa["steer_main"], steer_aux=spa["steer_aux"],
-                  widths={"spa_aux_emitter": spa.get("r_aux_w", RPPD_WIDTH_UM)})
+                  widths={"spa_aux_emitter": spa.get("r_aux_w", RPPD_WIDTH_UM),
+                          "spa_load": rppd_width_um(spa_side_ma)})
+
+
+def rppd_width_um(current_ma):
+    """The narrowest rppd, in 0.5 um steps and at least RPPD_WIDTH_UM, that carries current_ma."""
+    return max(RPPD_WIDTH_UM, math.ceil(current_ma / sizing.RPPD_CURRENT / 0.5 - 1e-9) * 0.5)
 
 
 def spa_tails(aux_ma, line):
@@ -873,7 +880,7 @@ def spa_figures(design, spa, spec, facts):
     room_linearity = spa_linearity(spec, facts, room["aux_tail_a"] * 1e3, room["main_emitter_ohm"], room["aux_emitter_ohm"])
     alone = {(corner, extra): spa_bandwidth_ghz(design, spec, facts, corner, extra)
              for corner in ("tt", "ss_hot") for extra in (0.0, SPA_EXTRA_FF)}
-    widths = [dict(row, ghz=spa_bandwidth_ghz(dataclasses.replace(design, widths={"spa_aux_emitter": row["width"]}),
+    widths = [dict(row, ghz=spa_bandwidth_ghz(dataclasses.replace(design, widths={**design.widths, "spa_aux_emitter": row["width"]}),
                                               spec, facts, "ss_hot", SPA_EXTRA_FF)) for row in spa["widths"]]
     return {"linearity": linearity, "room": room, "room_linearity": room_linearity, "alone": alone, "widths": widths}
 
@@ -907,10 +914,11 @@ def tables(point):
     found["spa"] = {
         "r_load": round(d.resistors["spa_load"], 1), "i_main": SPA_MAIN_MA, "i_aux": round(spa["i_aux_ma"], 6),
         "r_main": round(spa["r_main_ohm"], 1), "r_aux": round(spa["r_aux_ohm"], 1),
-        "r_load_w": RPPD_WIDTH_UM, "r_main_w": RPPD_WIDTH_UM, "r_aux_w": spa["r_aux_w"],
+        "r_load_w": d.widths["spa_load"], "r_main_w": RPPD_WIDTH_UM, "r_aux_w": spa["r_aux_w"],
         "loop_gain_main": round(spa["point"]["t_main"], 6), "loop_gain_aux": round(spa["point"]["t_aux"], 6),
         "main_nx": SPA["main_nx"], "aux_nx": SPA["aux_nx"], "quad_nx": SPA["quad_nx"], "cascode_nx": SPA["cascode_nx"],
-        **tail_table(d.tails["spa_main"], "main_"), **tail_table(d.tails["spa_aux"], "aux_")}
+        **tail_table(d.tails["spa_main"], "main_"), **tail_table(d.tails["spa_aux"], "aux_"),
+        "r_main_tail_w": rppd_width_um(SPA_MAIN_MA), "r_aux_tail_w": SPA_AUX_TAIL_WIDTH_UM}
     found["sef"] = {
         "i_tail": SEF_MA, "follower_nx": SEF["follower_nx"], "switch_nx": SEF["switch_nx"], "cascode_nx": SEF["cascode_nx"],
         "tail_nx": SEF["tail_nx"], "hold_cascode_nx": SEF["hold_cascode_nx"],

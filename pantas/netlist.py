@@ -5,11 +5,11 @@ from pathlib import Path
 import jinja2
 
 from . import sizing
-from .cells import sef
+from .cells import sef, spa
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-CELLS = {"tha_sef": sef.sizes}
+CELLS = {"tha_sef": sef.sizes, "tha_spa": spa.sizes}
 
 
 def render(cell, point):

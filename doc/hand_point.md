@@ -9,7 +9,7 @@ This is the starting point of every THA cell, computed by `pantas hand` from the
 |---|---|---|---|
 | core power | 77.5 mW at ff_cold | 80 mW | closes |
 | power-down current | 2.09 uA at ff_hot | 5 uA | closes |
-| track bandwidth at ss_hot | 13.1 GHz | 14.5 GHz before extraction (row: 12 GHz) | **does not close** |
+| track bandwidth at ss_hot | 13.0 GHz | 14.5 GHz before extraction (row: 12 GHz) | **does not close** |
 | voltage plan of every stack | 0 checks over their limit | 1.5 V, 1.0 V, 1.32 V; 0.3 V and 0.5 V of headroom | closes |
 | output common mode for the comparator | 0.28 V least margin | 0.65 V under its input pair | closes |
 | SEF clock lead | 24.3 to 38.2 ps, 31.3 ps chosen | a quarter of the hold phase at most | **does not close** |
@@ -62,16 +62,16 @@ Every rppd has capacitance to the substrate at both ends, which on the long R_A 
 
 | R_A width (um) | length (um) | capacitance at each end (fF) | sigma of R_A | auxiliary current error, three sigma | SPA alone at ss_hot, 20 fF more per side (GHz) |
 |---|---|---|---|---|---|
-| 0.5 | 4.125 | 0.23 | 1.48% | 3.56% | 24.8 |
-| 1.0 | 8.47 | 0.65 | 0.63% | 1.52% | 24.7 |
-| 1.5 | 12.81 | 1.27 | 0.39% | 0.95% | 24.4 |
-| 2.0 | 17.155 | 2.09 | 0.29% | 0.69% | 24.1 |
-| 2.5 | 21.5 | 3.10 | 0.22% | 0.54% | 23.5 |
-| 3.0 | 25.84 | 4.31 | 0.18% | 0.44% | 22.8 |
-| 3.5 | 30.185 | 5.71 | 0.16% | 0.38% | 21.9 |
-| 4.0 | 34.53 | 7.31 | 0.14% | 0.33% | 20.9 |
+| 0.5 | 4.125 | 0.23 | 1.48% | 3.56% | 24.4 |
+| 1.0 | 8.47 | 0.65 | 0.63% | 1.52% | 24.3 |
+| 1.5 | 12.81 | 1.27 | 0.39% | 0.95% | 24.1 |
+| 2.0 | 17.155 | 2.09 | 0.29% | 0.69% | 23.7 |
+| 2.5 | 21.5 | 3.10 | 0.22% | 0.54% | 23.2 |
+| 3.0 | 25.84 | 4.31 | 0.18% | 0.44% | 22.5 |
+| 3.5 | 30.185 | 5.71 | 0.16% | 0.38% | 21.6 |
+| 4.0 | 34.53 | 7.31 | 0.14% | 0.33% | 20.7 |
 
-The SPA alone into its loads, with only its own capacitances and with 20 fF more per side, has its -3 dB point at 64.6 and 29.1 GHz at tt and at 49.8 and 24.4 GHz at ss_hot. tests/test_hand.py sets these beside ngspice AC runs of a plain deck of the same SPA (ideal tails and lines, rppd resistors), and the HD3 at ss_hot beside a coherent-sampled transient of it.
+The SPA alone into its loads, with only its own capacitances and with 20 fF more per side, has its -3 dB point at 62.2 and 28.6 GHz at tt and at 48.2 and 24.1 GHz at ss_hot. tests/test_hand.py sets these beside ngspice AC runs of a plain deck of the same SPA (ideal tails and lines, rppd resistors), and the HD3 at ss_hot beside a coherent-sampled transient of it.
 
 In hold the two halves cancel to the extent that they match: a gain mismatch of 1% leaves -46.1 dB of the track output, 0.1% leaves -66.0 dB.
 
@@ -124,11 +124,11 @@ The track path is a chain of complex stage transfers (hybrid-pi HBTs from the de
 | stage | tt (GHz) | ss_hot (GHz) | share (GHz) | status at ss_hot |
 |---|---|---|---|---|
 | input | 118.6 | 107.6 | 50 | closes |
-| SPA load | 20.3 | 16.3 | 30 | **does not close** |
+| SPA load | 20.1 | 16.1 | 30 | **does not close** |
 | hold node | 133.3 | 95.8 | 40 | closes |
 | output pair | 25.2 | 20.1 | 40 | **does not close** |
 | output follower | 41.3 | 29.2 | 35 | **does not close** |
-| track path | 16.6 | 13.1 | 14.5 (12 after extraction) | **does not close** |
+| track path | 16.6 | 13.0 | 14.5 (12 after extraction) | **does not close** |
 
 The DC gain of the track path is 0.995 at tt.
 
@@ -136,10 +136,10 @@ The DC gain of the track path is 0.995 at tt.
 
 | corner | SPA (mV rms) | kT/C (mV rms) | output stage tails (mV rms) | output stage resistors (mV rms) | total (mV rms) | SNR (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.730 | 0.338 | 0.394 | 0.644 | 1.104 | 44.1 |
-| ss_hot | 0.788 | 0.372 | 0.398 | 0.676 | 1.172 | 43.6 |
+| tt | 0.727 | 0.338 | 0.394 | 0.644 | 1.102 | 44.1 |
+| ss_hot | 0.785 | 0.372 | 0.398 | 0.676 | 1.170 | 43.6 |
 
-The SPA's input-referred density is 4.57 nV/rtHz at tt, over a 25.5 GHz noise bandwidth to the hold node. The output stage's noise is taken over 24.6 GHz.
+The SPA's input-referred density is 4.57 nV/rtHz at tt, over a 25.3 GHz noise bandwidth to the hold node. The output stage's noise is taken over 24.6 GHz.
 
 ## Clock
 
