@@ -16,7 +16,7 @@ define klayout
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 endef
 
-.PHONY: all venv render cells devices hand hand-check layout guard edges signoff-edges test pytest signoff pending clean
+.PHONY: all venv render cells devices hand hand-check compose layout guard edges signoff-edges test pytest signoff pending clean
 
 all: render layout
 
@@ -43,6 +43,10 @@ render: venv
 # fresh ones for the rebuilt check
 cells: venv
 	$(PYTHON) -m pantas render --sizing $(SIZING) --out build/cells --benches build/benches
+
+# the SPA's gain composition on its committed netlist at tt
+compose: venv
+	$(PYTHON) -m pantas compose
 
 # device facts from the kit's models, one ngspice run per corner
 devices: venv

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import devices, hand, netlist, simulate, sizing, soa, spec
+from . import compose, devices, hand, netlist, simulate, sizing, soa, spec
 from .cells import sef
 from .equations import bias, preamp, voltage_plan
 
@@ -34,7 +34,15 @@ def main(argv=None):
     point.add_argument("--facts", default=str(devices.FACTS))
     point.add_argument("--out", default=str(sizing.ROOT / "sizing" / "tha.toml"))
     point.add_argument("--report", default=str(sizing.ROOT / "doc" / "hand_point.md"))
+    check = commands.add_parser("compose", help="check the SPA's gain composition on its DC transfer")
+    check.add_argument("--netlist", default=str(sizing.ROOT / "cells" / "tha_spa.spice"))
+    check.add_argument("--sizing", default=str(sizing.ROOT / "sizing" / "tha.toml"))
+    check.add_argument("--corner", default="tt")
+    check.add_argument("--out", default=str(sizing.ROOT / "build" / "compose"), help="run folder")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "compose":
+        return run_compose(arguments)
 
     if arguments.command == "spa":
         try:
@@ -67,10 +75,36 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(soa.deck_text(point, design))
             print(path)
+            nominal = devices.load().at(spec.load().corners[0].name)
+            for name in netlist.BENCHES:
+                path = Path(arguments.benches) / f"{name}.sp"
+                path.write_text(netlist.render_bench(name, point, nominal))
+                print(path)
     except (sizing.SizingError, spec.SpecError, devices.DeviceError, simulate.SimulationError,
             voltage_plan.PlanError, bias.BiasError, soa.SoaError) as error:
         print(f"pantas: {error}", file=sys.stderr)
         return 2
+    return 0
+
+
+def run_compose(arguments):
+    try:
+        limits = spec.load()
+        corner = limits.corner(arguments.corner)
+        point = sizing.load(arguments.sizing)
+        nominal = devices.load().at(limits.corners[0].name)
+        found = compose.run(arguments.netlist, point, corner, nominal, Path(arguments.out) / corner.name)
+        print(compose.report(found, compose.equations(point), corner.name, arguments.netlist))
+    except (compose.CompositionError, sizing.SizingError, spec.SpecError, devices.DeviceError,
+            simulate.SimulationError) as error:
+        print(f"pantas: {error}", file=sys.stderr)
+        return 2
+    reasons = compose.failures(found)
+    for reason in reasons:
+        print(f"composition: FAIL: {reason}")
+    if reasons:
+        return 1
+    print("composition: PASS, the auxiliary branch lowers both |a1| and |a3|")
     return 0
 
 

@@ -10,14 +10,25 @@ from .cells import sef, spa
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 CELLS = {"tha_sef": sef.sizes, "tha_spa": spa.sizes}
+BENCHES = {"spa": spa.bench_levels}
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
 def render(cell, point):
     if cell not in CELLS:
         raise sizing.SizingError(f"no template for cell {cell!r}")
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-    return environment.get_template(f"{cell}.spice.j2").render(s=CELLS[cell](point))
+    return environment().get_template(f"{cell}.spice.j2").render(s=CELLS[cell](point))
+
+
+def render_bench(name, point, nominal):
+    """A bench fed from the sizing point; nominal is the device facts at the typical corner."""
+    if name not in BENCHES:
+        raise sizing.SizingError(f"no template for bench {name!r}")
+    return environment().get_template(f"{name}.sp.j2").render(l=BENCHES[name](point, nominal))
 
 
 def write(cell, point, folder):

@@ -1,0 +1,120 @@
+"""Composition check of tha_spa: its track-mode DC transfer fitted with and without the auxiliary tails."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist, simulate
+from .cells import spa
+from .equations import preamp
+from .equations.hbt import emitter_resistance_ohm
+
+SPAN_V = 0.3
+STEP_V = 0.005
+ORDER = 5
+COLUMNS = ("v-sweep", "built", "alone", "built_drop", "alone_drop")
+
+
+class CompositionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Composition:
+    """Odd coefficients (a1, a3, a5) of the SPA as built and of its main pairs alone, and I_M / I_A."""
+    built: tuple
+    alone: tuple
+    ratio: float
+
+    @property
+    def a1_loss_db(self):
+        return 20 * math.log10(abs(self.alone[0]) / abs(self.built[0]))
+
+    @property
+    def a3_residual_db(self):
+        return 20 * math.log10(abs(self.built[1]) / abs(self.alone[1]))
+
+
+def failures(found):
+    """Why the composition fails; empty when the auxiliary branch lowers both |a1| and |a3|."""
+    reasons = []
+    for index, name in ((0, "a1"), (1, "a3")):
+        built, alone = abs(found.built[index]), abs(found.alone[index])
+        if not built < alone:
+            reasons.append(f"the auxiliary branch raises |{name}| from {alone:.6g} to {built:.6g}")
+    return reasons
+
+
+def read(path, span_v=SPAN_V):
+    """The composition from a transfer table that the check's deck wrote."""
+    try:
+        table = measure.read_wrdata(path, COLUMNS)
+    except ValueError as error:
+        raise CompositionError(str(error)) from None
+    x = table["v-sweep"]
+    if x.min() > -span_v * (1 - 1e-6) or x.max() < span_v * (1 - 1e-6):
+        raise CompositionError(f"transfer table {path}: the sweep covers {x.min():g} to {x.max():g} V, not +-{span_v:g} V")
+    try:
+        built = measure.odd_fit(x, table["built"], ORDER)
+        alone = measure.odd_fit(x, table["alone"], ORDER)
+    except ValueError as error:
+        raise CompositionError(f"transfer table {path}: {error}") from None
+
+    # load drops at zero input: both halves' main tails, with and without the auxiliary ones
+    middle = int(np.argmin(np.abs(x)))
+    if abs(x[middle]) > 1e-9:
+        raise CompositionError(f"transfer table {path}: no point at zero input")
+    main, both = table["alone_drop"][middle], table["built_drop"][middle]
+    if not 0 < main < both:
+        raise CompositionError(f"transfer table {path}: load drops {both:g} V with and {main:g} V without the auxiliary "
+                               "tails do not show an auxiliary current")
+    return Composition(built, alone, main / (both - main))
+
+
+def deck_text(netlist_path, point, corner, nominal, span_v=SPAN_V, step_v=STEP_V):
+    return netlist.environment().get_template("compose.sp.j2").render(
+        corner=corner, libraries=corner.library_lines(simulate.MODELS), netlist=Path(netlist_path).resolve(),
+        l=spa.bench_levels(point, nominal), span=span_v, step=step_v)
+
+
+def run(netlist_path, point, corner, nominal, folder):
+    if not Path(netlist_path).is_file():
+        raise CompositionError(f"netlist {netlist_path} is missing")
+    simulate.run(deck_text(netlist_path, point, corner, nominal), folder)
+    return read(Path(folder) / "transfer.txt")
+
+
+def equations(point):
+    """The point's ratio, a1 loss and a3 residual by Pantas's equations at 27 C."""
+    s = spa.sizes(point)
+    main_a, aux_a = s["i_main"] * 1e-3, s["i_aux"] * 1e-3
+    pairs = {}
+    for name, tail, resistor, nx in (("main", main_a, s["r_main"], s["main_nx"]), ("aux", aux_a, s["r_aux"], s["aux_nx"])):
+        device = emitter_resistance_ohm(nx)
+        pairs[name] = (preamp.a1_a_per_v(tail, resistor, device_ohm=device), preamp.a3_a_per_v3(tail, resistor, device_ohm=device))
+    return {
+        "ratio": s["ratio"],
+        "exact_ratio": s["exact_ratio"],
+        "a1_loss_db": -20 * math.log10(1 - pairs["aux"][0] / pairs["main"][0]),
+        "exact_loss_db": preamp.gain_loss_db(s["ratio"]),
+        "a3_residual_db": 20 * math.log10(abs(1 - pairs["aux"][1] / pairs["main"][1])),
+    }
+
+
+def report(found, expected, corner_name, netlist_path):
+    rows = [
+        ("I_M / I_A", f"{found.ratio:.2f}", f"{expected['ratio']:.2f} ({expected['exact_ratio']:.2f} at exact cancellation)",
+         f"more than {preamp.PAPER_RATIO:.0f}"),
+        ("a1 loss (dB)", f"{found.a1_loss_db:.2f}", f"{expected['a1_loss_db']:.2f} ({expected['exact_loss_db']:.2f} at exact cancellation)",
+         f"{preamp.PAPER_GAIN_LOSS_DB}"),
+        ("a3 residual (dB)", f"{found.a3_residual_db:.1f}", f"{expected['a3_residual_db']:.1f}", "-"),
+    ]
+    lines = [f"composition of tha_spa at {corner_name}, {netlist_path}, fitted over +-{SPAN_V:g} V to order {ORDER}",
+             f"{'':18}{'a1 (V/V)':>12}{'a3 (V/V^3)':>12}{'a5 (V/V^5)':>12}"]
+    for label, values in (("as built", found.built), ("main pairs alone", found.alone)):
+        lines.append(f"{label:18}" + "".join(f"{value:>12.4g}" for value in values))
+    lines += ["", f"{'':18}{'simulated':>10}  {'equations':<44}{'paper':>14}"]
+    lines += [f"{label:18}{value:>10}  {equation:<44}{paper:>14}" for label, value, equation, paper in rows]
+    return "\n".join(lines)
