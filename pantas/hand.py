@@ -1107,8 +1107,9 @@ def report_text(point, spec, facts):
         f"which at a fixed resistance grows as the square of its width, while R_A's local variation grows as the width falls. "
         f"The auxiliary pair's current moves by T_A / (1 + T_A) of R_A's error, and the composition tolerates about "
         f"{AUX_ERROR_BUDGET:.0%} of auxiliary current error, so R_A takes the narrowest width whose three-sigma error stays within "
-        f"that: {chosen_width} um. The other resistors of the SPA stay {RPPD_WIDTH_UM} um wide, where their capacitance is small "
-        f"beside the collectors on the same nodes.\n")
+        f"that: {chosen_width} um. R_M stays {RPPD_WIDTH_UM} um wide, where its capacitance is small beside the collectors on "
+        f"the same nodes, and R_L and the main tails' resistors take the least width that carries their current at "
+        f"{sizing.RPPD_CURRENT} mA per um ({point.design.widths['spa_load']} um for R_L).\n")
     add(table(["R_A width (um)", "length (um)", "capacitance at each end (fF)", "sigma of R_A", "auxiliary current error, three sigma",
                f"SPA alone at ss_hot, {SPA_EXTRA_FF:.0f} fF more per side (GHz)"],
               [[f"{row['width']}", f"{row['length']}", f"{row['end_ff']:.2f}", f"{row['sigma']:.2%}", f"{row['error']:.2%}",

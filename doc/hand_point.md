@@ -58,7 +58,7 @@ size, tail current and resistor, so the built branch need not sit exactly at can
 Our point is off exact cancellation as well: it loses 1.00 dB where exact
 cancellation at a ratio of 17.2 would lose 1.09 dB.
 
-Every rppd has capacitance to the substrate at both ends, which on the long R_A bypasses the auxiliary degeneration at GHz frequencies, so the subtracted current rises with frequency and the SPA slows down. That capacitance follows R_A's area, which at a fixed resistance grows as the square of its width, while R_A's local variation grows as the width falls. The auxiliary pair's current moves by T_A / (1 + T_A) of R_A's error, and the composition tolerates about 1% of auxiliary current error, so R_A takes the narrowest width whose three-sigma error stays within that: 1.5 um. The other resistors of the SPA stay 4.0 um wide, where their capacitance is small beside the collectors on the same nodes.
+Every rppd has capacitance to the substrate at both ends, which on the long R_A bypasses the auxiliary degeneration at GHz frequencies, so the subtracted current rises with frequency and the SPA slows down. That capacitance follows R_A's area, which at a fixed resistance grows as the square of its width, while R_A's local variation grows as the width falls. The auxiliary pair's current moves by T_A / (1 + T_A) of R_A's error, and the composition tolerates about 1% of auxiliary current error, so R_A takes the narrowest width whose three-sigma error stays within that: 1.5 um. R_M stays 4.0 um wide, where its capacitance is small beside the collectors on the same nodes, and R_L and the main tails' resistors take the least width that carries their current at 0.3 mA per um (6.0 um for R_L).
 
 | R_A width (um) | length (um) | capacitance at each end (fF) | sigma of R_A | auxiliary current error, three sigma | SPA alone at ss_hot, 20 fF more per side (GHz) |
 |---|---|---|---|---|---|
