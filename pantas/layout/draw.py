@@ -28,6 +28,14 @@ CUT_RULES = {
     "TopVia1": (0.42, 0.42, 0.10, 0.42),
     "TopVia2": (0.90, 1.06, 0.50, 0.50),
 }
+# device spacing
+NPN_IMPLANT = 0.2       # pSD of an npn13G2 beyond its Activ ring
+PSD_SPACE = 0.35
+NPN_GAP = 2 * NPN_IMPLANT + PSD_SPACE
+RPPD_BLOCK = 0.2        # EXTBlock of an rppd beyond its body
+EXT_GAP = 0.35          # EXTBlock of an rppd to foreign pSD
+METAL1_SPACE = 0.22     # M1.e, the wide-line space
+
 MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
              "TopMetal1": 1.64, "TopMetal2": 2.0}
 
@@ -193,3 +201,41 @@ class Sheet:
             _, _, below, above = CUT_RULES[cut]
             self.cut_array(cut, area.grown(-max(below, above)))
         return area
+
+
+def npn(sheet, nx, x, y, flip=False):
+    """An npn13G2 whose first emitter sits at (x, y), with its terminals."""
+    shapes = sheet.pcell("npn13G2", {"Nx": nx}, x, y, flip)
+    base, collector = shapes.boxes("Metal1", 2)
+    emitter = shapes.boxes("Metal2")[0]
+    ring = max(shapes.boxes("Activ"), key=lambda box: box.width * box.height)
+    windows = shapes.boxes("EmWind")
+    centre = windows[0].joined(windows[-1]).centre
+    return {"C": collector, "B": base, "E": emitter, "ring": ring, "window": centre}
+
+
+def rppd(sheet, width, length, x, y):
+    shapes = sheet.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    bottom, top = shapes.boxes("Metal1", 2)
+    return {"bottom": bottom, "top": top, "block": shapes.boxes("EXTBlock")[0]}
+
+
+def nmos(sheet, width, length, fingers, x, y):
+    shapes = sheet.pcell("nmos", {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    stripes = sorted(shapes.boxes("Metal1"), key=lambda box: box.left)
+    return {"source": stripes[0::2], "drain": stripes[1::2], "gates": shapes.boxes("GatPoly"),
+            "active": shapes.boxes("Activ")[0]}
+
+
+def cmim(sheet, side, x, y):
+    """A MIM capacitor whose MIM square has its lower left corner at (x, y)."""
+    shapes = sheet.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    return {"mim": shapes.boxes("MIM")[0], "plate": shapes.boxes("Metal5")[0], "top": shapes.boxes("TopMetal1")[0]}
+
+
+def ptap(sheet, box):
+    """A substrate tie strip under a Metal1 rail."""
+    sheet.rect("Activ", box)
+    sheet.rect("pSD", box.grown(0.03))
+    sheet.rect("Metal1", box)
+    sheet.cut_array("Cont", box.grown(-0.07))

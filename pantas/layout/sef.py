@@ -12,19 +12,14 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import sef as cell  # noqa: E402
-from pantas.layout.draw import CUT_RULES, Box, Sheet, snap  # noqa: E402
+from pantas.layout.draw import (CUT_RULES, EXT_GAP, METAL1_SPACE, NPN_GAP, NPN_IMPLANT, PSD_SPACE, RPPD_BLOCK,  # noqa: E402
+                                 Box, Sheet, cmim, nmos, npn, ptap, rppd, snap)
 
 # Placement
-NPN_IMPLANT = 0.2       # pSD of an npn13G2 beyond its Activ ring
-PSD_SPACE = 0.35
-NPN_GAP = 2 * NPN_IMPLANT + PSD_SPACE
 GUARD_GAP = 0.3         # npn13G2 ring to guard ring, Activ to Activ
 GUARD_WIDTH = 0.6
 GUARD_IMPLANT = 0.15    # pSD beyond the guard ring's Activ, so that it overlaps the npn13G2's own pSD
-RPPD_BLOCK = 0.2        # EXTBlock of an rppd beyond its body
-EXT_GAP = 0.35          # EXTBlock of an rppd to foreign pSD
 COLUMN_GAP = 0.5
-METAL1_SPACE = 0.22     # M1.e, the wide-line space
 TM1_SPACE = 1.64
 TM1_WIDTH = 1.64
 TM2_SPACE = 2.0
@@ -43,36 +38,6 @@ LINE = 0.4
 ROWS = ["ACBD", "CADB", "BDAC", "DBCA"]
 
 
-def npn(sheet, nx, x, y, flip=False):
-    """An npn13G2 whose first emitter sits at (x, y), with its terminals."""
-    shapes = sheet.pcell("npn13G2", {"Nx": nx}, x, y, flip)
-    base, collector = shapes.boxes("Metal1", 2)
-    emitter = shapes.boxes("Metal2")[0]
-    ring = max(shapes.boxes("Activ"), key=lambda box: box.width * box.height)
-    windows = shapes.boxes("EmWind")
-    centre = windows[0].joined(windows[-1]).centre
-    return {"C": collector, "B": base, "E": emitter, "ring": ring, "window": centre}
-
-
-def rppd(sheet, width, length, x, y):
-    shapes = sheet.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
-    bottom, top = shapes.boxes("Metal1", 2)
-    return {"bottom": bottom, "top": top, "block": shapes.boxes("EXTBlock")[0]}
-
-
-def nmos(sheet, width, length, fingers, x, y):
-    shapes = sheet.pcell("nmos", {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
-    stripes = sorted(shapes.boxes("Metal1"), key=lambda box: box.left)
-    return {"source": stripes[0::2], "drain": stripes[1::2], "gates": shapes.boxes("GatPoly"),
-            "active": shapes.boxes("Activ")[0]}
-
-
-def cmim(sheet, side, x, y):
-    """A MIM capacitor whose MIM square has its lower left corner at (x, y)."""
-    shapes = sheet.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    return {"mim": shapes.boxes("MIM")[0], "plate": shapes.boxes("Metal5")[0], "top": shapes.boxes("TopMetal1")[0]}
-
-
 def guard_ring(sheet, inner):
     """A closed ptap ring around inner (an Activ box), Activ, pSD, contacts and Metal1 all the way round."""
     outer = inner.grown(GUARD_GAP + GUARD_WIDTH)
@@ -88,14 +53,6 @@ def guard_ring(sheet, inner):
     for bar in bars[2:]:
         sheet.cut_array("Cont", bar.grown(-0.07, -0.45))
     return outer
-
-
-def ptap(sheet, box):
-    """A substrate tie strip under a Metal1 rail."""
-    sheet.rect("Activ", box)
-    sheet.rect("pSD", box.grown(0.03))
-    sheet.rect("Metal1", box)
-    sheet.cut_array("Cont", box.grown(-0.07))
 
 
 class Branch:
