@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/tha.toml
 EDGES := low high
-LAYOUT_SOURCES := pantas/sizing.py pantas/cells/sef.py $(wildcard pantas/layout/*.py)
+LAYOUT_SOURCES := pantas/sizing.py pantas/cells/sef.py pantas/cells/spa.py $(wildcard pantas/layout/*.py)
 
 # The kit's PCell library writes its modules under fixed names in the temporary folder, so KLayout runs side
 # by side break each other. Each run gets a folder of its own.
@@ -48,16 +48,20 @@ cells: venv
 devices: venv
 	$(PYTHON) -m pantas devices
 
-layout: build/gds/tha_sef.gds
+layout: build/gds/tha_sef.gds build/gds/tha_spa.gds
 
 build/gds/tha_sef.gds: $(SIZING) $(LAYOUT_SOURCES)
 	mkdir -p build/gds
 	$(call klayout,pantas/layout/sef.py -rd sizing=$(SIZING) -rd out=$@)
 
+build/gds/tha_spa.gds: $(SIZING) $(LAYOUT_SOURCES)
+	mkdir -p build/gds
+	$(call klayout,pantas/layout/spa.py -rd sizing=$(SIZING) -rd out=$@)
+
 # tha_sef with every size at the low or the high end of its range
 .SECONDARY: $(foreach edge,$(EDGES),build/edge/$(edge)/tha.toml)
 
-edges: $(foreach edge,$(EDGES),build/edge/$(edge)/cells/tha_sef.spice build/edge/$(edge)/gds/tha_sef.gds)
+edges: $(foreach edge,$(EDGES),$(foreach cell,tha_sef tha_spa,build/edge/$(edge)/cells/$(cell).spice build/edge/$(edge)/gds/$(cell).gds))
 
 build/edge/%/tha.toml: $(SIZING) pantas/cells/sef.py | venv
 	$(PYTHON) -m pantas edge $* --sizing $(SIZING) --out $@
@@ -68,6 +72,14 @@ build/edge/%/cells/tha_sef.spice: build/edge/%/tha.toml pantas/netlist.py $(wild
 build/edge/%/gds/tha_sef.gds: build/edge/%/tha.toml $(LAYOUT_SOURCES)
 	mkdir -p $(@D)
 	$(call klayout,pantas/layout/sef.py -rd sizing=$< -rd out=$@)
+
+# the SPA keeps its committed sizes there, but sign-off at the edges reads every cell of the library
+build/edge/%/cells/tha_spa.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
+	$(PYTHON) -m pantas render --sizing $< --out $(@D) tha_spa
+
+build/edge/%/gds/tha_spa.gds: build/edge/%/tha.toml $(LAYOUT_SOURCES)
+	mkdir -p $(@D)
+	$(call klayout,pantas/layout/spa.py -rd sizing=$< -rd out=$@)
 
 signoff-edges: edges
 	@status=0; for edge in $(EDGES); do \
