@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from pantas import sizing
-from pantas.cells import sef
+from pantas.cells import sef, spa
 from pantas.layout.draw import GRID
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,13 +20,16 @@ PSD = (14, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 GENERATOR = ROOT / "pantas" / "layout" / "sef.py"
+SPA_GENERATOR = ROOT / "pantas" / "layout" / "spa.py"
+TEXT = (63, 0)
+METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 
 
-def start(folder, *arguments):
+def start(folder, *arguments, generator=GENERATOR):
     """The layout generator in KLayout, with a temporary folder of its own."""
     temporary = Path(folder) / "klayout_tmp"
     temporary.mkdir(parents=True, exist_ok=True)
-    return subprocess.Popen(["klayout", "-zz", "-r", str(GENERATOR), *arguments],
+    return subprocess.Popen(["klayout", "-zz", "-r", str(generator), *arguments],
                             env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH), TMPDIR=str(temporary)),
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
@@ -204,10 +207,94 @@ def test_two_layouts_drawn_at_once(tmp_path):
 
 
 def test_every_klayout_run_of_the_makefile_has_its_own_temporary_folder():
-    targets = ["build/gds/tha_sef.gds", *(f"build/edge/{edge}/gds/tha_sef.gds" for edge in ("low", "high"))]
+    targets = [f"build/gds/{cell}.gds" for cell in ("tha_sef", "tha_spa")]
+    targets += [f"build/edge/{edge}/gds/{cell}.gds" for edge in ("low", "high") for cell in ("tha_sef", "tha_spa")]
     done = subprocess.run(["make", "-n", "-B", *targets], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     runs = [line for line in done.stdout.splitlines() if "klayout " in line]
     assert len(runs) == len(targets)
     for line in runs:
         assert re.match(r"tmp=\$\(mktemp -d\) && TMPDIR=\$tmp .*klayout -zz -r ", line), line
+
+
+@pytest.fixture(scope="module")
+def spa_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spa")
+    out = folder / "tha_spa.gds"
+    done = finish(start(folder, "-rd", f"sizing={ROOT / 'sizing' / 'tha.toml'}", "-rd", f"out={out}", generator=SPA_GENERATOR))
+    assert done.returncode == 0, done.stdout
+    return out
+
+
+def spa_ports():
+    text = (ROOT / "cells" / "tha_spa.spice").read_text()
+    return re.search(r"(?m)^\.subckt tha_spa (.*)$", text).group(1).split()
+
+
+def labelled_devices(path):
+    """Every device instance with a name on the TEXT layer: its box and emitter window centres, in um."""
+    layout, top = read(path)
+    names = []
+    for shape in top.shapes(layout.layer(*TEXT)).each():
+        if shape.is_text():
+            names.append((shape.text.string, shape.text.trans.disp.to_dtype(layout.dbu)))
+    windows = layout.layer(*EMITTER_WINDOW)
+    found = {}
+    for instance in top.each_inst():
+        box = instance.dbbox()
+        region = db.Region(instance.cell.begin_shapes_rec(windows)).transformed(instance.cplx_trans)
+        centres = [(box_.center().x * layout.dbu, box_.center().y * layout.dbu) for box_ in (p.bbox() for p in region.each())]
+        for name, point in names:
+            if box.contains(db.DPoint(point.x, point.y)):
+                found.setdefault(name, []).append({"box": box, "windows": centres})
+    return found
+
+
+def test_spa_is_drawn_from_the_committed_sizing(spa_gds):
+    layout, top = read(spa_gds)
+    assert top.name == "tha_spa"
+
+    # every emitter of the schematic, and the two dummies of half a main pair each
+    counts = sum(int(n) for n in re.findall(r"npn13G2 Nx=(\d+)", (ROOT / "cells" / "tha_spa.spice").read_text()))
+    main_nx = spa.sizes(sizing.load())["main_nx"]
+    assert len(shapes(spa_gds, EMITTER_WINDOW)) == counts + 2 * (main_nx // 2)
+
+
+def test_every_spa_port_is_labelled_on_metal(spa_gds):
+    layout, top = read(spa_gds)
+    labelled = set()
+    for number in METALS.values():
+        metal = db.Region(top.shapes(layout.layer(number, 0)))
+        for shape in top.shapes(layout.layer(number, 25)).each():
+            spot = db.Box(shape.text.trans.disp.x - 1, shape.text.trans.disp.y - 1,
+                          shape.text.trans.disp.x + 1, shape.text.trans.disp.y + 1)
+            if shape.is_text() and not metal.interacting(db.Region(spot)).is_empty():
+                labelled.add(shape.text.string)
+    assert set(spa_ports()) <= labelled, set(spa_ports()) - labelled
+
+
+def test_main_pairs_in_common_centroid_between_dummies(spa_gds):
+    devices = labelled_devices(spa_gds)
+    assert len(devices["dummy"]) == 2
+    row_y = devices["dummy"][0]["windows"][0][1]
+    row = [(device["box"].center().x, name) for name, placed in devices.items() for device in placed
+           if device["windows"] and device["windows"][0][1] == row_y and (name == "dummy" or name.startswith("QM"))]
+    order = [name for _, name in sorted(row)]
+    assert order == ["dummy", "QMFP", "QMFN", "QMSP", "QMSN", "QMSN", "QMSP", "QMFN", "QMFP", "dummy"]
+
+    everything = [x for _, placed in devices.items() for device in placed for x, y in device["windows"] if y == row_y]
+    middle = (min(everything) + max(everything)) / 2
+    for name in ("QMFP", "QMFN", "QMSP", "QMSN"):
+        windows = [x for device in devices[name] for x, _ in device["windows"]]
+        assert abs(sum(windows) / len(windows) - middle) <= GRID, name
+
+
+@pytest.mark.parametrize("pair", [("QCP", "QCN"), ("QQP", "QQN"), ("QXP", "QXN"), ("QAFP", "QAFN"), ("QASP", "QASN"),
+                                  ("RLP", "RLN"), ("RMFP", "RMFN"), ("RMSP", "RMSN"), ("RAFP", "RAFN"), ("RASP", "RASN")],
+                         ids=lambda pair: pair[0][:-1])
+def test_side_n_is_the_mirror_image_of_side_p(spa_gds, pair):
+    devices = labelled_devices(spa_gds)
+    (p,), (n,) = devices[pair[0]], devices[pair[1]]
+    mirrored = db.DBox(-p["box"].right, p["box"].bottom, -p["box"].left, p["box"].top)
+    assert n["box"] == mirrored
+    assert sorted((round(-x, 3), round(y, 3)) for x, y in p["windows"]) == sorted((round(x, 3), round(y, 3)) for x, y in n["windows"])

@@ -226,6 +226,7 @@ def draw_main_row(sheet, s, found, lines, keys, side):
     for key, device in zip(keys, devices):
         if key == "dummy":
             dummy = device
+            sheet.text("TEXT", "dummy", *device["window"])
             continue
         half, letter = key
         to_line(sheet, lines, f"C{half}{letter}", device["C"], device["C"].centre[0], HALF)
