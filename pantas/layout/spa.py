@@ -26,8 +26,8 @@ MARGIN = 0.5
 MAIN = 1.4              # a pair's collector or emitter, up to about 1.25 mA at the signal peak
 HALF = 0.8              # one of the two devices of a main pair, up to about 0.65 mA
 BUS_SPACE = 0.6
+SPLIT = 1.2             # between buses of opposite sides
 TAIL = 1.6              # a main tail's 1.6 mA
-LOAD = 2.5              # a load, up to about 2.5 mA
 RAIL = 4.0
 LINE = 0.5
 BASE = 0.8
@@ -147,10 +147,12 @@ class Floor:
         tail = found["npn", max(s["main_tail_nx"], s["aux_tail_nx"])]["ring"]
 
         # upwards: pair collectors, bases of the cascodes and quad, their row, the outputs and loads
-        bottom = lines.rise(["CFP", "CFN", "CSP", "CSN"], main.top + NPN_IMPLANT + GAP, HALF, BUS_SPACE)
-        bottom = lines.rise(["VQC", "CKP", "CKN"], bottom, LINE)
+        bottom = lines.rise(["CFP", "CSP"], main.top + NPN_IMPLANT + GAP, HALF, BUS_SPACE)
+        bottom = lines.rise(["CSN", "CFN"], bottom - GAP + SPLIT, HALF, BUS_SPACE)
+        bottom = lines.rise(["VQC", "CKP", "CKN"], bottom - GAP + SPLIT, LINE)
         self.upper = snap(bottom + NPN_IMPLANT - upper.bottom)
-        lines.rise(["OUTP"], self.upper + upper.top + NPN_IMPLANT + GAP, LOAD)
+        # The load sits over the middle device, so a stretch of the output line carries one collector's current.
+        lines.rise(["OUTP"], self.upper + upper.top + NPN_IMPLANT + GAP, MAIN)
         lines.boxes["OUTN"] = lines.y("OUTP")
         lines.layers.update(OUTP="Metal1", OUTN="Metal1")
         load = found["r_load"]
@@ -159,7 +161,8 @@ class Floor:
 
         # downwards: inputs, pair emitters, degeneration, tail collectors
         top = lines.fall(["INP", "INN"], main.bottom - NPN_IMPLANT - GAP, LINE)
-        top = lines.fall(["EMFP", "EMFN", "EMSP", "EMSN"], top - BUS_SPACE, HALF, BUS_SPACE)
+        top = lines.fall(["EMFN", "EMSN"], top - BUS_SPACE, HALF, BUS_SPACE)
+        top = lines.fall(["EMSP", "EMFP"], top + GAP - SPLIT, HALF, BUS_SPACE)
         aux = found["r_aux"]
         self.r_aux = snap(lines.y("INN").bottom - GAP - aux["block"].top)
         degeneration = found["r_main"]
