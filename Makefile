@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/tha.toml
 EDGES := low high
-LAYOUT_SOURCES := pantas/sizing.py pantas/cells/sef.py pantas/cells/spa.py $(wildcard pantas/layout/*.py)
+LAYOUT_SOURCES := pantas/sizing.py $(wildcard pantas/layout/*.py)
 
 # The kit's PCell library writes its modules under fixed names in the temporary folder, so KLayout runs side
 # by side break each other. Each run gets a folder of its own.
@@ -50,11 +50,11 @@ devices: venv
 
 layout: build/gds/tha_sef.gds build/gds/tha_spa.gds
 
-build/gds/tha_sef.gds: $(SIZING) $(LAYOUT_SOURCES)
+build/gds/tha_sef.gds: $(SIZING) pantas/cells/sef.py $(LAYOUT_SOURCES)
 	mkdir -p build/gds
 	$(call klayout,pantas/layout/sef.py -rd sizing=$(SIZING) -rd out=$@)
 
-build/gds/tha_spa.gds: $(SIZING) $(LAYOUT_SOURCES)
+build/gds/tha_spa.gds: $(SIZING) pantas/cells/spa.py $(LAYOUT_SOURCES)
 	mkdir -p build/gds
 	$(call klayout,pantas/layout/spa.py -rd sizing=$(SIZING) -rd out=$@)
 
@@ -69,7 +69,7 @@ build/edge/%/tha.toml: $(SIZING) pantas/cells/sef.py | venv
 build/edge/%/cells/tha_sef.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
 	$(PYTHON) -m pantas render --sizing $< --out $(@D) tha_sef
 
-build/edge/%/gds/tha_sef.gds: build/edge/%/tha.toml $(LAYOUT_SOURCES)
+build/edge/%/gds/tha_sef.gds: build/edge/%/tha.toml pantas/cells/sef.py $(LAYOUT_SOURCES)
 	mkdir -p $(@D)
 	$(call klayout,pantas/layout/sef.py -rd sizing=$< -rd out=$@)
 
@@ -77,7 +77,7 @@ build/edge/%/gds/tha_sef.gds: build/edge/%/tha.toml $(LAYOUT_SOURCES)
 build/edge/%/cells/tha_spa.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
 	$(PYTHON) -m pantas render --sizing $< --out $(@D) tha_spa
 
-build/edge/%/gds/tha_spa.gds: build/edge/%/tha.toml $(LAYOUT_SOURCES)
+build/edge/%/gds/tha_spa.gds: build/edge/%/tha.toml pantas/cells/spa.py $(LAYOUT_SOURCES)
 	mkdir -p $(@D)
 	$(call klayout,pantas/layout/spa.py -rd sizing=$< -rd out=$@)
 
