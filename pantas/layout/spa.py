@@ -48,7 +48,7 @@ DEGENERATION_ORDER = ["S", "F"]
 
 
 class Lines:
-    """Horizontal Metal2 lines, each drawn at the end across every place that taps it."""
+    """Horizontal lines, on Metal2 unless set otherwise, each drawn at the end across every place that taps it."""
 
     def __init__(self):
         self.boxes = {}
@@ -91,7 +91,7 @@ class Lines:
 
 
 def to_line(sheet, lines, net, bar, x, width):
-    """Metal1 from a terminal bar straight up or down to a line, with Via1 on the line."""
+    """Metal1 from a terminal bar straight up or down to a line, with Via1 where the line is on Metal2."""
     line = lines.y(net)
     if line.bottom > bar.top:
         sheet.rect("Metal1", Box(x - width / 2, bar.bottom, x + width / 2, line.top))
@@ -132,8 +132,8 @@ def probe(s, layout):
         found[key] = rppd(trial, s[f"{key}_w"], s[f"{key}_l"], 0, 0)
     for tail in ("main", "aux"):
         found[tail] = nmos(trial, s[f"{tail}_switch_w"], s["switch_l"], s[f"{tail}_switch_ng"], 0, 0)
-    for cell_ in list(layout.top_cells()):
-        layout.delete_cell(cell_.cell_index())
+    for top in list(layout.top_cells()):
+        layout.delete_cell(top.cell_index())
     return found
 
 
@@ -141,7 +141,6 @@ class Floor:
     """Heights of every band, from the main row (y = 0) up to VCC and down to GND."""
 
     def __init__(self, s, found, lines):
-        self.s, self.found, self.lines = s, found, lines
         main = found["npn", s["main_nx"] // 2]["ring"]
         upper = found["npn", max(s["quad_nx"], s["cascode_nx"])]["ring"]
         tail = found["npn", max(s["main_tail_nx"], s["aux_tail_nx"])]["ring"]
@@ -260,6 +259,7 @@ def draw_degeneration(sheet, s, found, floor, lines, side, auxiliary):
         to_line(sheet, lines, f"TM{half}", resistor["bottom"], x, MAIN)
         sheet.text("TEXT", f"RM{half}{side}", x, resistor["block"].centre[1])
         right = left + block.left - RESISTOR_GAP
+    degeneration = Box(right + RESISTOR_GAP, floor.r_main + block.bottom, -RESISTOR_GAP / 2, floor.r_main + block.top)
 
     width = s["r_aux_w"]
     for half, device in auxiliary.items():
@@ -268,6 +268,7 @@ def draw_degeneration(sheet, s, found, floor, lines, side, auxiliary):
         emitter_to_contact(sheet, device["E"], resistor["top"], x, min(MAIN, width))
         to_line(sheet, lines, f"TA{half}", resistor["bottom"], x, LINE)
         sheet.text("TEXT", f"RA{half}{side}", x, resistor["block"].centre[1])
+    return degeneration
 
 
 def power_switch(sheet, lines, device, resistor, x, width, rail):
@@ -343,14 +344,17 @@ def draw_tails(sheet, s, found, floor, lines, half, x_aux):
     power_switch(sheet, lines, switch, resistor, x, LINE * 2, floor.gnd)
 
 
-def ground(sheet, floor, dummy):
-    """A Metal1 spine through the dummy from the ground rail to below VCC, with ptap wherever no device is."""
+def ground(sheet, floor, dummy, degeneration):
+    """A Metal1 spine through the dummy from the ground rail to below VCC, with ptap wherever no device is, and
+    a branch of it in towards R_M, the nearest free ground to the main pairs."""
     x = dummy["window"][0]
     spine = Box(x - TIE / 2, floor.gnd.bottom, x + TIE / 2, floor.vcc.bottom - 1.0)
     sheet.rect("Metal1", spine)
     ring = dummy["ring"].grown(NPN_IMPLANT + GAP)
     ptap(sheet, Box(spine.left, floor.gnd.top + GAP, spine.right, ring.bottom))
     ptap(sheet, Box(spine.left, ring.top, spine.right, spine.top))
+    y = degeneration.centre[1]
+    ptap(sheet, Box(spine.right, y - TIE / 2, degeneration.left - EXT_GAP - GAP, y + TIE / 2))
     # the dummy's base, emitter and collector all on the spine
     sheet.rect("Metal1", Box(dummy["B"].left, dummy["B"].bottom, dummy["B"].right, dummy["C"].top))
 
@@ -372,8 +376,8 @@ def main(sizing_path, out_path):
     for side, (drawn, keys) in halves.items():
         draw_upper(drawn, s, found, floor, lines, side)
         dummy, auxiliary = draw_main_row(drawn, s, found, lines, keys, side)
-        draw_degeneration(drawn, s, found, floor, lines, side, auxiliary)
-        ground(drawn, floor, dummy)
+        degeneration = draw_degeneration(drawn, s, found, floor, lines, side, auxiliary)
+        ground(drawn, floor, dummy, degeneration)
     outer = auxiliary[AUXILIARY_ORDER[-1]]
     edge = snap(-outer["ring"].left + NPN_IMPLANT + MARGIN)
     for half, drawn in (("F", sheet), ("S", sheet.mirrored())):
