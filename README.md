@@ -15,7 +15,7 @@ On a fresh machine, the first two commands do everything; the other two regenera
 | `make devices` | measures the devices on the kit's models with ngspice, one run per corner, and rewrites sizing/devices.toml |
 | `make hand` | computes the hand point of every cell from the specification and the device facts, and rewrites sizing/tha.toml and its report doc/hand_point.md |
 
-`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the SEF cell's soa bench into benches/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make edges` (the SEF cell's netlist and layout with every size at the low and at the high end of its range, into build/edge/), `make signoff-edges`, `make pytest`, `make signoff`.
+`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the SEF cell's soa bench into benches/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make edges` (the SEF cell's netlist and layout with every size at the low and at the high end of its range, into build/edge/, with the SPA cell at its committed sizes beside them because sign-off reads every cell of the library), `make signoff-edges`, `make pytest`, `make signoff`.
 
 Every KLayout run gets a temporary folder of its own (TMPDIR), because the kit's PCell library writes its modules there under fixed names and runs side by side would otherwise break each other.
 
