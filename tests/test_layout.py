@@ -243,7 +243,7 @@ def labelled_devices(path):
     for instance in top.each_inst():
         box = instance.dbbox()
         region = db.Region(instance.cell.begin_shapes_rec(windows)).transformed(instance.cplx_trans)
-        centres = [(box_.center().x * layout.dbu, box_.center().y * layout.dbu) for box_ in (p.bbox() for p in region.each())]
+        centres = [(window.center().x * layout.dbu, window.center().y * layout.dbu) for window in (p.bbox() for p in region.each())]
         for name, point in names:
             if box.contains(db.DPoint(point.x, point.y)):
                 found.setdefault(name, []).append({"box": box, "windows": centres})
@@ -266,9 +266,8 @@ def test_every_spa_port_is_labelled_on_metal(spa_gds):
     for number in METALS.values():
         metal = db.Region(top.shapes(layout.layer(number, 0)))
         for shape in top.shapes(layout.layer(number, 25)).each():
-            spot = db.Box(shape.text.trans.disp.x - 1, shape.text.trans.disp.y - 1,
-                          shape.text.trans.disp.x + 1, shape.text.trans.disp.y + 1)
-            if shape.is_text() and not metal.interacting(db.Region(spot)).is_empty():
+            spot = shape.text.trans.disp
+            if shape.is_text() and not metal.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).is_empty():
                 labelled.add(shape.text.string)
     assert set(spa_ports()) <= labelled, set(spa_ports()) - labelled
 
@@ -293,8 +292,10 @@ def test_main_pairs_in_common_centroid_between_dummies(spa_gds):
                                   ("RLP", "RLN"), ("RMFP", "RMFN"), ("RMSP", "RMSN"), ("RAFP", "RAFN"), ("RASP", "RASN")],
                          ids=lambda pair: pair[0][:-1])
 def test_side_n_is_the_mirror_image_of_side_p(spa_gds, pair):
+    _, top = read(spa_gds)
+    axis = top.dbbox().center().x
     devices = labelled_devices(spa_gds)
     (p,), (n,) = devices[pair[0]], devices[pair[1]]
-    mirrored = db.DBox(-p["box"].right, p["box"].bottom, -p["box"].left, p["box"].top)
-    assert n["box"] == mirrored
-    assert sorted((round(-x, 3), round(y, 3)) for x, y in p["windows"]) == sorted((round(x, 3), round(y, 3)) for x, y in n["windows"])
+    assert n["box"] == db.DBox(2 * axis - p["box"].right, p["box"].bottom, 2 * axis - p["box"].left, p["box"].top)
+    mirrored = sorted((round(2 * axis - x, 3), round(y, 3)) for x, y in p["windows"])
+    assert mirrored == sorted((round(x, 3), round(y, 3)) for x, y in n["windows"])
