@@ -135,3 +135,13 @@ def test_one_pair_against_the_formula(tmp_path):
     # run of 2026-12-20: a1 0.3% and a3 2% above the formula
     assert a1 == pytest.approx(preamp.a1_a_per_v(tail_ma * 1e-3, resistance, device_ohm=device), rel=0.02)
     assert a3 == pytest.approx(preamp.a3_a_per_v3(tail_ma * 1e-3, resistance, device_ohm=device), rel=0.1)
+
+
+def test_committed_cell_beside_its_equations(tmp_path):
+    found = compose.run(sizing.ROOT / "cells" / "tha_spa.spice", POINT, TT, NOMINAL, tmp_path)
+    expected = compose.equations(POINT)
+    assert compose.failures(found) == []
+    # run of 2026-12-20 at tt: ratio 16.96 against 17.25, a1 loss 1.01 dB against 1.00 dB
+    assert found.ratio == pytest.approx(expected["ratio"], rel=0.03)
+    assert found.a1_loss_db == pytest.approx(expected["a1_loss_db"], abs=0.1)
+    assert found.built[0] < 0 < found.built[1]
