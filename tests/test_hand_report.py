@@ -139,8 +139,9 @@ def test_spa_load_node_sum(written, corner):
     cf = FACTS.at(corner)
     op = voltage_plan.Conditions(written.design, SPEC.corner(corner), cf, FACTS.at("tt"))
     collector = cf.cbc_ff(-0.5, 2) + cf.ccs_ff(2, 1.0)
-    length = sizing.rppd_length(written.design.resistors["spa_load"], 4.0)
-    expected = 3 * collector + cf.rppd_end_ff(length, 4.0)
+    width = written.design.widths["spa_load"]
+    length = sizing.rppd_length(written.design.resistors["spa_load"], width)
+    expected = 3 * collector + cf.rppd_end_ff(length, width)
     omega = 2 * math.pi * 1e9
     _, admittance = hand.spa_stage(op)(omega)
     assert admittance.imag / omega * 1e15 == pytest.approx(expected, rel=1e-9)
