@@ -1,6 +1,5 @@
 """Device sizes of tha_spa from the sizing point, with the range each size may take."""
 
-from .. import hand
 from ..equations import bias as bias_equations
 from ..equations import hbt, preamp
 from ..sizing import RPPD_CURRENT, SizingError, need, rppd_length, snap
@@ -93,6 +92,9 @@ RECORD_PERIODS = 4
 
 def bench_levels(point, nominal):
     """Levels, replicas and analysis settings of benches/spa.sp; nominal is the device facts at tt."""
+    # The layout generators import this module under KLayout's Python, which has no scipy for the hand point.
+    from .. import hand
+
     s = sizes(point)
     sef_sizes = sef.sizes(point)
     clock = point.get("clock", {})
