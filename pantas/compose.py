@@ -14,6 +14,7 @@ from .equations.hbt import emitter_resistance_ohm
 SPAN_V = 0.3
 STEP_V = 0.005
 ORDER = 5
+MIRROR_V = 1e-9
 COLUMNS = ("v-sweep", "built", "alone", "built_drop", "alone_drop")
 
 
@@ -23,10 +24,12 @@ class CompositionError(ValueError):
 
 @dataclass(frozen=True)
 class Composition:
-    """Odd coefficients (a1, a3, a5) of the SPA as built and of its main pairs alone, and I_M / I_A."""
+    """Odd coefficients (a1, a3, a5) of the SPA as built and of its main pairs alone, I_M / I_A, and the
+    output at zero input as built."""
     built: tuple
     alone: tuple
     ratio: float
+    offset_v: float = 0.0
 
     @property
     def a1_loss_db(self):
@@ -56,9 +59,13 @@ def read(path, span_v=SPAN_V):
     x = table["v-sweep"]
     if x.min() > -span_v * (1 - 1e-6) or x.max() < span_v * (1 - 1e-6):
         raise CompositionError(f"transfer table {path}: the sweep covers {x.min():g} to {x.max():g} V, not +-{span_v:g} V")
+    if not np.allclose(x, -x[::-1], rtol=0, atol=MIRROR_V):
+        raise CompositionError(f"transfer table {path}: the sweep's points are not mirrored about zero")
+
+    # A drawn cell has an offset and even terms from its wiring, so the odd part is fitted.
     try:
-        built = measure.odd_fit(x, table["built"], ORDER)
-        alone = measure.odd_fit(x, table["alone"], ORDER)
+        built = measure.odd_fit(x, odd_part(table["built"]), ORDER)
+        alone = measure.odd_fit(x, odd_part(table["alone"]), ORDER)
     except ValueError as error:
         raise CompositionError(f"transfer table {path}: {error}") from None
 
@@ -70,7 +77,11 @@ def read(path, span_v=SPAN_V):
     if not 0 < main < both:
         raise CompositionError(f"transfer table {path}: load drops {both:g} V with and {main:g} V without the auxiliary "
                                "tails do not show an auxiliary current")
-    return Composition(built, alone, main / (both - main))
+    return Composition(built, alone, main / (both - main), float(table["built"][middle]))
+
+
+def odd_part(y):
+    return (np.asarray(y) - np.asarray(y)[::-1]) / 2
 
 
 def deck_text(netlist_path, point, corner, nominal, span_v=SPAN_V, step_v=STEP_V):
@@ -115,6 +126,7 @@ def report(found, expected, corner_name, netlist_path):
              f"{'':18}{'a1 (V/V)':>12}{'a3 (V/V^3)':>12}{'a5 (V/V^5)':>12}"]
     for label, values in (("as built", found.built), ("main pairs alone", found.alone)):
         lines.append(f"{label:18}" + "".join(f"{value:>12.4g}" for value in values))
-    lines += ["", f"{'':18}{'simulated':>10}  {'equations':<44}{'paper':>14}"]
+    lines.append(f"output at zero input as built: {found.offset_v * 1e3:.2f} mV")
+    lines += ["", f"{'':18}{'simulated':>10}  {'equations at 27 C':<44}{'paper':>14}"]
     lines += [f"{label:18}{value:>10}  {equation:<44}{paper:>14}" for label, value, equation, paper in rows]
     return "\n".join(lines)

@@ -15,11 +15,12 @@ BUILT = (-0.84, 0.058, -0.75)
 ALONE = (-0.94, 0.12, 0.36)
 
 
-def table(path, built=BUILT, alone=ALONE, span=0.3, points=121, drops=(0.507, 0.478)):
+def table(path, built=BUILT, alone=ALONE, span=0.3, points=121, drops=(0.507, 0.478), even=(0.0, 0.0)):
     x = np.linspace(-span, span, points)
     rows = ["v-sweep built alone built_drop alone_drop"]
     for value in x:
-        y = [sum(a * value ** (2 * k + 1) for k, a in enumerate(coefficients)) for coefficients in (built, alone)]
+        y = [sum(a * value ** (2 * k + 1) for k, a in enumerate(coefficients)) + even[0] + even[1] * value ** 2
+             for coefficients in (built, alone)]
         rows.append(f"{value:.12e} {y[0]:.12e} {y[1]:.12e} {drops[0]:.12e} {drops[1]:.12e}")
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -34,6 +35,24 @@ def test_fit_recovers_a_synthetic_polynomial(tmp_path):
     assert found.a1_loss_db == pytest.approx(20 * math.log10(0.94 / 0.84))
     assert found.a3_residual_db == pytest.approx(20 * math.log10(0.058 / 0.12))
     assert compose.failures(found) == []
+
+
+def test_offset_and_even_terms_leave_the_odd_fit(tmp_path):
+    found = compose.read(table(tmp_path / "t.txt", even=(0.9e-3, 0.02)))
+    assert found.built == pytest.approx(BUILT, rel=1e-6)
+    assert found.alone == pytest.approx(ALONE, rel=1e-6)
+    assert found.offset_v == pytest.approx(0.9e-3, rel=1e-6)
+
+
+def test_sweep_not_mirrored_fails(tmp_path):
+    path = table(tmp_path / "t.txt")
+    lines = path.read_text().splitlines()
+    fields = lines[10].split()
+    fields[0] = f"{float(fields[0]) + 1e-4:.12e}"
+    lines[10] = " ".join(fields)
+    path.write_text("\n".join(lines))
+    with pytest.raises(compose.CompositionError, match="not mirrored"):
+        compose.read(path)
 
 
 @pytest.mark.parametrize("index", [0, 1])
