@@ -38,7 +38,7 @@ The hand figures are from ``pantas hand`` on the committed device facts (doc/han
      - The planned poles cascade to 8.4 to 11.2 GHz at ss_hot.
      - high
      - Each stage budgeted at ss_hot. Single RC poles misjudge followers, so the hand budget is a small-signal model of the whole track path; it agrees with ngspice AC runs of the output stage within 3% (tests/test_smallsignal.py, tests/test_budgets.py).
-     - Hand figure 13.1 GHz at ss_hot (16.6 GHz at tt), with rppd capacitance and the stabilised SEF in the model (F3), above the 12 GHz row but under the 14.5 GHz kept for extraction; the SPA load is the slowest stage. Open as pantas:hand:track_bandwidth; the track bench is not built (tha:spec:track_bandwidth).
+     - Hand figure 13.0 GHz at ss_hot (16.6 GHz at tt), with rppd capacitance and the stabilised SEF in the model (F3), above the 12 GHz row but under the 14.5 GHz kept for extraction; the SPA load is the slowest stage. Open as pantas:hand:track_bandwidth; the track bench is not built (tha:spec:track_bandwidth).
    * - R5
      - The wrong-polarity feedforward fault cannot fail the whole block's hold row.
      - high
@@ -48,7 +48,7 @@ The hand figures are from ``pantas hand`` on the committed device facts (doc/han
      - An additive auxiliary branch keeps HD3 within its row, so no sign-off row catches it.
      - high
      - A composition check on the SPA cell: the auxiliary branch must lower both a1 and a3.
-     - The SPA's equations and their fit are built (pantas/equations/preamp.py, pantas/measure.py, tests/test_preamp.py, tests/test_measure.py); the cell, its check and the fault are not (pantas:cells:tha_spa, pantas:faults:additive_auxiliary).
+     - ``pantas compose`` (``make compose``) fits the odd part of the SPA's DC transfer over +-0.3 V with and without the auxiliary tails. On the extracted cell at tt the auxiliary branch lowers |a1| by 1.04 dB and |a3| by 6.2 dB at a branch ratio of 16.0 (doc/tha_spa.md). The [[fault]] additive_auxiliary makes the branch additive in the template and the layout together, and the check fails on it (|a1| 0.944 to 1.048, |a3| 0.124 to 0.189 on the schematic); ``signoff run signoff/tha.toml`` caught it. With the fault the SPA's bench gives -46.8 dBc of HD3 at tt on the schematic (-68.8 dBc without it), inside the THA's -40 dBc row, so no row would catch it.
    * - R7
      - A dummy-junction feedforward capacitor conducts or breaks down.
      - medium
@@ -58,7 +58,7 @@ The hand figures are from ``pantas hand`` on the committed device facts (doc/han
      - With a fixed 2.3 V input the SPA's input pair has 0.41 V at the positive peak at ss_cold.
      - medium
      - Input common mode at VCC - 1.1 V, quad and cascode bases on the SPA clock's high level near VCC - 0.3 V.
-     - Hand voltage plan: the SPA's input pairs keep at least 0.62 V in track at every corner (auxiliary pair, ss_hot) and 0.65 V at ss_cold. The soa bench is not built (tha:spec:hbt_vce).
+     - Hand voltage plan: the SPA's input pairs keep at least 0.62 V in track at every corner (auxiliary pair, ss_hot) and 0.65 V at ss_cold. The row spa_pair_headroom (benches/spa.sp, the full-scale input at DC, every input-pair device) holds at least 0.6 V at seven corners after extraction: 0.633 V at ss_hot and 0.652 V at ss_cold. The THA's soa bench and its HD3 row are not built (tha:spec:hbt_vce, tha:spec:hd3).
    * - R9
      - The comparator's latch inputs reach 2.42 V in power-down.
      - high
@@ -73,7 +73,7 @@ The hand figures are from ``pantas hand`` on the committed device facts (doc/han
      - The CI budget rested on schematic-speed transients.
      - medium
      - The first layout measured the extracted-to-schematic ratio (3.7), and the short forms are cut to fit.
-     - The CI step times recorded in each issue's closing note.
+     - The CI step times recorded in each issue's closing note. The SPA bench ran 4.2 times slower on its extracted netlist than on its schematic over its seven corners (2.8 to 6.0 at single corners, run side by side; doc/tha_spa.md).
 
 Second review
 -------------
@@ -154,7 +154,7 @@ The ngspice figures below come from the plain SPA deck of tests/cases/spa_plain.
      - The hand model treated every resistor as pure. The kit's rppd has capacitance to the substrate at both ends, which on the long auxiliary degeneration R_A (4 um wide, 7.3 fF at each end) bypasses it at GHz frequencies, so the subtracted current rises with frequency and the SPA alone came out tens of percent slower than the model.
      - high
      - ``pantas devices`` measures each end's capacitance at every corner in the card's own form (bilinear in width and length), and every rppd of the track path carries it in the model. R_A takes the narrowest width whose three-sigma local variation, from the kit's mismatch card, keeps the auxiliary current within 1%: 1.5 um, 1.27 fF at each end. The model also counts each pair's C_mu current into its cascode, the cascodes' common-base transfer and the stabilisation branch, which takes C_H's charging current out of Q_F's emitter.
-     - SPA alone, ngspice against the model: 62.5 against 64.6 GHz at tt and 48.4 against 49.8 GHz at ss_hot with its own capacitances, 29.3 against 29.1 GHz and 25.0 against 24.4 GHz with 20 fF more per side. SEF bench at tt: input node 33.6 against 35.4 GHz, hold node 35.3 against 36.7 GHz. tests/test_devices.py holds the end capacitance within 1% of one AC run and the local variation within 15% of 300 Monte Carlo resistors. The track path reads 13.1 GHz at ss_hot, open as pantas:hand:track_bandwidth; the track bench waits for the whole block.
+     - SPA alone, ngspice against the model: 60.4 against 62.2 GHz at tt and 46.8 against 48.2 GHz at ss_hot with its own capacitances, 28.8 against 28.6 GHz and 24.4 against 24.1 GHz with 20 fF more per side (tests/test_hand.py's decks, with R_L 6 um wide for its current). SEF bench at tt: input node 33.6 against 35.4 GHz, hold node 35.3 against 36.7 GHz. tests/test_devices.py holds the end capacitance within 1% of one AC run and the local variation within 15% of 300 Monte Carlo resistors. The track path reads 13.0 GHz at ss_hot, open as pantas:hand:track_bandwidth; the track bench waits for the whole block. The drawn SPA and SEF alone reach 11.9 GHz at ss_hot after extraction (benches/spa.sp, row spa_bandwidth), because the SEF's drawn input nets carry about 19 fF each against the model's 10 fF of wiring (pantas:layout:sef_input_wiring).
    * - F4
      - The branch current ratio was chosen at 27 C. The loop gains fall at 125 C and rise with the cold corners' currents, so the ratio cancels less at the other corners, and the report gave HD3 at 27 C only.
      - medium
