@@ -15,11 +15,11 @@ On a fresh machine, the first two commands do everything; the other two regenera
 | `make devices` | measures the devices on the kit's models with ngspice, one run per corner, and rewrites sizing/devices.toml |
 | `make hand` | computes the hand point of every cell from the specification and the device facts, and rewrites sizing/tha.toml and its report doc/hand_point.md |
 
-`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the SEF cell's soa bench into benches/), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make edges` (the SEF cell's netlist and layout with every size at the low and at the high end of its range, into build/edge/, with the SPA cell at its committed sizes beside them because sign-off reads every cell of the library), `make signoff-edges`, `make pytest`, `make signoff`.
+`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the generated benches, the SEF cell's soa bench and the SPA's bench, into benches/), `make compose` (the SPA's gain composition check on cells/tha_spa.spice at tt), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make edges` (the SEF cell's netlist and layout with every size at the low and at the high end of its range, into build/edge/, with the SPA cell at its committed sizes beside them because sign-off reads every cell of the library), `make signoff-edges`, `make pytest`, `make signoff`.
 
 Every KLayout run gets a temporary folder of its own (TMPDIR), because the kit's PCell library writes its modules there under fixed names and runs side by side would otherwise break each other.
 
-`.venv/bin/python -m pantas spa` prints the SPA's sizing at one temperature (1.6 mA main tail and 147 ohm loads unless given) beside the paper's figures. That is the 27 C rule; the hand point chooses the auxiliary branch over every corner, as doc/hand_point.md describes.
+`.venv/bin/python -m pantas spa` prints the SPA's sizing at one temperature (1.6 mA main tail and 147 ohm loads unless given) beside the paper's figures. That is the 27 C rule; the hand point chooses the auxiliary branch over every corner, as doc/hand_point.md describes. `.venv/bin/python -m pantas compose --netlist FILE --corner NAME` runs the composition check on any netlist of tha_spa, an extracted one too, and exits non-zero when the auxiliary branch fails to lower both |a1| and |a3| (doc/tha_spa.md).
 
 ## Sign-off
 
@@ -45,7 +45,7 @@ Every package listed in pyproject.toml is served by PyPI, so none was replaced. 
 | pantas/ | the tool: sizing, cell modules with their size ranges, netlist rendering, simulation, equations, layout generators |
 | sizing/tha.toml | the sizing point |
 | cells/ | generated SPICE schematics, committed with their generator named in the first line |
-| benches/ | plain ngspice decks that sign-off runs; sef_soa.sp is generated, with its generator named in the first line |
+| benches/ | plain ngspice decks that sign-off runs; sef_soa.sp and spa.sp are generated, with their generator named in the first line |
 | signoff/ | configuration, locked limits, the pending list |
 | doc/ | design notes |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted bugs |
