@@ -42,6 +42,19 @@ def need(table, key, where):
     return value
 
 
+def ranged(table, ranges, counts, where):
+    """Every size of a cell's table, whole where it is a count, each inside its range."""
+    values = {key: need(table, key, where) for key in ranges}
+    for key in counts:
+        if values[key] != int(values[key]):
+            raise SizingError(f"sizing: {where}.{key} = {values[key]} is not a whole count")
+        values[key] = int(values[key])
+    for key, (low, high) in ranges.items():
+        if not low <= values[key] <= high:
+            raise SizingError(f"sizing: {where}.{key} = {values[key]} is outside its range {low} to {high}")
+    return values
+
+
 def rppd_length(resistance, width):
     """Body length of an unbent rppd for a typical-corner resistance."""
     body = resistance - 2 * RPPD_END / width

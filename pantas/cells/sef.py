@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from ..sizing import MIM_MIN_SIDE, RPPD_CURRENT, SizingError, load, need, rppd_length, snap
+from ..sizing import MIM_MIN_SIDE, RPPD_CURRENT, SizingError, load, need, ranged, rppd_length, snap
 
 # Ranges the optimiser may explore, and the edges at which sign-off draws the cell. I_tail spans half to
 # twice the hand point, and R_H and R_E follow it.
@@ -37,14 +37,7 @@ def sizes(point):
     bias = table.get("bias")
     if not isinstance(bias, dict):
         raise SizingError("sizing: the [sef.bias] table is missing")
-    values = {key: need(table, key, "sef") for key in RANGES}
-    for key in COUNTS:
-        if values[key] != int(values[key]):
-            raise SizingError(f"sizing: sef.{key} = {values[key]} is not a whole count")
-        values[key] = int(values[key])
-    for key, (low, high) in RANGES.items():
-        if not low <= values[key] <= high:
-            raise SizingError(f"sizing: sef.{key} = {values[key]} is outside its range {low} to {high}")
+    values = ranged(table, RANGES, COUNTS, "sef")
 
     # rppd current density, least length
     for key in ("r_hold", "r_emitter"):

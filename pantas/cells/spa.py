@@ -2,7 +2,7 @@
 
 from ..equations import bias as bias_equations
 from ..equations import hbt, preamp
-from ..sizing import RPPD_CURRENT, SizingError, need, rppd_length, snap
+from ..sizing import RPPD_CURRENT, SizingError, need, ranged, rppd_length, snap
 from . import sef
 
 # Ranges the optimiser may explore.
@@ -48,14 +48,7 @@ def sizes(point):
     table = point.get("spa")
     if not isinstance(table, dict):
         raise SizingError("sizing: the [spa] table is missing")
-    values = {key: need(table, key, "spa") for key in RANGES}
-    for key in COUNTS:
-        if values[key] != int(values[key]):
-            raise SizingError(f"sizing: spa.{key} = {values[key]} is not a whole count")
-        values[key] = int(values[key])
-    for key, (low, high) in RANGES.items():
-        if not low <= values[key] <= high:
-            raise SizingError(f"sizing: spa.{key} = {values[key]} is outside its range {low} to {high}")
+    values = ranged(table, RANGES, COUNTS, "spa")
 
     # R_M and R_A from the loop gains
     for pair, tail in (("main", "i_main"), ("aux", "i_aux")):

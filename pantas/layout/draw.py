@@ -239,3 +239,40 @@ def ptap(sheet, box):
     sheet.rect("pSD", box.grown(0.03))
     sheet.rect("Metal1", box)
     sheet.cut_array("Cont", box.grown(-0.07))
+
+
+def switch_sources(sheet, device, active, x, width, rail):
+    """A power-down switch's sources through Metal2 and Metal3 down to the ground rail, in a column at x."""
+    plate = Box(active.left, active.bottom + 0.2, active.right, active.top - 0.2)
+    for stripe in device["source"]:
+        column = Box(stripe.left - 0.065, plate.bottom, stripe.right + 0.065, plate.top)
+        sheet.rect("Metal1", column)
+        sheet.cut_array("Via1", column.grown(-0.05))
+    sheet.rect("Metal2", plate)
+    sheet.stack(Box(x - width / 2, plate.bottom + 0.1, x + width / 2, plate.top - 0.1), "Metal2", "Metal3")
+    sheet.stack(Box(x - width / 2, rail.bottom + 0.05, x + width / 2, rail.top - 0.05), "Metal1", "Metal3")
+    sheet.rect("Metal3", Box(x - width / 2, rail.bottom + 0.05, x + width / 2, plate.top - 0.1))
+
+
+def gate_strap(sheet, device, active, line):
+    """A switch's gates strapped below its active area and dropped to the enable line on Metal2; returns the drops.
+
+    A single gate is too narrow for a contact, so its strap widens. The strap drops at each end, or once in
+    the middle where two drops would crowd each other.
+    """
+    gates = device["gates"]
+    middle = (gates[0].left + gates[-1].right) / 2
+    strap = Box(min(gates[0].left, middle - 0.18), active.bottom - 0.5, max(gates[-1].right, middle + 0.18), gates[0].bottom)
+    sheet.rect("GatPoly", strap)
+    sheet.cut_array("Cont", Box(strap.left + 0.07, strap.bottom + 0.07, strap.right - 0.07, strap.top - 0.09))
+    sheet.rect("Metal1", Box(strap.left, strap.bottom + 0.02, strap.right, strap.top - 0.04))
+    drop = 0.4
+    if strap.width - 2 * drop >= CUT_RULES["Via1"][1]:
+        lefts = (strap.left, strap.right - drop)
+    else:
+        lefts = (strap.centre[0] - drop / 2,)
+    drops = []
+    for left in lefts:
+        sheet.rect("Metal1", Box(left, line.bottom - 0.05, left + drop, strap.top - 0.04))
+        drops.append(sheet.stack(Box(left, line.bottom, left + drop, line.top), "Metal1", "Metal2"))
+    return drops

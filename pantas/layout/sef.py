@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 from pantas import sizing  # noqa: E402
 from pantas.cells import sef as cell  # noqa: E402
 from pantas.layout.draw import (CUT_RULES, EXT_GAP, METAL1_SPACE, NPN_GAP, NPN_IMPLANT, PSD_SPACE, RPPD_BLOCK,  # noqa: E402
-                                 Box, Sheet, cmim, nmos, npn, ptap, rppd, snap)
+                                 Box, Sheet, cmim, gate_strap, nmos, npn, ptap, rppd, snap, switch_sources)
 
 # Placement
 GUARD_GAP = 0.3         # npn13G2 ring to guard ring, Activ to Activ
@@ -224,37 +224,9 @@ class Branch:
         sheet.rect("Metal1", bar)
         sheet.rect("Metal1", Box(self.x_middle - POWER / 2, bar.bottom, self.x_middle + POWER / 2, bottom.top))
 
-        # sources through Metal2 and Metal3 down to the ground rail
-        plate = Box(active.left, active.bottom + 0.2, active.right, active.top - 0.2)
-        for stripe in device["source"]:
-            column = Box(stripe.left - 0.065, plate.bottom, stripe.right + 0.065, plate.top)
-            sheet.rect("Metal1", column)
-            sheet.cut_array("Via1", column.grown(-0.05))
-        sheet.rect("Metal2", plate)
-        x = self.x_middle
-        sheet.stack(Box(x - POWER / 2, plate.bottom + 0.1, x + POWER / 2, plate.top - 0.1), "Metal2", "Metal3")
-        rail = lines["GND"]
-        sheet.stack(Box(x - POWER / 2, rail.bottom + 0.05, x + POWER / 2, rail.top - 0.05), "Metal1", "Metal3")
-        sheet.rect("Metal3", Box(x - POWER / 2, rail.bottom + 0.05, x + POWER / 2, plate.top - 0.1))
-
-        # gates strapped below the active area, down to the enable line
-        gates = device["gates"]
-        strap = Box(gates[0].left, active.bottom - 0.5, gates[-1].right, gates[0].bottom)
-        sheet.rect("GatPoly", strap)
-        contacts = Box(strap.left + 0.07, strap.bottom + 0.07, strap.right - 0.07, strap.top - 0.09)
-        sheet.cut_array("Cont", contacts)
-        sheet.rect("Metal1", Box(strap.left, strap.bottom + 0.02, strap.right, strap.top - 0.04))
-        # one drop at each end, or one in the middle where two would crowd each other
-        line = lines["EN"]
-        drop = 0.4
-        if strap.width - 2 * drop >= CUT_RULES["Via1"][1]:
-            lefts = (strap.left, strap.right - drop)
-        else:
-            lefts = (strap.centre[0] - drop / 2,)
-        for left in lefts:
-            sheet.rect("Metal1", Box(left, line.bottom - 0.05, left + drop, strap.top - 0.04))
-            sheet.stack(Box(left, line.bottom, left + drop, line.top), "Metal1", "Metal2")
-
+        # sources down to the ground rail, gates to the enable line
+        switch_sources(sheet, device, active, self.x_middle, POWER, lines["GND"])
+        gate_strap(sheet, device, active, lines["EN"])
 
 def tv2(sheet, x, y):
     """One TopVia2 with its TopMetal1 and TopMetal2 pads."""

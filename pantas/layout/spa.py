@@ -12,7 +12,8 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import spa as cell  # noqa: E402
-from pantas.layout.draw import CUT_RULES, EXT_GAP, NPN_IMPLANT, Box, Sheet, nmos, npn, ptap, rppd, snap  # noqa: E402
+from pantas.layout.draw import (CUT_RULES, EXT_GAP, NPN_IMPLANT, Box, Sheet, gate_strap, nmos, npn, ptap, rppd, snap,  # noqa: E402
+                                switch_sources)
 
 # Placement
 RING_GAP = 0.4          # npn13G2 Activ rings side by side, so that their pSD meets
@@ -281,32 +282,8 @@ def power_switch(sheet, lines, device, resistor, x, width, rail):
     contact = resistor["bottom"]
     sheet.rect("Metal1", Box(x - width / 2, bar.bottom, x + width / 2, contact.top))
 
-    plate = Box(active.left, active.bottom + 0.2, active.right, active.top - 0.2)
-    for stripe in device["source"]:
-        column = Box(stripe.left - 0.065, plate.bottom, stripe.right + 0.065, plate.top)
-        sheet.rect("Metal1", column)
-        sheet.cut_array("Via1", column.grown(-0.05))
-    sheet.rect("Metal2", plate)
-    sheet.stack(Box(x - width / 2, plate.bottom + 0.1, x + width / 2, plate.top - 0.1), "Metal2", "Metal3")
-    sheet.stack(Box(x - width / 2, rail.bottom + 0.05, x + width / 2, rail.top - 0.05), "Metal1", "Metal3")
-    sheet.rect("Metal3", Box(x - width / 2, rail.bottom + 0.05, x + width / 2, plate.top - 0.1))
-
-    # a single gate is too narrow for a contact, so its strap widens
-    gates = device["gates"]
-    middle = (gates[0].left + gates[-1].right) / 2
-    strap = Box(min(gates[0].left, middle - 0.18), active.bottom - 0.5, max(gates[-1].right, middle + 0.18), gates[0].bottom)
-    sheet.rect("GatPoly", strap)
-    sheet.cut_array("Cont", Box(strap.left + 0.07, strap.bottom + 0.07, strap.right - 0.07, strap.top - 0.09))
-    sheet.rect("Metal1", Box(strap.left, strap.bottom + 0.02, strap.right, strap.top - 0.04))
-    line = lines.y("EN")
-    drop = 0.4
-    if strap.width - 2 * drop >= CUT_RULES["Via1"][1]:
-        lefts = (strap.left, strap.right - drop)
-    else:
-        lefts = (strap.centre[0] - drop / 2,)
-    for left in lefts:
-        sheet.rect("Metal1", Box(left, line.bottom - 0.05, left + drop, strap.top - 0.04))
-        area = sheet.stack(Box(left, line.bottom, left + drop, line.top), "Metal1", "Metal2")
+    switch_sources(sheet, device, active, x, width, rail)
+    for area in gate_strap(sheet, device, active, lines.y("EN")):
         lines.tap(sheet, "EN", area.left, area.right)
 
 
