@@ -58,7 +58,7 @@ def test_degeneration_follows_the_loop_gains():
     for pair in ("main", "aux"):
         wanted = spa.degeneration_ohm(sizes[f"i_{pair}"], sizes[f"loop_gain_{pair}"], sizes[f"{pair}_nx"])
         assert sizes[f"r_{pair}"] == pytest.approx(wanted, rel=spa.ROUNDING)
-    # R_M by hand: 2 V_T T_M / I_M less r_e of Nx=2, 0.02585 V x 2 x 8.567 / 1.6 mA - 14.26 ohm
+    # R_M = 2 V_T T_M / I_M less r_e of Nx = 2, with V_T = 25.865 mV at 27 C
     assert sizes["r_main"] == pytest.approx(2 * 0.025865 * 8.566987 / 1.6e-3 - 28.52 / 2, rel=1e-3)
 
 

@@ -88,7 +88,6 @@ def bench_levels(point, nominal):
     # The layout generators import this module under KLayout's Python, which has no scipy for the hand point.
     from .. import hand
 
-    s = sizes(point)
     sef_sizes = sef.sizes(point)
     clock = point.get("clock", {})
     lines = point.get("bias", {}).get("lines", {})
