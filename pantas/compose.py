@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, netlist, simulate
+from . import benches, measure, netlist, simulate
 from .cells import spa
 from .equations import preamp
 from .equations.hbt import emitter_resistance_ohm
@@ -87,7 +87,7 @@ def odd_part(y):
 def deck_text(netlist_path, point, corner, nominal, span_v=SPAN_V, step_v=STEP_V):
     return netlist.environment().get_template("compose.sp.j2").render(
         corner=corner, libraries=corner.library_lines(simulate.MODELS), netlist=Path(netlist_path).resolve(),
-        l=spa.bench_levels(point, nominal), span=span_v, step=step_v)
+        l=benches.spa_levels(point, nominal), span=span_v, step=step_v)
 
 
 def run(netlist_path, point, corner, nominal, folder):

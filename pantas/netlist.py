@@ -5,12 +5,13 @@ from pathlib import Path
 import jinja2
 
 from . import sizing
+from . import benches
 from .cells import sef, spa
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 CELLS = {"tha_sef": sef.sizes, "tha_spa": spa.sizes}
-BENCHES = {"spa": spa.bench_levels}
+BENCHES = {"spa": benches.spa_levels}
 
 
 def environment():

@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from pantas import simulate, sizing
-from pantas.cells import sef, spa
+from pantas import benches, hand, simulate, sizing
+from pantas.cells import sef
 
 ROOT = sizing.ROOT
 POINT = sizing.load()
@@ -77,11 +77,11 @@ def test_spa_bench_measures_the_standin(tmp_path):
     track = 0.8 * pole(0.1)
     assert found["gain_track_db"] == pytest.approx(20 * math.log10(track), abs=1e-3)
     assert found["bw_ghz"] == pytest.approx(20.0, rel=2e-3)
-    assert found["rejection_db"] == pytest.approx(20 * math.log10(0.01 * 0.8 * pole(spa.REJECTION_GHZ) / track), abs=1e-3)
+    assert found["rejection_db"] == pytest.approx(20 * math.log10(0.01 * 0.8 * pole(benches.REJECTION_GHZ) / track), abs=1e-3)
     # x - 0.5 x^3 at a 0.25 V peak: fundamental A - 1.5 A^3 / 4, third 0.5 A^3 / 4, then the pole at f and 3 f
     peak = 0.25
-    first = (peak - 1.5 * peak ** 3 / 4) * pole(spa.INPUT_GHZ)
-    third = 0.5 * peak ** 3 / 4 * pole(3 * spa.INPUT_GHZ)
+    first = (peak - 1.5 * peak ** 3 / 4) * pole(hand.INPUT_GHZ)
+    third = 0.5 * peak ** 3 / 4 * pole(3 * hand.INPUT_GHZ)
     assert found["hd3_dbc"] == pytest.approx(20 * math.log10(third / first), abs=0.05)
     assert found["input_vpp"] == pytest.approx(0.5, rel=1e-3)
     assert found["pair_vce_min_v"] == pytest.approx(0.61, abs=1e-6)
@@ -102,10 +102,10 @@ def test_spa_bench_follows_the_hand_point():
     assert found["vql"] == f"{{vdd-{high + round(clock['r_clock_load3'] * clock['i_cml3'] * 1e-3, 4)}}}"
     assert found["vcm"] == "{vdd-1.1}"
     assert re.search(r"(?m)^x1 inp inn outp outn ckp ckn vqc vt vt en vcc 0 tha_spa$", text)
-    period = 1 / (spa.INPUT_GHZ * 1e9)
+    period = 1 / (hand.INPUT_GHZ * 1e9)
     step, stop, start = (float(value) for value in re.search(r"(?m)^tran (\S+) (\S+) (\S+)", text).groups())
-    assert step * spa.SAMPLES_PER_PERIOD == pytest.approx(period, rel=1e-5)
-    assert (stop - start) / period == pytest.approx(spa.RECORD_PERIODS, rel=1e-5)
+    assert step * benches.SAMPLES_PER_PERIOD == pytest.approx(period, rel=1e-5)
+    assert (stop - start) / period == pytest.approx(benches.RECORD_PERIODS, rel=1e-5)
 
 
 def test_spa_bench_without_a_bandwidth_in_its_sweep_fails(tmp_path):
