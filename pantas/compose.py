@@ -9,7 +9,6 @@ import numpy as np
 from . import benches, measure, netlist, simulate
 from .cells import spa
 from .equations import preamp
-from .equations.hbt import emitter_resistance_ohm
 
 SPAN_V = 0.3
 STEP_V = 0.005
@@ -101,16 +100,15 @@ def equations(point):
     """The point's ratio, a1 loss and a3 residual by Pantas's equations at 27 C."""
     s = spa.sizes(point)
     main_a, aux_a = s["i_main"] * 1e-3, s["i_aux"] * 1e-3
-    pairs = {}
-    for name, tail, resistor, nx in (("main", main_a, s["r_main"], s["main_nx"]), ("aux", aux_a, s["r_aux"], s["aux_nx"])):
-        device = emitter_resistance_ohm(nx)
-        pairs[name] = (preamp.a1_a_per_v(tail, resistor, device_ohm=device), preamp.a3_a_per_v3(tail, resistor, device_ohm=device))
+    t_main, t_aux = s["loop_gain_main"], s["loop_gain_aux"]
+    found = preamp.spa_point(main_a, t_main, aux_a, t_aux, main_nx=s["main_nx"], aux_nx=s["aux_nx"])
     return {
         "ratio": s["ratio"],
         "exact_ratio": s["exact_ratio"],
-        "a1_loss_db": -20 * math.log10(1 - pairs["aux"][0] / pairs["main"][0]),
+        "a1_loss_db": found["gain_loss_db"],
         "exact_loss_db": preamp.gain_loss_db(s["ratio"]),
-        "a3_residual_db": 20 * math.log10(abs(1 - pairs["aux"][1] / pairs["main"][1])),
+        # a3 goes as I / (1 + T)^4
+        "a3_residual_db": 20 * math.log10(abs(1 - (aux_a / (1 + t_aux) ** 4) / (main_a / (1 + t_main) ** 4))),
     }
 
 
