@@ -52,7 +52,7 @@ compose: venv
 devices: venv
 	$(PYTHON) -m pantas devices
 
-layout: build/gds/tha_sef.gds build/gds/tha_spa.gds
+layout: build/gds/tha_sef.gds build/gds/tha_spa.gds build/gds/tha_clock.gds build/gds/tha_bias.gds
 
 build/gds/tha_sef.gds: $(SIZING) pantas/cells/sef.py $(LAYOUT_SOURCES)
 	mkdir -p build/gds
@@ -61,6 +61,14 @@ build/gds/tha_sef.gds: $(SIZING) pantas/cells/sef.py $(LAYOUT_SOURCES)
 build/gds/tha_spa.gds: $(SIZING) pantas/cells/spa.py $(LAYOUT_SOURCES)
 	mkdir -p build/gds
 	$(call klayout,pantas/layout/spa.py -rd sizing=$(SIZING) -rd out=$@)
+
+build/gds/tha_clock.gds: $(SIZING) pantas/cells/clock.py $(LAYOUT_SOURCES)
+	mkdir -p build/gds
+	$(call klayout,pantas/layout/clock.py -rd sizing=$(SIZING) -rd out=$@)
+
+build/gds/tha_bias.gds: $(SIZING) pantas/cells/bias.py $(LAYOUT_SOURCES)
+	mkdir -p build/gds
+	$(call klayout,pantas/layout/bias.py -rd sizing=$(SIZING) -rd out=$@)
 
 # tha_sef with every size at the low or the high end of its range
 .SECONDARY: $(foreach edge,$(EDGES),build/edge/$(edge)/tha.toml)

@@ -36,11 +36,12 @@ OUTPUT_FOLLOWER_MA = 2.0
 OUTPUT = {"pair_nx": 1, "top_cascode_nx": 1, "tail_cascode_nx": 3, "tail_nx": 6,
           "follower_nx": 4, "follower_cascode_nx": 4, "follower_tail_nx": 10}
 
-# Clock path: CML1 from the pins, F1, CML2, F2 (the SEF clock), CML3 (the SPA clock and the delay)
-CLOCK_MA = {"cml1": 0.8, "cml2": 0.8, "cml3": 1.0, "f1": 0.3, "f2": 0.9}
-CLOCK_SWING_V = {"cml1": 0.4, "cml2": 0.4, "cml3": 0.3}
-CLOCK_COMMON_V = {"cml1": 0.15, "cml3": 0.3}
-CLOCK = {"cml_nx": 2, "cml_cascode_nx": 2, "cml_tail_nx": 4, "follower_nx": 2, "follower_cascode_nx": 2,
+# Clock path: CML1 from the pins, F1, CML2, F2 (the SEF clock), the delay stage CMLd from F2, CML3 (the SPA clock)
+CLOCK_MA = {"cml1": 0.8, "cml2": 0.8, "cmld": 0.3, "cml3": 1.0, "f1": 0.3, "f2": 0.8}
+CLOCK_SWING_V = {"cml1": 0.4, "cml2": 0.4, "cmld": 0.3, "cml3": 0.3}
+CLOCK_COMMON_V = {"cml1": 0.15, "cmld": 0.8, "cml3": 0.3}
+DELAY_TRIM_FF = 10.0            # least capacitance at the delay stage's loads
+CLOCK = {"cml_nx": 2, "output_cascode_nx": 1, "delay_nx": 1, "delay_tail_nx": 1, "cml_cascode_nx": 2, "cml_tail_nx": 4, "follower_nx": 2, "follower_cascode_nx": 2,
          "follower_tail_nx": 2}
 SEF_CLOCK_HIGH_BELOW_VCC = 1.1
 
@@ -103,6 +104,8 @@ class Design:
     out_follower_nx: int = OUTPUT["follower_nx"]
     out_follower_cascode_nx: int = OUTPUT["follower_cascode_nx"]
     clock_cml_nx: int = CLOCK["cml_nx"]
+    clock_output_cascode_nx: int = CLOCK["output_cascode_nx"]
+    clock_delay_nx: int = CLOCK["delay_nx"]
     clock_cml_cascode_nx: int = CLOCK["cml_cascode_nx"]
     clock_follower_nx: int = CLOCK["follower_nx"]
     clock_follower_cascode_nx: int = CLOCK["follower_cascode_nx"]
@@ -146,6 +149,7 @@ def build(spa, nominal):
         bias.Tail("out_follower", OUTPUT_FOLLOWER_MA, OUTPUT["follower_tail_nx"], lines["tail_out"], 2),
         bias.Tail("clock_cml1", CLOCK_MA["cml1"], CLOCK["cml_tail_nx"], lines["tail_clock"], 1),
         bias.Tail("clock_cml2", CLOCK_MA["cml2"], CLOCK["cml_tail_nx"], lines["tail_clock"], 1),
+        bias.Tail("clock_cmld", CLOCK_MA["cmld"], CLOCK["delay_tail_nx"], lines["tail_clock"], 1),
         bias.Tail("clock_cml3", CLOCK_MA["cml3"], CLOCK["cml_tail_nx"], lines["tail_clock"], 1),
         bias.Tail("clock_f1", CLOCK_MA["f1"], CLOCK["follower_tail_nx"], lines["tail_clock"], 2),
         bias.Tail("clock_f2", CLOCK_MA["f2"], CLOCK["follower_tail_nx"], lines["tail_clock"], 2),
@@ -167,6 +171,8 @@ def build(spa, nominal):
         "clock_load1": CLOCK_SWING_V["cml1"] / CLOCK_MA["cml1"] * 1e3,
         "clock_common2": common2 / CLOCK_MA["cml2"] * 1e3,
         "clock_load2": CLOCK_SWING_V["cml2"] / CLOCK_MA["cml2"] * 1e3,
+        "clock_commond": CLOCK_COMMON_V["cmld"] / CLOCK_MA["cmld"] * 1e3,
+        "clock_loadd": CLOCK_SWING_V["cmld"] / CLOCK_MA["cmld"] * 1e3,
         "clock_common3": CLOCK_COMMON_V["cml3"] / CLOCK_MA["cml3"] * 1e3,
         "clock_load3": CLOCK_SWING_V["cml3"] / CLOCK_MA["cml3"] * 1e3,
         # the follower's collector sits no lower than its base at the high level
@@ -440,17 +446,6 @@ def hold_unit_um():
     side = sizing.MIM_MIN_SIDE
     while HOLD_UNITS * sizing.mim_capacitance(side) < HOLD_FF:
         side = round(side + sizing.GRID, 3)
-    return side
-
-
-def mim_side_um(capacitance_ff):
-    """Square MIM side nearest a capacitance, typical corner."""
-    side = math.sqrt(capacitance_ff / sizing.MIM_AREA)
-    for _ in range(20):
-        side -= (sizing.mim_capacitance(side) - capacitance_ff) / (2 * sizing.MIM_AREA * side + 4 * sizing.MIM_PERIMETER)
-    side = sizing.snap(side)
-    if side < sizing.MIM_MIN_SIDE:
-        raise sizing.SizingError(f"a MIM of {capacitance_ff:.2f} fF would be under {sizing.MIM_MIN_SIDE} um")
     return side
 
 
@@ -770,20 +765,20 @@ def clock_timing(design, spec, facts, corner="tt"):
     temp = cf.temp_c
     sef = op.current["sef"]
     switch = input_ff(cf, sef, SEF["switch_nx"])
-    sef_line = 4 * switch / 2 + SWITCH_WIRING_FF
+    delay_input = input_ff(cf, op.current["clock_cmld"] / 2, CLOCK["delay_nx"])
+    sef_line = 4 * switch / 2 + delay_input + SWITCH_WIRING_FF
     f2 = op.current["clock_f2"]
     sef_swing = op.ohm("clock_load2") * op.current["clock_cml2"] * 1e-3
     # the falling clock line is slewed by F2's tail, the rising one follows its base
     fall = 0.8 * sef_swing * sef_line * 1e-15 / (f2 * 1e-3)
     f2_input = budgets.follower_input_ff(cf.cbc_ff(-0.5, CLOCK["follower_nx"]), sef_line,
                                         cf.ft_extrapolated_ghz(f2, CLOCK["follower_nx"]), EDGE_GHZ)
-    cml3_input = input_ff(cf, op.current["clock_cml3"] / 2, CLOCK["cml_nx"])
-    rise = 2.2 * op.ohm("clock_load2") * (collector_ff(cf, CLOCK["cml_nx"]) + f2_input + cml3_input + SWITCH_WIRING_FF / 2) * 1e-15
+    rise = 2.2 * op.ohm("clock_load2") * (collector_ff(cf, CLOCK["cml_nx"]) + f2_input + SWITCH_WIRING_FF / 2) * 1e-15
     sef_edge = max(fall, rise)
     sef_switch = clocking.edge_window_time_s(2 * sef_swing, sef_edge, temp)
 
     quad = op.current["spa_main"] / 2
-    spa_line = 2 * input_ff(cf, quad, SPA["quad_nx"]) + collector_ff(cf, CLOCK["cml_nx"]) + SWITCH_WIRING_FF
+    spa_line = 2 * input_ff(cf, quad, SPA["quad_nx"]) + collector_ff(cf, CLOCK["output_cascode_nx"]) + SWITCH_WIRING_FF
     spa_swing = op.ohm("clock_load3") * op.current["clock_cml3"] * 1e-3
     tau3 = op.ohm("clock_load3") * spa_line * 1e-15
     spa_switch = clocking.edge_window_time_s(2 * spa_swing, 2.2 * tau3, temp)
@@ -792,9 +787,12 @@ def clock_timing(design, spec, facts, corner="tt"):
     greatest = clocking.greatest_lead_s(hold, sef_switch, spa_switch)
     plan = {"least_s": least, "greatest_s": greatest, "chosen_s": clocking.chosen_lead_s(least, greatest)}
 
-    # CML3's own delay against F2's: add capacitance at CML3's loads until the lead is the chosen one
-    own_lead = 0.69 * tau3 - 0.5 * sef_edge
-    extra = max(0.0, (plan["chosen_s"] + 0.5 * sef_edge) / (0.69 * op.ohm("clock_load3")) * 1e15 - spa_line)
+    # The delay stage switches as F2's output crosses and CML3 as the delay stage's does, so the lead is
+    # their two delays; capacitance at the delay stage's loads sets it.
+    delay_line = collector_ff(cf, CLOCK["delay_nx"]) + input_ff(cf, op.current["clock_cml3"] / 2, CLOCK["cml_nx"]) + SWITCH_WIRING_FF / 2
+    tau_delay = op.ohm("clock_loadd") * delay_line * 1e-15
+    own_lead = 0.69 * (tau_delay + tau3)
+    extra = max(DELAY_TRIM_FF, (plan["chosen_s"] / 0.69 - tau3) / op.ohm("clock_loadd") * 1e15 - delay_line)
     return {"sef_line_ff": sef_line, "sef_edge_ps": sef_edge * 1e12, "sef_switch_ps": sef_switch * 1e12,
             "spa_line_ff": spa_line, "spa_edge_ps": 2.2 * tau3 * 1e12, "spa_switch_ps": spa_switch * 1e12,
             "least_ps": plan["least_s"] * 1e12, "greatest_ps": plan["greatest_s"] * 1e12,
@@ -819,7 +817,7 @@ def sef_sizes(spa, design, spec, facts, needed, r_hold):
     nodes = voltage_plan.sef_nodes(op, "hold", {"input": 0, "held": 0})
     c_be = nominal.cbe_ff(nodes["B"] - nodes["H"], SEF["follower_nx"])
     tail = design.tails["sef"]
-    return {"hold_vbe_v": nodes["B"] - nodes["H"], "c_be_ff": c_be, "c_ff": mim_side_um(c_be),
+    return {"hold_vbe_v": nodes["B"] - nodes["H"], "c_be_ff": c_be, "c_ff": sizing.mim_side(c_be),
             "c_hold_unit": hold_unit_um(), "r_hold": r_hold, "r_hold_needed": needed, "r_emitter": tail.r_ohm,
             "switch_w": tail.switch_um, "switch_ng": tail.switch_fingers}
 
@@ -1193,8 +1191,8 @@ def report_text(point, spec, facts):
         ["SEF switching time", f"{clock['sef_switch_ps']:.1f} ps"], ["SPA clock line load", f"{clock['spa_line_ff']:.0f} fF"],
         ["SPA clock edge, 10-90%", f"{clock['spa_edge_ps']:.1f} ps"], ["SPA switching time", f"{clock['spa_switch_ps']:.1f} ps"],
         ["least lead", f"{clock['least_ps']:.1f} ps"], ["greatest lead", f"{clock['greatest_ps']:.1f} ps"],
-        ["chosen lead", f"{clock['chosen_ps']:.1f} ps"], ["CML3's own lead over F2", f"{clock['own_lead_ps']:.1f} ps"],
-        ["delay capacitance at CML3's loads", f"{clock['delay_ff']:.0f} fF"]]))
+        ["chosen lead", f"{clock['chosen_ps']:.1f} ps"], ["delay stage and CML3 without the capacitors", f"{clock['own_lead_ps']:.1f} ps"],
+        ["delay capacitance at the delay stage's loads", f"{clock['delay_ff']:.0f} fF"]]))
     add("")
 
     # Tails and power

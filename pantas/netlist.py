@@ -6,12 +6,12 @@ import jinja2
 
 from . import sizing
 from . import benches
-from .cells import sef, spa
+from .cells import bias, clock, sef, spa
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-CELLS = {"tha_sef": sef.sizes, "tha_spa": spa.sizes}
-BENCHES = {"spa": benches.spa_levels}
+CELLS = {"tha_bias": bias.sizes, "tha_clock": clock.sizes, "tha_sef": sef.sizes, "tha_spa": spa.sizes}
+BENCHES = {"clock": benches.clock_levels, "spa": benches.spa_levels}
 
 
 def environment():

@@ -71,3 +71,14 @@ def rppd_resistance(length, width):
 def mim_capacitance(side):
     return MIM_AREA * side * side + MIM_PERIMETER * 4 * side
 
+
+def mim_side(capacitance_ff):
+    """Square MIM side nearest a capacitance, typical corner."""
+    side = math.sqrt(capacitance_ff / MIM_AREA)
+    for _ in range(20):
+        side -= (mim_capacitance(side) - capacitance_ff) / (2 * MIM_AREA * side + 4 * MIM_PERIMETER)
+    side = snap(side)
+    if side < MIM_MIN_SIDE:
+        raise SizingError(f"a MIM of {capacitance_ff:.2f} fF would be under {MIM_MIN_SIDE} um")
+    return side
+

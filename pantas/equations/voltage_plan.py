@@ -217,17 +217,19 @@ def cml_levels(op, stage):
 
 
 def clock_levels(op, mode):
-    """High and low levels of CML2's loads, of the SEF clock (F2) and of the SPA clock (CML3's loads)."""
+    """High and low levels of CML2's loads, of the SEF clock (F2), of the delay stage's loads and of the
+    SPA clock (CML3's loads)."""
     d = op.design
     if op.off(mode):
         sef = op.vcc - op.leak(d.clock_follower_nx)
         return {"sef_high": sef, "sef_low": sef, "spa_high": op.vcc, "spa_low": op.vcc,
-                "cml2_high": op.vcc, "cml2_low": op.vcc}
+                "cml2_high": op.vcc, "cml2_low": op.vcc, "delay_high": op.vcc, "delay_low": op.vcc}
     high2, low2 = cml_levels(op, 2)
+    high_delay, low_delay = cml_levels(op, "d")
     high3, low3 = cml_levels(op, 3)
     vbe = op.vbe(op.current["clock_f2"] / d.clock_follower_nx)
     return {"sef_high": high2 - vbe, "sef_low": low2 - vbe, "cml2_high": high2, "cml2_low": low2,
-            "spa_high": high3, "spa_low": low3}
+            "delay_high": high_delay, "delay_low": low_delay, "spa_high": high3, "spa_low": low3}
 
 
 def first_follower_levels(op, mode):
@@ -447,13 +449,16 @@ OUTPUT_FOLLOWER = Stack("output follower", "tha_output", output_follower_nodes, 
 
 
 def cml_nodes(stage):
-    """A CML stage: the pins drive CML1, F1 drives CML2, CML2's loads drive CML3 (the SPA clock driver).
+    """A CML stage: the pins drive CML1, F1 drives CML2, F2 (the SEF clock) drives the delay stage CMLd,
+    and CMLd drives CML3, the SPA clock's driver.
 
-    CML2 reaches its loads through a cascode on the SPA clock's high line, because its loads sit near
-    VCC for the SEF clock's level while its inputs come two Vbe lower through F1.
+    CML2 and CML3 reach their loads through cascodes on the SPA clock's high line, because their loads sit
+    near VCC while their inputs come two Vbe lower. CMLd's inputs sleep a leakage Vbe below VCC, and the
+    cascode under it sits on the output stage's cascode line; CML3's inputs sleep at VCC, and its tail's
+    cascode sits on the high cascode line.
     """
-    cascode = "cascode_high" if stage == 3 else "cascode_clock"
-    output_cascode = stage == 2
+    cascode = {"d": "out_cascode", 3: "cascode_high"}.get(stage, "cascode_clock")
+    output_cascode = stage in (2, 3)
 
     def nodes(op, mode, drive):
         d = op.design
@@ -466,32 +471,36 @@ def cml_nodes(stage):
             upper, lower = middle + peak, middle - peak
         elif stage == 2:
             upper, lower = first_follower_levels(op, mode)
+        elif stage == "d":
+            clocks = clock_levels(op, mode)
+            upper, lower = clocks["sef_high"], clocks["sef_low"]
         else:
             clocks = clock_levels(op, mode)
-            upper, lower = clocks["cml2_high"], clocks["cml2_low"]
+            upper, lower = clocks["delay_high"], clocks["delay_low"]
         if swing == 0 and mode in OPERATING:
             upper = lower = 0.5 * (upper + lower)
         n["BP"], n["BN"] = (upper, lower) if sense > 0 else (lower, upper)
         top = op.line("spa_clock_high", mode)
+        pair_nx = d.clock_delay_nx if stage == "d" else d.clock_cml_nx
         if op.off(mode):
             n["XP"] = n["XN"] = op.vcc
-            n["E"] = upper - op.leak(d.clock_cml_nx)
-            n["CP"] = n["CN"] = top - op.leak(d.clock_cml_nx)
+            n["E"] = upper - op.leak(pair_nx)
+            n["CP"] = n["CN"] = top - op.leak(d.clock_output_cascode_nx)
         else:
             current = op.current[f"clock_cml{stage}"]
             common, low = cml_levels(op, stage)
             if swing == 0:
                 n["XP"] = n["XN"] = 0.5 * (common + low)
-                n["E"] = upper - op.vbe(0.5 * current / d.clock_cml_nx)
-                n["CP"] = n["CN"] = top - op.vbe(0.5 * current / d.clock_cml_nx)
+                n["E"] = upper - op.vbe(0.5 * current / pair_nx)
+                n["CP"] = n["CN"] = top - op.vbe(0.5 * current / d.clock_output_cascode_nx)
             else:
                 # the load of the side whose base is high carries the current
                 n["XN"], n["XP"] = (low, common) if sense > 0 else (common, low)
-                n["E"] = upper - op.vbe(current / d.clock_cml_nx)
-                on, off = top - op.vbe(current / d.clock_cml_nx), top - op.leak(d.clock_cml_nx)
+                n["E"] = upper - op.vbe(current / pair_nx)
+                on, off = top - op.vbe(current / d.clock_output_cascode_nx), top - op.leak(d.clock_output_cascode_nx)
                 n["CN"], n["CP"] = (on, off) if sense > 0 else (off, on)
         n.update(tail_nodes(op, mode, f"clock_cml{stage}", "tail_clock", cascode=cascode,
-                            cascode_nx=d.clock_cml_cascode_nx))
+                            cascode_nx=pair_nx if stage == "d" else d.clock_cml_cascode_nx))
         return n
 
     if output_cascode:
@@ -501,7 +510,8 @@ def cml_nodes(stage):
     else:
         devices = [Npn("pair P", "XN", "BP", "E", CLOCK), Npn("pair N", "XP", "BN", "E", CLOCK)]
     devices += tail_devices("E", "tail_clock", cascode)
-    return Stack(f"clock CML{stage}", "tha_clock", nodes, tuple(devices), clock_drives)
+    return Stack(f"clock CML{stage}" if stage != "d" else "clock CML delay", "tha_clock", nodes, tuple(devices),
+                 clock_drives)
 
 
 def clock_follower(stage):
@@ -563,7 +573,7 @@ def stacks(design):
     """Every stack of the design."""
     found = [spa_stack(pair, half) for pair in ("main", "aux") for half in ("fixed", "switched")]
     found += [SEF, OUTPUT_PAIR, OUTPUT_FOLLOWER]
-    found += [cml_nodes(stage) for stage in (1, 2, 3)]
+    found += [cml_nodes(stage) for stage in (1, 2, "d", 3)]
     found += [clock_follower(stage) for stage in (1, 2)]
     found += [line_follower(name) for name, line in design.lines.items() if line.law != "vbe_below"]
     found.append(HOLD_CASCODE_LINE)

@@ -1,0 +1,266 @@
+"""Device sizes of tha_bias from the sizing point's lines and the device facts.
+
+The cell's operating supply is a rail switched by two stacked sg13_lv_pmos, so that in power-down
+every node fed from it falls to the rail's keep-alive level and no line follower's base rises.
+A Widlar bandgap on the rail sets the tail lines through a divider and two diodes, each cascode
+line comes from a string with a diode each side of its tap, and the keep-alive divider holds every
+line, the rail and the middle of the pmos stack in power-down.
+"""
+
+import math
+
+from .. import devices
+from .. import spec as specification
+from ..equations import bias as laws
+from ..sizing import SizingError, need, rppd_length, snap
+
+# Lines, in the cell's port order, and the lines of the plan they carry
+TAIL_LINES = {"VTS": "tail_spa", "VTB": "tail_sef", "VTO": "tail_out", "VTK": "tail_clock", "VTI": "tail_bias"}
+CASCODE_LINES = {"VKH": "cascode_high", "VKC": "cascode_clock", "VCB": "sef_cascode", "VCO": "out_cascode"}
+
+# Reference core: Q1 and Q3 at Nx = 1, Q2 at CORE_NX, currents in mA
+CORE_I1 = 0.02
+CORE_I2 = 0.02
+CORE_I3 = 0.15
+CORE_NX = 4
+DIVIDER_MA = 0.1
+STACK_MA = 0.005
+GAIN_STEPS = 48
+GAIN_SPAN = (10.0, 50.0)        # R2 / R3
+
+# Strings, followers and sinks
+STRING_MA = 0.02
+SINK_MA = 0.02
+COLLECTOR_DROP_V = {"VKH": 0.8, "VKC": 0.5, "VCB": 0.5, "VCO": 0.5}
+FOLLOWER_NX = {"VKH": 4, "VKC": 1, "VCB": 1, "VCO": 1}
+TOP_NX = 8                      # VOT's diode follower
+TOP_MA = 0.02
+RAIL_DROP_V = 0.02
+CORE_SWITCH_UM = 25.0           # the core's and the strings' common switch, wide so that it drops little
+RAIL_MA = 0.45                  # every current the rail carries, for the pmos width
+PMOS_OHM_UM = 2400.0            # sg13_lv_pmos on-resistance at 1.1 V gate drive, ohm um, from a tt run
+GATE_MA = 0.05
+GATE_DRIVE_V = 1.1
+
+# Keep-alive levels that are not lines, as fractions of VCC
+MIDDLE_RATIO = 0.62             # between the pmos, near the lower one's gate so that it is off
+RAIL_SLEEP_RATIO = 0.37         # the rail asleep: each pmos under 1.32 V at 3.465 V
+TOP_SLEEP_RATIO = 0.833         # VOT asleep, about VCC - 0.55 V
+ISOLATION_OHM = 20e3            # each tail line to the shared keep-alive tap
+
+# Resistor geometry
+NARROW_W = 0.5                  # um, the megohm strings and the small currents
+CORE_W = 2.0                    # um, the core and its divider, for matching
+SEGMENT_UM = 50.0               # longest straight rppd segment
+WIDE_W = 4.0
+SWITCH_L = 0.13
+SWITCH_FINGER = 2.5
+
+# EN delayed for the output stage's tails (F2): 50% about 0.35 ns after EN rises
+DELAY_OHM = 10e3
+DELAY_FF = 50.0
+
+
+def segments(resistance, width=NARROW_W, longest=SEGMENT_UM):
+    """Equal straight rppd segments in series for a resistance at the typical corner."""
+    if resistance <= 0:
+        raise SizingError(f"a resistor of {resistance} ohm")
+    count = 1
+    while True:
+        length = rppd_length(resistance / count, width)
+        if length <= longest:
+            return count, length
+        count += 1
+
+
+def switch(current_ma):
+    """An EN switch at the tails' density, in whole fingers of 2.5 um, at least one."""
+    width, fingers = laws.switch_width_um(current_ma)
+    return {"w": width, "ng": fingers}
+
+
+def core_levels(facts, scale, vcc, design):
+    """Output G of the Widlar core and its shunt current at one corner."""
+    g = 1.2
+    i2 = CORE_I2
+    for _ in range(40):
+        i1 = max((g - facts.vbe_v(CORE_I1)) / (design["r1"] * scale), 1.1e-3)
+        for _ in range(30):
+            i2 = 0.5 * i2 + 0.5 * max((facts.vbe_v(i1) - facts.vbe_v(i2, CORE_NX)) / (design["r3"] * scale),
+                                      CORE_NX * 1.1e-3)
+        i3 = (vcc - RAIL_DROP_V - g) / (design["r_pullup"] * scale) - i1 - i2 - g / (design["r_divider"] * scale)
+        if i3 <= 0:
+            raise SizingError(f"the reference core's shunt starves ({i3 * 1e3:.1f} uA)")
+        g = 0.5 * g + 0.5 * (facts.vbe_v(i3) + i2 * design["gain"] * design["r3"] * scale)
+    return g, i3
+
+
+def common_drop_v(facts, scale):
+    """Drop of the switch under the core and the strings."""
+    current = (CORE_I1 + CORE_I2 + CORE_I3 + DIVIDER_MA + len(CASCODE_LINES) * STRING_MA) / scale
+    return current * facts.nmos_ron_ohm(CORE_SWITCH_UM) * 1e-3
+
+
+def tail_line_at(facts, nominal, corner, design):
+    """The tail line the core gives at one corner: the divider's tap with its switch's drop and the
+    stack's current, two stack diodes, less the follower's Vbe."""
+    scale = facts.rppd_sheet_ohm / nominal.rppd_sheet_ohm
+    g, _ = core_levels(facts, scale, corner.vcc, design)
+    g += common_drop_v(facts, scale)
+    ratio = design["ratio"]
+    drop = g / (design["r_divider"] * scale) * facts.nmos_ron_ohm(design["divider_switch_w"]) * 1e-3
+    thevenin = design["r_divider"] * scale * ratio * (1 - ratio)
+    stack = STACK_MA
+    for _ in range(10):
+        line = g * ratio + drop * (1 - ratio) + stack * thevenin + 2 * facts.vbe_v(stack) - facts.vbe_v(SINK_MA)
+        stack = max((corner.vcc - RAIL_DROP_V - line - facts.vbe_v(SINK_MA)) / (design["r_stack"] * scale), 1.1e-3)
+    return line
+
+
+def core_design(point, spec, facts):
+    """R2 / R3 and the divider ratio that hold the tail line to the plan's law at every corner, the
+    largest error and the error at each corner."""
+    nominal = facts.at(spec.corners[0].name)
+    law = laws.TailLine("tail", need(point.get("bias", {}), "reference", "bias"))
+    r3 = (nominal.vbe_v(CORE_I1) - nominal.vbe_v(CORE_I2, CORE_NX)) / CORE_I2
+    divider_switch_w = snap(laws.SWITCH_UM_PER_MA * DIVIDER_MA)
+    level = law.level_v(nominal, nominal)
+    best = None
+    for step in range(GAIN_STEPS + 1):
+        gain = GAIN_SPAN[0] + (GAIN_SPAN[1] - GAIN_SPAN[0]) * step / GAIN_STEPS
+        g0 = nominal.vbe_v(CORE_I3) + CORE_I2 * gain * r3
+        design = {"gain": gain, "r3": r3, "r1": (g0 - nominal.vbe_v(CORE_I1)) / CORE_I1,
+                  "r_divider": g0 / DIVIDER_MA, "divider_switch_w": divider_switch_w,
+                  "r_pullup": (nominal.vcc - RAIL_DROP_V - g0) / (CORE_I1 + CORE_I2 + CORE_I3 + DIVIDER_MA),
+                  "r_stack": (nominal.vcc - RAIL_DROP_V - level - nominal.vbe_v(SINK_MA)) / STACK_MA}
+
+        # the ratio that meets the law at the typical corner
+        drop = DIVIDER_MA * nominal.nmos_ron_ohm(divider_switch_w) * 1e-3
+        top = g0 + common_drop_v(nominal, 1.0)
+        wanted = level - 2 * nominal.vbe_v(STACK_MA) + nominal.vbe_v(SINK_MA)
+        ratio = (wanted - drop) / (top - drop)
+        for _ in range(10):
+            ratio = (wanted - drop - STACK_MA * design["r_divider"] * ratio * (1 - ratio)) / (top - drop)
+        if not 0.05 < ratio < 0.95:
+            continue
+        design["ratio"] = ratio
+        try:
+            errors = [tail_line_at(facts.at(corner.name), nominal, corner, design) - law.level_v(facts.at(corner.name), nominal)
+                      for corner in spec.corners]
+        except (SizingError, devices.DeviceError):
+            continue
+        worst = max(abs(error) for error in errors)
+        if best is None or worst < best[0]:
+            best = (worst, design, errors)
+    if best is None:
+        raise SizingError("no reference core meets the tail law at every corner")
+    return best
+
+
+def string_design(target_v, follower_ma, follower_nx, nominal, vcc):
+    """Top and bottom resistors of a cascode line's string: a diode below the follower's base and one
+    at the bottom, so the line is ratio x VCC with little Vbe in it."""
+    rail = vcc - RAIL_DROP_V
+    diode = nominal.vbe_v(STRING_MA)
+    base = target_v + nominal.vbe_v(follower_ma / follower_nx)
+    total = (rail - 2 * diode - common_drop_v(nominal, 1.0)) / STRING_MA
+    bottom = (base - 2 * diode - common_drop_v(nominal, 1.0)) / STRING_MA
+    if not 0 < bottom < total:
+        raise SizingError(f"a string cannot give {target_v:.3f} V")
+    return total - bottom, bottom
+
+
+def sizes(point, spec=None, facts=None):
+    """Device sizes of the tha_bias cell: resistors as (count, length) of narrow segments or a length at
+    WIDE_W, switches as width and fingers."""
+    spec = spec or specification.load()
+    facts = facts or devices.load()
+    nominal = facts.at(spec.corners[0].name)
+    vcc = nominal.vcc
+    table = point.get("bias")
+    if not isinstance(table, dict):
+        raise SizingError("sizing: the [bias] table is missing")
+    lines = table.get("lines")
+    if not isinstance(lines, dict):
+        raise SizingError("sizing: the [bias.lines] table is missing")
+    for name in list(TAIL_LINES.values()) + list(CASCODE_LINES.values()) + ["sef_hold_cascode"]:
+        if name not in lines:
+            raise SizingError(f"sizing: bias.lines.{name} is missing")
+    for name in TAIL_LINES.values():
+        if lines[name].get("law") != "tail" or lines[name].get("sleep_law") != "ratio":
+            raise SizingError(f"sizing: bias.lines.{name} is not a tail line with a ratio sleep level")
+    for name in CASCODE_LINES.values():
+        if lines[name].get("law") != "ratio" or lines[name].get("sleep_law"):
+            raise SizingError(f"sizing: bias.lines.{name} is not one ratio in both modes")
+    values = {}
+
+    # reference core and the tail lines' stack
+    worst, core, errors = core_design(point, spec, facts)
+    values["core_error_mv"] = round(worst * 1e3, 2)
+    r3 = core["r3"] * 1e3
+    values["core"] = {
+        "r1": segments(core["r1"] * 1e3, CORE_W), "r2": segments(core["gain"] * r3, CORE_W), "r3": segments(r3, CORE_W),
+        "r_pullup": segments(core["r_pullup"] * 1e3, CORE_W),
+        "r_top": segments(core["r_divider"] * (1 - core["ratio"]) * 1e3, CORE_W),
+        "r_bottom": segments(core["r_divider"] * core["ratio"] * 1e3, CORE_W), "r_stack": segments(core["r_stack"] * 1e3),
+        "nx": CORE_NX, "divider_switch_w": core["divider_switch_w"], "gain": round(core["gain"], 3),
+        "ratio": round(core["ratio"], 4)}
+    values["core_switch"] = {"w": CORE_SWITCH_UM, "ng": int(CORE_SWITCH_UM / SWITCH_FINGER)}
+
+    # sinks under the followers, sized as tails on the tail_bias line
+    line = laws.TailLine("tail_bias", need(table, "reference", "bias"))
+    sink = laws.Tail("sink", SINK_MA, 1, line).sized(nominal)
+    values["sink"] = {"r": segments(sink.r_ohm), "w": sink.switch_um, "ng": sink.switch_fingers}
+    top = laws.Tail("top", TOP_MA, 1, line).sized(nominal)
+    values["top_sink"] = {"r": segments(top.r_ohm), "w": top.switch_um, "ng": top.switch_fingers}
+    hold = {key: need(table, f"hold_cascode_line{key}", "bias") for key in ("_nx", "_tail_nx", "_switch_w", "_switch_ng")}
+    values["hold"] = {"nx": int(hold["_nx"]), "tail_nx": int(hold["_tail_nx"]),
+                      "r": segments(need(table, "r_hold_cascode_line_tail", "bias")),
+                      "w": hold["_switch_w"], "ng": int(hold["_switch_ng"])}
+
+    # cascode line strings
+    strings = {}
+    for port, name in CASCODE_LINES.items():
+        target = need(lines[name], "value", f"bias.lines.{name}") * vcc
+        # VKH's follower also carries every other follower's collector current
+        current = SINK_MA * (len(TAIL_LINES) + len(CASCODE_LINES)) if port == "VKH" else SINK_MA
+        upper, lower = string_design(target, current, FOLLOWER_NX[port], nominal, vcc)
+        strings[port] = {"top": segments(upper * 1e3), "bottom": segments(lower * 1e3), "nx": FOLLOWER_NX[port],
+                         "collector": segments(COLLECTOR_DROP_V[port] / SINK_MA * 1e3)}
+    values["strings"] = strings
+
+    # rail: two pmos and the gate's level shift
+    width = snap(PMOS_OHM_UM * RAIL_MA * 1e-3 / (RAIL_DROP_V / 2))
+    fingers = max(1, math.ceil(width / 5.0))
+    values["rail"] = {"w": snap(fingers * 5.0), "ng": fingers}
+    values["gate"] = {"r": segments(GATE_DRIVE_V / GATE_MA * 1e3)}
+    gate = laws.Tail("gate", GATE_MA / 2, 1, line).sized(nominal)
+    ron = nominal.nmos_ron_ohm(laws.switch_width_um(GATE_MA)[0]) * 1e-3
+    start = (spec.corners[0].vdd_logic - nominal.vbe_v(GATE_MA / 2)) / (GATE_MA / 2) - 2 * ron
+    width, fingers = laws.switch_width_um(GATE_MA)
+    values["gate"].update(tail=segments(gate.r_ohm), start=segments(start * 1e3), w=width, ng=fingers)
+
+    # keep-alive divider, taps from the top
+    taps = {"VOT": TOP_SLEEP_RATIO, "M": MIDDLE_RATIO, "VR": RAIL_SLEEP_RATIO,
+            "TS": need(lines["tail_bias"], "sleep_value", "bias.lines.tail_bias")}
+    for port, name in CASCODE_LINES.items():
+        taps[port] = need(lines[name], "value", f"bias.lines.{name}")
+    order = sorted(taps.items(), key=lambda item: -item[1])
+    ratios = [1.0] + [ratio for _, ratio in order] + [0.0]
+    if len(set(ratios)) != len(ratios):
+        raise SizingError(f"two keep-alive taps at one level: {order}")
+    total = vcc / (need(table, "divider_ua", "bias") * 1e-6)
+    nodes = ["VCC"] + [name for name, _ in order] + ["GND"]
+    values["keep_alive"] = [(nodes[index], nodes[index + 1], segments((ratios[index] - ratios[index + 1]) * total))
+                            for index in range(len(nodes) - 1)]
+    values["isolation"] = segments(ISOLATION_OHM)
+
+    values["delay"] = {"r": segments(DELAY_OHM), "side": snap(math.sqrt(DELAY_FF / 1.5))}
+    values["tails"] = TAIL_LINES
+    values["cascodes"] = CASCODE_LINES
+    values["top_nx"] = TOP_NX
+    values["narrow_w"] = NARROW_W
+    values["core_w"] = CORE_W
+    values["switch_l"] = SWITCH_L
+    values["errors_mv"] = [round(error * 1e3, 1) for error in errors]
+    return values

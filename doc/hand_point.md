@@ -7,12 +7,12 @@ This is the starting point of every THA cell, computed by `pantas hand` from the
 
 | budget | hand figure | limit or target | status |
 |---|---|---|---|
-| core power | 77.5 mW at ff_cold | 80 mW | closes |
-| power-down current | 2.09 uA at ff_hot | 5 uA | closes |
+| core power | 77.9 mW at ff_cold | 80 mW | closes |
+| power-down current | 2.11 uA at ff_hot | 5 uA | closes |
 | track bandwidth at ss_hot | 13.0 GHz | 14.5 GHz before extraction (row: 12 GHz) | **does not close** |
 | voltage plan of every stack | 0 checks over their limit | 1.5 V, 1.0 V, 1.32 V; 0.3 V and 0.5 V of headroom | closes |
 | output common mode for the comparator | 0.28 V least margin | 0.65 V under its input pair | closes |
-| SEF clock lead | 24.3 to 38.2 ps, 31.3 ps chosen | a quarter of the hold phase at most | **does not close** |
+| SEF clock lead | 20.4 to 42.1 ps, 31.3 ps chosen | a quarter of the hold phase at most | **does not close** |
 | tail currents over the corners | +19.6% (hold_cascode_line at ff_hot) | under 10% | **does not close** |
 | feedforward residual of the SEF cell | -37.8 dB worst | -30 dB | closes |
 | droop (stretch) | 2.46 mV | 2 mV | **does not close** |
@@ -145,17 +145,17 @@ The SPA's input-referred density is 4.57 nV/rtHz at tt, over a 25.3 GHz noise ba
 
 | figure | value |
 |---|---|
-| SEF clock line load | 76 fF |
-| SEF clock edge, 10-90% | 53.7 ps |
-| SEF switching time | 19.9 ps |
-| SPA clock line load | 88 fF |
-| SPA clock edge, 10-90% | 58.0 ps |
-| SPA switching time | 28.7 ps |
-| least lead | 24.3 ps |
-| greatest lead | 38.2 ps |
+| SEF clock line load | 88 fF |
+| SEF clock edge, 10-90% | 35.0 ps |
+| SEF switching time | 13.0 ps |
+| SPA clock line load | 85 fF |
+| SPA clock edge, 10-90% | 56.3 ps |
+| SPA switching time | 27.9 ps |
+| least lead | 20.4 ps |
+| greatest lead | 42.1 ps |
 | chosen lead | 31.3 ps |
-| CML3's own lead over F2 | -8.7 ps |
-| delay capacitance at CML3's loads | 193 fF |
+| delay stage and CML3 without the capacitors | 44.8 ps |
+| delay capacitance at the delay stage's loads | 10 fF |
 
 ## Tail currents and power
 
@@ -170,20 +170,21 @@ One replica at 0.2 mA per emitter sets every tail line; each tail's resistor is 
 | out_follower | 2 | 10 | 101.9 | 17.5 | 2.000 | 1.822 | 1.817 | 2.228 | 2.220 | 2.000 | 2.000 |
 | clock_cml1 | 1 | 4 | 260.9 | 7.5 | 0.800 | 0.732 | 0.727 | 0.895 | 0.887 | 0.800 | 0.800 |
 | clock_cml2 | 1 | 4 | 260.9 | 7.5 | 0.800 | 0.732 | 0.727 | 0.895 | 0.887 | 0.800 | 0.800 |
+| clock_cmld | 1 | 1 | 621.3 | 2.5 | 0.300 | 0.270 | 0.274 | 0.330 | 0.337 | 0.299 | 0.301 |
 | clock_cml3 | 1 | 4 | 205.6 | 10.0 | 1.000 | 0.912 | 0.911 | 1.117 | 1.115 | 0.999 | 1.002 |
 | clock_f1 | 2 | 2 | 697.0 | 2.5 | 0.300 | 0.275 | 0.271 | 0.335 | 0.331 | 0.300 | 0.300 |
-| clock_f2 | 2 | 2 | 190.2 | 7.5 | 0.900 | 0.798 | 0.827 | 0.983 | 1.023 | 0.893 | 0.906 |
+| clock_f2 | 2 | 2 | 230.4 | 7.5 | 0.800 | 0.717 | 0.733 | 0.882 | 0.904 | 0.795 | 0.805 |
 | hold_cascode_line | 1 | 1 | 6130.0 | 2.5 | 0.050 | 0.049 | 0.044 | 0.060 | 0.053 | 0.050 | 0.050 |
 
 | corner | current (mA) | power (mW) | power-down current (uA) |
 |---|---|---|---|
-| tt | 19.96 | 65.9 | 0.81 |
-| ss_hot | 18.03 | 56.5 | 0.80 |
-| ss_cold | 18.21 | 57.1 | 0.76 |
-| ff_hot | 22.11 | 76.6 | 2.09 |
-| ff_cold | 22.38 | 77.5 | 0.84 |
-| skew_cap_low | 19.90 | 65.7 | 0.81 |
-| skew_cap_high | 20.03 | 66.1 | 0.81 |
+| tt | 20.06 | 66.2 | 0.81 |
+| ss_hot | 18.13 | 56.8 | 0.80 |
+| ss_cold | 18.30 | 57.4 | 0.76 |
+| ff_hot | 22.24 | 77.1 | 2.11 |
+| ff_cold | 22.48 | 77.9 | 0.84 |
+| skew_cap_low | 20.00 | 66.0 | 0.81 |
+| skew_cap_high | 20.13 | 66.4 | 0.81 |
 
 ## Bias lines
 
@@ -196,10 +197,10 @@ Each scanned line sits where the checks it moves keep the most margin; the windo
 | tail_out | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
 | tail_clock | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
 | tail_bias | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
-| sef_cascode | ratio | 0.4938 | same |  | sef_hold_cascode | 1.630 | 1.548 | 1.711 | 1.711 | 0.462 to 0.519 | 0.093 |
-| out_cascode | ratio | 0.4812 | same |  | sef_hold_cascode | 1.588 | 1.509 | 1.667 | 1.667 | 0.475 to 0.494 | 0.039 |
+| sef_cascode | ratio | 0.4938 | same |  | sef_hold_cascode | 1.630 | 1.548 | 1.711 | 1.711 | 0.462 to 0.519 | 0.092 |
+| out_cascode | ratio | 0.475 | same |  | sef_hold_cascode | 1.567 | 1.489 | 1.646 | 1.646 | 0.475 to 0.475 | 0.008 |
 | cascode_clock | ratio | 0.5104 | same |  | sef_hold_cascode | 1.684 | 1.600 | 1.769 | 1.769 | 0.503 to 0.518 | 0.029 |
-| cascode_high | ratio | 0.6323 | same |  | VCC | 2.087 | 1.982 | 2.191 | 2.191 | 0.589 to 0.683 | 0.169 |
+| cascode_high | ratio | 0.5958 | same |  | VCC | 1.966 | 1.868 | 2.064 | 2.064 | 0.589 to 0.603 | 0.042 |
 | sef_hold_cascode | vbe_below | 0.0125 | same |  | VCC | 2.568 | 2.320 | 2.861 | 3.046 |  |  |
 
 The keep-alive divider carries 0.8 uA at tt (4.12 Mohm of rppd) and has a tap for each line's power-down level and one 0.3 V lower for its follower's base. Its taps' source resistances run from 0.75 to 1.03 Mohm.
@@ -338,7 +339,7 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | H | 2.198 | 2.198 | 2.868 | 2.080 | 3.071 |
 | CKP | 2.200 | 1.800 | 2.868 | 1.976 | 3.071 |
 | CKN | 1.800 | 2.200 | 2.868 | 1.580 | 3.071 |
-| S | 1.312 | 1.312 | 2.417 | 1.028 | 2.652 |
+| S | 1.312 | 1.312 | 2.417 | 1.027 | 2.652 |
 | K | 2.080 | 1.680 | 2.399 | 1.768 | 2.627 |
 | TD | 0.079 | 0.079 | 0.643 | 0.076 | 0.729 |
 | TE | 0.238 | 0.238 | 0.643 | 0.236 | 0.729 |
@@ -352,11 +353,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | top cascode N | 1.04 ss_cold | 1.04 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.69 (0.5) ff_hot track | none |  |
 | pair P | 0.97 ss_cold | 0.97 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.60 (0.5) ff_hot track | none |  |
 | pair N | 0.97 ss_cold | 0.97 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.60 (0.5) ff_hot track | none |  |
-| tail cascode P | 0.81 ff_hot | 0.81 ff_hot | 1.40 ff_hot | 1.40 ff_hot | 0.34 (0.3) ss_cold track | none |  |
-| tail P | 0.62 ff_hot | 0.62 ff_hot | 0.52 ff_hot | 0.65 ff_hot | 0.34 (0.3) ss_cold track | none |  |
+| tail cascode P | 0.83 ff_hot | 0.83 ff_hot | 1.42 ff_hot | 1.42 ff_hot | 0.36 (0.3) ss_cold track | none |  |
+| tail P | 0.60 ff_hot | 0.60 ff_hot | 0.50 ff_hot | 0.63 ff_hot | 0.32 (0.3) ss_cold track | none |  |
 | switch P | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
-| tail cascode N | 0.81 ff_hot | 0.81 ff_hot | 1.40 ff_hot | 1.40 ff_hot | 0.34 (0.3) ss_cold track | none |  |
-| tail N | 0.62 ff_hot | 0.62 ff_hot | 0.52 ff_hot | 0.65 ff_hot | 0.34 (0.3) ss_cold track | none |  |
+| tail cascode N | 0.83 ff_hot | 0.83 ff_hot | 1.42 ff_hot | 1.42 ff_hot | 0.36 (0.3) ss_cold track | none |  |
+| tail N | 0.60 ff_hot | 0.60 ff_hot | 0.50 ff_hot | 0.63 ff_hot | 0.32 (0.3) ss_cold track | none |  |
 | switch N | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -371,18 +372,18 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | EN_ | 1.314 | 1.314 | 2.417 | 0.953 | 2.652 |
 | PTD | 0.074 | 0.074 | 0.643 | 0.070 | 0.729 |
 | PTE | 0.281 | 0.281 | 0.643 | 0.275 | 0.729 |
-| PTC | 0.755 | 0.755 | 1.137 | 0.614 | 1.248 |
+| PTC | 0.734 | 0.734 | 1.117 | 0.594 | 1.227 |
 | NTD | 0.074 | 0.074 | 0.643 | 0.070 | 0.729 |
 | NTE | 0.281 | 0.281 | 0.643 | 0.275 | 0.729 |
-| NTC | 0.755 | 0.755 | 1.137 | 0.614 | 1.248 |
+| NTC | 0.734 | 0.734 | 1.117 | 0.594 | 1.227 |
 
 ### output follower (tha_output)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
 | follower | 1.32 ss_cold | 1.32 ss_cold | 0.53 ff_cold | 0.53 ff_cold | 0.93 (0.5) ff_hot track | none |  |
-| tail cascode | 1.11 ff_cold | 1.11 ff_cold | 1.32 ff_hot | 1.32 ff_hot | 0.72 (0.3) ss_hot track | none |  |
-| tail | 1.14 ff_hot | 1.14 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.80 (0.3) ss_cold track | none |  |
+| tail cascode | 1.23 ff_cold | 1.23 ff_cold | 1.45 ff_hot | 1.45 ff_hot | 0.84 (0.3) ss_hot track | none |  |
+| tail | 1.01 ff_hot | 1.01 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.69 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -391,7 +392,7 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | OUT | 2.156 | 2.156 | 2.886 | 1.811 | 3.096 |
 | TD | 0.075 | 0.075 | 0.643 | 0.072 | 0.729 |
 | TE | 0.279 | 0.279 | 0.643 | 0.273 | 0.729 |
-| TC | 1.243 | 1.243 | 1.636 | 1.077 | 1.772 |
+| TC | 1.122 | 1.122 | 1.515 | 0.963 | 1.645 |
 
 ### clock CML1 (tha_clock)
 
@@ -410,8 +411,8 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | XN | 2.750 | 3.150 | 3.300 | 2.591 | 3.465 |
 | XP | 3.150 | 2.750 | 3.300 | 2.987 | 3.465 |
 | E | 2.064 | 2.064 | 2.468 | 1.538 | 2.821 |
-| CN | 2.164 | 2.568 | 2.868 | 1.940 | 3.071 |
-| CP | 2.568 | 2.164 | 2.868 | 2.355 | 3.071 |
+| CN | 2.135 | 2.549 | 2.849 | 1.912 | 3.046 |
+| CP | 2.549 | 2.135 | 2.849 | 2.355 | 3.046 |
 | TD | 0.070 | 0.070 | 0.643 | 0.067 | 0.729 |
 | TE | 0.279 | 0.279 | 0.643 | 0.273 | 0.729 |
 | TC | 0.849 | 0.849 | 1.234 | 0.703 | 1.349 |
@@ -420,10 +421,10 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| pair P | 0.92 ss_cold | 1.13 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.55 (0.3) ff_hot track | none |  |
-| pair N | 1.13 ss_cold | 0.92 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.55 (0.3) ff_hot hold | none |  |
-| output cascode N | 0.72 ss_cold | 0.72 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.33 (0.3) ss_hot hold | none |  |
-| output cascode P | 0.72 ss_cold | 0.72 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.33 (0.3) ss_hot track | none |  |
+| pair P | 0.90 ss_cold | 1.13 ss_cold | 0.53 ff_cold | 0.53 ff_cold | 0.51 (0.3) ff_hot track | none |  |
+| pair N | 1.13 ss_cold | 0.90 ss_cold | 0.53 ff_cold | 0.53 ff_cold | 0.51 (0.3) ff_hot hold | none |  |
+| output cascode N | 0.74 ss_cold | 0.74 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.35 (0.3) ss_hot hold | none |  |
+| output cascode P | 0.74 ss_cold | 0.74 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.35 (0.3) ss_hot track | none |  |
 | tail cascode | 0.84 ff_hot | 0.84 ff_hot | 1.33 ff_hot | 1.33 ff_hot | 0.34 (0.3) ss_cold track | none |  |
 | tail | 0.72 ff_hot | 0.72 ff_hot | 0.62 ff_hot | 0.75 ff_hot | 0.43 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
@@ -432,45 +433,70 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 |---|---|---|---|---|---|
 | BP | 2.348 | 1.948 | 2.868 | 2.119 | 3.071 |
 | BN | 1.948 | 2.348 | 2.868 | 1.723 | 3.071 |
-| XN | 2.640 | 3.040 | 3.300 | 2.482 | 3.465 |
-| XP | 3.040 | 2.640 | 3.300 | 2.878 | 3.465 |
+| XN | 2.636 | 3.036 | 3.300 | 2.478 | 3.465 |
+| XP | 3.036 | 2.636 | 3.300 | 2.873 | 3.465 |
 | E | 1.512 | 1.512 | 2.435 | 1.221 | 2.676 |
-| CN | 2.164 | 2.568 | 2.868 | 1.940 | 3.071 |
-| CP | 2.568 | 2.164 | 2.868 | 2.355 | 3.071 |
+| CN | 2.135 | 2.549 | 2.849 | 1.912 | 3.046 |
+| CP | 2.549 | 2.135 | 2.849 | 2.355 | 3.046 |
 | TD | 0.070 | 0.070 | 0.643 | 0.067 | 0.729 |
 | TE | 0.279 | 0.279 | 0.643 | 0.273 | 0.729 |
 | TC | 0.849 | 0.849 | 1.234 | 0.703 | 1.349 |
+
+### clock CML delay (tha_clock)
+
+| device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
+|---|---|---|---|---|---|---|---|
+| pair P | 1.28 ss_cold | 1.28 ss_cold | 1.10 ff_cold | 1.10 ff_cold | 0.63 (0.3) ff_hot track | none |  |
+| pair N | 1.28 ss_cold | 1.28 ss_cold | 1.10 ff_cold | 1.10 ff_cold | 0.63 (0.3) ff_hot hold | none |  |
+| tail cascode | 0.81 ff_hot | 0.81 ff_hot | 1.42 ff_hot | 1.42 ff_hot | 0.31 (0.3) ss_cold track | none |  |
+| tail | 0.63 ff_hot | 0.63 ff_hot | 0.50 ff_hot | 0.63 ff_hot | 0.34 (0.3) ss_cold track | none |  |
+| switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
+
+| node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
+|---|---|---|---|---|---|
+| BP | 2.200 | 1.800 | 2.868 | 1.976 | 3.071 |
+| BN | 1.800 | 2.200 | 2.868 | 1.580 | 3.071 |
+| XN | 2.200 | 2.500 | 3.300 | 2.039 | 3.465 |
+| XP | 2.500 | 2.200 | 3.300 | 2.338 | 3.465 |
+| E | 1.375 | 1.375 | 2.417 | 1.088 | 2.652 |
+| CN | 2.175 | 2.549 | 2.849 | 1.950 | 3.046 |
+| CP | 2.549 | 2.175 | 2.849 | 2.355 | 3.046 |
+| TD | 0.079 | 0.079 | 0.643 | 0.076 | 0.729 |
+| TE | 0.265 | 0.265 | 0.643 | 0.261 | 0.729 |
+| TC | 0.743 | 0.743 | 1.117 | 0.601 | 1.227 |
 
 ### clock CML3 (tha_clock)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| pair P | 0.89 ss_cold | 0.89 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.40 (0.3) ff_hot track | none |  |
-| pair N | 0.89 ss_cold | 0.89 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.40 (0.3) ff_hot hold | none |  |
-| tail cascode | 1.02 ff_cold | 1.02 ff_cold | 1.30 ff_hot | 1.30 ff_hot | 0.71 (0.3) ss_hot track | none |  |
-| tail | 1.14 ff_hot | 1.14 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.81 (0.3) ss_cold track | none |  |
+| pair P | 0.63 ff_cold | 0.95 ss_hot | 0.00 ss_cold | 0.00 ss_cold | 0.46 (0.3) ss_hot track | none |  |
+| pair N | 0.95 ss_hot | 0.63 ff_cold | 0.00 ss_cold | 0.00 ss_cold | 0.46 (0.3) ss_hot hold | none |  |
+| output cascode N | 0.76 ss_cold | 0.76 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.31 (0.3) ss_hot hold | none |  |
+| output cascode P | 0.76 ss_cold | 0.76 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.31 (0.3) ss_hot track | none |  |
+| tail cascode | 0.60 ff_cold | 0.60 ff_cold | 1.43 ff_hot | 1.43 ff_hot | 0.34 (0.3) ss_hot track | none |  |
+| tail | 1.02 ff_hot | 1.02 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.70 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| BP | 3.040 | 2.640 | 3.300 | 2.878 | 3.465 |
-| BN | 2.640 | 3.040 | 3.300 | 2.482 | 3.465 |
+| BP | 2.500 | 2.200 | 3.300 | 2.338 | 3.465 |
+| BN | 2.200 | 2.500 | 3.300 | 2.039 | 3.465 |
 | XN | 2.700 | 3.000 | 3.300 | 2.540 | 3.465 |
 | XP | 3.000 | 2.700 | 3.300 | 2.837 | 3.465 |
-| E | 2.196 | 2.196 | 2.868 | 1.973 | 3.071 |
-| CN | 2.156 | 2.568 | 2.868 | 1.932 | 3.071 |
-| CP | 2.568 | 2.156 | 2.868 | 2.355 | 3.071 |
+| E | 1.656 | 1.656 | 2.868 | 1.433 | 3.071 |
+| CN | 2.123 | 2.549 | 2.849 | 1.900 | 3.046 |
+| CP | 2.549 | 2.123 | 2.849 | 2.355 | 3.046 |
 | TD | 0.066 | 0.066 | 0.643 | 0.063 | 0.729 |
 | TE | 0.271 | 0.271 | 0.643 | 0.267 | 0.729 |
-| TC | 1.243 | 1.243 | 1.636 | 1.077 | 1.772 |
+| TC | 1.122 | 1.122 | 1.515 | 0.963 | 1.645 |
 
 ### clock follower F1 (tha_clock)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
 | follower | 1.26 ss_cold | 1.26 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.70 (0.3) ff_hot track | none |  |
-| tail cascode | 1.13 ff_cold | 1.13 ff_cold | 1.30 ff_hot | 1.30 ff_hot | 0.59 (0.3) ss_hot track | none |  |
-| tail | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | none |  |
+| tail cascode | 1.25 ff_cold | 1.25 ff_cold | 1.43 ff_hot | 1.43 ff_hot | 0.70 (0.3) ss_hot track | none |  |
+| tail | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.72 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -480,35 +506,35 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | OUT | 2.348 | 2.348 | 2.868 | 1.723 | 3.071 |
 | TD | 0.079 | 0.079 | 0.643 | 0.075 | 0.729 |
 | TE | 0.288 | 0.288 | 0.643 | 0.281 | 0.729 |
-| TC | 1.284 | 1.284 | 1.636 | 1.114 | 1.772 |
+| TC | 1.164 | 1.164 | 1.515 | 1.000 | 1.645 |
 
 ### clock follower F2 (tha_clock)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| follower | 1.29 ss_cold | 1.29 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.75 (0.3) ff_hot track | none |  |
-| tail cascode | 1.02 ff_cold | 1.02 ff_cold | 1.30 ff_hot | 1.30 ff_hot | 0.48 (0.3) ss_hot track | none |  |
-| tail | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | none |  |
+| follower | 1.29 ss_cold | 1.29 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.74 (0.3) ff_hot track | none |  |
+| tail cascode | 1.14 ff_cold | 1.14 ff_cold | 1.43 ff_hot | 1.43 ff_hot | 0.59 (0.3) ss_hot track | none |  |
+| tail | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.72 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| B | 3.040 | 3.040 | 3.300 | 2.482 | 3.465 |
-| COL | 3.040 | 3.040 | 3.300 | 2.875 | 3.465 |
+| B | 3.036 | 3.036 | 3.300 | 2.478 | 3.465 |
+| COL | 3.036 | 3.036 | 3.300 | 2.871 | 3.465 |
 | OUT | 2.200 | 2.200 | 2.868 | 1.580 | 3.071 |
-| TD | 0.079 | 0.079 | 0.643 | 0.076 | 0.729 |
-| TE | 0.250 | 0.250 | 0.643 | 0.247 | 0.729 |
-| TC | 1.247 | 1.247 | 1.636 | 1.081 | 1.772 |
+| TD | 0.070 | 0.070 | 0.643 | 0.067 | 0.729 |
+| TE | 0.254 | 0.254 | 0.643 | 0.251 | 0.729 |
+| TC | 1.131 | 1.131 | 1.515 | 0.970 | 1.645 |
 
 ### line follower tail_spa (tha_bias)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.087 | 2.087 | 2.087 | 1.982 | 2.191 |
+| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -516,11 +542,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.087 | 2.087 | 2.087 | 1.982 | 2.191 |
+| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -528,11 +554,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.087 | 2.087 | 2.087 | 1.982 | 2.191 |
+| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -540,11 +566,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.087 | 2.087 | 2.087 | 1.982 | 2.191 |
+| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -552,11 +578,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 2.087 | 2.087 | 2.087 | 1.982 | 2.191 |
+| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -576,13 +602,13 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.19 ff_hot | 1.19 ff_hot | 1.38 ff_hot | 1.19 ff_hot | 0.81 (0.3) ss_cold track | 0.30 tt |  |
+| line follower | 1.21 ff_hot | 1.21 ff_hot | 1.40 ff_hot | 1.21 ff_hot | 0.83 (0.3) ss_cold track | 0.30 tt |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
 | SUPPLY | 2.568 | 2.568 | 2.849 | 2.320 | 3.046 |
-| LINE | 1.588 | 1.588 | 1.588 | 1.509 | 1.667 |
-| B | 2.333 | 2.333 | 1.288 | 2.333 | 1.367 |
+| LINE | 1.567 | 1.567 | 1.567 | 1.489 | 1.646 |
+| B | 2.313 | 2.313 | 1.267 | 2.314 | 1.346 |
 
 ### line follower cascode_clock (tha_bias)
 
@@ -600,21 +626,21 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.27 ff_hot | 1.27 ff_hot | 1.27 ff_hot | 1.27 ff_hot | 1.15 (0.3) ss_hot track | 0.30 tt |  |
+| line follower | 1.40 ff_hot | 1.40 ff_hot | 1.40 ff_hot | 1.40 ff_hot | 1.27 (0.3) ss_hot track | 0.30 tt |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
 | SUPPLY | 3.300 | 3.300 | 3.300 | 3.135 | 3.465 |
-| LINE | 2.087 | 2.087 | 2.087 | 1.982 | 2.191 |
-| B | 2.832 | 2.832 | 1.787 | 2.807 | 1.891 |
+| LINE | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
+| B | 2.711 | 2.711 | 1.666 | 2.692 | 1.764 |
 
 ### hold cascode line (tha_bias)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
 | diode follower | 0.81 ss_cold | 0.81 ss_cold | 0.56 ff_cold | 0.81 ss_cold | 0.60 (0.3) ff_hot track | none |  |
-| tail cascode | 1.33 ff_hot | 1.33 ff_hot | 1.27 ff_hot | 1.09 ff_hot | 1.18 (0.3) ss_cold track | none |  |
-| tail | 1.18 ff_hot | 1.18 ff_hot | 1.04 ff_hot | 1.18 ff_hot | 0.83 (0.3) ss_cold track | none |  |
+| tail cascode | 1.46 ff_hot | 1.46 ff_hot | 1.40 ff_hot | 1.22 ff_hot | 1.29 (0.3) ss_cold track | none |  |
+| tail | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.72 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -622,4 +648,4 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | LINE | 2.568 | 2.568 | 2.849 | 2.320 | 3.046 |
 | TD | 0.013 | 0.013 | 0.643 | 0.012 | 0.729 |
 | TE | 0.320 | 0.320 | 0.643 | 0.307 | 0.729 |
-| TC | 1.316 | 1.316 | 1.636 | 1.141 | 1.772 |
+| TC | 1.196 | 1.196 | 1.515 | 1.026 | 1.645 |
