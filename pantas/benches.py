@@ -1,9 +1,12 @@
 """Levels of the benches that pantas render writes from the sizing point."""
 
+import math
+import re
+
 from . import hand
 from .cells import sef
-from .equations import bias
-from .sizing import SizingError, need, rppd_length, snap
+from .equations import bias, clocking
+from .sizing import RPPD_CURRENT, SizingError, need, rppd_length, snap
 
 # The SPA bench's lines and clocks, as the bias cell and the clock path will give them
 REJECTION_GHZ = 4.0
@@ -97,4 +100,130 @@ def clock_levels(point, nominal):
         "stop_s": start_s + CLOCK_RECORD_PERIODS * period_s,
         "edges": CLOCK_RECORD_PERIODS - 1,
         "search_s": CLOCK_SEARCH_S,
+        "window_v": round(clocking.steering_window_v(125.0) / 2, 4),
     }
+
+
+# The bias bench
+
+BIAS_SETTLE_MV = 5.0
+BIAS_EN_RISE_S = 2e-9
+BIAS_ON_S = 120e-9
+BIAS_ENTRY_S = 100e-9
+BIAS_STEP_S = 50e-12
+HOLD_STAND_IN_V = 1.6           # across the resistor of a stand-in for the SEF's hold cascode
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+def npn_probes(text, instance, nets):
+    """(name, collector, emitter) vectors of every npn13G2 of a cell's netlist, as instance drives it.
+
+    nets maps the subcircuit's ports to the bench's nets; ground is "0".
+    """
+    ports = None
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        match = SUBCKT.match(line)
+        if match:
+            ports = match[2].split()
+            continue
+        if ports is None or words[0][0].upper() != "X" or "npn13G2" not in words:
+            continue
+
+        def probe(node):
+            if node in ports:
+                net = nets[ports.index(node)]
+                return "0" if net == "0" else f"v({net})"
+            return f"v({instance}.{node.lower()})"
+
+        found.append((f"{instance}.{words[0].lower()}", probe(words[1]), probe(words[3])))
+    if ports is None:
+        raise SizingError(f"no subcircuit in the netlist of {instance}")
+    if len(ports) != len(nets):
+        raise SizingError(f"{instance}: {len(nets)} nets for {len(ports)} ports")
+    return found
+
+
+def bias_levels(point, nominal):
+    """Levels, probes and analysis settings of benches/bias.sp; nominal is the device facts at tt."""
+    from .cells import bias as bias_cell
+    from . import netlist
+
+    lines = point.get("bias", {}).get("lines", {})
+    laws = {port: "v(vt)" for port in ("vts", "vtb", "vto", "vtk")}
+    sleeps = {port: f"v(vcc) * {need(lines['tail_spa'], 'sleep_value', 'bias.lines.tail_spa')}"
+              for port in ("vts", "vtb", "vto", "vtk")}
+    for port, name in bias_cell.CASCODE_LINES.items():
+        ratio = line_values(point, {name: "ratio"})[name]
+        laws[port.lower()] = sleeps[port.lower()] = f"v(vcc) * {ratio}"
+    laws["vch"] = "v(vchr)"
+    laws["vot"] = "v(votr)"
+    sleeps["vot"] = f"v(vcc) * {bias_cell.TOP_SLEEP_RATIO}"
+
+    probes = npn_probes(netlist.render("tha_bias", point), "xb",
+                        "vts vtb vto vtk vcb vco vkc vkh vch vot en end enb vddb vccb 0".split())
+    return {
+        **tail_line(point, nominal),
+        "operating": sorted(laws.items()),
+        "sleep": sorted(sleeps.items()),
+        "hold_line_ma": need(point.get("bias", {}), "hold_cascode_line", "bias"),
+        "hold_line_nx": int(need(point["bias"], "hold_cascode_line_nx", "bias")),
+        "top_nx": bias_cell.TOP_NX,
+        "top_ma": bias_cell.TOP_MA,
+        "loads": bias_loads(point),
+        "settle_v": BIAS_SETTLE_MV * 1e-3,
+        "rise_s": BIAS_EN_RISE_S,
+        "on_s": BIAS_ON_S,
+        "final_s": BIAS_EN_RISE_S + BIAS_ON_S - 10e-9,
+        "fall_s": BIAS_EN_RISE_S + BIAS_ON_S + 0.1e-9,
+        "stop_s": BIAS_EN_RISE_S + BIAS_ON_S + BIAS_ENTRY_S,
+        "step_s": BIAS_STEP_S,
+        "npn": probes,
+    }
+
+
+def load(name, count, line, nx, resistance, current, switch_w, switch_ng, cascode=None, cascode_nx=1, top=None,
+         top_nx=1, enable="en"):
+    """A cell's tail as the bias bench draws it, its resistor at the block's least width for its current."""
+    width = max(4.0, math.ceil(current / RPPD_CURRENT / 0.5 - 1e-9) * 0.5)
+    return {"name": name, "count": count, "line": line, "nx": nx, "w": width, "l": rppd_length(resistance, width),
+            "switch_w": switch_w, "switch_ng": switch_ng, "cascode": cascode, "cascode_nx": cascode_nx, "top": top,
+            "top_nx": top_nx, "enable": enable}
+
+
+def bias_loads(point):
+    """The tails of every cell on the bias lines, with their counts, as the sizing point has them."""
+    from .cells import clock, spa
+
+    a = spa.sizes(point)
+    s = sef.sizes(point)
+    c = clock.sizes(point)
+    o = point.get("output", {})
+    o = {key: need(o, key, "output") for key in ("i_pair", "tail_nx", "tail_cascode_nx", "top_cascode_nx", "r_tail",
+                                                  "switch_w", "switch_ng", "i_follower", "follower_tail_nx",
+                                                  "follower_cascode_nx", "r_follower_tail", "follower_switch_w",
+                                                  "follower_switch_ng")}
+    found = [
+        load("spam", 2, "vts", a["main_tail_nx"], a["r_main_tail"], a["i_main"], a["main_switch_w"], a["main_switch_ng"]),
+        load("spaa", 2, "vts", a["aux_tail_nx"], a["r_aux_tail"], a["i_aux"], a["aux_switch_w"], a["aux_switch_ng"]),
+        load("sef", 4, "vtb", s["tail_nx"], s["r_emitter"], s["i_tail"], s["switch_w"], s["switch_ng"], "vcb",
+             s["cascode_nx"]),
+        # the SEF's hold cascodes carry its tail in hold
+        load("hold", 4, "vch", s["hold_cascode_nx"], HOLD_STAND_IN_V / s["i_tail"] * 1e3, s["i_tail"], s["switch_w"],
+             s["switch_ng"]),
+        load("out", 2, "vto", o["tail_nx"], o["r_tail"], o["i_pair"], o["switch_w"], o["switch_ng"], "vco",
+             o["tail_cascode_nx"], "vot", o["top_cascode_nx"], "end"),
+        load("outf", 2, "vto", o["follower_tail_nx"], o["r_follower_tail"], o["i_follower"], o["follower_switch_w"],
+             o["follower_switch_ng"], "vkh", o["follower_cascode_nx"], enable="end"),
+    ]
+    stages = {"cml1": ("vkc", c["cml_cascode_nx"], c["cml_tail_nx"], 1), "cml2": ("vkc", c["cml_cascode_nx"], c["cml_tail_nx"], 1),
+              "cmld": ("vco", c["delay_nx"], c["delay_tail_nx"], 1), "cml3": ("vkh", c["cml_cascode_nx"], c["cml_tail_nx"], 1),
+              "f1": ("vkh", c["follower_cascode_nx"], c["follower_tail_nx"], 2),
+              "f2": ("vkh", c["follower_cascode_nx"], c["follower_tail_nx"], 2)}
+    for stage, (cascode, cascode_nx, nx, count) in stages.items():
+        found.append(load(stage, count, "vtk", nx, c[f"r_tail_{stage}"], c[f"i_{stage}"], c[f"switch_w_{stage}"],
+                          c[f"switch_ng_{stage}"], cascode, cascode_nx))
+    return found

@@ -39,7 +39,7 @@ OUTPUT = {"pair_nx": 1, "top_cascode_nx": 1, "tail_cascode_nx": 3, "tail_nx": 6,
 # Clock path: CML1 from the pins, F1, CML2, F2 (the SEF clock), the delay stage CMLd from F2, CML3 (the SPA clock)
 CLOCK_MA = {"cml1": 0.8, "cml2": 0.8, "cmld": 0.3, "cml3": 1.0, "f1": 0.3, "f2": 0.8}
 CLOCK_SWING_V = {"cml1": 0.4, "cml2": 0.4, "cmld": 0.3, "cml3": 0.3}
-CLOCK_COMMON_V = {"cml1": 0.15, "cmld": 0.8, "cml3": 0.3}
+CLOCK_COMMON_V = {"cml1": 0.15, "cmld": 0.7, "cml3": 0.3}
 DELAY_TRIM_FF = 10.0            # least capacitance at the delay stage's loads
 CLOCK = {"cml_nx": 2, "output_cascode_nx": 1, "delay_nx": 1, "delay_tail_nx": 1, "cml_cascode_nx": 2, "cml_tail_nx": 4, "follower_nx": 2, "follower_cascode_nx": 2,
          "follower_tail_nx": 2}
@@ -129,7 +129,8 @@ def initial_lines():
     lines["sef_cascode"] = bias.Line("sef_cascode", "ratio", 0.49, supply="sef_hold_cascode", scan=("value", 0.35, 0.65))
     lines["out_cascode"] = bias.Line("out_cascode", "ratio", 0.47, supply="sef_hold_cascode", scan=("value", 0.35, 0.65))
     lines["cascode_clock"] = bias.Line("cascode_clock", "ratio", 0.53, supply="sef_hold_cascode", scan=("value", 0.35, 0.7))
-    lines["cascode_high"] = bias.Line("cascode_high", "ratio", 0.6, supply="VCC", scan=("value", 0.45, 0.8))
+    # the bias cell's rail: its lower pmos takes its gate from this line and its source sleeps at 0.625 VCC
+    lines["cascode_high"] = bias.Line("cascode_high", "ratio", 0.65, supply="VCC", scan=("value", 0.63, 0.8))
     # a Vbe at 12.5 uA per emitter below VCC, for 0.3 V on the conducting hold switch at ff_cold
     lines["sef_hold_cascode"] = bias.Line("sef_hold_cascode", "vbe_below", HOLD_CASCODE_LINE_MA / HOLD_CASCODE_LINE_NX,
                                           supply="VCC")

@@ -11,7 +11,7 @@ from .cells import bias, clock, sef, spa
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 CELLS = {"tha_bias": bias.sizes, "tha_clock": clock.sizes, "tha_sef": sef.sizes, "tha_spa": spa.sizes}
-BENCHES = {"clock": benches.clock_levels, "spa": benches.spa_levels}
+BENCHES = {"bias": benches.bias_levels, "clock": benches.clock_levels, "spa": benches.spa_levels}
 
 
 def environment():

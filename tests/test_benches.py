@@ -112,3 +112,55 @@ def test_spa_bench_without_a_bandwidth_in_its_sweep_fails(tmp_path):
     flat = STANDIN.read_text().replace("cpole pole GND 7.957747f", "cpole pole GND 1e-21")
     with pytest.raises(simulate.SimulationError):
         standin_run(tmp_path, flat)
+
+
+# The clock bench's measurements, on a stand-in whose figures are known
+
+CLOCK_STANDIN = ROOT / "tests" / "cases" / "clock_standin.spice"
+
+
+def clock_run(tmp_path, standin):
+    cell = tmp_path / "tha_clock.spice"
+    cell.write_text(standin)
+    deck = (ROOT / "benches" / "clock.sp").read_text().replace("../cells/tha_clock.spice", str(cell))
+    for other in ("tha_spa", "tha_sef"):
+        deck = deck.replace(f"../cells/{other}.spice", str(ROOT / "cells" / f"{other}.spice"))
+    return simulate.run(deck, tmp_path / "run")
+
+
+def test_clock_bench_measures_the_standin(tmp_path):
+    found = clock_run(tmp_path, CLOCK_STANDIN.read_text())
+    omega = 2 * math.pi * benches.CLOCK_GHZ * 1e9
+    window = round(benches.clocking.steering_window_v(125.0) / 2, 4)
+    sef, spa, lag = math.asin(window / 0.4), math.asin(window / 0.3), 20e-12
+    assert found["lead_ps"] == pytest.approx(20.0, abs=0.05)
+    assert found["lead_margin_ps"] == pytest.approx((lag - (sef + spa) / omega) * 1e12, abs=0.1)
+    assert found["hold_margin_ps"] == pytest.approx(((math.pi - sef - spa) / omega - lag) * 1e12, abs=0.1)
+    assert found["sef_swing_v"] == pytest.approx(0.4, abs=1e-3)
+    assert found["spa_swing_v"] == pytest.approx(0.3, abs=1e-3)
+    assert found["sef_high_below_vcc"] == pytest.approx(0.9, abs=1e-3)
+    assert found["current_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert found["cml1_headroom_v"] == pytest.approx(0.8, abs=1e-6)
+    assert found["sleep_vce_max_v"] == pytest.approx(1.0, abs=1e-6)
+    assert found["range_current_ratio"] == pytest.approx((3.3 - 0.8) / (3.3 - 0.5), rel=1e-4)
+    assert found["sef_asleep_below_vcc"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_clock_bench_least_headroom_in_the_other_order(tmp_path):
+    found = clock_run(tmp_path, CLOCK_STANDIN.read_text().replace("vk1 K1 GND 1.2", "vk1 K1 GND 1.35"))
+    assert found["cml1_headroom_v"] == pytest.approx(0.65, abs=1e-6)
+    assert found["sleep_vce_max_v"] == pytest.approx(1.05, abs=1e-6)
+
+
+def test_clock_bench_sees_a_lagging_sef_clock(tmp_path):
+    late = CLOCK_STANDIN.read_text().replace("(time - 20p)", "(time + 10p)")
+    found = clock_run(tmp_path, late)
+    assert found["lead_ps"] == pytest.approx(-10.0, abs=0.05)
+    assert found["lead_margin_ps"] < 0
+
+
+def test_clock_bench_without_an_spa_clock_fails(tmp_path):
+    stuck = re.sub(r"(?m)^bq[pn] .*$", "", CLOCK_STANDIN.read_text())
+    stuck = stuck.replace(".ends", "vqp QCKP GND 3.0\nvqn QCKN GND 2.7\n.ends")
+    with pytest.raises(simulate.SimulationError):
+        clock_run(tmp_path, stuck)

@@ -23,8 +23,9 @@ CORE_I1 = 0.02
 CORE_I2 = 0.02
 CORE_I3 = 0.15
 CORE_NX = 4
-DIVIDER_MA = 0.1
-STACK_MA = 0.005
+DIVIDER_MA = 0.2
+STACK_MA = 0.02
+SHUNT_VCE_V = 0.4               # the shunt under its cascode
 GAIN_STEPS = 48
 GAIN_SPAN = (10.0, 50.0)        # R2 / R3
 
@@ -36,16 +37,17 @@ FOLLOWER_NX = {"VKH": 4, "VKC": 1, "VCB": 1, "VCO": 1}
 TOP_NX = 8                      # VOT's diode follower
 TOP_MA = 0.02
 RAIL_DROP_V = 0.02
-CORE_SWITCH_UM = 25.0           # the core's and the strings' common switch, wide so that it drops little
+CORE_SWITCH_UM = 5.0            # the core's and the strings' common switch; its drop is in the equations
+SINK_SWITCH_UM = 0.5            # narrow: a sink's off-current is drawn from its line's keep-alive tap
 RAIL_MA = 0.45                  # every current the rail carries, for the pmos width
-PMOS_OHM_UM = 2400.0            # sg13_lv_pmos on-resistance at 1.1 V gate drive, ohm um, from a tt run
-GATE_MA = 0.05
-GATE_DRIVE_V = 1.1
+PMOS_OHM_UM = 4800.0            # sg13_lv_pmos on-resistance with a Vbe of gate drive, ohm um, from a tt run
+GATE_MA = 0.1
+GATE_DRIVE_V = 1.0              # at the coldest corner; the clamp takes the rest
 
 # Keep-alive levels that are not lines, as fractions of VCC
-MIDDLE_RATIO = 0.62             # between the pmos, near the lower one's gate so that it is off
+MIDDLE_RATIO = 0.625            # between the pmos, under the lower one's gate (VKH) so that it is off
 RAIL_SLEEP_RATIO = 0.37         # the rail asleep: each pmos under 1.32 V at 3.465 V
-TOP_SLEEP_RATIO = 0.833         # VOT asleep, about VCC - 0.55 V
+TOP_SLEEP_RATIO = 0.833         # VOT asleep, about VCC - 0.55 V, where its diode follower stays off
 ISOLATION_OHM = 20e3            # each tail line to the shared keep-alive tap
 
 # Resistor geometry
@@ -198,21 +200,26 @@ def sizes(point, spec=None, facts=None):
     worst, core, errors = core_design(point, spec, facts)
     values["core_error_mv"] = round(worst * 1e3, 2)
     r3 = core["r3"] * 1e3
+    g0 = nominal.vbe_v(CORE_I3) + CORE_I2 * core["gain"] * core["r3"]
+    cascode_drop = g0 - SHUNT_VCE_V - nominal.vbe_v(CORE_I3)
+    if not 0 < cascode_drop < g0 * (1 - core["ratio"]):
+        raise SizingError(f"the shunt's cascode base would sit {cascode_drop:.3f} V under G")
     values["core"] = {
         "r1": segments(core["r1"] * 1e3, CORE_W), "r2": segments(core["gain"] * r3, CORE_W), "r3": segments(r3, CORE_W),
         "r_pullup": segments(core["r_pullup"] * 1e3, CORE_W),
-        "r_top": segments(core["r_divider"] * (1 - core["ratio"]) * 1e3, CORE_W),
+        "r_cascode": segments(cascode_drop / DIVIDER_MA * 1e3, CORE_W),
+        "r_top": segments(core["r_divider"] * (1 - core["ratio"]) * 1e3 - cascode_drop / DIVIDER_MA * 1e3, CORE_W),
         "r_bottom": segments(core["r_divider"] * core["ratio"] * 1e3, CORE_W), "r_stack": segments(core["r_stack"] * 1e3),
         "nx": CORE_NX, "divider_switch_w": core["divider_switch_w"], "gain": round(core["gain"], 3),
         "ratio": round(core["ratio"], 4)}
-    values["core_switch"] = {"w": CORE_SWITCH_UM, "ng": int(CORE_SWITCH_UM / SWITCH_FINGER)}
+    values["core_switch"] = {"w": CORE_SWITCH_UM, "ng": max(1, round(CORE_SWITCH_UM / SWITCH_FINGER))}
 
     # sinks under the followers, sized as tails on the tail_bias line
     line = laws.TailLine("tail_bias", need(table, "reference", "bias"))
-    sink = laws.Tail("sink", SINK_MA, 1, line).sized(nominal)
-    values["sink"] = {"r": segments(sink.r_ohm), "w": sink.switch_um, "ng": sink.switch_fingers}
-    top = laws.Tail("top", TOP_MA, 1, line).sized(nominal)
-    values["top_sink"] = {"r": segments(top.r_ohm), "w": top.switch_um, "ng": top.switch_fingers}
+    level = line.level_v(nominal, nominal)
+    for key, current in (("sink", SINK_MA), ("top_sink", TOP_MA)):
+        drop = current * nominal.nmos_ron_ohm(SINK_SWITCH_UM) * 1e-3
+        values[key] = {"r": segments((level - nominal.vbe_v(current) - drop) / current * 1e3), "w": SINK_SWITCH_UM, "ng": 1}
     hold = {key: need(table, f"hold_cascode_line{key}", "bias") for key in ("_nx", "_tail_nx", "_switch_w", "_switch_ng")}
     values["hold"] = {"nx": int(hold["_nx"]), "tail_nx": int(hold["_tail_nx"]),
                       "r": segments(need(table, "r_hold_cascode_line_tail", "bias")),
@@ -233,12 +240,15 @@ def sizes(point, spec=None, facts=None):
     width = snap(PMOS_OHM_UM * RAIL_MA * 1e-3 / (RAIL_DROP_V / 2))
     fingers = max(1, math.ceil(width / 5.0))
     values["rail"] = {"w": snap(fingers * 5.0), "ng": fingers}
-    values["gate"] = {"r": segments(GATE_DRIVE_V / GATE_MA * 1e3)}
-    gate = laws.Tail("gate", GATE_MA / 2, 1, line).sized(nominal)
-    ron = nominal.nmos_ron_ohm(laws.switch_width_um(GATE_MA)[0]) * 1e-3
-    start = (spec.corners[0].vdd_logic - nominal.vbe_v(GATE_MA / 2)) / (GATE_MA / 2) - 2 * ron
+    # the gate's sink runs from VDD, so the rail opens before any line is up; the least current is at the
+    # cold corners, where VDD is lowest and Vbe highest, and a diode from VCC holds the gate's drive elsewhere
     width, fingers = laws.switch_width_um(GATE_MA)
-    values["gate"].update(tail=segments(gate.r_ohm), start=segments(start * 1e3), w=width, ng=fingers)
+    coldest = min(spec.corners, key=lambda corner: corner.vdd_logic - facts.at(corner.name).vbe_v(GATE_MA))
+    cold = facts.at(coldest.name)
+    drive = coldest.vdd_logic - cold.vbe_v(GATE_MA) - GATE_MA * cold.nmos_ron_ohm(width) * 1e-3
+    emitter = drive / GATE_MA * nominal.rppd_sheet_ohm / cold.rppd_sheet_ohm
+    values["gate"] = {"r": segments(GATE_DRIVE_V / GATE_MA * 1e3), "start": segments(emitter * 1e3), "w": width,
+                      "ng": fingers}
 
     # keep-alive divider, taps from the top
     taps = {"VOT": TOP_SLEEP_RATIO, "M": MIDDLE_RATIO, "VR": RAIL_SLEEP_RATIO,

@@ -193,14 +193,14 @@ Each scanned line sits where the checks it moves keep the most margin; the windo
 | line | law | value | sleep law | sleep value | follower supply | tt (V) | ss_cold (V) | ff_hot (V) | ff_hot power-down (V) | window | least margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tail_spa | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.288 to 0.500 | 0.158 |
-| tail_sef | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
-| tail_out | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
-| tail_clock | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
-| tail_bias | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.200 to 0.500 | 0.569 |
+| tail_sef | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.219 to 0.500 | 0.396 |
+| tail_out | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.219 to 0.500 | 0.396 |
+| tail_clock | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.219 to 0.500 | 0.396 |
+| tail_bias | tail | 0.2 | ratio | 0.3313 | cascode_high | 1.090 | 1.149 | 1.016 | 1.148 | 0.219 to 0.500 | 0.396 |
 | sef_cascode | ratio | 0.4938 | same |  | sef_hold_cascode | 1.630 | 1.548 | 1.711 | 1.711 | 0.462 to 0.519 | 0.092 |
 | out_cascode | ratio | 0.475 | same |  | sef_hold_cascode | 1.567 | 1.489 | 1.646 | 1.646 | 0.475 to 0.475 | 0.008 |
 | cascode_clock | ratio | 0.5104 | same |  | sef_hold_cascode | 1.684 | 1.600 | 1.769 | 1.769 | 0.503 to 0.518 | 0.029 |
-| cascode_high | ratio | 0.5958 | same |  | VCC | 1.966 | 1.868 | 2.064 | 2.064 | 0.589 to 0.603 | 0.042 |
+| cascode_high | ratio | 0.63 | same |  | VCC | 2.079 | 1.975 | 2.183 | 2.183 | 0.630 to 0.641 | 0.036 |
 | sef_hold_cascode | vbe_below | 0.0125 | same |  | VCC | 2.568 | 2.320 | 2.861 | 3.046 |  |  |
 
 The keep-alive divider carries 0.8 uA at tt (4.12 Mohm of rppd) and has a tap for each line's power-down level and one 0.3 V lower for its follower's base. Its taps' source resistances run from 0.75 to 1.03 Mohm.
@@ -382,8 +382,8 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
 | follower | 1.32 ss_cold | 1.32 ss_cold | 0.53 ff_cold | 0.53 ff_cold | 0.93 (0.5) ff_hot track | none |  |
-| tail cascode | 1.23 ff_cold | 1.23 ff_cold | 1.45 ff_hot | 1.45 ff_hot | 0.84 (0.3) ss_hot track | none |  |
-| tail | 1.01 ff_hot | 1.01 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.69 (0.3) ss_cold track | none |  |
+| tail cascode | 1.11 ff_cold | 1.11 ff_cold | 1.33 ff_hot | 1.33 ff_hot | 0.73 (0.3) ss_hot track | none |  |
+| tail | 1.13 ff_hot | 1.13 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.80 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -392,7 +392,7 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | OUT | 2.156 | 2.156 | 2.886 | 1.811 | 3.096 |
 | TD | 0.075 | 0.075 | 0.643 | 0.072 | 0.729 |
 | TE | 0.279 | 0.279 | 0.643 | 0.273 | 0.729 |
-| TC | 1.122 | 1.122 | 1.515 | 0.963 | 1.645 |
+| TC | 1.235 | 1.235 | 1.628 | 1.070 | 1.764 |
 
 ### clock CML1 (tha_clock)
 
@@ -446,8 +446,8 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| pair P | 1.28 ss_cold | 1.28 ss_cold | 1.10 ff_cold | 1.10 ff_cold | 0.63 (0.3) ff_hot track | none |  |
-| pair N | 1.28 ss_cold | 1.28 ss_cold | 1.10 ff_cold | 1.10 ff_cold | 0.63 (0.3) ff_hot hold | none |  |
+| pair P | 1.38 ss_cold | 1.38 ss_cold | 1.10 ff_cold | 1.10 ff_cold | 0.73 (0.3) ff_hot track | none |  |
+| pair N | 1.38 ss_cold | 1.38 ss_cold | 1.10 ff_cold | 1.10 ff_cold | 0.73 (0.3) ff_hot hold | none |  |
 | tail cascode | 0.81 ff_hot | 0.81 ff_hot | 1.42 ff_hot | 1.42 ff_hot | 0.31 (0.3) ss_cold track | none |  |
 | tail | 0.63 ff_hot | 0.63 ff_hot | 0.50 ff_hot | 0.63 ff_hot | 0.34 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
@@ -456,8 +456,8 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 |---|---|---|---|---|---|
 | BP | 2.200 | 1.800 | 2.868 | 1.976 | 3.071 |
 | BN | 1.800 | 2.200 | 2.868 | 1.580 | 3.071 |
-| XN | 2.200 | 2.500 | 3.300 | 2.039 | 3.465 |
-| XP | 2.500 | 2.200 | 3.300 | 2.338 | 3.465 |
+| XN | 2.300 | 2.600 | 3.300 | 2.139 | 3.465 |
+| XP | 2.600 | 2.300 | 3.300 | 2.438 | 3.465 |
 | E | 1.375 | 1.375 | 2.417 | 1.088 | 2.652 |
 | CN | 2.175 | 2.549 | 2.849 | 1.950 | 3.046 |
 | CP | 2.549 | 2.175 | 2.849 | 2.355 | 3.046 |
@@ -469,34 +469,34 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| pair P | 0.63 ff_cold | 0.95 ss_hot | 0.00 ss_cold | 0.00 ss_cold | 0.46 (0.3) ss_hot track | none |  |
-| pair N | 0.95 ss_hot | 0.63 ff_cold | 0.00 ss_cold | 0.00 ss_cold | 0.46 (0.3) ss_hot hold | none |  |
+| pair P | 0.53 ff_cold | 0.85 ss_hot | 0.00 ss_cold | 0.00 ss_cold | 0.36 (0.3) ss_hot track | none |  |
+| pair N | 0.85 ss_hot | 0.53 ff_cold | 0.00 ss_cold | 0.00 ss_cold | 0.36 (0.3) ss_hot hold | none |  |
 | output cascode N | 0.76 ss_cold | 0.76 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.31 (0.3) ss_hot hold | none |  |
 | output cascode P | 0.76 ss_cold | 0.76 ss_cold | 0.56 ff_cold | 0.56 ff_cold | 0.31 (0.3) ss_hot track | none |  |
-| tail cascode | 0.60 ff_cold | 0.60 ff_cold | 1.43 ff_hot | 1.43 ff_hot | 0.34 (0.3) ss_hot track | none |  |
-| tail | 1.02 ff_hot | 1.02 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.70 (0.3) ss_cold track | none |  |
+| tail cascode | 0.58 ff_cold | 0.58 ff_cold | 1.31 ff_hot | 1.31 ff_hot | 0.34 (0.3) ss_hot track | none |  |
+| tail | 1.14 ff_hot | 1.14 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.80 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| BP | 2.500 | 2.200 | 3.300 | 2.338 | 3.465 |
-| BN | 2.200 | 2.500 | 3.300 | 2.039 | 3.465 |
+| BP | 2.600 | 2.300 | 3.300 | 2.438 | 3.465 |
+| BN | 2.300 | 2.600 | 3.300 | 2.139 | 3.465 |
 | XN | 2.700 | 3.000 | 3.300 | 2.540 | 3.465 |
 | XP | 3.000 | 2.700 | 3.300 | 2.837 | 3.465 |
-| E | 1.656 | 1.656 | 2.868 | 1.433 | 3.071 |
+| E | 1.756 | 1.756 | 2.868 | 1.533 | 3.071 |
 | CN | 2.123 | 2.549 | 2.849 | 1.900 | 3.046 |
 | CP | 2.549 | 2.123 | 2.849 | 2.355 | 3.046 |
 | TD | 0.066 | 0.066 | 0.643 | 0.063 | 0.729 |
 | TE | 0.271 | 0.271 | 0.643 | 0.267 | 0.729 |
-| TC | 1.122 | 1.122 | 1.515 | 0.963 | 1.645 |
+| TC | 1.235 | 1.235 | 1.628 | 1.070 | 1.764 |
 
 ### clock follower F1 (tha_clock)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
 | follower | 1.26 ss_cold | 1.26 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.70 (0.3) ff_hot track | none |  |
-| tail cascode | 1.25 ff_cold | 1.25 ff_cold | 1.43 ff_hot | 1.43 ff_hot | 0.70 (0.3) ss_hot track | none |  |
-| tail | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.72 (0.3) ss_cold track | none |  |
+| tail cascode | 1.13 ff_cold | 1.13 ff_cold | 1.31 ff_hot | 1.31 ff_hot | 0.60 (0.3) ss_hot track | none |  |
+| tail | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -506,15 +506,15 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | OUT | 2.348 | 2.348 | 2.868 | 1.723 | 3.071 |
 | TD | 0.079 | 0.079 | 0.643 | 0.075 | 0.729 |
 | TE | 0.288 | 0.288 | 0.643 | 0.281 | 0.729 |
-| TC | 1.164 | 1.164 | 1.515 | 1.000 | 1.645 |
+| TC | 1.277 | 1.277 | 1.628 | 1.107 | 1.764 |
 
 ### clock follower F2 (tha_clock)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
 | follower | 1.29 ss_cold | 1.29 ss_cold | 0.54 ff_cold | 0.54 ff_cold | 0.74 (0.3) ff_hot track | none |  |
-| tail cascode | 1.14 ff_cold | 1.14 ff_cold | 1.43 ff_hot | 1.43 ff_hot | 0.59 (0.3) ss_hot track | none |  |
-| tail | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.72 (0.3) ss_cold track | none |  |
+| tail cascode | 1.02 ff_cold | 1.02 ff_cold | 1.31 ff_hot | 1.31 ff_hot | 0.48 (0.3) ss_hot track | none |  |
+| tail | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -524,17 +524,17 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | OUT | 2.200 | 2.200 | 2.868 | 1.580 | 3.071 |
 | TD | 0.070 | 0.070 | 0.643 | 0.067 | 0.729 |
 | TE | 0.254 | 0.254 | 0.643 | 0.251 | 0.729 |
-| TC | 1.131 | 1.131 | 1.515 | 0.970 | 1.645 |
+| TC | 1.243 | 1.243 | 1.628 | 1.078 | 1.764 |
 
 ### line follower tail_spa (tha_bias)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
+| SUPPLY | 2.079 | 2.079 | 2.079 | 1.975 | 2.183 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -542,11 +542,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
+| SUPPLY | 2.079 | 2.079 | 2.079 | 1.975 | 2.183 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -554,11 +554,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
+| SUPPLY | 2.079 | 2.079 | 2.079 | 1.975 | 2.183 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -566,11 +566,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
+| SUPPLY | 2.079 | 2.079 | 2.079 | 1.975 | 2.183 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -578,11 +578,11 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_hot | 1.05 ff_hot | 0.72 (0.3) ss_cold track | 0.41 ss_cold |  |
+| line follower | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | 0.41 ss_cold |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
-| SUPPLY | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
+| SUPPLY | 2.079 | 2.079 | 2.079 | 1.975 | 2.183 |
 | LINE | 1.090 | 1.090 | 1.093 | 1.149 | 1.148 |
 | B | 1.835 | 1.835 | 0.793 | 1.974 | 0.848 |
 
@@ -626,21 +626,21 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
-| line follower | 1.40 ff_hot | 1.40 ff_hot | 1.40 ff_hot | 1.40 ff_hot | 1.27 (0.3) ss_hot track | 0.30 tt |  |
+| line follower | 1.28 ff_hot | 1.28 ff_hot | 1.28 ff_hot | 1.28 ff_hot | 1.16 (0.3) ss_hot track | 0.30 tt |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
 |---|---|---|---|---|---|
 | SUPPLY | 3.300 | 3.300 | 3.300 | 3.135 | 3.465 |
-| LINE | 1.966 | 1.966 | 1.966 | 1.868 | 2.064 |
-| B | 2.711 | 2.711 | 1.666 | 2.692 | 1.764 |
+| LINE | 2.079 | 2.079 | 2.079 | 1.975 | 2.183 |
+| B | 2.824 | 2.824 | 1.779 | 2.800 | 1.883 |
 
 ### hold cascode line (tha_bias)
 
 | device | track | hold | power-down | entry | least headroom | reverse Vbe |  |
 |---|---|---|---|---|---|---|---|
 | diode follower | 0.81 ss_cold | 0.81 ss_cold | 0.56 ff_cold | 0.81 ss_cold | 0.60 (0.3) ff_hot track | none |  |
-| tail cascode | 1.46 ff_hot | 1.46 ff_hot | 1.40 ff_hot | 1.22 ff_hot | 1.29 (0.3) ss_cold track | none |  |
-| tail | 1.05 ff_hot | 1.05 ff_hot | 0.92 ff_cold | 1.05 ff_hot | 0.72 (0.3) ss_cold track | none |  |
+| tail cascode | 1.34 ff_hot | 1.34 ff_hot | 1.28 ff_hot | 1.10 ff_hot | 1.19 (0.3) ss_cold track | none |  |
+| tail | 1.17 ff_hot | 1.17 ff_hot | 1.03 ff_hot | 1.17 ff_hot | 0.83 (0.3) ss_cold track | none |  |
 | switch | 1.26 ff_hot | 1.26 ff_hot | 0.73 ff_hot | 0.71 ss_hot |  |  |  |
 
 | node | tt track | tt hold | tt power-down | ss_cold track, low peak | ff_hot power-down |
@@ -648,4 +648,4 @@ Each stack is computed at every corner in track and hold (clock held each way ro
 | LINE | 2.568 | 2.568 | 2.849 | 2.320 | 3.046 |
 | TD | 0.013 | 0.013 | 0.643 | 0.012 | 0.729 |
 | TE | 0.320 | 0.320 | 0.643 | 0.307 | 0.729 |
-| TC | 1.196 | 1.196 | 1.515 | 1.026 | 1.645 |
+| TC | 1.309 | 1.309 | 1.628 | 1.133 | 1.764 |
