@@ -8,6 +8,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/tha.toml
 EDGES := low high
+CELLS := tha_sef tha_spa tha_clock tha_bias
 LAYOUT_SOURCES := pantas/sizing.py $(wildcard pantas/layout/*.py)
 
 # The kit's PCell library writes its modules under fixed names in the temporary folder, so KLayout runs side
@@ -52,7 +53,7 @@ compose: venv
 devices: venv
 	$(PYTHON) -m pantas devices
 
-layout: build/gds/tha_sef.gds build/gds/tha_spa.gds build/gds/tha_clock.gds build/gds/tha_bias.gds
+layout: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 build/gds/tha_sef.gds: $(SIZING) pantas/cells/sef.py $(LAYOUT_SOURCES)
 	mkdir -p build/gds
@@ -73,7 +74,7 @@ build/gds/tha_bias.gds: $(SIZING) pantas/cells/bias.py $(LAYOUT_SOURCES)
 # tha_sef with every size at the low or the high end of its range
 .SECONDARY: $(foreach edge,$(EDGES),build/edge/$(edge)/tha.toml)
 
-edges: $(foreach edge,$(EDGES),$(foreach cell,tha_sef tha_spa,build/edge/$(edge)/cells/$(cell).spice build/edge/$(edge)/gds/$(cell).gds))
+edges: $(foreach edge,$(EDGES),$(foreach cell,$(CELLS),build/edge/$(edge)/cells/$(cell).spice build/edge/$(edge)/gds/$(cell).gds))
 
 build/edge/%/tha.toml: $(SIZING) pantas/cells/sef.py | venv
 	$(PYTHON) -m pantas edge $* --sizing $(SIZING) --out $@
@@ -85,13 +86,21 @@ build/edge/%/gds/tha_sef.gds: build/edge/%/tha.toml pantas/cells/sef.py $(LAYOUT
 	mkdir -p $(@D)
 	$(call klayout,pantas/layout/sef.py -rd sizing=$< -rd out=$@)
 
-# the SPA keeps its committed sizes there, but sign-off at the edges reads every cell of the library
-build/edge/%/cells/tha_spa.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
-	$(PYTHON) -m pantas render --sizing $< --out $(@D) tha_spa
+# the other cells keep their committed sizes there, but sign-off at the edges reads every cell of the library
+build/edge/%/cells/tha_spa.spice build/edge/%/cells/tha_clock.spice build/edge/%/cells/tha_bias.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
+	$(PYTHON) -m pantas render --sizing $< --out $(@D) $(basename $(@F))
 
 build/edge/%/gds/tha_spa.gds: build/edge/%/tha.toml pantas/cells/spa.py $(LAYOUT_SOURCES)
 	mkdir -p $(@D)
 	$(call klayout,pantas/layout/spa.py -rd sizing=$< -rd out=$@)
+
+build/edge/%/gds/tha_clock.gds: build/edge/%/tha.toml pantas/cells/clock.py $(LAYOUT_SOURCES)
+	mkdir -p $(@D)
+	$(call klayout,pantas/layout/clock.py -rd sizing=$< -rd out=$@)
+
+build/edge/%/gds/tha_bias.gds: build/edge/%/tha.toml pantas/cells/bias.py $(LAYOUT_SOURCES)
+	mkdir -p $(@D)
+	$(call klayout,pantas/layout/bias.py -rd sizing=$< -rd out=$@)
 
 signoff-edges: edges
 	@status=0; for edge in $(EDGES); do \

@@ -129,6 +129,8 @@ def npn_probes(text, instance, nets):
         match = SUBCKT.match(line)
         if match:
             ports = match[2].split()
+            if len(ports) != len(nets):
+                raise SizingError(f"{instance}: {len(nets)} nets for {len(ports)} ports")
             continue
         if ports is None or words[0][0].upper() != "X" or "npn13G2" not in words:
             continue
@@ -142,8 +144,6 @@ def npn_probes(text, instance, nets):
         found.append((f"{instance}.{words[0].lower()}", probe(words[1]), probe(words[3])))
     if ports is None:
         raise SizingError(f"no subcircuit in the netlist of {instance}")
-    if len(ports) != len(nets):
-        raise SizingError(f"{instance}: {len(nets)} nets for {len(ports)} ports")
     return found
 
 
@@ -161,8 +161,9 @@ def bias_levels(point, nominal):
         laws[port.lower()] = sleeps[port.lower()] = f"v(vcc) * {ratio}"
     laws["vch"] = "v(vchr)"
     laws["vot"] = "v(votr)"
-    sleeps["vot"] = f"v(vcc) * {bias_cell.TOP_SLEEP_RATIO}"
 
+    hold_ma = need(point.get("bias", {}), "hold_cascode_line", "bias")
+    hold_nx = int(need(point["bias"], "hold_cascode_line_nx", "bias"))
     probes = npn_probes(netlist.render("tha_bias", point), "xb",
                         "vts vtb vto vtk vcb vco vkc vkh vch vot en end enb vddb vccb 0".split())
     return {
@@ -172,7 +173,8 @@ def bias_levels(point, nominal):
         "hold_line_ma": need(point.get("bias", {}), "hold_cascode_line", "bias"),
         "hold_line_nx": int(need(point["bias"], "hold_cascode_line_nx", "bias")),
         "top_nx": bias_cell.TOP_NX,
-        "top_ma": bias_cell.TOP_MA,
+        "top_ohm": round((nominal.vcc - nominal.vbe_v(bias_cell.TOP_MA / bias_cell.TOP_NX)) / bias_cell.TOP_MA * 1e3, 1),
+        "hold_line_ohm": round((nominal.vcc - nominal.vbe_v(hold_ma / hold_nx)) / hold_ma * 1e3, 1),
         "loads": bias_loads(point),
         "settle_v": BIAS_SETTLE_MV * 1e-3,
         "rise_s": BIAS_EN_RISE_S,

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import sizing
+from .cells import bias as bias_cell
 from .equations import bias, budgets, clocking, feedforward, follower, hbt, preamp, smallsignal, voltage_plan
 from .equations.hbt import thermal_voltage_v
 
@@ -66,7 +67,6 @@ BANDWIDTH_TARGET_GHZ = 14.5     # the row's 12 GHz with 20% kept for extraction
 
 # Bias
 REFERENCE_MA = 0.2              # the tail replica, one emitter
-REFERENCE_CORE_MA = 0.1         # allowance for the reference core, sized with the bias cell
 DIVIDER_UA = 0.8
 LINE_FOLLOWER_MA = 0.02
 FOLLOWER_BASE_BELOW_V = 0.3     # a line follower's base below its line in power-down
@@ -479,9 +479,8 @@ def corner_conditions(design, spec, facts):
 
 
 def bias_currents_ma(design):
-    """Currents of the bias cell in operation: replica, core, line followers, hold cascode line."""
-    followers = sum(1 for line in design.lines.values() if line.law != "vbe_below")
-    return {"reference": REFERENCE_MA + REFERENCE_CORE_MA, "line followers": followers * LINE_FOLLOWER_MA}
+    """Currents of the bias cell in operation, as the cell is drawn; the hold cascode line is a tail."""
+    return bias_cell.operating_ma()
 
 
 def power(design, spec, facts):

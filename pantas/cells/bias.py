@@ -21,16 +21,17 @@ CASCODE_LINES = {"VKH": "cascode_high", "VKC": "cascode_clock", "VCB": "sef_casc
 # Reference core: Q1 and Q3 at Nx = 1, Q2 at CORE_NX, currents in mA
 CORE_I1 = 0.02
 CORE_I2 = 0.02
-CORE_I3 = 0.15
+CORE_I3 = 0.1
 CORE_NX = 4
-DIVIDER_MA = 0.2
-STACK_MA = 0.02
+DIVIDER_MA = 0.1
+STACK_MA = 0.01
 SHUNT_VCE_V = 0.4               # the shunt under its cascode
 GAIN_STEPS = 48
 GAIN_SPAN = (10.0, 50.0)        # R2 / R3
 
 # Strings, followers and sinks
-STRING_MA = 0.02
+STRING_MA = 0.01
+STRING_MA_OF = {"VKH": 0.04}    # VKH's follower carries every other follower, so its string runs stiffer
 SINK_MA = 0.02
 COLLECTOR_DROP_V = {"VKH": 0.8, "VKC": 0.5, "VCB": 0.5, "VCO": 0.5}
 FOLLOWER_NX = {"VKH": 4, "VKC": 1, "VCB": 1, "VCO": 1}
@@ -39,15 +40,17 @@ TOP_MA = 0.02
 RAIL_DROP_V = 0.02
 CORE_SWITCH_UM = 5.0            # the core's and the strings' common switch; its drop is in the equations
 SINK_SWITCH_UM = 0.5            # narrow: a sink's off-current is drawn from its line's keep-alive tap
-RAIL_MA = 0.45                  # every current the rail carries, for the pmos width
-PMOS_OHM_UM = 4800.0            # sg13_lv_pmos on-resistance with a Vbe of gate drive, ohm um, from a tt run
+RAIL_MA = 0.3                   # every current the rail carries, for the pmos width
+PMOS_OHM_UM = 4200.0            # sg13_lv_pmos on-resistance at 0.9 V of gate drive, ohm um, ss_hot and ss_cold runs
+CLAMP_OHM = 4000.0              # in series with the gate's clamp diode, for 0.9 to 1.1 V of drive over the corners
 GATE_MA = 0.1
+GATE_TT_SHARE = 1.4             # the gate's current at tt against its least, at the coldest corner
+BLEEDER_RATIO = 1.0             # the rail's bleeder against one pmos, in width
 GATE_DRIVE_V = 1.0              # at the coldest corner; the clamp takes the rest
 
 # Keep-alive levels that are not lines, as fractions of VCC
 MIDDLE_RATIO = 0.625            # between the pmos, under the lower one's gate (VKH) so that it is off
 RAIL_SLEEP_RATIO = 0.37         # the rail asleep: each pmos under 1.32 V at 3.465 V
-TOP_SLEEP_RATIO = 0.833         # VOT asleep, about VCC - 0.55 V, where its diode follower stays off
 ISOLATION_OHM = 20e3            # each tail line to the shared keep-alive tap
 
 # Resistor geometry
@@ -97,9 +100,13 @@ def core_levels(facts, scale, vcc, design):
     return g, i3
 
 
+def strings_ma():
+    return sum(STRING_MA_OF.get(port, STRING_MA) for port in CASCODE_LINES)
+
+
 def common_drop_v(facts, scale):
     """Drop of the switch under the core and the strings."""
-    current = (CORE_I1 + CORE_I2 + CORE_I3 + DIVIDER_MA + len(CASCODE_LINES) * STRING_MA) / scale
+    current = (CORE_I1 + CORE_I2 + CORE_I3 + DIVIDER_MA + strings_ma()) / scale
     return current * facts.nmos_ron_ohm(CORE_SWITCH_UM) * 1e-3
 
 
@@ -159,17 +166,24 @@ def core_design(point, spec, facts):
     return best
 
 
-def string_design(target_v, follower_ma, follower_nx, nominal, vcc):
-    """Top and bottom resistors of a cascode line's string: a diode below the follower's base and one
-    at the bottom, so the line is ratio x VCC with little Vbe in it."""
+def string_diodes(ratio):
+    """Diodes below a string's tap: with n of them the line is ratio x VCC plus (n (1 - ratio) - 1) Vbe, so n
+    near 1 / (1 - ratio) leaves the least Vbe, and with it the least temperature drift, in the line."""
+    return max(2, round(1 / (1 - ratio)))
+
+
+def string_design(target_v, follower_ma, follower_nx, nominal, vcc, diodes=2, current_ma=None):
+    """Top and bottom resistors of a cascode line's string: a diode below the follower's base and the rest
+    at the bottom. The top resistor also carries the follower's base current."""
+    current = current_ma or STRING_MA
     rail = vcc - RAIL_DROP_V
-    diode = nominal.vbe_v(STRING_MA)
+    diode = nominal.vbe_v(current)
     base = target_v + nominal.vbe_v(follower_ma / follower_nx)
-    total = (rail - 2 * diode - common_drop_v(nominal, 1.0)) / STRING_MA
-    bottom = (base - 2 * diode - common_drop_v(nominal, 1.0)) / STRING_MA
-    if not 0 < bottom < total:
+    bottom = (base - diodes * diode - common_drop_v(nominal, 1.0)) / current
+    top = (rail - base) / (current + follower_ma / nominal.beta(follower_ma / follower_nx))
+    if bottom <= 0 or top <= 0:
         raise SizingError(f"a string cannot give {target_v:.3f} V")
-    return total - bottom, bottom
+    return top, bottom
 
 
 def sizes(point, spec=None, facts=None):
@@ -231,8 +245,10 @@ def sizes(point, spec=None, facts=None):
         target = need(lines[name], "value", f"bias.lines.{name}") * vcc
         # VKH's follower also carries every other follower's collector current
         current = SINK_MA * (len(TAIL_LINES) + len(CASCODE_LINES)) if port == "VKH" else SINK_MA
-        upper, lower = string_design(target, current, FOLLOWER_NX[port], nominal, vcc)
+        diodes = string_diodes(target / vcc)
+        upper, lower = string_design(target, current, FOLLOWER_NX[port], nominal, vcc, diodes, STRING_MA_OF.get(port))
         strings[port] = {"top": segments(upper * 1e3), "bottom": segments(lower * 1e3), "nx": FOLLOWER_NX[port],
+                         "diodes": diodes,
                          "collector": segments(COLLECTOR_DROP_V[port] / SINK_MA * 1e3)}
     values["strings"] = strings
 
@@ -240,6 +256,8 @@ def sizes(point, spec=None, facts=None):
     width = snap(PMOS_OHM_UM * RAIL_MA * 1e-3 / (RAIL_DROP_V / 2))
     fingers = max(1, math.ceil(width / 5.0))
     values["rail"] = {"w": snap(fingers * 5.0), "ng": fingers}
+    bleeder = math.ceil(BLEEDER_RATIO * fingers)
+    values["bleeder"] = {"w": snap(bleeder * 5.0), "ng": bleeder}
     # the gate's sink runs from VDD, so the rail opens before any line is up; the least current is at the
     # cold corners, where VDD is lowest and Vbe highest, and a diode from VCC holds the gate's drive elsewhere
     width, fingers = laws.switch_width_um(GATE_MA)
@@ -248,13 +266,16 @@ def sizes(point, spec=None, facts=None):
     drive = coldest.vdd_logic - cold.vbe_v(GATE_MA) - GATE_MA * cold.nmos_ron_ohm(width) * 1e-3
     emitter = drive / GATE_MA * nominal.rppd_sheet_ohm / cold.rppd_sheet_ohm
     values["gate"] = {"r": segments(GATE_DRIVE_V / GATE_MA * 1e3), "start": segments(emitter * 1e3), "w": width,
-                      "ng": fingers}
+                      "ng": fingers, "clamp": segments(CLAMP_OHM)}
 
     # keep-alive divider, taps from the top
-    taps = {"VOT": TOP_SLEEP_RATIO, "M": MIDDLE_RATIO, "VR": RAIL_SLEEP_RATIO,
+    taps = {"M": MIDDLE_RATIO, "VR": RAIL_SLEEP_RATIO,
             "TS": need(lines["tail_bias"], "sleep_value", "bias.lines.tail_bias")}
     for port, name in CASCODE_LINES.items():
         taps[port] = need(lines[name], "value", f"bias.lines.{name}")
+    if taps["M"] >= taps["VKH"]:
+        raise SizingError(f"the rail's lower pmos would conduct in power-down: its source at {taps['M']} VCC, "
+                          f"its gate (VKH) at {taps['VKH']} VCC")
     order = sorted(taps.items(), key=lambda item: -item[1])
     ratios = [1.0] + [ratio for _, ratio in order] + [0.0]
     if len(set(ratios)) != len(ratios):
@@ -274,3 +295,12 @@ def sizes(point, spec=None, facts=None):
     values["switch_l"] = SWITCH_L
     values["errors_mv"] = [round(error * 1e3, 1) for error in errors]
     return values
+
+
+def operating_ma():
+    """The cell's own currents in operation at the typical corner, for the power budget."""
+    followers = len(TAIL_LINES) + len(CASCODE_LINES)
+    return {"reference core": CORE_I1 + CORE_I2 + CORE_I3 + DIVIDER_MA + STACK_MA,
+            "strings": strings_ma(),
+            "line followers": followers * SINK_MA + TOP_MA,
+            "rail gate": GATE_MA * GATE_TT_SHARE}
