@@ -57,12 +57,15 @@ FOLLOWER = {
           "output": "SCK"},
 }
 
-# Tracks of each band from the bottom up. Lines that share a track never meet along it. A CML output reaches the
+# Tracks of each band from the bottom up; lines that share a track never meet along it. A CML output reaches the
 # next stage down a channel between the stages, onto its ":in" line under the main row.
+# Over a follower its input pair and its output pair both run for the width of the stage, one line of each. They
+# are ordered so that those two are never neighbours, and VQH keeps an empty track between itself and the delay
+# stage's outputs, since either neighbour would load one side of a pair alone.
 BANDS = {
     "bias": [["VKC"], ["VKH"], ["VCO"]],
-    "base": [["CLKP", "F1P", "SCKP"], ["CLKN", "F1N", "SCKN"], ["X1P:in", "X2P:in", "XDP:in"], ["X1N:in", "X2N:in", "XDN:in"]],
-    "collector": [["X1P", "XDP"], ["X1N", "XDN"], ["VQH"]],
+    "base": [["X1N:in", "X2P:in", "XDP:in"], ["X1P:in", "X2N:in", "XDN:in"], ["CLKP", "F1P", "SCKN"], ["CLKN", "F1N", "SCKP"]],
+    "collector": [["X1N", "XDN"], ["X1P", "XDP"], [], ["VQH"]],
     "output": [["X2P", "QCKP"], ["X2N", "QCKN"]],
 }
 FULL_WIDTH = ["EN", "VTK", "VKC", "VKH", "VCO"]
