@@ -104,11 +104,13 @@ class Frame(Sheet):
     def text(self, name, string, x, y, purpose=0):
         self.cell.shapes(self.layer(name, purpose)).insert(db.DText(string, db.DTrans(db.DVector(snap(self.x(x)), snap(y)))))
 
-    def pcell(self, name, params, x, y, flip=False):
+    def pcell(self, name, params, x, y, flip=False, turn=None):
         master = self.layout.create_cell(name, "SG13_dev", params)
         if master is None:
             raise RuntimeError(f"SG13_dev has no PCell {name}")
-        local = db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        if turn is None:
+            turn = db.DTrans.M90 if flip else db.DTrans.R0
+        local = db.DTrans(turn, db.DVector(snap(x), snap(y)))
         placed = db.DTrans(db.DTrans.M90) * local if self.mirror else local
         self.cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(db.DVector(self.axis, 0)) * placed))
         return Shapes(self.layout, master, local)
@@ -204,6 +206,22 @@ def to_vcc(sheet, contact, floor):
     sheet.rect("Metal1", Box(contact.left, contact.bottom, contact.right, floor.vcc.top))
 
 
+def turned(box, turn):
+    moved = box.dbox().transformed(db.DTrans(turn))
+    return Box(moved.left, moved.bottom, moved.right, moved.top)
+
+
+def rppd_across(sheet, trial, width, length, x, bottom, leftwards):
+    """An rppd lying along x from an end contact centred on x, its EXTBlock's lower edge at bottom; returns that
+    contact as near and the one at the other end as far."""
+    turn = db.DTrans.R90 if leftwards else db.DTrans.R270
+    near, block = turned(trial["bottom"], turn), turned(trial["block"], turn)
+    shapes = sheet.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, snap(x - near.centre[0]), snap(bottom - block.bottom),
+                         turn=turn)
+    contacts = sorted(shapes.boxes("Metal1", 2), key=lambda box: abs(box.centre[0] - x))
+    return {"near": contacts[0], "far": contacts[1], "block": shapes.boxes("EXTBlock")[0]}
+
+
 def probe(s, layout):
     """Sizes of the devices, from trial copies of the PCells."""
     trial = Frame(layout, layout.create_cell("probe"))
@@ -241,6 +259,7 @@ class Stage:
         self.through_channel = through_channel
         self.current = s[self.spec["current"]]
         self.width = carrying(self.current)
+        self.across = None
 
     @property
     def p_out_left(self):
@@ -288,11 +307,14 @@ class Stage:
         """Lowest EXTBlock of the stage's loads or collector resistors."""
         return floor.high if self.kind == "cml" and self.spec["output_cascode"] else floor.low
 
-    def top_needed(self, floor):
+    def top_needed(self, floor, common=True):
+        """Top of the stage's resistors, with or without a common resistor that stands up."""
         found, spec = self.found, self.spec
         if self.kind == "follower":
             return self.floor(floor) + found[spec["collector"]]["block"].height
-        heights = [found[spec["load"]]["block"].height, found[spec["common"]]["block"].height]
+        heights = [found[spec["load"]]["block"].height]
+        if common:
+            heights.append(found[spec["common"]]["block"].height)
         if self.key == "D":
             load = found[spec["load"]]
             heights.append(load["bottom"].bottom - load["block"].bottom + TV1_AREA + MIM_GAP + found["mim"]["plate"].height)
@@ -372,16 +394,26 @@ class Stage:
         upper = base.stack(Box(-width / 2, emitter.bottom + 0.1, width / 2, emitter.top - 0.1), "Metal2", "Metal3")
         riser(base, collector_landing(base, cascode, 0.0, width), upper, 0.0, width)
 
-        # common resistor hanging from VCC, its lower end to the loads' common bar along the axis
+        # Common resistor hanging from VCC, or lying across under it, its lower end down the axis to the loads'
+        # common bar. Across, its far end reaches VCC on Metal2, clear of the Metal1 of resistors hanging there.
         common = spec["common"]
-        resistor_w = s[f"{common}_w"]
-        resistor = rppd(base, resistor_w, s[f"{common}_l"], snap(-resistor_w / 2), snap(floor.top - found[common]["block"].top))
-        to_vcc(base, resistor["top"], floor)
-        contact = resistor["bottom"]
+        resistor_w, resistor_l = s[f"{common}_w"], s[f"{common}_l"]
+        if self.across is None:
+            resistor = rppd(base, resistor_w, resistor_l, snap(-resistor_w / 2), snap(floor.top - found[common]["block"].top))
+            to_vcc(base, resistor["top"], floor)
+            contact = resistor["bottom"]
+        else:
+            bottom, leftwards = self.across
+            resistor = rppd_across(base, found[common], resistor_w, resistor_l, 0.0, bottom, leftwards)
+            far = base.stack(resistor["far"], "Metal1", "Metal2")
+            strap = Box(far.centre[0] - width / 2, far.bottom, far.centre[0] + width / 2, floor.vcc.top)
+            base.rect("Metal2", strap)
+            base.stack(Box(strap.left, floor.vcc.bottom, strap.right, floor.vcc.top), "Metal1", "Metal2")
+            contact = resistor["near"]
         base.stack(contact, "Metal1", "Metal2")
         bar = bars["P"]["common"]
         base.rect("Metal2", Box(-width / 2, min(contact.bottom, bar.bottom), width / 2, max(contact.top, bar.top)))
-        base.text("TEXT", f"RC{key}", 0.0, resistor["block"].centre[1])
+        base.text("TEXT", f"RC{key}", *resistor["block"].centre)
 
         # CML3's common node is VQH, down the axis to the output cascodes' base line
         if key == "3":
@@ -475,9 +507,24 @@ class Floor:
         bottom = lines.rise(BANDS["output"], self.output + ring.top + NPN_IMPLANT + GAP)
         self.high = bottom
 
-    def roof(self, stages, rail):
-        self.top = snap(max(stage.top_needed(self) for stage in stages))
-        self.vcc = Box(0, self.top + GAP, 0, self.top + GAP + rail)
+    def roof(self, stages, rail, left, right):
+        """Top of the standing resistors and the VCC rail over them. A common resistor that would stand taller
+        than everything else lies across under the rail instead, running from its stage's axis towards the
+        wider side of the cell."""
+        self.top = snap(max(stage.top_needed(self, common=False) for stage in stages))
+        bottom = self.top + RESISTOR_GAP
+        for stage in stages:
+            if stage.kind != "cml" or stage.top_needed(self) <= self.top:
+                continue
+            trial = stage.found[stage.spec["common"]]
+            leftwards = stage.axis - left > right - stage.axis
+            if trial["block"].height > max(stage.axis - left, right - stage.axis) - MARGIN:
+                self.top = snap(max(self.top, stage.top_needed(self)))
+                continue
+            stage.across = (snap(bottom), leftwards)
+            bottom += trial["block"].width + RESISTOR_GAP
+        bottom = max(bottom - RESISTOR_GAP, self.top) + GAP
+        self.vcc = Box(0, snap(bottom), 0, snap(bottom + rail))
 
 
 def chain(s, found):
@@ -517,8 +564,6 @@ def main(sizing_path, out_path):
     total = sum(s[stage.spec["current"]] * (2 if stage.kind == "follower" else 1) for stage in stages)
     rail = math.ceil(total / CURRENT_DENSITY / 0.5 - 1e-9) * 0.5
     lines = Lines()
-    floor = Floor(s, found, lines, rail)
-    floor.roof(stages, rail)
 
     # stages left to right, with a ground spine before, between and after them
     spines = [MARGIN + TIE / 2]
@@ -530,6 +575,8 @@ def main(sizing_path, out_path):
         spines.append(x + TIE / 2)
         x += TIE + GAP
     left, right = 0.0, snap(spines[-1] + TIE / 2 + MARGIN)
+    floor = Floor(s, found, lines, rail)
+    floor.roof(stages, rail, left, right)
 
     for stage in stages:
         stage.draw(layout, top, stage.axis, offset, floor, lines)
@@ -543,7 +590,7 @@ def main(sizing_path, out_path):
         sheet.port(name, "Metal1", Box(left, box.bottom, left + 2.0, box.top))
     ptap(sheet, Box(left + 0.1, floor.gnd.bottom + 0.1, right - 0.1, floor.gnd.top - 0.1))
     for spine in spines:
-        column = Box(spine - TIE / 2, floor.gnd.top - 0.1, spine + TIE / 2, floor.vcc.bottom - 1.0)
+        column = Box(spine - TIE / 2, floor.gnd.top - 0.1, spine + TIE / 2, floor.top - 0.6)
         sheet.rect("Metal1", column)
         ptap(sheet, Box(column.left, floor.gnd.top + GAP, column.right, column.top))
 
