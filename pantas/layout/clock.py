@@ -13,8 +13,8 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import clock as cell  # noqa: E402
-from pantas.layout.draw import (CUT_RULES, NPN_IMPLANT, Box, Shapes, Sheet, cmim, gate_strap, nmos, npn, ptap,  # noqa: E402
-                                rppd, snap, switch_sources)
+from pantas.layout.draw import (CUT_RULES, GRID, NPN_IMPLANT, Box, Shapes, Sheet, cmim, gate_strap, nmos, npn,  # noqa: E402
+                                ptap, rppd, snap, switch_sources)
 
 # Placement
 RING_GAP = 0.4          # npn13G2 rings of the two sides at least this far apart
@@ -22,6 +22,7 @@ GAP = 0.4               # a line to the next line or to a device's pSD or EXTBlo
 RESISTOR_GAP = 0.6      # EXTBlock to EXTBlock
 SWITCH_DROP = 1.25      # EXTBlock of the longest tail resistor to the active area of its switch
 MIM_GAP = 0.5           # Metal5 of the MIM's landing to its bottom plate
+STRAP_REACH = 0.5       # a switch's gate strap and its drops beyond the active area
 TIE = 1.0
 MARGIN = 0.5
 
@@ -77,6 +78,10 @@ def carrying(current):
     return max(LINE, math.ceil(current / CURRENT_DENSITY / 0.1 - 1e-9) * 0.1)
 
 
+def up(value):
+    return snap(math.ceil(value / GRID - 1e-6) * GRID)
+
+
 def other(side):
     return "N" if side == "P" else "P"
 
@@ -95,7 +100,7 @@ class Frame(Sheet):
     def x(self, x):
         return self.axis + (-x if self.mirror else x)
 
-    def across(self, left, right):
+    def extent(self, left, right):
         return tuple(sorted((self.x(left), self.x(right))))
 
     def _box(self, box):
@@ -135,7 +140,7 @@ class Lines:
         return self.boxes[name]
 
     def tap(self, sheet, name, left, right):
-        self.taps.setdefault(name, []).append(sheet.across(left, right))
+        self.taps.setdefault(name, []).append(sheet.extent(left, right))
 
     def span(self, name):
         taps = self.taps[name]
@@ -283,7 +288,7 @@ class Stage:
     def half_width(self, offset):
         """From the axis to the outermost implant, EXTBlock or plate."""
         s, found, spec = self.s, self.found, self.spec
-        switch = found["switch", spec["switch"]]["active"].width / 2 + 0.5
+        switch = found["switch", spec["switch"]]["active"].width / 2 + STRAP_REACH
         if self.kind == "cml":
             sides = [ring_half(found, s[spec["pair"]]) + NPN_IMPLANT, block_half(found, spec["load"])]
             if spec["output_cascode"]:
@@ -320,8 +325,8 @@ class Stage:
             heights.append(load["bottom"].bottom - load["block"].bottom + TV1_AREA + MIM_GAP + found["mim"]["plate"].height)
         return self.floor(floor) + max(heights)
 
-    def draw(self, layout, top, axis, offset, floor, lines):
-        base = Frame(layout, top, axis)
+    def draw(self, layout, top, offset, floor, lines):
+        base = Frame(layout, top, self.axis)
         halves = {"P": base, "N": base.mirrored()} if self.p_left else {"P": base.mirrored(), "N": base}
         self.base = base
         if self.kind == "cml":
@@ -511,23 +516,26 @@ class Floor:
         """Top of the standing resistors and the VCC rail over them. A common resistor that would stand taller
         than everything else lies across under the rail instead, running from its stage's axis towards the
         wider side of the cell."""
-        self.top = snap(max(stage.top_needed(self, common=False) for stage in stages))
+        def fits(stage):
+            if stage.kind != "cml":
+                return False
+            length = stage.found[stage.spec["common"]]["block"].height
+            return length <= max(stage.axis - left, right - stage.axis) - MARGIN
+
+        self.top = up(max(stage.top_needed(self, common=not fits(stage)) for stage in stages))
         bottom = self.top + RESISTOR_GAP
         for stage in stages:
-            if stage.kind != "cml" or stage.top_needed(self) <= self.top:
-                continue
-            trial = stage.found[stage.spec["common"]]
-            leftwards = stage.axis - left > right - stage.axis
-            if trial["block"].height > max(stage.axis - left, right - stage.axis) - MARGIN:
-                self.top = snap(max(self.top, stage.top_needed(self)))
-                continue
-            stage.across = (snap(bottom), leftwards)
-            bottom += trial["block"].width + RESISTOR_GAP
+            if stage.kind == "cml" and stage.top_needed(self) > self.top:
+                stage.across = (snap(bottom), stage.axis - left > right - stage.axis)
+                bottom += stage.found[stage.spec["common"]]["block"].width + RESISTOR_GAP
         bottom = max(bottom - RESISTOR_GAP, self.top) + GAP
         self.vcc = Box(0, snap(bottom), 0, snap(bottom + rail))
 
 
 def chain(s, found):
+    """The stages in order. Each stage puts its P side where the P line arrives from the stage before, so that
+    every line between stages runs straight and a pair's two lines come out equally long; a CML stage's P
+    output leaves from its N side."""
     stages = []
     net, p_left, through_channel = INPUT, True, False
     for kind, key in CHAIN:
@@ -560,7 +568,7 @@ def main(sizing_path, out_path):
     sheet = Frame(layout, top)
 
     stages = chain(s, found)
-    offset = snap(max(stage.least_offset() for stage in stages) + 0.0025)
+    offset = up(max(stage.least_offset() for stage in stages))
     total = sum(s[stage.spec["current"]] * (2 if stage.kind == "follower" else 1) for stage in stages)
     rail = math.ceil(total / CURRENT_DENSITY / 0.5 - 1e-9) * 0.5
     lines = Lines()
@@ -579,7 +587,7 @@ def main(sizing_path, out_path):
     floor.roof(stages, rail, left, right)
 
     for stage in stages:
-        stage.draw(layout, top, stage.axis, offset, floor, lines)
+        stage.draw(layout, top, offset, floor, lines)
     for stage, spine in zip(stages, spines[1:]):
         if stage.kind == "cml" and stage is not stages[-1]:
             channel(sheet, lines, stage.output, spine)
