@@ -37,8 +37,9 @@ def test_keep_alive_carries_the_divider_current_and_taps_in_order():
     assert 3.3 / total * 1e6 == pytest.approx(POINT["bias"]["divider_ua"], rel=0.01)
     nodes = [upper for upper, _, _ in sizes["keep_alive"]] + ["GND"]
     assert nodes[0] == "VCC" and "VOT" not in nodes
-    # the rail's middle sleeps under the lower pmos's gate, so that pmos is off
-    assert nodes.index("VKH") < nodes.index("M") < nodes.index("VR") < nodes.index("TS")
+    # the lower pmos' gate sits above VKH, which shields it from the rail's middle in operation
+    assert "M" not in nodes
+    assert nodes.index("PG") < nodes.index("VKH") < nodes.index("VR") < nodes.index("TS")
 
 
 def test_reference_errors_are_reported_for_every_corner():
@@ -71,13 +72,13 @@ def test_two_taps_at_one_level_fail():
         bias.sizes(changed(sef_cascode=line))
 
 
-def test_cascode_high_under_the_rails_middle_fails():
+def test_cascode_high_at_the_pmos_gate_fails():
     line = dict(POINT["bias"]["lines"]["cascode_high"])
-    line["value"] = bias.MIDDLE_RATIO - 0.005
-    with pytest.raises(sizing.SizingError, match="lower pmos would conduct"):
+    line["value"] = bias.GATE_SLEEP_RATIO
+    with pytest.raises(sizing.SizingError, match="gate from the tap above VKH"):
         bias.sizes(changed(cascode_high=line))
-    line["value"] = bias.MIDDLE_RATIO
-    with pytest.raises(sizing.SizingError, match="lower pmos would conduct"):
+    line["value"] = bias.GATE_SLEEP_RATIO + 0.005
+    with pytest.raises(sizing.SizingError, match="gate from the tap above VKH"):
         bias.sizes(changed(cascode_high=line))
 
 
@@ -91,7 +92,7 @@ def test_netlist_ports_and_rail():
     text = netlist.render("tha_bias", POINT)
     assert ".subckt tha_bias VTS VTB VTO VTK VCB VCO VKC VKH VCH VOT EN END ENB VDD VCC GND" in text
     assert "XMP1 M G1 VCC VCC sg13_lv_pmos" in text
-    assert "XMP2 VR VKH M M sg13_lv_pmos" in text
+    assert "XMP2 VR PG M M sg13_lv_pmos" in text
     for port in bias.TAIL_LINES:
         assert f"XQF{port} VKH D {port} GND npn13G2" in text
 

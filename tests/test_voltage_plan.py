@@ -162,8 +162,9 @@ def test_tail_switches_in_sleep(design):
         for drive in stack.drives("sleep"):
             nodes = voltage_plan.nodes_at(design, SPEC, FACTS, stack.name, "ff_hot", "sleep", drive)
             drains.update({(stack.name, name): value for name, value in nodes.items() if name.endswith("TD")})
-    # every stack with a tail: four SPA pairs, SEF, two output pair sides, output follower, three CML, two followers, hold cascode line
-    assert len(drains) == 14
+    # every stack with a tail: four SPA pairs, SEF, two output pair sides, output follower, four CML, two followers,
+    # hold cascode line
+    assert len(drains) == 15
     assert max(drains.values()) < 1.32
 
 

@@ -12,7 +12,7 @@ import math
 from .. import devices
 from .. import spec as specification
 from ..equations import bias as laws
-from ..sizing import SizingError, need, rppd_length, snap
+from ..sizing import SizingError, mim_side, need, rppd_length, snap
 
 # Lines, in the cell's port order, and the lines of the plan they carry
 TAIL_LINES = {"VTS": "tail_spa", "VTB": "tail_sef", "VTO": "tail_out", "VTK": "tail_clock", "VTI": "tail_bias"}
@@ -45,11 +45,12 @@ PMOS_OHM_UM = 4200.0            # sg13_lv_pmos on-resistance at 0.9 V of gate dr
 CLAMP_OHM = 4000.0              # in series with the gate's clamp diode, for 0.9 to 1.1 V of drive over the corners
 GATE_MA = 0.1
 GATE_TT_SHARE = 1.4             # the gate's current at tt against its least, at the coldest corner
-BLEEDER_RATIO = 1.0             # the rail's bleeder against one pmos, in width
+BLEEDER_RATIO = 1.0             # the rail's bleeder against one pmos, in width, balanced at ff_hot
+GATE_HOLD_FF = 2000.0           # on the lower pmos' gate, a keep-alive tap, against the rail's kick at wake
 GATE_DRIVE_V = 1.0              # at the coldest corner; the clamp takes the rest
 
 # Keep-alive levels that are not lines, as fractions of VCC
-MIDDLE_RATIO = 0.625            # between the pmos, under the lower one's gate (VKH) so that it is off
+GATE_SLEEP_RATIO = 0.66         # the lower pmos' gate: 1.0 to 1.2 V of drive in operation, 1.0 V to the rail asleep
 RAIL_SLEEP_RATIO = 0.37         # the rail asleep: each pmos under 1.32 V at 3.465 V
 ISOLATION_OHM = 20e3            # each tail line to the shared keep-alive tap
 
@@ -258,6 +259,7 @@ def sizes(point, spec=None, facts=None):
     values["rail"] = {"w": snap(fingers * 5.0), "ng": fingers}
     bleeder = math.ceil(BLEEDER_RATIO * fingers)
     values["bleeder"] = {"w": snap(bleeder * 5.0), "ng": bleeder}
+    values["gate_hold_side"] = mim_side(GATE_HOLD_FF)
     # the gate's sink runs from VDD, so the rail opens before any line is up; the least current is at the
     # cold corners, where VDD is lowest and Vbe highest, and a diode from VCC holds the gate's drive elsewhere
     width, fingers = laws.switch_width_um(GATE_MA)
@@ -269,13 +271,13 @@ def sizes(point, spec=None, facts=None):
                       "ng": fingers, "clamp": segments(CLAMP_OHM)}
 
     # keep-alive divider, taps from the top
-    taps = {"M": MIDDLE_RATIO, "VR": RAIL_SLEEP_RATIO,
+    taps = {"PG": GATE_SLEEP_RATIO, "VR": RAIL_SLEEP_RATIO,
             "TS": need(lines["tail_bias"], "sleep_value", "bias.lines.tail_bias")}
     for port, name in CASCODE_LINES.items():
         taps[port] = need(lines[name], "value", f"bias.lines.{name}")
-    if taps["M"] >= taps["VKH"]:
-        raise SizingError(f"the rail's lower pmos would conduct in power-down: its source at {taps['M']} VCC, "
-                          f"its gate (VKH) at {taps['VKH']} VCC")
+    if taps["PG"] <= taps["VKH"]:
+        raise SizingError(f"the rail's lower pmos takes its gate from the tap above VKH: {taps['PG']} VCC is not "
+                          f"above {taps['VKH']} VCC")
     order = sorted(taps.items(), key=lambda item: -item[1])
     ratios = [1.0] + [ratio for _, ratio in order] + [0.0]
     if len(set(ratios)) != len(ratios):
