@@ -1,0 +1,1030 @@
+"""Layout of tha_bias, drawn from the sizing point with the SG13_dev PCells."""
+
+import math
+import sys
+from pathlib import Path
+
+# klayout -rd puts these in the globals, and the import of pantas.sizing below would hide the first
+ARGUMENTS = {"sizing": globals().get("sizing"), "out": globals().get("out")}
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as db  # noqa: E402
+
+from pantas import sizing  # noqa: E402
+from pantas.cells import bias as cell  # noqa: E402
+from pantas.layout.draw import (CUT_RULES, EXT_GAP, METALS, Box, Sheet, cmim, gate_strap, nmos, npn, ptap, rppd,  # noqa: E402
+                                snap, switch_sources)
+
+# Placement
+GAP = 0.4               # npn pSD to a line
+MARGIN = 0.8            # a resistor band to its first line, room for a via landing on a contact
+LINE = 0.5
+PITCH = 0.9
+RING_GAP = 0.4          # npn13G2 Activ rings side by side, so that their pSD meets
+COLUMN_GAP = 0.8
+RESISTOR_SPACE = 0.45   # EXTBlock to EXTBlock of neighbouring segments; their SalBlock needs 0.42
+BAND_GAP = 0.6          # between rows of the keep-alive array
+SWITCH_DROP = 1.25      # active area of a switch to the EXTBlock of the resistor above it
+WIRE = 0.4
+SIDE = 0.4              # a base brought up beside its device
+TIE = 0.3               # collector to base of a diode
+PAD = 0.4               # via landing; its Metal2 to Metal4 squares meet the 0.144 um2 area rule
+RAIL = 4.0              # the cell draws about 0.7 mA
+RISER = 1.0             # VCC from its line up to the rail
+
+# Wells
+WELL_TIE_GAP = 0.8      # pmos Activ to the Activ of its tie, so that the tie's nBuLay keeps 0.5 um off
+WELL_SPACE = 2.4        # between wells of different nets (NW.b1 1.8, NBL.d 2.2)
+
+# Pins on TopMetal1
+PIN = 1.8
+PIN_SPACE = 1.64
+PIN_SLOTS = 4
+
+# The netlist template writes the inverter's widths and every pmos length itself.
+INVERTER_P_W = 2.0
+INVERTER_N_W = 1.0
+TEMPLATE_L = 0.13
+
+NWELL = (31, 0)
+SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
+
+# Lines of each channel, lowest first; nets in one list share a track and must not overlap
+CHANNEL_A = [["ENB", "S"], ["VDD", "N1"], ["VTI"]]
+CHANNEL_B = [["N1", "N2", "WVKH", "WVKC", "WVCB", "WVCO"], ["TS"], ["G", "LG2"]]
+BUS = [["VTS", "VTI", "BVKH", "BVKC", "BVCB", "BVCO"], ["VTB", "VF"], ["VTO", "D2"],
+       ["VTK", "YVKH", "YVKC", "YVCB", "YVCO"], ["D"], ["VR"], ["VCH"], ["VKH"], ["VKC"], ["VCB"], ["VCO"], ["VOT"]]
+CHANNEL_D = [["VCC"], ["VKH"], ["G1"], ["VR"]]
+
+PORTS = ["VTS", "VTB", "VTO", "VTK", "VCB", "VCO", "VKC", "VKH", "VCH", "VOT", "EN", "END", "ENB", "VDD", "VCC", "GND"]
+
+
+class Art(Sheet):
+    """A sheet that keeps the net of every metal shape drawn while a net is set, to find shorts before sign-off."""
+
+    def __init__(self, layout, cell):
+        super().__init__(layout, cell)
+        self.net = None
+        self.drawn = {}
+
+    def on(self, net):
+        self.net = net
+        return self
+
+    def mark(self, name, box):
+        if self.net and name in SPACES:
+            self.drawn.setdefault(name, {}).setdefault(self.net, []).append(box)
+
+    def rect(self, name, box, purpose=0):
+        drawn = super().rect(name, box, purpose)
+        if purpose == 0:
+            self.mark(name, drawn)
+        return drawn
+
+    def shorts(self):
+        """Places where two nets come closer than their metal's space."""
+        found = []
+        scale = 1 / self.layout.dbu
+        for name, nets in self.drawn.items():
+            regions = {}
+            for net, boxes in nets.items():
+                region = db.Region()
+                for box in boxes:
+                    region.insert(box.dbox().to_itype(self.layout.dbu))
+                regions[net] = region.merged()
+            space = int(round(SPACES[name] * scale))
+            names = sorted(regions)
+            for i, first in enumerate(names):
+                for second in names[i + 1:]:
+                    near = regions[first].separation_check(regions[second], space)
+                    touch = regions[first] & regions[second]
+                    for box in [pair.bbox() for pair in near.each()] + [polygon.bbox() for polygon in touch.each()]:
+                        found.append(f"{name} {first}/{second} at ({box.left / scale:.3f}, {box.bottom / scale:.3f})")
+        return found
+
+
+class Channel:
+    """Metal2 lines between two rows, each drawn at the end across every place that taps it."""
+
+    def __init__(self, groups, bottom, low=GAP, high=GAP):
+        self.tracks = {}
+        self.groups = groups
+        y = bottom + low
+        for group in groups:
+            for net in group:
+                self.tracks[net] = Box(0, y, 0, y + LINE)
+            y += PITCH
+        self.bottom = bottom
+        self.top = y - PITCH + LINE + high
+        self.taps = {}
+
+    def y(self, net):
+        return self.tracks[net]
+
+    def tap(self, net, left, right):
+        self.taps.setdefault(net, []).append((left, right))
+
+    def span(self, net):
+        taps = self.taps[net]
+        line = self.tracks[net]
+        return Box(min(left for left, _ in taps), line.bottom, max(right for _, right in taps), line.top)
+
+    def draw(self, art):
+        for group in self.groups:
+            spans = sorted(((self.span(net), net) for net in group if net in self.taps), key=lambda pair: pair[0].left)
+            for (first, a), (second, b) in zip(spans, spans[1:]):
+                if second.left - first.right < 2 * GAP:
+                    raise RuntimeError(f"lines {a} and {b} share a track and overlap")
+            for box, net in spans:
+                art.on(net).rect("Metal2", box)
+
+
+# Wires
+
+def reach(art, channel, net, layer, x, y, width=WIRE):
+    """A vertical wire on layer from height y to the line of net, with its via onto the line."""
+    line = channel.y(net)
+    art.on(net).rect(layer, Box(x - width / 2, min(y, line.bottom), x + width / 2, max(y, line.top)))
+    area = Box(x - width / 2, line.bottom, x + width / 2, line.top)
+    if layer != "Metal2":
+        area = art.on(net).stack(area, layer, "Metal2")
+    channel.tap(net, area.left, area.right)
+
+
+def landing(art, net, x, y, low="Metal1", high="Metal3"):
+    return art.on(net).stack(Box.around(x, y, PAD), low, high)
+
+
+def emitter_stack(art, device, net, x=None):
+    plate = device["E"]
+    x = plate.centre[0] if x is None else x
+    art.on(net).stack(Box(x - WIRE / 2, plate.bottom + 0.1, x + WIRE / 2, plate.top - 0.1), "Metal2", "Metal3")
+    return x, plate.centre[1]
+
+
+def base_stack(art, device, net):
+    """Via to Metal3 at the left end of the base bar, below the emitter plate."""
+    bar = device["B"]
+    box = Box(bar.left, bar.bottom - 0.25, bar.left + PAD, bar.bottom + 0.15)
+    art.on(net).stack(box, "Metal1", "Metal3")
+    return box.centre
+
+
+def collector_stack(art, device, net, x=None):
+    """Via to Metal3 on the collector bar, above the emitter plate."""
+    bar = device["C"]
+    x = bar.centre[0] if x is None else x
+    box = Box(x - PAD / 2, bar.top - 0.15, x + PAD / 2, bar.top + 0.25)
+    art.on(net).stack(box, "Metal1", "Metal3")
+    return x, box.centre[1]
+
+
+def emitter_to_contact(art, device, contact, net):
+    """Metal3 from an emitter plate to a resistor contact, jogging sideways where they are not aligned."""
+    x, y = emitter_stack(art, device, net)
+    xc, yc = contact.centre
+    land = art.on(net).stack(Box(xc - 0.25, yc - PAD / 2, xc + 0.25, yc + PAD / 2), "Metal1", "Metal3")
+    art.rect("Metal3", Box(min(x, xc) - WIRE / 2, y - WIRE / 2, max(x, xc) + WIRE / 2, y + WIRE / 2))
+    art.rect("Metal3", Box(xc - WIRE / 2, min(y, land.bottom), xc + WIRE / 2, max(y, land.top)))
+
+
+def tie(art, device, net):
+    """Collector to base of a diode, down the left end of the bars clear of the emitter."""
+    base, collector = device["B"], device["C"]
+    art.on(net).rect("Metal1", Box(collector.left, base.bottom, collector.left + TIE, collector.top))
+
+
+def base_beside(art, device, net, right=False):
+    """The base bar out to the device's side, where a Metal1 wire can pass the collector; returns its x."""
+    bar = device["B"]
+    if right:
+        wire = Box(bar.right + 0.35, bar.bottom, bar.right + 0.35 + SIDE, bar.top)
+        art.on(net).rect("Metal1", Box(bar.right - 0.1, bar.bottom, wire.right, bar.top))
+    else:
+        wire = Box(bar.left - 0.35 - SIDE, bar.bottom, bar.left - 0.35, bar.top)
+        art.on(net).rect("Metal1", Box(wire.left, bar.bottom, bar.left + 0.1, bar.top))
+    return wire.centre[0]
+
+
+# Devices
+
+def place_npn(art, name, nx, x, y, c, b, e):
+    device = npn(art, nx, x, y)
+    art.on(b).mark("Metal1", device["B"])
+    art.on(c).mark("Metal1", device["C"])
+    art.on(e).mark("Metal2", device["E"])
+    art.text("TEXT", name, *device["window"])
+    return device
+
+
+def mos(sheet, kind, width, length, fingers, x, y):
+    """An sg13_lv_nmos or sg13_lv_pmos with its source and drain stripes, gates, active area and well."""
+    shapes = sheet.pcell(kind, {"w": f"{width}u", "l": f"{length}u", "ng": fingers}, x, y)
+    stripes = sorted(shapes.boxes("Metal1"), key=lambda box: box.left)
+    wells = boxes_of(shapes, NWELL)
+    return {"source": stripes[0::2], "drain": stripes[1::2], "gates": shapes.boxes("GatPoly"),
+            "active": shapes.boxes("Activ")[0], "well": wells[0] if wells else None}
+
+
+def boxes_of(shapes, layer):
+    """Boxes of a PCell on a layer that draw.py does not name."""
+    index = shapes.layout.find_layer(*layer)
+    if index is None:
+        return []
+    region = db.Region(shapes.master.begin_shapes_rec(index)).merged()
+    found = []
+    for polygon in region.each():
+        box = polygon.bbox().to_dtype(shapes.layout.dbu).transformed(shapes.trans)
+        found.append(Box(box.left, box.bottom, box.right, box.top))
+    return found
+
+
+def ntap(sheet, width, length, x, y):
+    """An ntap1 with its Activ's lower left corner at (x, y)."""
+    shapes = sheet.pcell("ntap1", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+    return {"metal": shapes.boxes("Metal1")[0], "well": boxes_of(shapes, NWELL)[0], "active": shapes.boxes("Activ")[0]}
+
+
+class Chain:
+    """Equal rppd segments side by side from x at pitch, joined end to end by Metal1 jumpers. The first segment is
+    entered at its top when from_top is set; first and last are the contacts of the chain's two ends."""
+
+    def __init__(self, art, name, nets, segments, width, x, y, from_top, pitch):
+        count, length = segments
+        nodes = [nets[0]] + [f"{name}_{index}" for index in range(1, count)] + [nets[1]]
+        self.blocks = []
+        previous = None
+        for index in range(count):
+            device = rppd(art, width, length, snap(x + index * pitch), y)
+            top_in = from_top == (index % 2 == 0)
+            entry, exit = (device["top"], device["bottom"]) if top_in else (device["bottom"], device["top"])
+            art.on(nodes[index]).mark("Metal1", entry)
+            art.on(nodes[index + 1]).mark("Metal1", exit)
+            if previous:
+                art.on(nodes[index]).rect("Metal1", previous.joined(entry))
+            else:
+                self.first = entry
+            previous = exit
+            self.blocks.append(device["block"])
+            art.text("TEXT", f"R{name}{index}", (device["block"].left + device["block"].right) / 2, device["block"].centre[1])
+        self.last = previous
+        self.first_top = from_top
+        self.last_top = from_top == (count % 2 == 0)
+        self.block = self.blocks[0].joined(self.blocks[-1])
+
+    def end(self, which):
+        return (self.first, self.first_top) if which == "first" else (self.last, self.last_top)
+
+
+def chain_to_line(art, chain, which, channel, net, above):
+    """One end of a chain to its line above or below, across the chain on Metal3 where the end is on the far side."""
+    contact, top = chain.end(which)
+    x, y = contact.centre
+    if top == above:
+        reach(art, channel, net, "Metal1", x, y)
+    else:
+        landing(art, net, x, y)
+        reach(art, channel, net, "Metal3", x, y)
+
+
+def chain_to_bar(art, chain, which, bar, net):
+    """A chain end down to a Metal1 bar below it, across the chain on Metal3 where the end is at the top."""
+    contact, top = chain.end(which)
+    x, y = contact.centre
+    if not top:
+        art.on(net).rect("Metal1", Box(x - WIRE / 2, bar.bottom, x + WIRE / 2, y))
+        art.rect("Metal1", Box(min(bar.left, x - WIRE / 2), bar.bottom, max(bar.right, x + WIRE / 2), bar.top))
+        return
+    landing(art, net, x, y)
+    low = landing(art, net, x, bar.centre[1])
+    art.rect("Metal3", Box(x - WIRE / 2, low.bottom, x + WIRE / 2, y))
+    art.rect("Metal1", Box(min(bar.left, low.left), bar.bottom, max(bar.right, low.right), bar.top))
+
+
+def pitch_of(width, found):
+    return snap(width + found["rppd_side"] * 2 + RESISTOR_SPACE)
+
+
+def probe(s, layout):
+    """Sizes of the devices, from trial copies of the PCells."""
+    trial = Sheet(layout, layout.create_cell("probe"))
+    found = {}
+    counts = {1, s["core"]["nx"], s["hold"]["nx"], s["hold"]["tail_nx"], s["top_nx"]}
+    counts |= {string["nx"] for string in s["strings"].values()}
+    for nx in counts:
+        found["npn", nx] = npn(trial, nx, 0, 0)
+    resistor = rppd(trial, s["narrow_w"], 10.0, 0, 0)
+    found["rppd_side"] = -resistor["block"].left
+    found["rppd_end"] = -resistor["block"].bottom
+    for key, width, fingers in switches(s):
+        found[key] = mos(trial, "nmos", width, s["switch_l"], fingers, 0, 0)
+    found["inverter_n"] = mos(trial, "nmos", INVERTER_N_W, TEMPLATE_L, 1, 0, 0)
+    found["inverter_p"] = mos(trial, "pmos", INVERTER_P_W, TEMPLATE_L, 1, 0, 0)
+    found["rail"] = mos(trial, "pmos", s["rail"]["w"], TEMPLATE_L, s["rail"]["ng"], 0, 0)
+    found["cap"] = cmim(trial, s["delay"]["side"], 0, 0)
+    for top in list(layout.top_cells()):
+        layout.delete_cell(top.cell_index())
+    return found
+
+
+def switches(s):
+    """Every EN switch of the cell as (key, width, fingers)."""
+    found = [("sink", s["sink"]["w"], s["sink"]["ng"]), ("top_sink", s["top_sink"]["w"], s["top_sink"]["ng"]),
+             ("hold", s["hold"]["w"], s["hold"]["ng"]), ("gate", s["gate"]["w"], s["gate"]["ng"]),
+             ("core_switch", s["core_switch"]["w"], s["core_switch"]["ng"]),
+             ("divider", s["core"]["divider_switch_w"], 1)]
+    return found
+
+
+def resistor_height(segments, found):
+    return segments[1] + 2 * found["rppd_end"]
+
+
+def array_width(counts_widths, found):
+    """Width of resistor segments side by side, as (count, width) groups."""
+    total = 0.0
+    for count, width in counts_widths:
+        total += count * pitch_of(width, found)
+    return total - RESISTOR_SPACE
+
+
+class Plan:
+    """Heights of every band and channel from the ground rail up, and the left edge of every column."""
+
+    def __init__(self, s, found):
+        ring = found["npn", 1]["ring"]
+        implant = ring.grown(0.2)
+        narrow, wide = s["narrow_w"], s["core_w"]
+        strings = s["strings"]
+
+        # ground rail, enable line, switches
+        self.gnd = Box(0, 0, 0, RAIL)
+        self.en = Channel([["EN"]], RAIL, GAP, 0)
+        self.switch = snap(self.en.y("EN").top + 1.0)
+        tallest = max(found[key]["active"].height for key, _, _ in switches(s))
+        tallest = max(tallest, found["inverter_n"]["active"].height)
+        self.r_low = snap(self.switch + tallest + SWITCH_DROP)
+
+        # sink resistors, their npn row, the resistors above it
+        low = [s["sink"]["r"], s["top_sink"]["r"], s["hold"]["r"], s["gate"]["tail"], s["gate"]["start"],
+               s["core"]["r3"], s["delay"]["r"]]
+        top = self.r_low + max(resistor_height(segments, found) for segments in low)
+        top = max(top, self.r_low + found["cap"]["plate"].height + 2.0)
+        self.a = Channel(CHANNEL_A, top, GAP, GAP)
+        self.q_low = snap(self.a.top + GAP - implant.bottom)
+        self.b = Channel(CHANNEL_B, self.q_low + implant.top + GAP, GAP, MARGIN)
+        self.r_high = snap(self.b.top)
+        high = [s["isolation"], s["core"]["r_stack"], s["gate"]["r"], s["core"]["r_top"], s["core"]["r_bottom"],
+                s["core"]["r1"], s["core"]["r2"], s["core"]["r_pullup"]]
+        for string in strings.values():
+            high += [string["top"], string["bottom"], string["collector"]]
+        top = self.r_high + max(max(resistor_height(segments, found) for segments in high), implant.height + 1.0)
+        self.r_high_top = snap(top)
+
+        # the output lines, the followers and the lines over them, the rail pmos and VCC
+        self.bus = Channel(BUS, self.r_high_top, MARGIN, GAP)
+        self.follower = snap(self.bus.top + GAP - implant.bottom)
+        self.d = Channel(CHANNEL_D, self.follower + implant.top + GAP, GAP, GAP)
+        self.pmos = snap(self.d.top + 0.6)
+        self.vcc_bottom = snap(self.pmos + found["rail"]["active"].height + 1.6)
+
+        # columns, left to right
+        n_active = found["inverter_n"]["active"]
+        cap = found["cap"]["plate"].width
+        left = 0.5 + 1.0 + WELL_TIE_GAP + n_active.width + 2.0 + pitch_of(narrow, found) + 1.0 + cap
+        left = max(left, 0.5 + PIN_SLOTS * (PIN + PIN_SPACE))
+        self.inverter = 0.5
+        x = snap(left + COLUMN_GAP)
+        tail = snap(ring.width + RING_GAP)
+        self.tails = [snap(x + index * tail) for index in range(len(s["tails"]))]
+        self.tail_width = tail
+        x = self.tails[-1] + tail + COLUMN_GAP
+
+        self.core = snap(x)
+        core = [(1, narrow), (s["core"]["r_stack"][0], narrow), (s["core"]["r_bottom"][0], wide),
+                (s["core"]["r_top"][0], wide), (s["core"]["r1"][0], wide), (s["core"]["r_pullup"][0], wide),
+                (s["core"]["r2"][0], wide)]
+        self.core_width = array_width(core, found) + 2 * RESISTOR_SPACE
+        x = self.core + self.core_width + COLUMN_GAP
+
+        self.cascodes = {}
+        for port, string in strings.items():
+            follower = found["npn", string["nx"]]["ring"]
+            width = max(2 * tail, tail + follower.width + RING_GAP,
+                        array_width([(string["collector"][0] + string["top"][0] + string["bottom"][0], narrow)], found)
+                        + tail / 2 + 1.0)
+            self.cascodes[port] = (snap(x), snap(width))
+            x += width + COLUMN_GAP
+        self.lines = {}
+        for port, nx in (("VCH", s["hold"]["nx"]), ("VOT", s["top_nx"])):
+            width = max(tail, found["npn", nx]["ring"].width + RING_GAP)
+            self.lines[port] = (snap(x), snap(width))
+            x += width
+        self.main_right = snap(x + COLUMN_GAP)
+
+
+
+def well(art, box):
+    art.cell.shapes(art.layout.layer(*NWELL)).insert(box.dbox())
+
+
+def switch(art, s, found, plan, key, name, x, drain, ends):
+    """An EN switch centred at x: sources down to the ground rail, gates to EN, drains up to a bar that the
+    chain ends above it land on."""
+    width, fingers = {k: (w, ng) for k, w, ng in switches(s)}[key]
+    device = mos(art, "nmos", width, s["switch_l"], fingers, snap(x - found[key]["active"].width / 2), plan.switch)
+    active = device["active"]
+    bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
+    art.on(drain)
+    for stripe in device["drain"]:
+        art.mark("Metal1", stripe)
+        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
+    art.rect("Metal1", bar)
+    for chain, which in ends:
+        chain_to_bar(art, chain, which, bar, drain)
+    art.on("GND")
+    for stripe in device["source"]:
+        art.mark("Metal1", stripe)
+    switch_sources(art, device, active, x, 0.6, plan.gnd)
+    for area in gate_strap(art.on("EN"), device, active, plan.en.y("EN")):
+        plan.en.tap("EN", area.left, area.right)
+    art.text("TEXT", name, *active.centre)
+    return bar
+
+
+def draw_inverter(art, s, found, plan, pins):
+    """EN inverter on VDD, its input shared by both gates through one poly strap, and the RC delay to END."""
+    narrow = s["narrow_w"]
+    x_tap = plan.inverter
+    x = snap(x_tap + 1.0 + WELL_TIE_GAP)
+    n = mos(art, "nmos", INVERTER_N_W, TEMPLATE_L, 1, x, plan.switch)
+    y = snap(n["active"].top + 1.6)
+    p = mos(art, "pmos", INVERTER_P_W, TEMPLATE_L, 1, x, y)
+    tap = ntap(art, 1.0, p["active"].height, x_tap, y)
+    well(art, tap["well"].joined(p["well"]))
+    art.text("TEXT", "XMIN", *n["active"].centre)
+    art.text("TEXT", "XMIP", *p["active"].centre)
+
+    # gates: one strap below the nmos, poly up to the pmos
+    gate_n, gate_p = n["gates"][0], p["gates"][0]
+    art.rect("GatPoly", Box(gate_n.left, gate_n.top - 0.05, gate_n.right, gate_p.bottom + 0.05))
+    for area in gate_strap(art.on("EN"), n, n["active"], plan.en.y("EN")):
+        plan.en.tap("EN", area.left, area.right)
+    art.on("GND")
+    art.mark("Metal1", n["source"][0])
+    switch_sources(art, n, n["active"], n["active"].centre[0], 0.6, plan.gnd)
+
+    # output: both drains, then up to the ENB line
+    drain_n, drain_p = n["drain"][0], p["drain"][0]
+    art.on("ENB").mark("Metal1", drain_n)
+    art.mark("Metal1", drain_p)
+    art.rect("Metal1", Box(drain_n.left, drain_n.top - 0.1, drain_n.right, drain_p.bottom + 0.1))
+    reach(art, plan.a, "ENB", "Metal1", drain_p.centre[0], drain_p.top - 0.1, 0.3)
+
+    # supply: source and well tie to the VDD line
+    source = p["source"][0]
+    art.on("VDD").mark("Metal1", source)
+    strap = Box(tap["metal"].left, source.top + 0.3, source.centre[0] + 0.15, source.top + 0.7)
+    art.rect("Metal1", strap)
+    art.rect("Metal1", Box(tap["metal"].left, tap["metal"].top - 0.1, tap["metal"].right, strap.top))
+    art.rect("Metal1", Box(source.left, source.top - 0.1, source.right, strap.top))
+    reach(art, plan.a, "VDD", "Metal1", source.centre[0], strap.centre[1], 0.3)
+
+    # delay resistor from EN up to END, on the capacitor's top plate
+    x_r = snap(p["active"].right + 2.0)
+    delay = Chain(art, "DE", ("EN", "END"), s["delay"]["r"], narrow, x_r, plan.r_low + found["rppd_end"], False,
+                  pitch_of(narrow, found))
+    chain_to_line(art, delay, "first", plan.en, "EN", False)
+    contact, top = delay.end("last")
+    x_end, y_end = contact.centre
+    if not top:
+        landing(art, "END", x_end, y_end)
+        art.rect("Metal3", Box(x_end - WIRE / 2, y_end, x_end + WIRE / 2, delay.block.top))
+        y_end = delay.block.top
+        landing(art, "END", x_end, y_end, "Metal3", "Metal3")
+    side = s["delay"]["side"]
+    x_cap = snap(x_end + 2.4)
+    cap = cmim(art, side, x_cap, snap(y_end - side / 2))
+    art.on("END").stack(Box.around(x_end, y_end, PAD), "Metal1" if top else "Metal3", "Metal5")
+    art.rect("Metal5", Box.around(x_end, y_end, 0.8))
+    art.rect("TopVia1", Box.around(x_end, y_end, CUT_RULES["TopVia1"][0]))
+    pad = Box.around(x_end, y_end, PIN)
+    art.rect("TopMetal1", pad)
+    art.rect("TopMetal1", Box(x_end, y_end - PIN / 2, cap["top"].centre[0], y_end + PIN / 2))
+    art.mark("TopMetal1", cap["top"])
+    art.port("END", "TopMetal1", cap["top"])
+    pins.append(pad.joined(cap["top"]))
+
+    # bottom plate to the ground rail on Metal5
+    plate = cap["plate"]
+    x_g = snap(plate.right - 0.8)
+    art.on("GND").rect("Metal5", Box(x_g - 0.5, plan.gnd.centre[1], x_g + 0.5, plate.bottom + 0.5))
+    art.stack(Box.around(x_g, plan.gnd.centre[1], 1.0), "Metal1", "Metal5")
+    art.mark("Metal5", plate)
+    art.text("TEXT", "XCDE", *cap["mim"].centre)
+
+
+def draw_tail(art, s, found, plan, port, left):
+    """One tail line: sink, follower, and the isolation resistor to the shared keep-alive tap."""
+    narrow = s["narrow_w"]
+    pitch = pitch_of(narrow, found)
+    x = snap(left + plan.tail_width / 2)
+
+    sink = Chain(art, "S" + port, ("ES" + port, "DS" + port), s["sink"]["r"], narrow, snap(x - narrow / 2),
+                 plan.r_low + found["rppd_end"], True, pitch)
+    switch(art, s, found, plan, "sink", "XMS" + port, x, "DS" + port, [(sink, "last")])
+    collector = "VTI" if port == "VTI" else port
+    q = place_npn(art, "XQS" + port, 1, x, plan.q_low, collector, "VTI", "ES" + port)
+    emitter_to_contact(art, q, sink.first, "ES" + port)
+    reach(art, plan.a, "VTI", "Metal1", q["B"].centre[0], q["B"].centre[1], 0.5)
+    if port == "VTI":
+        tie(art, q, "VTI")
+    reach(art, plan.bus, port, "Metal3", *collector_stack(art, q, port))
+
+    isolation = Chain(art, "I" + port, (port, "TS"), s["isolation"], narrow, snap(left + found["rppd_side"] + 0.2),
+                      plan.r_high + found["rppd_end"], True, pitch)
+    chain_to_line(art, isolation, "first", plan.bus, port, True)
+    chain_to_line(art, isolation, "last", plan.b, "TS", False)
+
+    f = place_npn(art, "XQF" + port, 1, x, plan.follower, "VKH", "D", port)
+    reach(art, plan.bus, "D", "Metal3", *base_stack(art, f, "D"))
+    reach(art, plan.bus, port, "Metal3", *emitter_stack(art, f, port))
+    reach(art, plan.d, "VKH", "Metal1", f["C"].centre[0], f["C"].centre[1], 0.5)
+
+
+def draw_core(art, s, found, plan):
+    """Widlar core, its divider and the tail lines' stack, and the gate drive of the rail pmos."""
+    narrow, wide = s["narrow_w"], s["core_w"]
+    core = s["core"]
+    gate = s["gate"]
+    narrow_pitch, wide_pitch = pitch_of(narrow, found), pitch_of(wide, found)
+    side = found["rppd_side"]
+    body = plan.r_high + found["rppd_end"]
+    low = plan.r_low + found["rppd_end"]
+
+    # upper resistors, left to right: gate resistor, stack, divider, R1, pull-up, R2
+    x = snap(plan.core + RESISTOR_SPACE + side)
+    gate_r = Chain(art, "G", ("VCC", "G1"), gate["r"], narrow, x, body, False, narrow_pitch)
+    x_gate = x
+    x += narrow_pitch
+    count = core["r_stack"][0]
+    stack = Chain(art, "ST", ("VR", "D"), core["r_stack"], narrow, snap(x + (count - 1) * narrow_pitch), body, True,
+                  -narrow_pitch)
+    x = snap(stack.block.right + RESISTOR_SPACE + side)
+    bottom = Chain(art, "DB", ("VF", "X"), core["r_bottom"], wide, x, body, True, wide_pitch)
+    x = snap(bottom.block.right + RESISTOR_SPACE + side)
+    count = core["r_top"][0]
+    top = Chain(art, "DT", ("G", "VF"), core["r_top"], wide, snap(x + (count - 1) * wide_pitch), body, False, -wide_pitch)
+    x = snap(top.block.right + RESISTOR_SPACE + side)
+    count = core["r1"][0]
+    r1 = Chain(art, "C1", ("G", "N1"), core["r1"], wide, snap(x + (count - 1) * wide_pitch), body, False, -wide_pitch)
+    x = snap(r1.block.right + RESISTOR_SPACE + side)
+    pullup = Chain(art, "PU", ("VR", "G"), core["r_pullup"], wide, x, body, True, wide_pitch)
+    axis = snap(x + wide / 2)
+    x = snap(pullup.block.right + RESISTOR_SPACE + side)
+    r2 = Chain(art, "C2", ("G", "N2"), core["r2"], wide, x, body, False, wide_pitch)
+
+    # the gate resistor's ends both climb to the rail pmos, on Metal3 over the bus and the followers
+    contact, _ = gate_r.end("first")
+    landing(art, "VCC", *contact.centre)
+    reach(art, plan.d, "VCC", "Metal3", *contact.centre)
+    reach(art, plan.d, "VCC", "Metal1", contact.centre[0], plan.d.y("VCC").bottom, RISER)
+    art.rect("Metal1", Box(contact.centre[0] - RISER / 2, plan.d.y("VCC").bottom, contact.centre[0] + RISER / 2,
+                           plan.vcc_bottom + 0.5))
+    contact, _ = gate_r.end("last")
+    x_g1 = snap(contact.centre[0] + 0.8)
+    art.on("G1").rect("Metal1", Box(contact.left, contact.bottom, x_g1 + PAD / 2, contact.top))
+    landing(art, "G1", x_g1, contact.centre[1])
+    reach(art, plan.d, "G1", "Metal3", x_g1, contact.centre[1])
+
+    chain_to_line(art, stack, "first", plan.bus, "VR", True)
+    chain_to_line(art, stack, "last", plan.bus, "D", True)
+    chain_to_line(art, bottom, "first", plan.bus, "VF", True)
+    chain_to_line(art, top, "first", plan.b, "G", False)
+    chain_to_line(art, top, "last", plan.bus, "VF", True)
+    chain_to_line(art, r1, "first", plan.b, "G", False)
+    chain_to_line(art, r1, "last", plan.b, "N1", False)
+    chain_to_line(art, pullup, "first", plan.bus, "VR", True)
+    chain_to_line(art, pullup, "last", plan.b, "G", False)
+    chain_to_line(art, r2, "first", plan.b, "G", False)
+    chain_to_line(art, r2, "last", plan.b, "N2", False)
+
+    # matched npn row, Q2 on the axis, and R3 under it
+    ring2 = found["npn", core["nx"]]["ring"]
+    ring1 = found["npn", 1]["ring"]
+    x2 = snap(axis - (ring2.left + ring2.right) / 2)
+    x1 = snap(x2 + ring2.left - RING_GAP - ring1.right)
+    x3 = snap(x2 + ring2.right + RING_GAP - ring1.left)
+    q1 = place_npn(art, "XQC1", 1, x1, plan.q_low, "N1", "N1", "S")
+    q2 = place_npn(art, "XQC2", core["nx"], x2, plan.q_low, "N2", "N1", "N3")
+    q3 = place_npn(art, "XQC3", 1, x3, plan.q_low, "G", "N2", "S")
+    tie(art, q1, "N1")
+    reach(art, plan.b, "N1", "Metal1", q1["C"].centre[0], q1["C"].centre[1], 0.5)
+    reach(art, plan.a, "N1", "Metal1", q1["B"].centre[0], q1["B"].centre[1], 0.5)
+    reach(art, plan.a, "N1", "Metal1", q2["B"].centre[0], q2["B"].centre[1], 0.5)
+    reach(art, plan.a, "S", "Metal3", *emitter_stack(art, q1, "S"))
+    reach(art, plan.a, "S", "Metal3", *emitter_stack(art, q3, "S"))
+    reach(art, plan.b, "N2", "Metal1", snap(q2["C"].right - 0.45), q2["C"].centre[1], 0.5)
+    reach(art, plan.b, "G", "Metal1", q3["C"].centre[0], q3["C"].centre[1], 0.5)
+    reach(art, plan.b, "N2", "Metal1", base_beside(art, q3, "N2", right=True), q3["B"].centre[1], SIDE)
+
+    r3 = Chain(art, "C3", ("N3", "S"), core["r3"], wide, snap(q2["E"].centre[0] - wide / 2), low, True, wide_pitch)
+    emitter_to_contact(art, q2, r3.first, "N3")
+    bar = switch(art, s, found, plan, "core_switch", "XMC", axis, "S", [(r3, "last")])
+    x_s = snap(axis + found["core_switch"]["active"].width / 2 - 0.4)
+    landing(art, "S", x_s, bar.centre[1])
+    reach(art, plan.a, "S", "Metal3", x_s, bar.centre[1])
+
+    # divider switch under its resistor, the X node straight down on Metal1
+    contact, _ = bottom.end("last")
+    switch(art, s, found, plan, "divider", "XMD", contact.centre[0], "X", [(bottom, "last")])
+
+    # gate drive sinks under the stack
+    ring = found["npn", 1]["ring"]
+    x_g3 = snap(stack.block.right - ring.right - 0.2)
+    x_gs = snap(x_g3 - ring.width - RING_GAP)
+    q_g3 = place_npn(art, "XQG3", 1, x_g3, plan.q_low, "LG2", "VTI", "LG3")
+    q_gs = place_npn(art, "XQGS", 1, x_gs, plan.q_low, "LG2", "VDD", "LG5")
+    tail = Chain(art, "GT", ("LG3", "LG4"), gate["tail"], narrow, snap(x_g3 - narrow / 2), low, True, narrow_pitch)
+    start = Chain(art, "GS", ("LG5", "LG4"), gate["start"], narrow, snap(x_gs - narrow / 2), low, True, narrow_pitch)
+    emitter_to_contact(art, q_g3, tail.first, "LG3")
+    emitter_to_contact(art, q_gs, start.first, "LG5")
+    reach(art, plan.a, "VTI", "Metal1", q_g3["B"].centre[0], q_g3["B"].centre[1], 0.5)
+    reach(art, plan.a, "VDD", "Metal1", q_gs["B"].centre[0], q_gs["B"].centre[1], 0.5)
+    for q in (q_g3, q_gs):
+        reach(art, plan.b, "LG2", "Metal1", q["C"].centre[0], q["C"].centre[1], 0.5)
+    switch(art, s, found, plan, "gate", "XMG", snap((x_g3 + x_gs) / 2), "LG4", [(tail, "last"), (start, "last")])
+
+    # followers' row: QG1 and QG2 over the stack, the stack diodes over the divider
+    x_q1 = snap(x_gate + 1.2 + 0.2 - ring.left)
+    g1 = place_npn(art, "XQG1", 1, x_q1, plan.follower, "G1", "VCH", "LG1")
+    g2 = place_npn(art, "XQG2", 1, snap(x_q1 + ring.width + RING_GAP), plan.follower, "LG1", "VKH", "LG2")
+    reach(art, plan.d, "G1", "Metal1", g1["C"].centre[0], g1["C"].centre[1], 0.5)
+    reach(art, plan.bus, "VCH", "Metal3", *base_stack(art, g1, "VCH"))
+    reach(art, plan.bus, "VKH", "Metal3", *base_stack(art, g2, "VKH"))
+    x_e, y_e = emitter_stack(art, g1, "LG1")
+    x_c, y_c = collector_stack(art, g2, "LG1", snap(g2["C"].left + PAD / 2))
+    art.on("LG1").rect("Metal3", Box(x_e - WIRE / 2, y_e, x_e + WIRE / 2, y_c + WIRE / 2))
+    art.rect("Metal3", Box(x_e - WIRE / 2, y_c - WIRE / 2, x_c + WIRE / 2, y_c + WIRE / 2))
+    reach(art, plan.b, "LG2", "Metal3", *emitter_stack(art, g2, "LG2"))
+
+    x_f = snap(bottom.block.left + 0.2 - ring.left)
+    qsf = place_npn(art, "XQSF", 1, x_f, plan.follower, "D", "D", "D2")
+    qsr = place_npn(art, "XQSR", 1, snap(x_f + ring.width + RING_GAP), plan.follower, "D2", "D2", "VF")
+    tie(art, qsf, "D")
+    tie(art, qsr, "D2")
+    reach(art, plan.bus, "D", "Metal3", *base_stack(art, qsf, "D"))
+    reach(art, plan.bus, "D2", "Metal3", *emitter_stack(art, qsf, "D2"))
+    reach(art, plan.bus, "D2", "Metal3", *base_stack(art, qsr, "D2"))
+    reach(art, plan.bus, "VF", "Metal3", *emitter_stack(art, qsr, "VF"))
+
+    # VKH and VR from the bus up to the pmos over R2, where the followers' row is free
+    for index, net in enumerate(("VKH", "VR")):
+        x = snap(r2.block.left + 3.0 + 2.0 * index)
+        landing(art, net, x, plan.bus.y(net).centre[1], "Metal2", "Metal3")
+        reach(art, plan.bus, net, "Metal3", x, plan.bus.y(net).centre[1])
+        reach(art, plan.d, net, "Metal3", x, plan.bus.y(net).centre[1])
+    return axis
+
+
+def draw_cascode(art, s, found, plan, port, left):
+    """One cascode line: its string with a diode each side of the follower's base, follower, collector resistor
+    and sink."""
+    narrow = s["narrow_w"]
+    pitch = pitch_of(narrow, found)
+    string = s["strings"][port]
+    ring = found["npn", 1]["ring"]
+    x = snap(left + plan.tail_width / 2)
+    x_e = snap(x + plan.tail_width)
+    body = plan.r_high + found["rppd_end"]
+
+    sink = Chain(art, "S" + port, ("ES" + port, "DS" + port), s["sink"]["r"], narrow, snap(x - narrow / 2),
+                 plan.r_low + found["rppd_end"], True, pitch)
+    switch(art, s, found, plan, "sink", "XMS" + port, x, "DS" + port, [(sink, "last")])
+    q = place_npn(art, "XQS" + port, 1, x, plan.q_low, "CS" + port, "VTI", "ES" + port)
+    emitter_to_contact(art, q, sink.first, "ES" + port)
+    reach(art, plan.a, "VTI", "Metal1", q["B"].centre[0], q["B"].centre[1], 0.5)
+
+    e = place_npn(art, "XQE" + port, 1, x_e, plan.q_low, "W" + port, "W" + port, "S")
+    tie(art, e, "W" + port)
+    reach(art, plan.a, "S", "Metal3", *emitter_stack(art, e, "S"))
+    reach(art, plan.b, "W" + port, "Metal1", e["C"].centre[0], e["C"].centre[1], 0.5)
+
+    # collector resistor from the line down to the sink, its last segment over the sink's collector
+    count = string["collector"][0]
+    collector = Chain(art, "C" + port, (port, "CS" + port), string["collector"], narrow,
+                      snap(x - narrow / 2 + (count - 1) * pitch), body, count % 2 == 1, -pitch)
+    chain_to_line(art, collector, "first", plan.bus, port, True)
+    contact, _ = collector.end("last")
+    art.on("CS" + port).rect("Metal1", Box(x - WIRE / 2, q["C"].bottom, x + WIRE / 2, contact.centre[1]))
+
+    x_r = snap(x - narrow / 2 + count * pitch)
+    upper = Chain(art, "T" + port, ("VR", "B" + port), string["top"], narrow, x_r, body, True, pitch)
+    chain_to_line(art, upper, "first", plan.bus, "VR", True)
+    chain_to_line(art, upper, "last", plan.bus, "B" + port, True)
+    x_r = snap(x_r + string["top"][0] * pitch)
+    lower = Chain(art, "B" + port, ("Y" + port, "W" + port), string["bottom"], narrow, x_r, body, True, pitch)
+    chain_to_line(art, lower, "first", plan.bus, "Y" + port, True)
+    chain_to_line(art, lower, "last", plan.b, "W" + port, False)
+
+    # diode and follower
+    d = place_npn(art, "XQD" + port, 1, x, plan.follower, "B" + port, "B" + port, "Y" + port)
+    tie(art, d, "B" + port)
+    reach(art, plan.bus, "B" + port, "Metal3", *base_stack(art, d, "B" + port))
+    reach(art, plan.bus, "Y" + port, "Metal3", *emitter_stack(art, d, "Y" + port))
+    nx = string["nx"]
+    supply = "VCC" if port == "VKH" else "VKH"
+    x_f = snap(x + ring.right + RING_GAP - found["npn", nx]["ring"].left)
+    f = place_npn(art, "XQF" + port, nx, x_f, plan.follower, supply, "B" + port, port)
+    reach(art, plan.bus, "B" + port, "Metal3", *base_stack(art, f, "B" + port))
+    reach(art, plan.bus, port, "Metal3", *emitter_stack(art, f, port))
+    reach(art, plan.d, supply, "Metal1", f["C"].centre[0], f["C"].centre[1], 0.5)
+
+
+def draw_line(art, s, found, plan, port, left):
+    """VCH or VOT: a diode follower from VCC and its sink, cascoded on VKH."""
+    narrow = s["narrow_w"]
+    pitch = pitch_of(narrow, found)
+    if port == "VCH":
+        key, sink_r, sink_nx, follower_nx = "hold", s["hold"]["r"], s["hold"]["tail_nx"], s["hold"]["nx"]
+    else:
+        key, sink_r, sink_nx, follower_nx = "top_sink", s["top_sink"]["r"], 1, s["top_nx"]
+    x = snap(left + plan.tail_width / 2)
+
+    q = place_npn(art, "XQS" + port, sink_nx, x, plan.q_low, "K" + port, "VTI", "ES" + port)
+    x_e = q["E"].centre[0]
+    sink = Chain(art, "S" + port, ("ES" + port, "DS" + port), sink_r, narrow, snap(x_e - narrow / 2),
+                 plan.r_low + found["rppd_end"], True, pitch)
+    switch(art, s, found, plan, key, "XMS" + port, x_e, "DS" + port, [(sink, "last")])
+    emitter_to_contact(art, q, sink.first, "ES" + port)
+    reach(art, plan.a, "VTI", "Metal1", q["B"].centre[0], q["B"].centre[1], 0.5)
+
+    # cascode at the top of the resistor band, straight over the sink's collector
+    implant = found["npn", 1]["ring"].grown(0.2)
+    x_c, y_c = collector_stack(art, q, "K" + port)
+    k = place_npn(art, "XQK" + port, 1, x_c, snap(plan.r_high_top - implant.top), port, "VKH", "K" + port)
+    x_k, y_k = emitter_stack(art, k, "K" + port, x_c)
+    art.on("K" + port).rect("Metal3", Box(x_c - WIRE / 2, y_c, x_c + WIRE / 2, y_k))
+    reach(art, plan.bus, port, "Metal1", k["C"].centre[0], k["C"].centre[1], 0.5)
+    reach(art, plan.bus, "VKH", "Metal1", base_beside(art, k, "VKH", right=True), k["B"].centre[1], SIDE)
+
+    f = place_npn(art, "XQF" + port, follower_nx, x, plan.follower, "VCC", "VCC", port)
+    tie(art, f, "VCC")
+    reach(art, plan.bus, port, "Metal3", *emitter_stack(art, f, port))
+    reach(art, plan.d, "VCC", "Metal1", f["C"].centre[0], f["C"].centre[1], 0.5)
+
+
+def draw_pmos(art, s, found, plan, right):
+    """The switched rail: XMP1 from VCC to M and XMP2 from M to VR, each in its own well tied to its source.
+    Returns the Metal2 plate of M, which runs on to the keep-alive divider."""
+    rail = found["rail"]["active"]
+    width, fingers = s["rail"]["w"], s["rail"]["ng"]
+    y = plan.pmos
+    x_tap2 = snap(right - 1.0)
+    x2 = snap(x_tap2 - WELL_TIE_GAP - rail.width)
+    x1 = snap(x2 - WELL_SPACE - 0.62 - rail.width)
+    x_tap1 = snap(x1 - WELL_TIE_GAP - 1.0)
+    p1 = mos(art, "pmos", width, TEMPLATE_L, fingers, x1, y)
+    p2 = mos(art, "pmos", width, TEMPLATE_L, fingers, x2, y)
+    tap1 = ntap(art, 1.0, rail.height, x_tap1, y)
+    tap2 = ntap(art, 1.0, rail.height, x_tap2, y)
+    well(art, tap1["well"].joined(p1["well"]))
+    well(art, tap2["well"].joined(p2["well"]))
+    art.text("TEXT", "XMP1", *p1["active"].centre)
+    art.text("TEXT", "XMP2", *p2["active"].centre)
+    vcc = plan.vcc_bottom
+
+    # M: XMP1's drains, XMP2's sources and its well on one Metal2 plate
+    a1, a2 = p1["active"], p2["active"]
+    plate = Box(a1.left, a1.bottom + 0.3, snap(right + 1.0), a1.top - 0.3)
+    art.on("M").rect("Metal2", plate)
+    for stripe in p1["drain"] + p2["source"]:
+        art.mark("Metal1", stripe)
+        column = Box(stripe.left - 0.065, plate.bottom, stripe.right + 0.065, plate.top)
+        art.rect("Metal1", column)
+        art.cut_array("Via1", column.grown(-0.05))
+    art.mark("Metal1", tap2["metal"])
+    art.cut_array("Via1", Box(tap2["metal"].left, plate.bottom, tap2["metal"].right, plate.top).grown(-0.05))
+
+    # VCC: XMP1's sources and well straight up to the rail
+    art.on("VCC")
+    for stripe in p1["source"] + [tap1["metal"]]:
+        art.mark("Metal1", stripe)
+        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, vcc + 0.5))
+
+    # VR: XMP2's drains to a bar above it, then down on Metal3 to its line
+    bar = Box(a2.left, a2.top + 0.35, a2.right, a2.top + 0.85)
+    art.on("VR")
+    for stripe in p2["drain"]:
+        art.mark("Metal1", stripe)
+        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
+    art.rect("Metal1", bar)
+    x = snap(bar.left + PAD / 2)
+    landing(art, "VR", x, bar.centre[1])
+    reach(art, plan.d, "VR", "Metal3", x, bar.centre[1])
+
+    for device, net in ((p1, "G1"), (p2, "VKH")):
+        for area in gate_strap(art.on(net), device, device["active"], plan.d.y(net)):
+            plan.d.tap(net, area.left, area.right)
+    return plate
+
+
+
+class KeepAlive:
+    """The keep-alive divider as rows of parallel segments from VCC at the top left down to GND, each row walked
+    the other way from the one above it. The number of segments in a row is odd, so that every row ends at its
+    bottom over the next row's first segment."""
+
+    def __init__(self, s, found, plan, x0):
+        self.pitch = pitch_of(s["narrow_w"], found)
+        self.end = found["rppd_end"]
+        self.x0 = x0
+        self.segments = []
+        self.taps = {}
+        for index, (upper, lower, (count, length)) in enumerate(s["keep_alive"], 1):
+            for i in range(count):
+                near = upper if i == 0 else f"K{index}_{i}"
+                far = lower if i == count - 1 else f"K{index}_{i + 1}"
+                self.segments.append((length, near, far, f"RK{index}{i}"))
+            if lower != "GND":
+                self.taps[lower] = len(self.segments) - 1
+        self.bottom = RAIL + 1.0
+        total = len(self.segments)
+        best = None
+        for rows in range(1, total + 1):
+            per = math.ceil(total / rows)
+            per += 1 - per % 2
+            if math.ceil(total / per) != rows:
+                continue
+            top = self.bottom + self.height(per)
+            width = x0 + per * self.pitch
+            area = width * max(top + 1.0, plan.vcc_bottom)
+            if best is None or area < best[0]:
+                best = (area, per)
+        self.per = best[1]
+
+    def height(self, per):
+        rows = [self.segments[i:i + per] for i in range(0, len(self.segments), per)]
+        return sum(max(length for length, *_ in row) + 2 * self.end for row in rows) + BAND_GAP * (len(rows) - 1)
+
+    def place(self, index):
+        row, col = divmod(index, self.per)
+        column = col if row % 2 == 0 else self.per - 1 - col
+        return row, col, self.x0 + column * self.pitch
+
+    def rows(self, top):
+        """Body bottom of each row from the top."""
+        bottoms = []
+        for start in range(0, len(self.segments), self.per):
+            tallest = max(length for length, *_ in self.segments[start:start + self.per])
+            bottoms.append(snap(top - self.end - tallest))
+            top = bottoms[-1] - self.end - BAND_GAP
+        return bottoms
+
+
+def draw_keep_alive(art, s, found, plan, divider, lines):
+    """The divider's segments, jumpers and taps; lines maps each tap's net to its Metal2 line, which ends left of
+    the array. A tap rises or falls on Metal3 to a Metal4 run along its line's height."""
+    narrow = s["narrow_w"]
+    top = snap(plan.vcc_bottom - 1.0)
+    bottoms = divider.rows(top)
+    contacts = []
+    for index, (length, near, far, name) in enumerate(divider.segments):
+        row, col, x = divider.place(index)
+        device = rppd(art, narrow, length, snap(x), bottoms[row])
+        top_in = col % 2 == 0
+        entry, exit = (device["top"], device["bottom"]) if top_in else (device["bottom"], device["top"])
+        art.on(near).mark("Metal1", entry)
+        art.on(far).mark("Metal1", exit)
+        art.text("TEXT", name, snap(x + narrow / 2), device["block"].centre[1])
+        contacts.append((entry, exit))
+
+    # jumpers, each on its own node
+    joints = []
+    for index in range(1, len(contacts)):
+        previous, current = contacts[index - 1][1], contacts[index][0]
+        net = divider.segments[index][1]
+        art.on(net)
+        if divider.place(index)[0] != divider.place(index - 1)[0]:
+            joint = Box(current.left, current.bottom, current.right, previous.top)
+            art.rect("Metal1", joint)
+            joints.append((joint.centre[0], joint.centre[1]))
+            continue
+        high, low = (previous, current) if previous.centre[1] >= current.centre[1] else (current, previous)
+        art.rect("Metal1", Box(low.left, low.bottom, low.right, high.top))
+        art.rect("Metal1", Box(min(low.left, high.left), high.bottom, max(low.right, high.right), high.top))
+        joints.append(((previous.centre[0] + current.centre[0]) / 2, high.centre[1]))
+
+    # VCC at the top row's first segment, GND after the last
+    first = contacts[0][0]
+    art.on("VCC").rect("Metal1", Box(first.left, first.bottom, first.right, plan.vcc_bottom + 0.5))
+    last = contacts[-1][1]
+    if last.centre[1] < contacts[-1][0].centre[1]:
+        art.on("GND").rect("Metal1", Box(last.left, RAIL - 0.5, last.right, last.top))
+    else:
+        x, y = last.centre
+        landing(art, "GND", x, y)
+        landing(art, "GND", x, RAIL / 2)
+        art.rect("Metal3", Box(x - WIRE / 2, RAIL / 2, x + WIRE / 2, y))
+
+    # taps
+    x_end = snap(divider.x0 - 1.2)
+    for net, index in divider.taps.items():
+        x, y = joints[index]
+        line = lines[net]
+        y_line = line.centre[1]
+        landing(art, net, x, y)
+        landing(art, net, x, y_line, "Metal3", "Metal4")
+        art.rect("Metal3", Box(x - WIRE / 2, min(y, y_line), x + WIRE / 2, max(y, y_line)))
+        art.rect("Metal4", Box(x_end - PAD / 2, y_line - LINE / 2, x + PAD / 2, y_line + LINE / 2))
+        landing(art, net, x_end, y_line, "Metal2", "Metal4")
+    return snap(divider.x0 + divider.per * divider.pitch)
+
+
+def draw_pins(art, plan, obstacles):
+    """TopMetal1 pins on the lines of the ports, stepped along the left edge so that no two pads come close."""
+    placed = list(obstacles)
+    pins = [(net, plan.bus) for net in PORTS if net in plan.bus.tracks and net != "VTI"]
+    pins += [("ENB", plan.a), ("VDD", plan.a), ("EN", plan.en)]
+    rails = {"GND": plan.gnd.centre[1], "VCC": plan.vcc_bottom + RAIL / 2}
+    for net, y in rails.items():
+        x = 0.5 + PIN / 2
+        art.on(net).stack(Box.around(x, y, 1.0), "Metal1", "Metal5")
+        pad = pin(art, net, x, y)
+        placed.append(pad)
+    for net, channel in sorted(pins, key=lambda pin: pin[1].y(pin[0]).bottom):
+        y = channel.y(net).centre[1]
+        for slot in range(4 * PIN_SLOTS):
+            x = snap(0.5 + PIN / 2 + slot * (PIN + PIN_SPACE))
+            pad = Box.around(x, y, PIN)
+            if all(not intersects(pad.grown(PIN_SPACE - 0.01), other) for other in placed):
+                break
+        channel.tap(net, x - PAD / 2, x + PAD / 2)
+        art.on(net).stack(Box.around(x, y, PAD), "Metal2", "Metal5")
+        placed.append(pin(art, net, x, y))
+
+
+def intersects(a, b):
+    return a.left < b.right and b.left < a.right and a.bottom < b.top and b.bottom < a.top
+
+
+def pin(art, net, x, y):
+    art.on(net).rect("Metal5", Box.around(x, y, 0.8))
+    art.rect("TopVia1", Box.around(x, y, CUT_RULES["TopVia1"][0]))
+    pad = Box.around(x, y, PIN)
+    art.rect("TopMetal1", pad)
+    art.port(net, "TopMetal1", pad)
+    return pad
+
+
+def draw(art, s, found, plan):
+    obstacles = []
+    draw_inverter(art, s, found, plan, obstacles)
+    for port, left in zip(s["tails"], plan.tails):
+        draw_tail(art, s, found, plan, port, left)
+    draw_core(art, s, found, plan)
+    for port, (left, _) in plan.cascodes.items():
+        draw_cascode(art, s, found, plan, port, left)
+    for port, (left, _) in plan.lines.items():
+        draw_line(art, s, found, plan, port, left)
+
+    divider = KeepAlive(s, found, plan, snap(plan.main_right + 2.4))
+    plan.vcc_bottom = max(plan.vcc_bottom, snap(divider.bottom + divider.height(divider.per) + 1.0))
+    plate = draw_pmos(art, s, found, plan, plan.main_right)
+    x_end = snap(divider.x0 - 1.2)
+    lines = {"M": plate}
+    for net, channel in [(net, plan.bus) for net in ("VOT", "VKH", "VKC", "VCB", "VCO", "VR")] + [("TS", plan.b)]:
+        channel.tap(net, x_end - PAD / 2, x_end + PAD / 2)
+        lines[net] = channel.y(net)
+    right = draw_keep_alive(art, s, found, plan, divider, lines)
+
+    draw_pins(art, plan, obstacles)
+    for channel in (plan.en, plan.a, plan.b, plan.bus, plan.d):
+        channel.draw(art)
+
+    # rails, the ground rail on a substrate tie all along
+    right = snap(right + 1.0)
+    gnd = Box(0, 0, right, RAIL)
+    art.on("GND").rect("Metal1", gnd)
+    ptap(art, gnd.grown(-0.1))
+    art.on("VCC").rect("Metal1", Box(0, plan.vcc_bottom, right, plan.vcc_bottom + RAIL))
+
+
+def main(sizing_path, out_path):
+    s = cell.sizes(sizing.load(sizing_path))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    found = probe(s, layout)
+    plan = Plan(s, found)
+    art = Art(layout, layout.create_cell("tha_bias"))
+    draw(art, s, found, plan)
+    shorts = art.shorts()
+    if shorts:
+        raise RuntimeError("shorts between nets:\n  " + "\n  ".join(shorts[:40]))
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_path))
+
+
+main(ARGUMENTS["sizing"] or ROOT / "sizing" / "tha.toml", ARGUMENTS["out"] or ROOT / "build" / "gds" / "tha_bias.gds")
