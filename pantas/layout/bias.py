@@ -317,6 +317,7 @@ def probe(s, layout):
     resistor = rppd(trial, s["narrow_w"], 10.0, 0, 0)
     found["rppd_side"] = -resistor["block"].left
     found["rppd_end"] = -resistor["block"].bottom
+    found["rppd_contact"] = -resistor["bottom"].centre[1]
     for key, width, fingers in switches(s):
         found[key] = mos(trial, "nmos", width, s["switch_l"], fingers, 0, 0)
     found["inverter_n"] = mos(trial, "nmos", INVERTER_N_W, TEMPLATE_L, 1, 0, 0)
@@ -834,12 +835,16 @@ def draw_pmos(art, s, found, plan, right):
 class KeepAlive:
     """The keep-alive divider as rows of parallel segments from VCC at the top left down to GND, each row walked
     the other way from the one above it. The number of segments in a row is odd, so that every row ends at its
-    bottom over the next row's first segment."""
+    bottom over the next row's first segment. Each tap climbs or falls on Metal3 from its joint to the height of
+    its line, so the row length is chosen so that no two of these runs meet."""
 
-    def __init__(self, s, found, plan, x0):
-        self.pitch = pitch_of(s["narrow_w"], found)
+    def __init__(self, s, found, plan, x0, heights):
+        self.width = s["narrow_w"]
+        self.pitch = pitch_of(self.width, found)
         self.end = found["rppd_end"]
+        self.contact = found["rppd_contact"]
         self.x0 = x0
+        self.bottom = RAIL + 1.0
         self.segments = []
         self.taps = {}
         for index, (upper, lower, (count, length)) in enumerate(s["keep_alive"], 1):
@@ -848,73 +853,106 @@ class KeepAlive:
                 far = lower if i == count - 1 else f"K{index}_{i + 1}"
                 self.segments.append((length, near, far, f"RK{index}{i}"))
             if lower != "GND":
-                self.taps[lower] = len(self.segments) - 1
-        self.bottom = RAIL + 1.0
+                self.taps[lower] = len(self.segments)
         total = len(self.segments)
         best = None
         for rows in range(1, total + 1):
-            per = math.ceil(total / rows)
-            per += 1 - per % 2
-            if math.ceil(total / per) != rows:
-                continue
-            top = self.bottom + self.height(per)
-            width = x0 + per * self.pitch
-            area = width * max(top + 1.0, plan.vcc_bottom)
-            if best is None or area < best[0]:
-                best = (area, per)
+            shortest = math.ceil(total / rows)
+            for per in range(shortest + 1 - shortest % 2, shortest + 40, 2):
+                if math.ceil(total / per) != rows:
+                    break
+                self.per = per
+                self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + 1.0) - 1.0)
+                if self.crossings(heights):
+                    continue
+                area = (x0 + per * self.pitch) * (self.top + 1.0 + RAIL)
+                if best is None or area < best[0]:
+                    best = (area, per)
+                break
+        if best is None:
+            raise RuntimeError("no row length of the keep-alive divider keeps its taps apart")
         self.per = best[1]
+        self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + 1.0) - 1.0)
 
-    def height(self, per):
-        rows = [self.segments[i:i + per] for i in range(0, len(self.segments), per)]
+    def rows(self):
+        return [self.segments[start:start + self.per] for start in range(0, len(self.segments), self.per)]
+
+    def height(self):
+        rows = self.rows()
         return sum(max(length for length, *_ in row) + 2 * self.end for row in rows) + BAND_GAP * (len(rows) - 1)
 
     def place(self, index):
+        """Row, place in the walk along the row, and x of a segment."""
         row, col = divmod(index, self.per)
         column = col if row % 2 == 0 else self.per - 1 - col
-        return row, col, self.x0 + column * self.pitch
+        return row, col, snap(self.x0 + column * self.pitch)
 
-    def rows(self, top):
-        """Body bottom of each row from the top."""
-        bottoms = []
-        for start in range(0, len(self.segments), self.per):
-            tallest = max(length for length, *_ in self.segments[start:start + self.per])
-            bottoms.append(snap(top - self.end - tallest))
-            top = bottoms[-1] - self.end - BAND_GAP
-        return bottoms
+    def bottoms(self):
+        """Body bottom of each row, from the top."""
+        found = []
+        top = self.top
+        for row in self.rows():
+            tallest = max(length for length, *_ in row)
+            found.append(snap(top - self.end - tallest))
+            top = found[-1] - self.end - BAND_GAP
+        return found
+
+    def joint(self, index):
+        """Middle of the jumper between segment index - 1 and segment index."""
+        bottoms = self.bottoms()
+        row, col, x = self.place(index - 1)
+        length = self.segments[index - 1][0]
+        if row != self.place(index)[0]:
+            return x + self.width / 2, (bottoms[row] - self.contact + bottoms[row + 1] + self.segments[index][0]
+                                        + self.contact) / 2
+        x = (x + self.place(index)[2] + self.width) / 2
+        if col % 2 == 0:
+            return x, bottoms[row] - self.contact
+        return x, bottoms[row] + max(length, self.segments[index][0]) + self.contact
+
+    def runs(self, heights):
+        """The Metal3 run of each tap as (x, low, high)."""
+        found = []
+        for net, index in self.taps.items():
+            x, y = self.joint(index)
+            found.append((x, min(y, heights[net]) - PAD, max(y, heights[net]) + PAD))
+        row, col, x = self.place(len(self.segments) - 1)
+        if col % 2:
+            y = self.bottoms()[row] + self.segments[-1][0] + self.contact
+            found.append((x + self.width / 2, 0.0, y + PAD))
+        return found
+
+    def crossings(self, heights):
+        runs = sorted(self.runs(heights))
+        return any(b[0] - a[0] < WIRE + SPACES["Metal3"] and a[1] < b[2] and b[1] < a[2]
+                   for i, a in enumerate(runs) for b in runs[i + 1:])
 
 
-def draw_keep_alive(art, s, found, plan, divider, lines):
+def draw_keep_alive(art, plan, divider, lines):
     """The divider's segments, jumpers and taps; lines maps each tap's net to its Metal2 line, which ends left of
-    the array. A tap rises or falls on Metal3 to a Metal4 run along its line's height."""
-    narrow = s["narrow_w"]
-    top = snap(plan.vcc_bottom - 1.0)
-    bottoms = divider.rows(top)
+    the array. A tap climbs or falls on Metal3 to a Metal4 run along its line's height."""
+    bottoms = divider.bottoms()
     contacts = []
     for index, (length, near, far, name) in enumerate(divider.segments):
         row, col, x = divider.place(index)
-        device = rppd(art, narrow, length, snap(x), bottoms[row])
+        device = rppd(art, divider.width, length, x, bottoms[row])
         top_in = col % 2 == 0
         entry, exit = (device["top"], device["bottom"]) if top_in else (device["bottom"], device["top"])
         art.on(near).mark("Metal1", entry)
         art.on(far).mark("Metal1", exit)
-        art.text("TEXT", name, snap(x + narrow / 2), device["block"].centre[1])
+        art.text("TEXT", name, snap(x + divider.width / 2), device["block"].centre[1])
         contacts.append((entry, exit))
 
-    # jumpers, each on its own node
-    joints = []
+    # jumpers, each on its own node; a top jumper climbs to the taller of its two segments
     for index in range(1, len(contacts)):
         previous, current = contacts[index - 1][1], contacts[index][0]
-        net = divider.segments[index][1]
-        art.on(net)
+        art.on(divider.segments[index][1])
         if divider.place(index)[0] != divider.place(index - 1)[0]:
-            joint = Box(current.left, current.bottom, current.right, previous.top)
-            art.rect("Metal1", joint)
-            joints.append((joint.centre[0], joint.centre[1]))
+            art.rect("Metal1", Box(current.left, current.bottom, current.right, previous.top))
             continue
         high, low = (previous, current) if previous.centre[1] >= current.centre[1] else (current, previous)
         art.rect("Metal1", Box(low.left, low.bottom, low.right, high.top))
         art.rect("Metal1", Box(min(low.left, high.left), high.bottom, max(low.right, high.right), high.top))
-        joints.append(((previous.centre[0] + current.centre[0]) / 2, high.centre[1]))
 
     # VCC at the top row's first segment, GND after the last
     first = contacts[0][0]
@@ -931,9 +969,8 @@ def draw_keep_alive(art, s, found, plan, divider, lines):
     # taps
     x_end = snap(divider.x0 - 1.2)
     for net, index in divider.taps.items():
-        x, y = joints[index]
-        line = lines[net]
-        y_line = line.centre[1]
+        x, y = divider.joint(index)
+        y_line = lines[net].centre[1]
         landing(art, net, x, y)
         landing(art, net, x, y_line, "Metal3", "Metal4")
         art.rect("Metal3", Box(x - WIRE / 2, min(y, y_line), x + WIRE / 2, max(y, y_line)))
@@ -979,6 +1016,10 @@ def pin(art, net, x, y):
 
 
 def draw(art, s, found, plan):
+    heights = {net: plan.bus.y(net).centre[1] for net in ("VOT", "VKH", "VKC", "VCB", "VCO", "VR")}
+    heights.update(TS=plan.b.y("TS").centre[1], M=plan.pmos + found["rail"]["active"].height / 2)
+    divider = KeepAlive(s, found, plan, snap(plan.main_right + 2.4), heights)
+    plan.vcc_bottom = snap(divider.top + 1.0)
     obstacles = []
     draw_inverter(art, s, found, plan, obstacles)
     for port, left in zip(s["tails"], plan.tails):
@@ -989,15 +1030,13 @@ def draw(art, s, found, plan):
     for port, (left, _) in plan.lines.items():
         draw_line(art, s, found, plan, port, left)
 
-    divider = KeepAlive(s, found, plan, snap(plan.main_right + 2.4))
-    plan.vcc_bottom = max(plan.vcc_bottom, snap(divider.bottom + divider.height(divider.per) + 1.0))
     plate = draw_pmos(art, s, found, plan, plan.main_right)
     x_end = snap(divider.x0 - 1.2)
     lines = {"M": plate}
     for net, channel in [(net, plan.bus) for net in ("VOT", "VKH", "VKC", "VCB", "VCO", "VR")] + [("TS", plan.b)]:
         channel.tap(net, x_end - PAD / 2, x_end + PAD / 2)
         lines[net] = channel.y(net)
-    right = draw_keep_alive(art, s, found, plan, divider, lines)
+    right = draw_keep_alive(art, plan, divider, lines)
 
     draw_pins(art, plan, obstacles)
     for channel in (plan.en, plan.a, plan.b, plan.bus, plan.d):
