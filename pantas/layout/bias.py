@@ -13,8 +13,8 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import bias as cell  # noqa: E402
-from pantas.layout.draw import (CUT_RULES, EXT_GAP, METALS, Box, Sheet, cmim, gate_strap, nmos, npn, ptap, rppd,  # noqa: E402
-                                snap, switch_sources)
+from pantas.layout.draw import (CUT_RULES, Box, Sheet, cmim, gate_strap, npn, ptap, rppd, snap,  # noqa: E402
+                                switch_sources)
 
 # Placement
 GAP = 0.4               # npn pSD to a line
@@ -26,12 +26,19 @@ COLUMN_GAP = 0.8
 RESISTOR_SPACE = 0.45   # EXTBlock to EXTBlock of neighbouring segments; their SalBlock needs 0.42
 BAND_GAP = 0.6          # between rows of the keep-alive array
 SWITCH_DROP = 1.25      # active area of a switch to the EXTBlock of the resistor above it
+STRAP_ROOM = 1.0        # enable line to a switch's active area, room for its gate strap
+RAIL_GAP = 1.0          # a rail to the keep-alive array, clear of the substrate tie's pSD
 WIRE = 0.4
 SIDE = 0.4              # a base brought up beside its device
 TIE = 0.3               # collector to base of a diode
 PAD = 0.4               # via landing; its Metal2 to Metal4 squares meet the 0.144 um2 area rule
 RAIL = 4.0              # the cell draws about 0.7 mA
 RISER = 1.0             # VCC from its line up to the rail
+
+# Inverter corner
+TIE_WIDTH = 1.0         # ntap1
+DELAY_GAP = 2.0         # pmos Activ to the delay resistor
+CAP_GAP = 2.4           # delay resistor to the MIM, clear of the END via stack's Metal5
 
 # Wells
 WELL_TIE_GAP = 0.8      # pmos Activ to the Activ of its tie, so that the tie's nBuLay keeps 0.5 um off
@@ -331,11 +338,9 @@ def probe(s, layout):
 
 def switches(s):
     """Every EN switch of the cell as (key, width, fingers)."""
-    found = [("sink", s["sink"]["w"], s["sink"]["ng"]), ("top_sink", s["top_sink"]["w"], s["top_sink"]["ng"]),
-             ("hold", s["hold"]["w"], s["hold"]["ng"]), ("gate", s["gate"]["w"], s["gate"]["ng"]),
-             ("core_switch", s["core_switch"]["w"], s["core_switch"]["ng"]),
-             ("divider", s["core"]["divider_switch_w"], 1)]
-    return found
+    return [("sink", s["sink"]["w"], s["sink"]["ng"]), ("top_sink", s["top_sink"]["w"], s["top_sink"]["ng"]),
+            ("hold", s["hold"]["w"], s["hold"]["ng"]), ("gate", s["gate"]["w"], s["gate"]["ng"]),
+            ("core_switch", s["core_switch"]["w"], s["core_switch"]["ng"]), ("divider", s["core"]["divider_switch_w"], 1)]
 
 
 def resistor_height(segments, found):
@@ -362,7 +367,7 @@ class Plan:
         # ground rail, enable line, switches
         self.gnd = Box(0, 0, 0, RAIL)
         self.en = Channel([["EN"]], RAIL, GAP, 0)
-        self.switch = snap(self.en.y("EN").top + 1.0)
+        self.switch = snap(self.en.y("EN").top + STRAP_ROOM)
         tallest = max(found[key]["active"].height for key, _, _ in switches(s))
         tallest = max(tallest, found["inverter_n"]["active"].height)
         self.r_low = snap(self.switch + tallest + SWITCH_DROP)
@@ -371,7 +376,6 @@ class Plan:
         low = [s["sink"]["r"], s["top_sink"]["r"], s["hold"]["r"], s["gate"]["tail"], s["gate"]["start"],
                s["core"]["r3"], s["delay"]["r"]]
         top = self.r_low + max(resistor_height(segments, found) for segments in low)
-        top = max(top, self.r_low + found["cap"]["plate"].height + 2.0)
         self.a = Channel(CHANNEL_A, top, GAP, GAP)
         self.q_low = snap(self.a.top + GAP - implant.bottom)
         self.b = Channel(CHANNEL_B, self.q_low + implant.top + GAP, GAP, MARGIN)
@@ -391,11 +395,10 @@ class Plan:
         self.vcc_bottom = snap(self.pmos + found["rail"]["active"].height + 1.6)
 
         # columns, left to right
-        n_active = found["inverter_n"]["active"]
-        cap = found["cap"]["plate"].width
-        left = 0.5 + 1.0 + WELL_TIE_GAP + n_active.width + 2.0 + pitch_of(narrow, found) + 1.0 + cap
-        left = max(left, 0.5 + PIN_SLOTS * (PIN + PIN_SPACE))
         self.inverter = 0.5
+        self.delay = snap(self.inverter + TIE_WIDTH + WELL_TIE_GAP + found["inverter_p"]["active"].width + DELAY_GAP)
+        left = self.delay + narrow / 2 + CAP_GAP + found["cap"]["plate"].right
+        left = max(left, self.inverter + PIN_SLOTS * (PIN + PIN_SPACE))
         x = snap(left + COLUMN_GAP)
         tail = snap(ring.width + RING_GAP)
         self.tails = [snap(x + index * tail) for index in range(len(s["tails"]))]
@@ -403,7 +406,7 @@ class Plan:
         x = self.tails[-1] + tail + COLUMN_GAP
 
         self.core = snap(x)
-        core = [(1, narrow), (s["core"]["r_stack"][0], narrow), (s["core"]["r_bottom"][0], wide),
+        core = [(s["gate"]["r"][0], narrow), (s["core"]["r_stack"][0], narrow), (s["core"]["r_bottom"][0], wide),
                 (s["core"]["r_top"][0], wide), (s["core"]["r1"][0], wide), (s["core"]["r_pullup"][0], wide),
                 (s["core"]["r2"][0], wide)]
         self.core_width = array_width(core, found) + 2 * RESISTOR_SPACE
@@ -423,7 +426,6 @@ class Plan:
             self.lines[port] = (snap(x), snap(width))
             x += width
         self.main_right = snap(x + COLUMN_GAP)
-
 
 
 def well(art, box):
@@ -454,15 +456,15 @@ def switch(art, s, found, plan, key, name, x, drain, ends):
     return bar
 
 
-def draw_inverter(art, s, found, plan, pins):
+def draw_inverter(art, s, found, plan, obstacles):
     """EN inverter on VDD, its input shared by both gates through one poly strap, and the RC delay to END."""
     narrow = s["narrow_w"]
     x_tap = plan.inverter
-    x = snap(x_tap + 1.0 + WELL_TIE_GAP)
+    x = snap(x_tap + TIE_WIDTH + WELL_TIE_GAP)
     n = mos(art, "nmos", INVERTER_N_W, TEMPLATE_L, 1, x, plan.switch)
     y = snap(n["active"].top + 1.6)
     p = mos(art, "pmos", INVERTER_P_W, TEMPLATE_L, 1, x, y)
-    tap = ntap(art, 1.0, p["active"].height, x_tap, y)
+    tap = ntap(art, TIE_WIDTH, p["active"].height, x_tap, y)
     well(art, tap["well"].joined(p["well"]))
     art.text("TEXT", "XMIN", *n["active"].centre)
     art.text("TEXT", "XMIP", *p["active"].centre)
@@ -493,21 +495,14 @@ def draw_inverter(art, s, found, plan, pins):
     reach(art, plan.a, "VDD", "Metal1", source.centre[0], strap.centre[1], 0.3)
 
     # delay resistor from EN up to END, on the capacitor's top plate
-    x_r = snap(p["active"].right + 2.0)
-    delay = Chain(art, "DE", ("EN", "END"), s["delay"]["r"], narrow, x_r, plan.r_low + found["rppd_end"], False,
+    delay = Chain(art, "DE", ("EN", "END"), s["delay"]["r"], narrow, plan.delay, plan.r_low + found["rppd_end"], False,
                   pitch_of(narrow, found))
     chain_to_line(art, delay, "first", plan.en, "EN", False)
-    contact, top = delay.end("last")
+    contact, _ = delay.end("last")
     x_end, y_end = contact.centre
-    if not top:
-        landing(art, "END", x_end, y_end)
-        art.rect("Metal3", Box(x_end - WIRE / 2, y_end, x_end + WIRE / 2, delay.block.top))
-        y_end = delay.block.top
-        landing(art, "END", x_end, y_end, "Metal3", "Metal3")
     side = s["delay"]["side"]
-    x_cap = snap(x_end + 2.4)
-    cap = cmim(art, side, x_cap, snap(y_end - side / 2))
-    art.on("END").stack(Box.around(x_end, y_end, PAD), "Metal1" if top else "Metal3", "Metal5")
+    cap = cmim(art, side, snap(x_end + CAP_GAP), snap(y_end - side / 2))
+    art.on("END").stack(Box.around(x_end, y_end, PAD), "Metal1", "Metal5")
     art.rect("Metal5", Box.around(x_end, y_end, 0.8))
     art.rect("TopVia1", Box.around(x_end, y_end, CUT_RULES["TopVia1"][0]))
     pad = Box.around(x_end, y_end, PIN)
@@ -515,7 +510,7 @@ def draw_inverter(art, s, found, plan, pins):
     art.rect("TopMetal1", Box(x_end, y_end - PIN / 2, cap["top"].centre[0], y_end + PIN / 2))
     art.mark("TopMetal1", cap["top"])
     art.port("END", "TopMetal1", cap["top"])
-    pins.append(pad.joined(cap["top"]))
+    obstacles.append(pad.joined(cap["top"]))
 
     # bottom plate to the ground rail on Metal5
     plate = cap["plate"]
@@ -535,8 +530,7 @@ def draw_tail(art, s, found, plan, port, left):
     sink = Chain(art, "S" + port, ("ES" + port, "DS" + port), s["sink"]["r"], narrow, snap(x - narrow / 2),
                  plan.r_low + found["rppd_end"], True, pitch)
     switch(art, s, found, plan, "sink", "XMS" + port, x, "DS" + port, [(sink, "last")])
-    collector = "VTI" if port == "VTI" else port
-    q = place_npn(art, "XQS" + port, 1, x, plan.q_low, collector, "VTI", "ES" + port)
+    q = place_npn(art, "XQS" + port, 1, x, plan.q_low, port, "VTI", "ES" + port)
     emitter_to_contact(art, q, sink.first, "ES" + port)
     reach(art, plan.a, "VTI", "Metal1", q["B"].centre[0], q["B"].centre[1], 0.5)
     if port == "VTI":
@@ -567,8 +561,7 @@ def draw_core(art, s, found, plan):
     # upper resistors, left to right: gate resistor, stack, divider, R1, pull-up, R2
     x = snap(plan.core + RESISTOR_SPACE + side)
     gate_r = Chain(art, "G", ("VCC", "G1"), gate["r"], narrow, x, body, False, narrow_pitch)
-    x_gate = x
-    x += narrow_pitch
+    x = snap(gate_r.block.right + RESISTOR_SPACE + side)
     count = core["r_stack"][0]
     stack = Chain(art, "ST", ("VR", "D"), core["r_stack"], narrow, snap(x + (count - 1) * narrow_pitch), body, True,
                   -narrow_pitch)
@@ -586,15 +579,15 @@ def draw_core(art, s, found, plan):
     x = snap(pullup.block.right + RESISTOR_SPACE + side)
     r2 = Chain(art, "C2", ("G", "N2"), core["r2"], wide, x, body, False, wide_pitch)
 
-    # the gate resistor's ends both climb to the rail pmos, on Metal3 over the bus and the followers
+    # Both ends of the gate resistor climb on Metal3 over the bus and the followers to the lines under the pmos;
+    # the VCC line also rises there to the rail.
     contact, _ = gate_r.end("first")
+    x_vcc = contact.centre[0]
     landing(art, "VCC", *contact.centre)
     reach(art, plan.d, "VCC", "Metal3", *contact.centre)
-    reach(art, plan.d, "VCC", "Metal1", contact.centre[0], plan.d.y("VCC").bottom, RISER)
-    art.rect("Metal1", Box(contact.centre[0] - RISER / 2, plan.d.y("VCC").bottom, contact.centre[0] + RISER / 2,
-                           plan.vcc_bottom + 0.5))
+    reach(art, plan.d, "VCC", "Metal1", x_vcc, plan.vcc_bottom + 0.5, RISER)
     contact, _ = gate_r.end("last")
-    x_g1 = snap(contact.centre[0] + 0.8)
+    x_g1 = snap(max(contact.centre[0], x_vcc) + 0.8)
     art.on("G1").rect("Metal1", Box(contact.left, contact.bottom, x_g1 + PAD / 2, contact.top))
     landing(art, "G1", x_g1, contact.centre[1])
     reach(art, plan.d, "G1", "Metal3", x_g1, contact.centre[1])
@@ -658,7 +651,7 @@ def draw_core(art, s, found, plan):
     switch(art, s, found, plan, "gate", "XMG", snap((x_g3 + x_gs) / 2), "LG4", [(tail, "last"), (start, "last")])
 
     # followers' row: QG1 and QG2 over the stack, the stack diodes over the divider
-    x_q1 = snap(x_gate + 1.2 + 0.2 - ring.left)
+    x_q1 = snap(x_g1 + 1.0 - ring.left)
     g1 = place_npn(art, "XQG1", 1, x_q1, plan.follower, "G1", "VCH", "LG1")
     g2 = place_npn(art, "XQG2", 1, snap(x_q1 + ring.width + RING_GAP), plan.follower, "LG1", "VKH", "LG2")
     reach(art, plan.d, "G1", "Metal1", g1["C"].centre[0], g1["C"].centre[1], 0.5)
@@ -686,7 +679,6 @@ def draw_core(art, s, found, plan):
         landing(art, net, x, plan.bus.y(net).centre[1], "Metal2", "Metal3")
         reach(art, plan.bus, net, "Metal3", x, plan.bus.y(net).centre[1])
         reach(art, plan.d, net, "Metal3", x, plan.bus.y(net).centre[1])
-    return axis
 
 
 def draw_cascode(art, s, found, plan, port, left):
@@ -782,14 +774,15 @@ def draw_pmos(art, s, found, plan, right):
     rail = found["rail"]["active"]
     width, fingers = s["rail"]["w"], s["rail"]["ng"]
     y = plan.pmos
-    x_tap2 = snap(right - 1.0)
+    x_tap2 = snap(right - TIE_WIDTH)
     x2 = snap(x_tap2 - WELL_TIE_GAP - rail.width)
-    x1 = snap(x2 - WELL_SPACE - 0.62 - rail.width)
-    x_tap1 = snap(x1 - WELL_TIE_GAP - 1.0)
+    overhang = rail.left - found["rail"]["well"].left
+    x1 = snap(x2 - WELL_SPACE - 2 * overhang - rail.width)
+    x_tap1 = snap(x1 - WELL_TIE_GAP - TIE_WIDTH)
     p1 = mos(art, "pmos", width, TEMPLATE_L, fingers, x1, y)
     p2 = mos(art, "pmos", width, TEMPLATE_L, fingers, x2, y)
-    tap1 = ntap(art, 1.0, rail.height, x_tap1, y)
-    tap2 = ntap(art, 1.0, rail.height, x_tap2, y)
+    tap1 = ntap(art, TIE_WIDTH, rail.height, x_tap1, y)
+    tap2 = ntap(art, TIE_WIDTH, rail.height, x_tap2, y)
     well(art, tap1["well"].joined(p1["well"]))
     well(art, tap2["well"].joined(p2["well"]))
     art.text("TEXT", "XMP1", *p1["active"].centre)
@@ -831,7 +824,6 @@ def draw_pmos(art, s, found, plan, right):
     return plate
 
 
-
 class KeepAlive:
     """The keep-alive divider as rows of parallel segments from VCC at the top left down to GND, each row walked
     the other way from the one above it. The number of segments in a row is odd, so that every row ends at its
@@ -844,7 +836,7 @@ class KeepAlive:
         self.end = found["rppd_end"]
         self.contact = found["rppd_contact"]
         self.x0 = x0
-        self.bottom = RAIL + 1.0
+        self.bottom = RAIL + RAIL_GAP
         self.segments = []
         self.taps = {}
         for index, (upper, lower, (count, length)) in enumerate(s["keep_alive"], 1):
@@ -862,17 +854,17 @@ class KeepAlive:
                 if math.ceil(total / per) != rows:
                     break
                 self.per = per
-                self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + 1.0) - 1.0)
+                self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + RAIL_GAP) - RAIL_GAP)
                 if self.crossings(heights):
                     continue
-                area = (x0 + per * self.pitch) * (self.top + 1.0 + RAIL)
+                area = (x0 + per * self.pitch) * (self.top + RAIL_GAP + RAIL)
                 if best is None or area < best[0]:
                     best = (area, per)
                 break
         if best is None:
             raise RuntimeError("no row length of the keep-alive divider keeps its taps apart")
         self.per = best[1]
-        self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + 1.0) - 1.0)
+        self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + RAIL_GAP) - RAIL_GAP)
 
     def rows(self):
         return [self.segments[start:start + self.per] for start in range(0, len(self.segments), self.per)]
@@ -982,7 +974,7 @@ def draw_keep_alive(art, plan, divider, lines):
 def draw_pins(art, plan, obstacles):
     """TopMetal1 pins on the lines of the ports, stepped along the left edge so that no two pads come close."""
     placed = list(obstacles)
-    pins = [(net, plan.bus) for net in PORTS if net in plan.bus.tracks and net != "VTI"]
+    pins = [(net, plan.bus) for net in PORTS if net in plan.bus.tracks]
     pins += [("ENB", plan.a), ("VDD", plan.a), ("EN", plan.en)]
     rails = {"GND": plan.gnd.centre[1], "VCC": plan.vcc_bottom + RAIL / 2}
     for net, y in rails.items():
@@ -997,6 +989,8 @@ def draw_pins(art, plan, obstacles):
             pad = Box.around(x, y, PIN)
             if all(not intersects(pad.grown(PIN_SPACE - 0.01), other) for other in placed):
                 break
+        else:
+            raise RuntimeError(f"no room for the pin of {net}")
         channel.tap(net, x - PAD / 2, x + PAD / 2)
         art.on(net).stack(Box.around(x, y, PAD), "Metal2", "Metal5")
         placed.append(pin(art, net, x, y))
@@ -1019,7 +1013,7 @@ def draw(art, s, found, plan):
     heights = {net: plan.bus.y(net).centre[1] for net in ("VOT", "VKH", "VKC", "VCB", "VCO", "VR")}
     heights.update(TS=plan.b.y("TS").centre[1], M=plan.pmos + found["rail"]["active"].height / 2)
     divider = KeepAlive(s, found, plan, snap(plan.main_right + 2.4), heights)
-    plan.vcc_bottom = snap(divider.top + 1.0)
+    plan.vcc_bottom = snap(divider.top + RAIL_GAP)
     obstacles = []
     draw_inverter(art, s, found, plan, obstacles)
     for port, left in zip(s["tails"], plan.tails):
