@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import bias as cell  # noqa: E402
-from pantas.layout.draw import (CUT_RULES, Box, Sheet, cmim, gate_strap, npn, ptap, rppd, snap,  # noqa: E402
+from pantas.layout.draw import (CUT_RULES, NPN_IMPLANT, Box, Sheet, cmim, gate_strap, npn, ptap, rppd, snap,  # noqa: E402
                                 switch_sources)
 
 # Placement
@@ -28,6 +28,7 @@ BAND_GAP = 0.6          # between rows of the keep-alive array
 SWITCH_DROP = 1.25      # active area of a switch to the EXTBlock of the resistor above it
 STRAP_ROOM = 1.0        # enable line to a switch's active area, room for its gate strap
 RAIL_GAP = 1.0          # a rail to the keep-alive array, clear of the substrate tie's pSD
+BAR_ROOM = 1.6          # top of the rail pmos to VCC, room for XMP2's drain bar
 WIRE = 0.4
 SIDE = 0.4              # a base brought up beside its device
 TIE = 0.3               # collector to base of a diode
@@ -59,7 +60,7 @@ SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal
 
 # Lines of each channel, lowest first; nets in one list share a track and must not overlap
 CHANNEL_A = [["ENB", "S"], ["VDD", "N1"], ["VTI"]]
-CHANNEL_B = [["N1", "N2", "WVKH", "WVKC", "WVCB", "WVCO"], ["TS"], ["G", "LG2"]]
+CHANNEL_B = [["LG2"], ["N1", "N2", "WVKH", "WVKC", "WVCB", "WVCO"], ["TS"], ["G"]]
 BUS = [["VTS", "VTI", "BVKH", "BVKC", "BVCB", "BVCO"], ["VTB", "VF"], ["VTO", "D2"],
        ["VTK", "YVKH", "YVKC", "YVCB", "YVCO"], ["D"], ["VR"], ["VCH"], ["VKH"], ["VKC"], ["VCB"], ["VCO"], ["VOT"]]
 CHANNEL_D = [["VCC"], ["VKH"], ["G1"], ["VR"]]
@@ -360,7 +361,7 @@ class Plan:
 
     def __init__(self, s, found):
         ring = found["npn", 1]["ring"]
-        implant = ring.grown(0.2)
+        implant = ring.grown(NPN_IMPLANT)
         narrow, wide = s["narrow_w"], s["core_w"]
         strings = s["strings"]
 
@@ -372,7 +373,7 @@ class Plan:
         tallest = max(tallest, found["inverter_n"]["active"].height)
         self.r_low = snap(self.switch + tallest + SWITCH_DROP)
 
-        # sink resistors, their npn row, the resistors above it
+        # sinks and upper resistors
         low = [s["sink"]["r"], s["top_sink"]["r"], s["hold"]["r"], s["gate"]["tail"], s["gate"]["start"],
                s["core"]["r3"], s["delay"]["r"]]
         top = self.r_low + max(resistor_height(segments, found) for segments in low)
@@ -387,12 +388,12 @@ class Plan:
         top = self.r_high + max(max(resistor_height(segments, found) for segments in high), implant.height + 1.0)
         self.r_high_top = snap(top)
 
-        # the output lines, the followers and the lines over them, the rail pmos and VCC
+        # bus, followers, pmos, VCC
         self.bus = Channel(BUS, self.r_high_top, MARGIN, GAP)
         self.follower = snap(self.bus.top + GAP - implant.bottom)
         self.d = Channel(CHANNEL_D, self.follower + implant.top + GAP, GAP, GAP)
-        self.pmos = snap(self.d.top + 0.6)
-        self.vcc_bottom = snap(self.pmos + found["rail"]["active"].height + 1.6)
+        self.pmos = snap(self.d.top - GAP + STRAP_ROOM)
+        self.vcc_bottom = snap(self.pmos + found["rail"]["active"].height + BAR_ROOM)
 
         # columns, left to right
         self.inverter = 0.5
@@ -401,12 +402,15 @@ class Plan:
         left = max(left, self.inverter + PIN_SLOTS * (PIN + PIN_SPACE))
         x = snap(left + COLUMN_GAP)
         tail = snap(ring.width + RING_GAP)
-        self.tails = [snap(x + index * tail) for index in range(len(s["tails"]))]
+        count = len(s["tails"])
+        under = array_width([(count * s["isolation"][0] + s["core"]["r_stack"][0], narrow)], found) + 2 * RESISTOR_SPACE
+        tail = max(tail, snap(under / count))
+        self.tails = [snap(x + index * tail) for index in range(count)]
         self.tail_width = tail
         x = self.tails[-1] + tail + COLUMN_GAP
 
         self.core = snap(x)
-        core = [(s["gate"]["r"][0], narrow), (s["core"]["r_stack"][0], narrow), (s["core"]["r_bottom"][0], wide),
+        core = [(s["gate"]["r"][0], narrow), (s["core"]["r_bottom"][0], wide),
                 (s["core"]["r_top"][0], wide), (s["core"]["r1"][0], wide), (s["core"]["r_pullup"][0], wide),
                 (s["core"]["r2"][0], wide)]
         self.core_width = array_width(core, found) + 2 * RESISTOR_SPACE
@@ -469,7 +473,7 @@ def draw_inverter(art, s, found, plan, obstacles):
     art.text("TEXT", "XMIN", *n["active"].centre)
     art.text("TEXT", "XMIP", *p["active"].centre)
 
-    # gates: one strap below the nmos, poly up to the pmos
+    # one gate strap for both
     gate_n, gate_p = n["gates"][0], p["gates"][0]
     art.rect("GatPoly", Box(gate_n.left, gate_n.top - 0.05, gate_n.right, gate_p.bottom + 0.05))
     for area in gate_strap(art.on("EN"), n, n["active"], plan.en.y("EN")):
@@ -478,14 +482,14 @@ def draw_inverter(art, s, found, plan, obstacles):
     art.mark("Metal1", n["source"][0])
     switch_sources(art, n, n["active"], n["active"].centre[0], 0.6, plan.gnd)
 
-    # output: both drains, then up to the ENB line
+    # output
     drain_n, drain_p = n["drain"][0], p["drain"][0]
     art.on("ENB").mark("Metal1", drain_n)
     art.mark("Metal1", drain_p)
     art.rect("Metal1", Box(drain_n.left, drain_n.top - 0.1, drain_n.right, drain_p.bottom + 0.1))
     reach(art, plan.a, "ENB", "Metal1", drain_p.centre[0], drain_p.top - 0.1, 0.3)
 
-    # supply: source and well tie to the VDD line
+    # supply and well tie
     source = p["source"][0]
     art.on("VDD").mark("Metal1", source)
     strap = Box(tap["metal"].left, source.top + 0.3, source.centre[0] + 0.15, source.top + 0.7)
@@ -494,7 +498,7 @@ def draw_inverter(art, s, found, plan, obstacles):
     art.rect("Metal1", Box(source.left, source.top - 0.1, source.right, strap.top))
     reach(art, plan.a, "VDD", "Metal1", source.centre[0], strap.centre[1], 0.3)
 
-    # delay resistor from EN up to END, on the capacitor's top plate
+    # delay to END
     delay = Chain(art, "DE", ("EN", "END"), s["delay"]["r"], narrow, plan.delay, plan.r_low + found["rppd_end"], False,
                   pitch_of(narrow, found))
     chain_to_line(art, delay, "first", plan.en, "EN", False)
@@ -512,7 +516,7 @@ def draw_inverter(art, s, found, plan, obstacles):
     art.port("END", "TopMetal1", cap["top"])
     obstacles.append(pad.joined(cap["top"]))
 
-    # bottom plate to the ground rail on Metal5
+    # bottom plate to ground
     plate = cap["plate"]
     x_g = snap(plate.right - 0.8)
     art.on("GND").rect("Metal5", Box(x_g - 0.5, plan.gnd.centre[1], x_g + 0.5, plate.bottom + 0.5))
@@ -521,8 +525,27 @@ def draw_inverter(art, s, found, plan, obstacles):
     art.text("TEXT", "XCDE", *cap["mim"].centre)
 
 
+def draw_tail_resistors(art, s, found, plan):
+    """Under the tail followers: each line's isolation resistor to the shared keep-alive tap, then the stack's
+    resistor from VR to D. The sinks' collectors pass over them on Metal3."""
+    narrow = s["narrow_w"]
+    pitch = pitch_of(narrow, found)
+    body = plan.r_high + found["rppd_end"]
+    x = snap(plan.tails[0] + RESISTOR_SPACE + found["rppd_side"])
+    for port in s["tails"]:
+        isolation = Chain(art, "I" + port, (port, "TS"), s["isolation"], narrow, x, body, True, pitch)
+        chain_to_line(art, isolation, "first", plan.bus, port, True)
+        chain_to_line(art, isolation, "last", plan.b, "TS", False)
+        x = snap(isolation.block.right + RESISTOR_SPACE + found["rppd_side"])
+    count = s["core"]["r_stack"][0]
+    stack = Chain(art, "ST", ("VR", "D"), s["core"]["r_stack"], narrow, snap(x + (count - 1) * pitch), body, True,
+                  -pitch)
+    chain_to_line(art, stack, "first", plan.bus, "VR", True)
+    chain_to_line(art, stack, "last", plan.bus, "D", True)
+
+
 def draw_tail(art, s, found, plan, port, left):
-    """One tail line: sink, follower, and the isolation resistor to the shared keep-alive tap."""
+    """One tail line: sink and follower."""
     narrow = s["narrow_w"]
     pitch = pitch_of(narrow, found)
     x = snap(left + plan.tail_width / 2)
@@ -537,11 +560,6 @@ def draw_tail(art, s, found, plan, port, left):
         tie(art, q, "VTI")
     reach(art, plan.bus, port, "Metal3", *collector_stack(art, q, port))
 
-    isolation = Chain(art, "I" + port, (port, "TS"), s["isolation"], narrow, snap(left + found["rppd_side"] + 0.2),
-                      plan.r_high + found["rppd_end"], True, pitch)
-    chain_to_line(art, isolation, "first", plan.bus, port, True)
-    chain_to_line(art, isolation, "last", plan.b, "TS", False)
-
     f = place_npn(art, "XQF" + port, 1, x, plan.follower, "VKH", "D", port)
     reach(art, plan.bus, "D", "Metal3", *base_stack(art, f, "D"))
     reach(art, plan.bus, port, "Metal3", *emitter_stack(art, f, port))
@@ -549,7 +567,7 @@ def draw_tail(art, s, found, plan, port, left):
 
 
 def draw_core(art, s, found, plan):
-    """Widlar core, its divider and the tail lines' stack, and the gate drive of the rail pmos."""
+    """Widlar core, its divider and the stack diodes of the tail lines, and the gate drive of the rail pmos."""
     narrow, wide = s["narrow_w"], s["core_w"]
     core = s["core"]
     gate = s["gate"]
@@ -558,14 +576,10 @@ def draw_core(art, s, found, plan):
     body = plan.r_high + found["rppd_end"]
     low = plan.r_low + found["rppd_end"]
 
-    # upper resistors, left to right: gate resistor, stack, divider, R1, pull-up, R2
+    # upper resistors, left to right
     x = snap(plan.core + RESISTOR_SPACE + side)
     gate_r = Chain(art, "G", ("VCC", "G1"), gate["r"], narrow, x, body, False, narrow_pitch)
     x = snap(gate_r.block.right + RESISTOR_SPACE + side)
-    count = core["r_stack"][0]
-    stack = Chain(art, "ST", ("VR", "D"), core["r_stack"], narrow, snap(x + (count - 1) * narrow_pitch), body, True,
-                  -narrow_pitch)
-    x = snap(stack.block.right + RESISTOR_SPACE + side)
     bottom = Chain(art, "DB", ("VF", "X"), core["r_bottom"], wide, x, body, True, wide_pitch)
     x = snap(bottom.block.right + RESISTOR_SPACE + side)
     count = core["r_top"][0]
@@ -592,8 +606,6 @@ def draw_core(art, s, found, plan):
     landing(art, "G1", x_g1, contact.centre[1])
     reach(art, plan.d, "G1", "Metal3", x_g1, contact.centre[1])
 
-    chain_to_line(art, stack, "first", plan.bus, "VR", True)
-    chain_to_line(art, stack, "last", plan.bus, "D", True)
     chain_to_line(art, bottom, "first", plan.bus, "VF", True)
     chain_to_line(art, top, "first", plan.b, "G", False)
     chain_to_line(art, top, "last", plan.bus, "VF", True)
@@ -604,7 +616,7 @@ def draw_core(art, s, found, plan):
     chain_to_line(art, r2, "first", plan.b, "G", False)
     chain_to_line(art, r2, "last", plan.b, "N2", False)
 
-    # matched npn row, Q2 on the axis, and R3 under it
+    # matched row, Q2 on the axis
     ring2 = found["npn", core["nx"]]["ring"]
     ring1 = found["npn", 1]["ring"]
     x2 = snap(axis - (ring2.left + ring2.right) / 2)
@@ -630,14 +642,14 @@ def draw_core(art, s, found, plan):
     landing(art, "S", x_s, bar.centre[1])
     reach(art, plan.a, "S", "Metal3", x_s, bar.centre[1])
 
-    # divider switch under its resistor, the X node straight down on Metal1
+    # divider switch
     contact, _ = bottom.end("last")
     switch(art, s, found, plan, "divider", "XMD", contact.centre[0], "X", [(bottom, "last")])
 
-    # gate drive sinks under the stack
+    # gate drive sinks, clear of the X node's drop
     ring = found["npn", 1]["ring"]
-    x_g3 = snap(stack.block.right - ring.right - 0.2)
-    x_gs = snap(x_g3 - ring.width - RING_GAP)
+    x_gs = snap(bottom.end("last")[0].centre[0] + 1.0 - ring.left)
+    x_g3 = snap(x_gs + ring.width + RING_GAP)
     q_g3 = place_npn(art, "XQG3", 1, x_g3, plan.q_low, "LG2", "VTI", "LG3")
     q_gs = place_npn(art, "XQGS", 1, x_gs, plan.q_low, "LG2", "VDD", "LG5")
     tail = Chain(art, "GT", ("LG3", "LG4"), gate["tail"], narrow, snap(x_g3 - narrow / 2), low, True, narrow_pitch)
@@ -650,7 +662,7 @@ def draw_core(art, s, found, plan):
         reach(art, plan.b, "LG2", "Metal1", q["C"].centre[0], q["C"].centre[1], 0.5)
     switch(art, s, found, plan, "gate", "XMG", snap((x_g3 + x_gs) / 2), "LG4", [(tail, "last"), (start, "last")])
 
-    # followers' row: QG1 and QG2 over the stack, the stack diodes over the divider
+    # followers' row
     x_q1 = snap(x_g1 + 1.0 - ring.left)
     g1 = place_npn(art, "XQG1", 1, x_q1, plan.follower, "G1", "VCH", "LG1")
     g2 = place_npn(art, "XQG2", 1, snap(x_q1 + ring.width + RING_GAP), plan.follower, "LG1", "VKH", "LG2")
@@ -663,7 +675,7 @@ def draw_core(art, s, found, plan):
     art.rect("Metal3", Box(x_e - WIRE / 2, y_c - WIRE / 2, x_c + WIRE / 2, y_c + WIRE / 2))
     reach(art, plan.b, "LG2", "Metal3", *emitter_stack(art, g2, "LG2"))
 
-    x_f = snap(bottom.block.left + 0.2 - ring.left)
+    x_f = snap(g2["ring"].right + RING_GAP - ring.left)
     qsf = place_npn(art, "XQSF", 1, x_f, plan.follower, "D", "D", "D2")
     qsr = place_npn(art, "XQSR", 1, snap(x_f + ring.width + RING_GAP), plan.follower, "D2", "D2", "VF")
     tie(art, qsf, "D")
@@ -673,7 +685,7 @@ def draw_core(art, s, found, plan):
     reach(art, plan.bus, "D2", "Metal3", *base_stack(art, qsr, "D2"))
     reach(art, plan.bus, "VF", "Metal3", *emitter_stack(art, qsr, "VF"))
 
-    # VKH and VR from the bus up to the pmos over R2, where the followers' row is free
+    # VKH and VR up to the pmos
     for index, net in enumerate(("VKH", "VR")):
         x = snap(r2.block.left + 3.0 + 2.0 * index)
         landing(art, net, x, plan.bus.y(net).centre[1], "Metal2", "Metal3")
@@ -704,7 +716,7 @@ def draw_cascode(art, s, found, plan, port, left):
     reach(art, plan.a, "S", "Metal3", *emitter_stack(art, e, "S"))
     reach(art, plan.b, "W" + port, "Metal1", e["C"].centre[0], e["C"].centre[1], 0.5)
 
-    # collector resistor from the line down to the sink, its last segment over the sink's collector
+    # collector resistor over the sink
     count = string["collector"][0]
     collector = Chain(art, "C" + port, (port, "CS" + port), string["collector"], narrow,
                       snap(x - narrow / 2 + (count - 1) * pitch), body, count % 2 == 1, -pitch)
@@ -753,8 +765,8 @@ def draw_line(art, s, found, plan, port, left):
     emitter_to_contact(art, q, sink.first, "ES" + port)
     reach(art, plan.a, "VTI", "Metal1", q["B"].centre[0], q["B"].centre[1], 0.5)
 
-    # cascode at the top of the resistor band, straight over the sink's collector
-    implant = found["npn", 1]["ring"].grown(0.2)
+    # cascode over the sink
+    implant = found["npn", 1]["ring"].grown(NPN_IMPLANT)
     x_c, y_c = collector_stack(art, q, "K" + port)
     k = place_npn(art, "XQK" + port, 1, x_c, snap(plan.r_high_top - implant.top), port, "VKH", "K" + port)
     x_k, y_k = emitter_stack(art, k, "K" + port, x_c)
@@ -789,7 +801,7 @@ def draw_pmos(art, s, found, plan, right):
     art.text("TEXT", "XMP2", *p2["active"].centre)
     vcc = plan.vcc_bottom
 
-    # M: XMP1's drains, XMP2's sources and its well on one Metal2 plate
+    # M on one Metal2 plate
     a1, a2 = p1["active"], p2["active"]
     plate = Box(a1.left, a1.bottom + 0.3, snap(right + 1.0), a1.top - 0.3)
     art.on("M").rect("Metal2", plate)
@@ -801,13 +813,13 @@ def draw_pmos(art, s, found, plan, right):
     art.mark("Metal1", tap2["metal"])
     art.cut_array("Via1", Box(tap2["metal"].left, plate.bottom, tap2["metal"].right, plate.top).grown(-0.05))
 
-    # VCC: XMP1's sources and well straight up to the rail
+    # VCC up to the rail
     art.on("VCC")
     for stripe in p1["source"] + [tap1["metal"]]:
         art.mark("Metal1", stripe)
         art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, vcc + 0.5))
 
-    # VR: XMP2's drains to a bar above it, then down on Metal3 to its line
+    # VR down to its line
     bar = Box(a2.left, a2.top + 0.35, a2.right, a2.top + 0.85)
     art.on("VR")
     for stripe in p2["drain"]:
@@ -935,7 +947,7 @@ def draw_keep_alive(art, plan, divider, lines):
         art.text("TEXT", name, snap(x + divider.width / 2), device["block"].centre[1])
         contacts.append((entry, exit))
 
-    # jumpers, each on its own node; a top jumper climbs to the taller of its two segments
+    # jumpers
     for index in range(1, len(contacts)):
         previous, current = contacts[index - 1][1], contacts[index][0]
         art.on(divider.segments[index][1])
@@ -946,7 +958,7 @@ def draw_keep_alive(art, plan, divider, lines):
         art.rect("Metal1", Box(low.left, low.bottom, low.right, high.top))
         art.rect("Metal1", Box(min(low.left, high.left), high.bottom, max(low.right, high.right), high.top))
 
-    # VCC at the top row's first segment, GND after the last
+    # VCC and GND ends
     first = contacts[0][0]
     art.on("VCC").rect("Metal1", Box(first.left, first.bottom, first.right, plan.vcc_bottom + 0.5))
     last = contacts[-1][1]
@@ -1018,6 +1030,7 @@ def draw(art, s, found, plan):
     draw_inverter(art, s, found, plan, obstacles)
     for port, left in zip(s["tails"], plan.tails):
         draw_tail(art, s, found, plan, port, left)
+    draw_tail_resistors(art, s, found, plan)
     draw_core(art, s, found, plan)
     for port, (left, _) in plan.cascodes.items():
         draw_cascode(art, s, found, plan, port, left)
@@ -1036,7 +1049,7 @@ def draw(art, s, found, plan):
     for channel in (plan.en, plan.a, plan.b, plan.bus, plan.d):
         channel.draw(art)
 
-    # rails, the ground rail on a substrate tie all along
+    # rails
     right = snap(right + 1.0)
     gnd = Box(0, 0, right, RAIL)
     art.on("GND").rect("Metal1", gnd)
