@@ -40,6 +40,7 @@ RISER = 1.0             # VCC from its line up to the rail
 TIE_WIDTH = 1.0         # ntap1
 DELAY_GAP = 2.0         # pmos Activ to the delay resistor
 CAP_GAP = 2.4           # delay resistor to the MIM, clear of the END via stack's Metal5
+INVERTER_STACK = 1.6    # nmos to pmos of the inverter, keeping the well tie's nBuLay 1 um off the nmos
 
 # Wells
 WELL_TIE_GAP = 0.8      # pmos Activ to the Activ of its tie, so that the tie's nBuLay keeps 0.5 um off
@@ -466,7 +467,7 @@ def draw_inverter(art, s, found, plan, obstacles):
     x_tap = plan.inverter
     x = snap(x_tap + TIE_WIDTH + WELL_TIE_GAP)
     n = mos(art, "nmos", INVERTER_N_W, TEMPLATE_L, 1, x, plan.switch)
-    y = snap(n["active"].top + 1.6)
+    y = snap(n["active"].top + INVERTER_STACK)
     p = mos(art, "pmos", INVERTER_P_W, TEMPLATE_L, 1, x, y)
     tap = ntap(art, TIE_WIDTH, p["active"].height, x_tap, y)
     well(art, tap["well"].joined(p["well"]))
@@ -642,13 +643,13 @@ def draw_core(art, s, found, plan):
     landing(art, "S", x_s, bar.centre[1])
     reach(art, plan.a, "S", "Metal3", x_s, bar.centre[1])
 
-    # divider switch
-    contact, _ = bottom.end("last")
-    switch(art, s, found, plan, "divider", "XMD", contact.centre[0], "X", [(bottom, "last")])
+    # divider switch, X straight down from its resistor
+    x_drop = bottom.end("last")[0].centre[0]
+    switch(art, s, found, plan, "divider", "XMD", x_drop, "X", [(bottom, "last")])
 
-    # gate drive sinks, clear of the X node's drop
+    # gate drive sinks, clear of the X drop
     ring = found["npn", 1]["ring"]
-    x_gs = snap(bottom.end("last")[0].centre[0] + 1.0 - ring.left)
+    x_gs = snap(x_drop + 1.0 - ring.left)
     x_g3 = snap(x_gs + ring.width + RING_GAP)
     q_g3 = place_npn(art, "XQG3", 1, x_g3, plan.q_low, "LG2", "VTI", "LG3")
     q_gs = place_npn(art, "XQGS", 1, x_gs, plan.q_low, "LG2", "VDD", "LG5")
@@ -688,7 +689,6 @@ def draw_core(art, s, found, plan):
     # VKH and VR up to the pmos
     for index, net in enumerate(("VKH", "VR")):
         x = snap(r2.block.left + 3.0 + 2.0 * index)
-        landing(art, net, x, plan.bus.y(net).centre[1], "Metal2", "Metal3")
         reach(art, plan.bus, net, "Metal3", x, plan.bus.y(net).centre[1])
         reach(art, plan.d, net, "Metal3", x, plan.bus.y(net).centre[1])
 
