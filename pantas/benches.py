@@ -108,6 +108,7 @@ def clock_levels(point, nominal):
 
 BIAS_SETTLE_MV = 5.0
 BIAS_EN_RISE_S = 2e-9
+BIAS_EN_EDGE_S = 0.5e-9         # EN's rise and fall; at 0.1 ns the inverter's output stalled ff_hot's transient
 BIAS_ON_S = 120e-9
 BIAS_ENTRY_S = 100e-9
 BIAS_STEP_S = 50e-12
@@ -178,6 +179,7 @@ def bias_levels(point, nominal):
         "loads": bias_loads(point),
         "settle_v": BIAS_SETTLE_MV * 1e-3,
         "rise_s": BIAS_EN_RISE_S,
+        "edge_s": BIAS_EN_EDGE_S,
         "on_s": BIAS_ON_S,
         "final_s": BIAS_EN_RISE_S + BIAS_ON_S - 10e-9,
         "fall_s": BIAS_EN_RISE_S + BIAS_ON_S + 0.1e-9,

@@ -61,6 +61,9 @@ SEGMENT_UM = 50.0               # longest straight rppd segment
 WIDE_W = 4.0
 SWITCH_L = 0.13
 SWITCH_FINGER = 2.5
+RAIL_L = 0.13
+INVERTER_PMOS_W = 2.0
+INVERTER_NMOS_W = 1.0
 
 # EN delayed for the output stage's tails (F2): 50% about 0.35 ns after EN rises
 DELAY_OHM = 10e3
@@ -292,6 +295,8 @@ def sizes(point, spec=None, facts=None):
     values["tails"] = TAIL_LINES
     values["cascodes"] = CASCODE_LINES
     values["top_nx"] = TOP_NX
+    values["inverter"] = {"pmos_w": INVERTER_PMOS_W, "nmos_w": INVERTER_NMOS_W}
+    values["rail_l"] = RAIL_L
     values["narrow_w"] = NARROW_W
     values["core_w"] = CORE_W
     values["switch_l"] = SWITCH_L
