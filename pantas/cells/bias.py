@@ -69,6 +69,10 @@ INVERTER_NMOS_W = 1.0
 DELAY_OHM = 10e3
 DELAY_FF = 50.0
 
+# the core's switches open about 10 ns after EN falls
+SLOW_OHM = 100e3
+SLOW_FF = 100.0
+
 
 def segments(resistance, width=NARROW_W, longest=SEGMENT_UM):
     """Equal straight rppd segments in series for a resistance at the typical corner."""
@@ -292,6 +296,7 @@ def sizes(point, spec=None, facts=None):
     values["isolation"] = segments(ISOLATION_OHM)
 
     values["delay"] = {"r": segments(DELAY_OHM), "side": snap(math.sqrt(DELAY_FF / 1.5))}
+    values["slow"] = {"r": segments(SLOW_OHM), "side": mim_side(SLOW_FF)}
     values["tails"] = TAIL_LINES
     values["cascodes"] = CASCODE_LINES
     values["top_nx"] = TOP_NX
