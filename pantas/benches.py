@@ -108,7 +108,7 @@ def clock_levels(point, nominal):
 
 BIAS_SETTLE_MV = 5.0
 BIAS_EN_RISE_S = 2e-9
-BIAS_EN_EDGE_S = 0.5e-9         # EN's rise and fall; at 0.1 ns the inverter's output stalled ff_hot's transient
+BIAS_EN_EDGE_S = 1e-9           # EN's rise and fall; at 0.1 to 0.5 ns the transient stalled at the hot corners
 BIAS_ON_S = 120e-9
 BIAS_ENTRY_S = 100e-9
 BIAS_STEP_S = 50e-12

@@ -1,0 +1,44 @@
+# Reference and power-down cell (tha_bias)
+
+The bias cell sets every base line of the THA in operation and holds each at its power-down level while the block sleeps. In operation an EN-switched emitter follower drives each line from a level that a reference on a switched rail sets. In power-down the rail is open, the followers' bases fall under their lines, and a keep-alive divider of rppd under 1 uA holds the lines. The cell also makes ENB, EN's complement on VDD, and END, EN delayed by about 0.35 ns for the output stage's tails.
+
+The netlist cells/tha_bias.spice is rendered from pantas/templates/tha_bias.spice.j2 and sizing/tha.toml through pantas/cells/bias.py, which computes every resistor from the voltage plan's laws at tt with the device facts, and the layout is drawn by pantas/layout/bias.py.
+
+## Design
+
+**Rail.** Two sg13_lv_pmos in series (XMP1, XMP2) connect the cell's operating supply VR to VCC. Each pmos sits in its own n-well, tied to its source. XMP1's gate G1 hangs from VCC on a resistor and is pulled down by an npn sink on VDD through cascodes on VOT and VKH, and a diode with a resistor from VCC holds its drive between 0.9 and 1.1 V over the corners. The sink takes its base from VDD rather than from a line, so the rail opens before any line is up, and no operating point has the cell off with EN high. XMP2's gate sits on its own keep-alive tap PG at 0.66 VCC, with a 2 pF MIM against the rail's step at wake. Asleep, XMP1's gate is at VCC, the node M between the two rises until XMP2 passes XMP1's off-current, and each pmos keeps under 1.32 V. An nmos held off (XMB), as wide as one pmos, sinks that off-current at the hot fast corner, where it reaches microamps and would otherwise lift the rail's keep-alive tap and the lines under it.
+
+**Reference.** A Widlar core on VR (Q1, Q2 with four emitters, Q3 under a cascode) makes G = Vbe + (R2 / R3) ΔVbe. A divider from G, its foot on a switch at the tails' current density, gives VF, and two diodes fed from VR on a 144 kohm resistor stand on VF. Their top D is the base of the five tail-line followers. Each tail line is then VF plus one diode less its follower's Vbe, which is the voltage plan's tail law (a replica at 0.2 mA per emitter over its rppd and switch) when R2 / R3 and the divider are chosen for it. pantas/cells/bias.py fits R2 / R3 on a scan and the divider ratio at tt so that the equations follow the law at all seven corners; the netlist's header line gives the largest error of the equations. The core's switches close with EN and open about 10 ns after it falls, so that the core drains the rail, which would otherwise hold the followers' bases up.
+
+**Cascode lines.** VKH, VKC, VCB and VCO come from strings on VR: a resistor, a diode under the follower's base, a resistor, and one or two more diodes at the foot. With n diodes under a tap at the ratio r of VCC, the line holds (n (1 - r) - 1) Vbe, so n near 1 / (1 - r) keeps it flat in temperature; VKH, at 0.63 VCC, has three. Each follower's sink hangs from a collector resistor that keeps it under 1.5 V.
+
+**VCH and VOT** are diode-connected followers from VCC (Nx = 4 at 50 uA, Nx = 8 at 20 uA) with cascoded sinks. Asleep, both rise to a leakage Vbe under VCC.
+
+**Keep-alive divider.** 0.8 uA at tt through rppd 0.5 um wide, in 50 um segments, from VCC to GND with taps at PG, VKH, VKC, VCB, VCO, VR and TS (the tail lines' sleep level, 0.3313 VCC). The cascode lines sit on their taps; each tail line reaches TS through 20 kohm. Every tap's ratio is the voltage plan's sleep level.
+
+## Ports
+
+| port | direction | level in operation | level in power-down | function |
+|---|---|---|---|---|
+| VTS, VTB, VTO, VTK | output | the tail law, 1.09 V at tt | 0.3313 VCC | tail lines of the SPA, the SEF, the output stage and the clock path |
+| VCB, VCO, VKC | output | 0.4938, 0.475, 0.5104 VCC | the same | cascode lines of the SEF, the output stage and CML delay, and CML1 and CML2 |
+| VKH | output | 0.63 VCC | the same | high cascode line; the rail's lower pmos takes its gate above it |
+| VCH | output | VCC less a Vbe at 12.5 uA per emitter | VCC less a leakage Vbe | the SEF's hold-switch cascodes |
+| VOT | output | VCC less a Vbe at 2.5 uA per emitter | VCC less a leakage Vbe | the output pair's top cascodes |
+| EN | input | 1.2 V | 0 V | enable, 1.2 V CMOS |
+| END | output | EN, 0.35 ns later | | the output stage's tail switches |
+| ENB | output | 0 V | VDD | EN's complement |
+| VDD | supply | 1.2 V | | the inverter and the rail's gate sink |
+| VCC, GND | supply | 3.3 V, 0 V | | |
+
+## Bench
+
+BENCH
+
+## Results
+
+RESULTS
+
+## Layout
+
+LAYOUT
