@@ -55,21 +55,9 @@ devices: venv
 
 layout: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-build/gds/tha_sef.gds: $(SIZING) pantas/cells/sef.py $(LAYOUT_SOURCES)
+build/gds/tha_%.gds: $(SIZING) pantas/cells/%.py $(LAYOUT_SOURCES)
 	mkdir -p build/gds
-	$(call klayout,pantas/layout/sef.py -rd sizing=$(SIZING) -rd out=$@)
-
-build/gds/tha_spa.gds: $(SIZING) pantas/cells/spa.py $(LAYOUT_SOURCES)
-	mkdir -p build/gds
-	$(call klayout,pantas/layout/spa.py -rd sizing=$(SIZING) -rd out=$@)
-
-build/gds/tha_clock.gds: $(SIZING) pantas/cells/clock.py $(LAYOUT_SOURCES)
-	mkdir -p build/gds
-	$(call klayout,pantas/layout/clock.py -rd sizing=$(SIZING) -rd out=$@)
-
-build/gds/tha_bias.gds: $(SIZING) pantas/cells/bias.py $(LAYOUT_SOURCES)
-	mkdir -p build/gds
-	$(call klayout,pantas/layout/bias.py -rd sizing=$(SIZING) -rd out=$@)
+	$(call klayout,pantas/layout/$*.py -rd sizing=$(SIZING) -rd out=$@)
 
 # tha_sef with every size at the low or the high end of its range
 .SECONDARY: $(foreach edge,$(EDGES),build/edge/$(edge)/tha.toml)
@@ -82,25 +70,16 @@ build/edge/%/tha.toml: $(SIZING) pantas/cells/sef.py | venv
 build/edge/%/cells/tha_sef.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
 	$(PYTHON) -m pantas render --sizing $< --out $(@D) tha_sef
 
-build/edge/%/gds/tha_sef.gds: build/edge/%/tha.toml pantas/cells/sef.py $(LAYOUT_SOURCES)
-	mkdir -p $(@D)
-	$(call klayout,pantas/layout/sef.py -rd sizing=$< -rd out=$@)
-
 # the other cells keep their committed sizes there, but sign-off at the edges reads every cell of the library
 build/edge/%/cells/tha_spa.spice build/edge/%/cells/tha_clock.spice build/edge/%/cells/tha_bias.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
 	$(PYTHON) -m pantas render --sizing $< --out $(@D) $(basename $(@F))
 
-build/edge/%/gds/tha_spa.gds: build/edge/%/tha.toml pantas/cells/spa.py $(LAYOUT_SOURCES)
-	mkdir -p $(@D)
-	$(call klayout,pantas/layout/spa.py -rd sizing=$< -rd out=$@)
-
-build/edge/%/gds/tha_clock.gds: build/edge/%/tha.toml pantas/cells/clock.py $(LAYOUT_SOURCES)
-	mkdir -p $(@D)
-	$(call klayout,pantas/layout/clock.py -rd sizing=$< -rd out=$@)
-
-build/edge/%/gds/tha_bias.gds: build/edge/%/tha.toml pantas/cells/bias.py $(LAYOUT_SOURCES)
-	mkdir -p $(@D)
-	$(call klayout,pantas/layout/bias.py -rd sizing=$< -rd out=$@)
+define edge_layout
+build/edge/%/gds/tha_$(1).gds: build/edge/%/tha.toml pantas/cells/$(1).py $$(LAYOUT_SOURCES)
+	mkdir -p $$(@D)
+	$$(call klayout,pantas/layout/$(1).py -rd sizing=$$< -rd out=$$@)
+endef
+$(foreach cell,$(CELLS),$(eval $(call edge_layout,$(cell:tha_%=%))))
 
 signoff-edges: edges
 	@status=0; for edge in $(EDGES); do \

@@ -164,3 +164,17 @@ def test_clock_bench_without_an_spa_clock_fails(tmp_path):
     stuck = stuck.replace(".ends", "vqp QCKP GND 3.0\nvqn QCKN GND 2.7\n.ends")
     with pytest.raises(simulate.SimulationError):
         clock_run(tmp_path, stuck)
+
+
+# The bias bench at tt against a hand figure: asleep, the cell draws its keep-alive divider's current
+
+def test_bias_bench_sleep_current_is_the_keep_alive_divider(tmp_path):
+    from pantas.cells import bias
+
+    deck = (ROOT / "benches" / "bias.sp").read_text().replace("../cells/tha_bias.spice", str(ROOT / "cells" / "tha_bias.spice"))
+    found = simulate.run(deck, tmp_path / "run")
+    sizes = bias.sizes(POINT)
+    total = sum(count * sizing.rppd_resistance(length, bias.NARROW_W) for _, _, (count, length) in sizes["keep_alive"])
+    assert found["sleep_current_ua"] == pytest.approx(3.3 / total * 1e6, rel=0.05)
+    assert found["operating_error_mv"] < 50
+    assert found["sleep_error_mv"] < 50

@@ -14,7 +14,7 @@ import klayout.db as db  # noqa: E402
 from pantas import sizing  # noqa: E402
 from pantas.cells import clock as cell  # noqa: E402
 from pantas.layout.draw import (CUT_RULES, GRID, NPN_IMPLANT, Box, Shapes, Sheet, cmim, gate_strap, nmos, npn,  # noqa: E402
-                                ptap, rppd, snap, switch_sources)
+                                ptap, rppd, snap, switch_drain, switch_sources)
 
 # Placement
 RING_GAP = 0.4          # npn13G2 rings of the two sides at least this far apart
@@ -197,12 +197,7 @@ def place(sheet, found, nx, x, y):
 
 def power_switch(sheet, device, resistor, x, width, floor, enable):
     """Drains up to the tail resistor, sources down to the ground rail, gates to EN."""
-    active = device["active"]
-    bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
-    for stripe in device["drain"]:
-        sheet.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
-    sheet.rect("Metal1", bar)
-    sheet.rect("Metal1", Box(x - width / 2, bar.bottom, x + width / 2, resistor["bottom"].top))
+    active = switch_drain(sheet, device, resistor["bottom"], x, width)
     switch_sources(sheet, device, active, x, width, floor.gnd)
     gate_strap(sheet, device, active, enable)
 

@@ -254,6 +254,17 @@ def switch_sources(sheet, device, active, x, width, rail):
     sheet.rect("Metal3", Box(x - width / 2, rail.bottom + 0.05, x + width / 2, plate.top - 0.1))
 
 
+def switch_drain(sheet, device, contact, x, width):
+    """An EN switch's drains joined by a Metal1 bar and carried up to its tail resistor's contact."""
+    active = device["active"]
+    bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
+    for stripe in device["drain"]:
+        sheet.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
+    sheet.rect("Metal1", bar)
+    sheet.rect("Metal1", Box(x - width / 2, bar.bottom, x + width / 2, contact.top))
+    return active
+
+
 def gate_strap(sheet, device, active, line):
     """A switch's gates strapped below its active area and dropped to the enable line on Metal2; returns the drops.
 

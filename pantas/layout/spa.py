@@ -13,7 +13,7 @@ import klayout.db as db  # noqa: E402
 from pantas import sizing  # noqa: E402
 from pantas.cells import spa as cell  # noqa: E402
 from pantas.layout.draw import (CUT_RULES, EXT_GAP, NPN_IMPLANT, Box, Sheet, gate_strap, nmos, npn, ptap, rppd, snap,  # noqa: E402
-                                switch_sources)
+                                switch_drain, switch_sources)
 
 # Placement
 RING_GAP = 0.4          # npn13G2 Activ rings side by side, so that their pSD meets
@@ -274,14 +274,7 @@ def draw_degeneration(sheet, s, found, floor, lines, side, auxiliary):
 
 def power_switch(sheet, lines, device, resistor, x, width, rail):
     """Drains up to the tail resistor, sources down to the ground rail, gates to EN."""
-    active = device["active"]
-    bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
-    for stripe in device["drain"]:
-        sheet.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
-    sheet.rect("Metal1", bar)
-    contact = resistor["bottom"]
-    sheet.rect("Metal1", Box(x - width / 2, bar.bottom, x + width / 2, contact.top))
-
+    active = switch_drain(sheet, device, resistor["bottom"], x, width)
     switch_sources(sheet, device, active, x, width, rail)
     for area in gate_strap(sheet, device, active, lines.y("EN")):
         lines.tap(sheet, "EN", area.left, area.right)

@@ -2,7 +2,7 @@
 
 Pantas sizes the sampler of a burst-mode radar receiver: a track-and-hold (THA) and the comparator that follows it, in IHP SG13G2. It turns the THA's design equations into a starting point, renders the cell netlists from that point, draws the layouts from the same point with KLayout, and hands netlists and layouts to sign-off. A block is signed off only when every binding row of its specification holds at every corner, in layout, after extraction.
 
-The design and its budgets are described in the architecture document, and the hand point of every cell, with its budgets and voltage plan, in doc/hand_point.md; the specification is the locked file signoff/tha.limits.toml.
+The design and its budgets are described in the architecture document, and the hand point of every cell, with its budgets and voltage plan, in doc/hand_point.md; the specification is the locked file signoff/tha.limits.toml. The cells built so far have their own notes: doc/tha_sef.md, doc/tha_spa.md, doc/tha_clock.md and doc/tha_bias.md.
 
 ## Set-up and use
 
@@ -15,7 +15,7 @@ On a fresh machine, the first two commands do everything; the other two regenera
 | `make devices` | measures the devices on the kit's models with ngspice, one run per corner, and rewrites sizing/devices.toml |
 | `make hand` | computes the hand point of every cell from the specification and the device facts, and rewrites sizing/tha.toml and its report doc/hand_point.md |
 
-`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the generated benches, the SEF cell's soa bench and the SPA's bench, into benches/), `make compose` (the SPA's gain composition check on cells/tha_spa.spice at tt), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make edges` (the SEF cell's netlist and layout with every size at the low and at the high end of its range, into build/edge/, with the SPA cell at its committed sizes beside them because sign-off reads every cell of the library), `make signoff-edges`, `make pytest`, `make signoff`.
+`make test` is the test command, and CI runs it through `.ci/run`. Other targets: `make render` (netlists into cells/, and the generated benches, the SEF cell's soa bench and the SPA's, clock path's and bias cell's benches, into benches/), `make compose` (the SPA's gain composition check on cells/tha_spa.spice at tt), `make layout`, `make guard` (the guard-ring rule check on the SEF layout), `make edges` (the SEF cell's netlist and layout with every size at the low and at the high end of its range, into build/edge/, with the other cells at their committed sizes beside them because sign-off reads every cell of the library), `make signoff-edges`, `make pytest`, `make signoff`.
 
 Every KLayout run gets a temporary folder of its own (TMPDIR), because the kit's PCell library writes its modules there under fixed names and runs side by side would otherwise break each other.
 
@@ -45,7 +45,7 @@ Every package listed in pyproject.toml is served by PyPI, so none was replaced. 
 | pantas/ | the tool: sizing, cell modules with their size ranges, netlist rendering, simulation, equations, layout generators |
 | sizing/tha.toml | the sizing point |
 | cells/ | generated SPICE schematics, committed with their generator named in the first line |
-| benches/ | plain ngspice decks that sign-off runs; sef_soa.sp and spa.sp are generated, with their generator named in the first line |
+| benches/ | plain ngspice decks that sign-off runs; sef_soa.sp, spa.sp, clock.sp and bias.sp are generated, with their generator named in the first line |
 | signoff/ | configuration, locked limits, the pending list |
 | doc/ | design notes |
 | tests/ | pytest; tests/cases/ own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted bugs |

@@ -33,7 +33,13 @@ The netlist cells/tha_bias.spice is rendered from pantas/templates/tha_bias.spic
 
 ## Bench
 
-BENCH
+benches/bias.sp (rendered from pantas/templates/bias.sp.j2) holds the cell with supplies of its own and loads every line with the tails of the cells it feeds, as the sizing point has them: the SPA's main and auxiliary tails on VTS, the SEF's tails under their cascodes on VTB and VCB, the SEF's hold-switch cascodes on VCH in hold, the clock path's seven tails under their cascodes on VTK, VKC, VCO and VKH, and the output stage's pair and follower tails, with the pair's top cascodes, on VTO, VCO, VKH and VOT, switched by END. The stand-ins' collectors sit on fixed levels near the cells' (1.6, 2.2 and 3.0 V); on VCC they would be past breakdown and their base currents would turn round. The plan's laws are beside them: the tail replica of the other benches (a B source that follows rppd's sheet), the diode references of VCH and VOT, and fractions of VCC.
+
+- operation: the largest difference of any line from its law (row review_s4_loaded_lines), the cell's own largest collector-emitter voltage, and a replica tail on VTS against the same tail on the law (row bias_reference) and against its typical design of 0.2 mA (stretch row bias_reference_spread);
+- power-down: the largest difference of any line from its sleep level (row bias_sleep_lines), the cell's current from VCC and VDD (row bias_sleep_current), and its own largest collector-emitter voltage again (row bias_hbt_vce takes the larger);
+- a transient from power-down: EN rises at 2 ns with 1 ns edges, stays high 120 ns and falls. The settling time is the last moment any line is more than 5 mV from its level 10 ns before EN falls (row review_s4_settling). The 100 ns after EN falls give the cell's own largest collector-emitter voltage and the largest rise of any line over its operating level; both are printed, and the specification's row hbt_vce_sleep_entry waits for the whole block.
+
+EN's edges are 1 ns long: with 0.1 to 0.5 ns edges the transient stalled in the hot corners at the edge (ngspice's time step shrank to nothing at the inverter's output and at the rail's clamp diode). tests/test_benches.py compares the bench's sleep current at tt with the keep-alive divider's current, VCC over its resistance.
 
 ## Results
 
