@@ -96,10 +96,11 @@ def test_every_device_of_the_netlist_drawn(drawn):
     expected, text = netlist_devices(point)
     assert drawn_devices(path) - collections.Counter(ntap1=3) == expected
 
-    side = float(re.search(r"cap_cmim w=([\d.]+)u", text).group(1))
+    caps = re.findall(r"cap_cmim w=([\d.]+)u l=([\d.]+)u", text)
+    sides = sorted((float(width), float(length)) for width, length in caps)
     layout, top = read(path)
     mim = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.layer(*MIM))).each()]
-    assert [(round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3)) for box in mim] == [(side, side)]
+    assert sorted((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3)) for box in mim) == sides
 
 
 def test_keep_alive_current_redraws_the_divider(drawn):

@@ -27,6 +27,7 @@ RESISTOR_SPACE = 0.45   # EXTBlock to EXTBlock of neighbouring segments; their S
 BAND_GAP = 0.6          # between rows of the keep-alive array
 SWITCH_DROP = 1.25      # active area of a switch to the EXTBlock of the resistor above it
 STRAP_ROOM = 1.0        # enable line to a switch's active area, room for its gate strap
+SOURCE_PLATE = 0.9      # least active height that switch_sources' plate fits in
 RAIL_GAP = 1.0          # a rail to the keep-alive array, clear of the substrate tie's pSD
 BAR_ROOM = 1.6          # top of the rail pmos to VCC, room for XMP2's drain bar
 WIRE = 0.4
@@ -35,6 +36,7 @@ TIE = 0.3               # collector to base of a diode
 PAD = 0.4               # via landing; its Metal2 to Metal4 squares meet the 0.144 um2 area rule
 RAIL = 4.0              # the cell draws about 0.7 mA
 RISER = 1.0             # VCC from its line up to the rail
+RISER_ROOM = 0.6        # added to a resistor pitch where a Metal3 riser passes between two segments
 
 # Inverter corner
 TIE_WIDTH = 1.0         # ntap1
@@ -51,20 +53,25 @@ PIN = 1.8
 PIN_SPACE = 1.64
 PIN_SLOTS = 4
 
-# The netlist template writes the inverter's widths and every pmos length itself.
-INVERTER_P_W = 2.0
-INVERTER_N_W = 1.0
-TEMPLATE_L = 0.13
+# Gate hold capacitor and bleeder
+HOLD_GAP = 2.4          # PG's via stack to the MIM, clear of the bottom plate as END's is
+BLEEDER_ROOM = 0.8      # the bleeder to the divider's left edge and to the GND end of its walk
 
 NWELL = (31, 0)
 SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
 
 # Lines of each channel, lowest first; nets in one list share a track and must not overlap
 CHANNEL_A = [["ENB", "S"], ["VDD", "N1"], ["VTI"]]
-CHANNEL_B = [["LG2"], ["N1", "N2", "WVKH", "WVKC", "WVCB", "WVCO"], ["TS"], ["G"]]
 BUS = [["VTS", "VTI", "BVKH", "BVKC", "BVCB", "BVCO"], ["VTB", "VF"], ["VTO", "D2"],
-       ["VTK", "YVKH", "YVKC", "YVCB", "YVCO"], ["D"], ["VR"], ["VCH"], ["VKH"], ["VKC"], ["VCB"], ["VCO"], ["VOT"]]
-CHANNEL_D = [["VCC"], ["VKH"], ["G1"], ["VR"]]
+       ["VTK", "GC1", "YVKH", "YVKC", "YVCB", "YVCO"], ["D"], ["VR"], ["VCH"], ["VKH"], ["VKC"], ["VCB"], ["VCO"],
+       ["VOT"]]
+CHANNEL_D = [["VCC"], ["VKH"], ["G1", "PG"], ["VR"]]
+
+
+def channel_b(s):
+    """Channel B's lines; each string's first foot diode shares the track of the core's N1 and N2."""
+    feet = [f"W{port}_1" for port in s["cascodes"]]
+    return [["LG2"], ["N1", "N2"] + feet, ["TS"], ["GC"], ["G"]]
 
 PORTS = ["VTS", "VTB", "VTO", "VTK", "VCB", "VCO", "VKC", "VKH", "VCH", "VOT", "EN", "END", "ENB", "VDD", "VCC", "GND"]
 
@@ -329,9 +336,10 @@ def probe(s, layout):
     found["rppd_contact"] = -resistor["bottom"].centre[1]
     for key, width, fingers in switches(s):
         found[key] = mos(trial, "nmos", width, s["switch_l"], fingers, 0, 0)
-    found["inverter_n"] = mos(trial, "nmos", INVERTER_N_W, TEMPLATE_L, 1, 0, 0)
-    found["inverter_p"] = mos(trial, "pmos", INVERTER_P_W, TEMPLATE_L, 1, 0, 0)
-    found["rail"] = mos(trial, "pmos", s["rail"]["w"], TEMPLATE_L, s["rail"]["ng"], 0, 0)
+    found["inverter_n"] = mos(trial, "nmos", s["inverter"]["nmos_w"], s["switch_l"], 1, 0, 0)
+    found["inverter_p"] = mos(trial, "pmos", s["inverter"]["pmos_w"], s["switch_l"], 1, 0, 0)
+    found["rail"] = mos(trial, "pmos", s["rail"]["w"], s["rail_l"], s["rail"]["ng"], 0, 0)
+    found["bleeder"] = mos(trial, "nmos", s["bleeder"]["w"], s["switch_l"], s["bleeder"]["ng"], 0, 0)
     found["cap"] = cmim(trial, s["delay"]["side"], 0, 0)
     for top in list(layout.top_cells()):
         layout.delete_cell(top.cell_index())
@@ -357,6 +365,35 @@ def array_width(counts_widths, found):
     return total - RESISTOR_SPACE
 
 
+def core_places(s, found, left):
+    """Body x of the leftmost segment of each chain in the core's upper band, left to right, and the right
+    edge of the last chain's EXTBlock. G1 climbs between the gate resistor and the clamp's resistor."""
+    narrow, wide = s["narrow_w"], s["core_w"]
+    core, gate = s["core"], s["gate"]
+    order = [("G", gate["r"], narrow), ("GL", gate["clamp"], narrow), ("DB", core["r_bottom"], wide),
+             ("DT", core["r_top"], wide), ("DC", core["r_cascode"], wide), ("C1", core["r1"], wide),
+             ("PU", core["r_pullup"], wide), ("C2", core["r2"], wide)]
+    side = found["rppd_side"]
+    places = {}
+    x = left + RESISTOR_SPACE + side
+    for name, (count, _), width in order:
+        places[name] = snap(x)
+        x += count * pitch_of(width, found)
+        if name == "G":
+            x += RISER_ROOM
+    return places, snap(x - RESISTOR_SPACE - side)
+
+
+def core_row(s, found, axis):
+    """Centres of Q1 to Q4 in the matched row, Q2 on the axis."""
+    ring1, ring2 = found["npn", 1]["ring"], found["npn", s["core"]["nx"]]["ring"]
+    x2 = snap(axis - (ring2.left + ring2.right) / 2)
+    x1 = snap(x2 + ring2.left - RING_GAP - ring1.right)
+    x3 = snap(x2 + ring2.right + RING_GAP - ring1.left)
+    x4 = snap(x3 + ring1.width + RING_GAP)
+    return x1, x2, x3, x4
+
+
 class Plan:
     """Heights of every band and channel from the ground rail up, and the left edge of every column."""
 
@@ -375,15 +412,15 @@ class Plan:
         self.r_low = snap(self.switch + tallest + SWITCH_DROP)
 
         # sinks and upper resistors
-        low = [s["sink"]["r"], s["top_sink"]["r"], s["hold"]["r"], s["gate"]["tail"], s["gate"]["start"],
-               s["core"]["r3"], s["delay"]["r"]]
+        low = [s["sink"]["r"], s["top_sink"]["r"], s["hold"]["r"], s["gate"]["start"], s["core"]["r3"],
+               s["delay"]["r"]]
         top = self.r_low + max(resistor_height(segments, found) for segments in low)
         self.a = Channel(CHANNEL_A, top, GAP, GAP)
         self.q_low = snap(self.a.top + GAP - implant.bottom)
-        self.b = Channel(CHANNEL_B, self.q_low + implant.top + GAP, GAP, MARGIN)
+        self.b = Channel(channel_b(s), self.q_low + implant.top + GAP, GAP, MARGIN)
         self.r_high = snap(self.b.top)
-        high = [s["isolation"], s["core"]["r_stack"], s["gate"]["r"], s["core"]["r_top"], s["core"]["r_bottom"],
-                s["core"]["r1"], s["core"]["r2"], s["core"]["r_pullup"]]
+        high = [s["isolation"], s["core"]["r_stack"], s["gate"]["r"], s["gate"]["clamp"], s["core"]["r_top"],
+                s["core"]["r_bottom"], s["core"]["r_cascode"], s["core"]["r1"], s["core"]["r2"], s["core"]["r_pullup"]]
         for string in strings.values():
             high += [string["top"], string["bottom"], string["collector"]]
         top = self.r_high + max(max(resistor_height(segments, found) for segments in high), implant.height + 1.0)
@@ -411,16 +448,16 @@ class Plan:
         x = self.tails[-1] + tail + COLUMN_GAP
 
         self.core = snap(x)
-        core = [(s["gate"]["r"][0], narrow), (s["core"]["r_bottom"][0], wide),
-                (s["core"]["r_top"][0], wide), (s["core"]["r1"][0], wide), (s["core"]["r_pullup"][0], wide),
-                (s["core"]["r2"][0], wide)]
-        self.core_width = array_width(core, found) + 2 * RESISTOR_SPACE
+        places, right = core_places(s, found, self.core)
+        row = core_row(s, found, places["PU"] + wide / 2)
+        right = max(right, row[3] + ring.right)
+        self.core_width = snap(right + RESISTOR_SPACE - self.core)
         x = self.core + self.core_width + COLUMN_GAP
 
         self.cascodes = {}
         for port, string in strings.items():
             follower = found["npn", string["nx"]]["ring"]
-            width = max(2 * tail, tail + follower.width + RING_GAP,
+            width = max(string["diodes"] * tail, tail + follower.width + RING_GAP,
                         array_width([(string["collector"][0] + string["top"][0] + string["bottom"][0], narrow)], found)
                         + tail / 2 + 1.0)
             self.cascodes[port] = (snap(x), snap(width))
@@ -454,7 +491,10 @@ def switch(art, s, found, plan, key, name, x, drain, ends):
     art.on("GND")
     for stripe in device["source"]:
         art.mark("Metal1", stripe)
-    switch_sources(art, device, active, x, 0.6, plan.gnd)
+    # switch_sources insets its Metal2 plate 0.2 um from the active area, which leaves a 0.5 um switch no plate,
+    # so a short switch hands it an area grown to SOURCE_PLATE.
+    room = snap(max(0.0, (SOURCE_PLATE - active.height) / 2))
+    switch_sources(art, device, active.grown(0, room), x, 0.6, plan.gnd)
     for area in gate_strap(art.on("EN"), device, active, plan.en.y("EN")):
         plan.en.tap("EN", area.left, area.right)
     art.text("TEXT", name, *active.centre)
@@ -466,9 +506,9 @@ def draw_inverter(art, s, found, plan, obstacles):
     narrow = s["narrow_w"]
     x_tap = plan.inverter
     x = snap(x_tap + TIE_WIDTH + WELL_TIE_GAP)
-    n = mos(art, "nmos", INVERTER_N_W, TEMPLATE_L, 1, x, plan.switch)
+    n = mos(art, "nmos", s["inverter"]["nmos_w"], s["switch_l"], 1, x, plan.switch)
     y = snap(n["active"].top + INVERTER_STACK)
-    p = mos(art, "pmos", INVERTER_P_W, TEMPLATE_L, 1, x, y)
+    p = mos(art, "pmos", s["inverter"]["pmos_w"], s["switch_l"], 1, x, y)
     tap = ntap(art, TIE_WIDTH, p["active"].height, x_tap, y)
     well(art, tap["well"].joined(p["well"]))
     art.text("TEXT", "XMIN", *n["active"].centre)
@@ -568,48 +608,56 @@ def draw_tail(art, s, found, plan, port, left):
 
 
 def draw_core(art, s, found, plan):
-    """Widlar core, its divider and the stack diodes of the tail lines, and the gate drive of the rail pmos."""
+    """Widlar core with its shunt's cascode, its divider and the stack diodes of the tail lines, and the gate
+    drive of the rail pmos."""
     narrow, wide = s["narrow_w"], s["core_w"]
     core = s["core"]
     gate = s["gate"]
     narrow_pitch, wide_pitch = pitch_of(narrow, found), pitch_of(wide, found)
-    side = found["rppd_side"]
     body = plan.r_high + found["rppd_end"]
     low = plan.r_low + found["rppd_end"]
+    places, _ = core_places(s, found, plan.core)
 
-    # upper resistors, left to right
-    x = snap(plan.core + RESISTOR_SPACE + side)
-    gate_r = Chain(art, "G", ("VCC", "G1"), gate["r"], narrow, x, body, False, narrow_pitch)
-    x = snap(gate_r.block.right + RESISTOR_SPACE + side)
-    bottom = Chain(art, "DB", ("VF", "X"), core["r_bottom"], wide, x, body, True, wide_pitch)
-    x = snap(bottom.block.right + RESISTOR_SPACE + side)
-    count = core["r_top"][0]
-    top = Chain(art, "DT", ("G", "VF"), core["r_top"], wide, snap(x + (count - 1) * wide_pitch), body, False, -wide_pitch)
-    x = snap(top.block.right + RESISTOR_SPACE + side)
-    count = core["r1"][0]
-    r1 = Chain(art, "C1", ("G", "N1"), core["r1"], wide, snap(x + (count - 1) * wide_pitch), body, False, -wide_pitch)
-    x = snap(r1.block.right + RESISTOR_SPACE + side)
-    pullup = Chain(art, "PU", ("VR", "G"), core["r_pullup"], wide, x, body, True, wide_pitch)
-    axis = snap(x + wide / 2)
-    x = snap(pullup.block.right + RESISTOR_SPACE + side)
-    r2 = Chain(art, "C2", ("G", "N2"), core["r2"], wide, x, body, False, wide_pitch)
+    def backwards(name, nets, segments, from_top):
+        """A chain walked right to left from its rightmost segment."""
+        start = snap(places[name] + (segments[0] - 1) * wide_pitch)
+        return Chain(art, name, nets, segments, wide, start, body, from_top, -wide_pitch)
 
-    # Both ends of the gate resistor climb on Metal3 over the bus and the followers to the lines under the pmos;
-    # the VCC line also rises there to the rail.
+    # upper resistors, left to right; both ends of the gate's two resistors that meet at G1 sit at the bottom
+    gate_r = Chain(art, "G", ("VCC", "G1"), gate["r"], narrow, places["G"], body, gate["r"][0] % 2 == 1,
+                   narrow_pitch)
+    clamp = Chain(art, "GL", ("G1", "GC1"), gate["clamp"], narrow, places["GL"], body, False, narrow_pitch)
+    bottom = Chain(art, "DB", ("VF", "X"), core["r_bottom"], wide, places["DB"], body, True, wide_pitch)
+    top = backwards("DT", ("GC", "VF"), core["r_top"], True)
+    cascode = backwards("DC", ("G", "GC"), core["r_cascode"], core["r_cascode"][0] % 2 == 0)
+    r1 = backwards("C1", ("G", "N1"), core["r1"], False)
+    pullup = Chain(art, "PU", ("VR", "G"), core["r_pullup"], wide, places["PU"], body, True, wide_pitch)
+    axis = snap(places["PU"] + wide / 2)
+    r2 = Chain(art, "C2", ("G", "N2"), core["r2"], wide, places["C2"], body, False, wide_pitch)
+
+    # VCC and G1 climb on Metal3 over the bus and the followers to the lines under the pmos, and VCC rises
+    # on from its line to the rail.
     contact, _ = gate_r.end("first")
     x_vcc = contact.centre[0]
     landing(art, "VCC", *contact.centre)
     reach(art, plan.d, "VCC", "Metal3", *contact.centre)
     reach(art, plan.d, "VCC", "Metal1", x_vcc, plan.vcc_bottom + 0.5, RISER)
-    contact, _ = gate_r.end("last")
-    x_g1 = snap(max(contact.centre[0], x_vcc) + 0.8)
-    art.on("G1").rect("Metal1", Box(contact.left, contact.bottom, x_g1 + PAD / 2, contact.top))
-    landing(art, "G1", x_g1, contact.centre[1])
-    reach(art, plan.d, "G1", "Metal3", x_g1, contact.centre[1])
+    left, right = gate_r.end("last")[0], clamp.end("first")[0]
+    art.on("G1").rect("Metal1", left.joined(right))
+    x_g1 = snap((left.centre[0] + right.centre[0]) / 2)
+    landing(art, "G1", x_g1, left.centre[1])
+    reach(art, plan.d, "G1", "Metal3", x_g1, left.centre[1])
+    chain_to_line(art, clamp, "last", plan.bus, "GC1", True)
 
+    # divider, GC where its cascode piece meets the top piece
     chain_to_line(art, bottom, "first", plan.bus, "VF", True)
-    chain_to_line(art, top, "first", plan.b, "G", False)
     chain_to_line(art, top, "last", plan.bus, "VF", True)
+    chain_to_line(art, cascode, "first", plan.b, "G", False)
+    short, tall = sorted((cascode.end("last")[0], top.end("first")[0]), key=lambda box: box.top)
+    art.on("GC").rect("Metal1", Box(short.left, short.bottom, short.right, tall.top))
+    art.rect("Metal1", Box(min(short.left, tall.left), tall.bottom, max(short.right, tall.right), tall.top))
+    chain_to_line(art, cascode, "last", plan.b, "GC", False)
+
     chain_to_line(art, r1, "first", plan.b, "G", False)
     chain_to_line(art, r1, "last", plan.b, "N1", False)
     chain_to_line(art, pullup, "first", plan.bus, "VR", True)
@@ -617,15 +665,12 @@ def draw_core(art, s, found, plan):
     chain_to_line(art, r2, "first", plan.b, "G", False)
     chain_to_line(art, r2, "last", plan.b, "N2", False)
 
-    # matched row, Q2 on the axis
-    ring2 = found["npn", core["nx"]]["ring"]
-    ring1 = found["npn", 1]["ring"]
-    x2 = snap(axis - (ring2.left + ring2.right) / 2)
-    x1 = snap(x2 + ring2.left - RING_GAP - ring1.right)
-    x3 = snap(x2 + ring2.right + RING_GAP - ring1.left)
+    # matched row, Q2 on the axis, and the shunt's cascode beside it
+    x1, x2, x3, x4 = core_row(s, found, axis)
     q1 = place_npn(art, "XQC1", 1, x1, plan.q_low, "N1", "N1", "S")
     q2 = place_npn(art, "XQC2", core["nx"], x2, plan.q_low, "N2", "N1", "N3")
-    q3 = place_npn(art, "XQC3", 1, x3, plan.q_low, "G", "N2", "S")
+    q3 = place_npn(art, "XQC3", 1, x3, plan.q_low, "N4", "N2", "S")
+    q4 = place_npn(art, "XQC4", 1, x4, plan.q_low, "G", "GC", "N4")
     tie(art, q1, "N1")
     reach(art, plan.b, "N1", "Metal1", q1["C"].centre[0], q1["C"].centre[1], 0.5)
     reach(art, plan.a, "N1", "Metal1", q1["B"].centre[0], q1["B"].centre[1], 0.5)
@@ -633,13 +678,19 @@ def draw_core(art, s, found, plan):
     reach(art, plan.a, "S", "Metal3", *emitter_stack(art, q1, "S"))
     reach(art, plan.a, "S", "Metal3", *emitter_stack(art, q3, "S"))
     reach(art, plan.b, "N2", "Metal1", snap(q2["C"].right - 0.45), q2["C"].centre[1], 0.5)
-    reach(art, plan.b, "G", "Metal1", q3["C"].centre[0], q3["C"].centre[1], 0.5)
     reach(art, plan.b, "N2", "Metal1", base_beside(art, q3, "N2", right=True), q3["B"].centre[1], SIDE)
+    x_c, y_c = collector_stack(art, q3, "N4")
+    x_e, y_e = emitter_stack(art, q4, "N4")
+    art.on("N4").rect("Metal3", Box(x_c - WIRE / 2, y_c - WIRE / 2, x_e + WIRE / 2, y_c + WIRE / 2))
+    art.rect("Metal3", Box(x_e - WIRE / 2, y_e, x_e + WIRE / 2, y_c + WIRE / 2))
+    reach(art, plan.b, "G", "Metal1", q4["C"].centre[0], q4["C"].centre[1], 0.5)
+    reach(art, plan.b, "GC", "Metal1", base_beside(art, q4, "GC", right=True), q4["B"].centre[1], SIDE)
 
     r3 = Chain(art, "C3", ("N3", "S"), core["r3"], wide, snap(q2["E"].centre[0] - wide / 2), low, True, wide_pitch)
     emitter_to_contact(art, q2, r3.first, "N3")
     bar = switch(art, s, found, plan, "core_switch", "XMC", axis, "S", [(r3, "last")])
-    x_s = snap(axis + found["core_switch"]["active"].width / 2 - 0.4)
+    x_s = snap(max(axis + found["core_switch"]["active"].width / 2 - 0.4, r3.block.right + 0.3))
+    art.on("S").rect("Metal1", Box(bar.left, bar.bottom, x_s + PAD / 2, bar.top))
     landing(art, "S", x_s, bar.centre[1])
     reach(art, plan.a, "S", "Metal3", x_s, bar.centre[1])
 
@@ -647,28 +698,30 @@ def draw_core(art, s, found, plan):
     x_drop = bottom.end("last")[0].centre[0]
     switch(art, s, found, plan, "divider", "XMD", x_drop, "X", [(bottom, "last")])
 
-    # gate drive sinks, clear of the X drop
+    # the gate drive's sink, clear of the X drop
     ring = found["npn", 1]["ring"]
-    x_gs = snap(x_drop + 1.0 - ring.left)
-    x_g3 = snap(x_gs + ring.width + RING_GAP)
-    q_g3 = place_npn(art, "XQG3", 1, x_g3, plan.q_low, "LG2", "VTI", "LG3")
-    q_gs = place_npn(art, "XQGS", 1, x_gs, plan.q_low, "LG2", "VDD", "LG5")
-    tail = Chain(art, "GT", ("LG3", "LG4"), gate["tail"], narrow, snap(x_g3 - narrow / 2), low, True, narrow_pitch)
-    start = Chain(art, "GS", ("LG5", "LG4"), gate["start"], narrow, snap(x_gs - narrow / 2), low, True, narrow_pitch)
-    emitter_to_contact(art, q_g3, tail.first, "LG3")
-    emitter_to_contact(art, q_gs, start.first, "LG5")
-    reach(art, plan.a, "VTI", "Metal1", q_g3["B"].centre[0], q_g3["B"].centre[1], 0.5)
-    reach(art, plan.a, "VDD", "Metal1", q_gs["B"].centre[0], q_gs["B"].centre[1], 0.5)
-    for q in (q_g3, q_gs):
-        reach(art, plan.b, "LG2", "Metal1", q["C"].centre[0], q["C"].centre[1], 0.5)
-    switch(art, s, found, plan, "gate", "XMG", snap((x_g3 + x_gs) / 2), "LG4", [(tail, "last"), (start, "last")])
+    x_g3 = snap(x_drop + 1.0 - ring.left)
+    if x_g3 + ring.right + RING_GAP > x1 + ring.left:
+        raise RuntimeError("the gate drive's sink runs into the matched row")
+    q_g3 = place_npn(art, "XQG3", 1, x_g3, plan.q_low, "LG2", "VDD", "LG3")
+    emitter = Chain(art, "GS", ("LG3", "LG4"), gate["start"], narrow, snap(x_g3 - narrow / 2), low, True, narrow_pitch)
+    emitter_to_contact(art, q_g3, emitter.first, "LG3")
+    reach(art, plan.a, "VDD", "Metal1", q_g3["B"].centre[0], q_g3["B"].centre[1], 0.5)
+    reach(art, plan.b, "LG2", "Metal1", q_g3["C"].centre[0], q_g3["C"].centre[1], 0.5)
+    switch(art, s, found, plan, "gate", "XMG", x_g3, "LG4", [(emitter, "last")])
 
-    # followers' row
-    x_q1 = snap(x_g1 + 1.0 - ring.left)
-    g1 = place_npn(art, "XQG1", 1, x_q1, plan.follower, "G1", "VCH", "LG1")
-    g2 = place_npn(art, "XQG2", 1, snap(x_q1 + ring.width + RING_GAP), plan.follower, "LG1", "VKH", "LG2")
+    # followers' row: the clamp diode, the gate drive's two cascodes and the stack diodes
+    step = snap(ring.width + RING_GAP)
+    x = snap(x_g1 + 1.0 - ring.left)
+    clamp_diode = place_npn(art, "XQGC", 1, x, plan.follower, "VCC", "VCC", "GC1")
+    tie(art, clamp_diode, "VCC")
+    reach(art, plan.d, "VCC", "Metal1", clamp_diode["C"].centre[0], clamp_diode["C"].centre[1], 0.5)
+    reach(art, plan.bus, "GC1", "Metal3", *emitter_stack(art, clamp_diode, "GC1"))
+
+    g1 = place_npn(art, "XQG1", 1, snap(x + step), plan.follower, "G1", "VOT", "LG1")
+    g2 = place_npn(art, "XQG2", 1, snap(x + 2 * step), plan.follower, "LG1", "VKH", "LG2")
     reach(art, plan.d, "G1", "Metal1", g1["C"].centre[0], g1["C"].centre[1], 0.5)
-    reach(art, plan.bus, "VCH", "Metal3", *base_stack(art, g1, "VCH"))
+    reach(art, plan.bus, "VOT", "Metal3", *base_stack(art, g1, "VOT"))
     reach(art, plan.bus, "VKH", "Metal3", *base_stack(art, g2, "VKH"))
     x_e, y_e = emitter_stack(art, g1, "LG1")
     x_c, y_c = collector_stack(art, g2, "LG1", snap(g2["C"].left + PAD / 2))
@@ -676,9 +729,8 @@ def draw_core(art, s, found, plan):
     art.rect("Metal3", Box(x_e - WIRE / 2, y_c - WIRE / 2, x_c + WIRE / 2, y_c + WIRE / 2))
     reach(art, plan.b, "LG2", "Metal3", *emitter_stack(art, g2, "LG2"))
 
-    x_f = snap(g2["ring"].right + RING_GAP - ring.left)
-    qsf = place_npn(art, "XQSF", 1, x_f, plan.follower, "D", "D", "D2")
-    qsr = place_npn(art, "XQSR", 1, snap(x_f + ring.width + RING_GAP), plan.follower, "D2", "D2", "VF")
+    qsf = place_npn(art, "XQSF", 1, snap(x + 3 * step), plan.follower, "D", "D", "D2")
+    qsr = place_npn(art, "XQSR", 1, snap(x + 4 * step), plan.follower, "D2", "D2", "VF")
     tie(art, qsf, "D")
     tie(art, qsr, "D2")
     reach(art, plan.bus, "D", "Metal3", *base_stack(art, qsf, "D"))
@@ -686,23 +738,25 @@ def draw_core(art, s, found, plan):
     reach(art, plan.bus, "D2", "Metal3", *base_stack(art, qsr, "D2"))
     reach(art, plan.bus, "VF", "Metal3", *emitter_stack(art, qsr, "VF"))
 
-    # VKH and VR up to the pmos
+    # VKH and VR up to the pmos, past the last follower
+    x = snap(max(r2.block.left + 3.0, qsr["ring"].right + 1.0))
     for index, net in enumerate(("VKH", "VR")):
-        x = snap(r2.block.left + 3.0 + 2.0 * index)
-        reach(art, plan.bus, net, "Metal3", x, plan.bus.y(net).centre[1])
-        reach(art, plan.d, net, "Metal3", x, plan.bus.y(net).centre[1])
+        reach(art, plan.bus, net, "Metal3", x + 2.0 * index, plan.bus.y(net).centre[1])
+        reach(art, plan.d, net, "Metal3", x + 2.0 * index, plan.bus.y(net).centre[1])
+    if x + 2.0 > plan.core + plan.core_width:
+        raise RuntimeError("the followers' row of the core runs past its column")
 
 
 def draw_cascode(art, s, found, plan, port, left):
-    """One cascode line: its string with a diode each side of the follower's base, follower, collector resistor
-    and sink."""
+    """One cascode line: its string with a diode under the follower's base and the rest at its foot, follower,
+    collector resistor and sink."""
     narrow = s["narrow_w"]
     pitch = pitch_of(narrow, found)
     string = s["strings"][port]
     ring = found["npn", 1]["ring"]
     x = snap(left + plan.tail_width / 2)
-    x_e = snap(x + plan.tail_width)
     body = plan.r_high + found["rppd_end"]
+    foot = f"W{port}_1"
 
     sink = Chain(art, "S" + port, ("ES" + port, "DS" + port), s["sink"]["r"], narrow, snap(x - narrow / 2),
                  plan.r_low + found["rppd_end"], True, pitch)
@@ -711,10 +765,24 @@ def draw_cascode(art, s, found, plan, port, left):
     emitter_to_contact(art, q, sink.first, "ES" + port)
     reach(art, plan.a, "VTI", "Metal1", q["B"].centre[0], q["B"].centre[1], 0.5)
 
-    e = place_npn(art, "XQE" + port, 1, x_e, plan.q_low, "W" + port, "W" + port, "S")
-    tie(art, e, "W" + port)
-    reach(art, plan.a, "S", "Metal3", *emitter_stack(art, e, "S"))
-    reach(art, plan.b, "W" + port, "Metal1", e["C"].centre[0], e["C"].centre[1], 0.5)
+    # foot diodes in a row from W1 down to S
+    count = string["diodes"] - 1
+    nets = [f"W{port}_{index}" for index in range(1, count + 1)] + ["S"]
+    previous = None
+    for index in range(count):
+        net = nets[index]
+        e = place_npn(art, f"XQE{port}{index + 1}", 1, snap(x + (index + 1) * plan.tail_width), plan.q_low, net, net,
+                      nets[index + 1])
+        tie(art, e, net)
+        if previous:
+            x_e, y_e = emitter_stack(art, previous, net)
+            x_c, y_c = collector_stack(art, e, net, snap(e["C"].left + PAD / 2))
+            art.rect("Metal3", Box(x_e - WIRE / 2, y_e, x_e + WIRE / 2, y_c + WIRE / 2))
+            art.rect("Metal3", Box(x_e - WIRE / 2, y_c - WIRE / 2, x_c + WIRE / 2, y_c + WIRE / 2))
+        else:
+            reach(art, plan.b, net, "Metal1", e["C"].centre[0], e["C"].centre[1], 0.5)
+        previous = e
+    reach(art, plan.a, "S", "Metal3", *emitter_stack(art, previous, "S"))
 
     # collector resistor over the sink
     count = string["collector"][0]
@@ -729,9 +797,9 @@ def draw_cascode(art, s, found, plan, port, left):
     chain_to_line(art, upper, "first", plan.bus, "VR", True)
     chain_to_line(art, upper, "last", plan.bus, "B" + port, True)
     x_r = snap(x_r + string["top"][0] * pitch)
-    lower = Chain(art, "B" + port, ("Y" + port, "W" + port), string["bottom"], narrow, x_r, body, True, pitch)
+    lower = Chain(art, "B" + port, ("Y" + port, foot), string["bottom"], narrow, x_r, body, True, pitch)
     chain_to_line(art, lower, "first", plan.bus, "Y" + port, True)
-    chain_to_line(art, lower, "last", plan.b, "W" + port, False)
+    chain_to_line(art, lower, "last", plan.b, foot, False)
 
     # diode and follower
     d = place_npn(art, "XQD" + port, 1, x, plan.follower, "B" + port, "B" + port, "Y" + port)
@@ -781,8 +849,7 @@ def draw_line(art, s, found, plan, port, left):
 
 
 def draw_pmos(art, s, found, plan, right):
-    """The switched rail: XMP1 from VCC to M and XMP2 from M to VR, each in its own well tied to its source.
-    Returns the Metal2 plate of M, which runs on to the keep-alive divider."""
+    """The switched rail: XMP1 from VCC to M and XMP2 from M to VR, each in its own well tied to its source."""
     rail = found["rail"]["active"]
     width, fingers = s["rail"]["w"], s["rail"]["ng"]
     y = plan.pmos
@@ -791,8 +858,8 @@ def draw_pmos(art, s, found, plan, right):
     overhang = rail.left - found["rail"]["well"].left
     x1 = snap(x2 - WELL_SPACE - 2 * overhang - rail.width)
     x_tap1 = snap(x1 - WELL_TIE_GAP - TIE_WIDTH)
-    p1 = mos(art, "pmos", width, TEMPLATE_L, fingers, x1, y)
-    p2 = mos(art, "pmos", width, TEMPLATE_L, fingers, x2, y)
+    p1 = mos(art, "pmos", width, s["rail_l"], fingers, x1, y)
+    p2 = mos(art, "pmos", width, s["rail_l"], fingers, x2, y)
     tap1 = ntap(art, TIE_WIDTH, rail.height, x_tap1, y)
     tap2 = ntap(art, TIE_WIDTH, rail.height, x_tap2, y)
     well(art, tap1["well"].joined(p1["well"]))
@@ -803,7 +870,7 @@ def draw_pmos(art, s, found, plan, right):
 
     # M on one Metal2 plate
     a1, a2 = p1["active"], p2["active"]
-    plate = Box(a1.left, a1.bottom + 0.3, snap(right + 1.0), a1.top - 0.3)
+    plate = Box(a1.left, a1.bottom + 0.3, tap2["metal"].right, a1.top - 0.3)
     art.on("M").rect("Metal2", plate)
     for stripe in p1["drain"] + p2["source"]:
         art.mark("Metal1", stripe)
@@ -830,10 +897,9 @@ def draw_pmos(art, s, found, plan, right):
     landing(art, "VR", x, bar.centre[1])
     reach(art, plan.d, "VR", "Metal3", x, bar.centre[1])
 
-    for device, net in ((p1, "G1"), (p2, "VKH")):
+    for device, net in ((p1, "G1"), (p2, "PG")):
         for area in gate_strap(art.on(net), device, device["active"], plan.d.y(net)):
             plan.d.tap(net, area.left, area.right)
-    return plate
 
 
 class KeepAlive:
@@ -842,13 +908,13 @@ class KeepAlive:
     bottom over the next row's first segment. Each tap climbs or falls on Metal3 from its joint to the height of
     its line, so the row length is chosen so that no two of these runs meet."""
 
-    def __init__(self, s, found, plan, x0, heights):
+    def __init__(self, s, found, plan, x0, bottom, heights):
         self.width = s["narrow_w"]
         self.pitch = pitch_of(self.width, found)
         self.end = found["rppd_end"]
         self.contact = found["rppd_contact"]
         self.x0 = x0
-        self.bottom = RAIL + RAIL_GAP
+        self.bottom = bottom
         self.segments = []
         self.taps = {}
         for index, (upper, lower, (count, length)) in enumerate(s["keep_alive"], 1):
@@ -880,6 +946,13 @@ class KeepAlive:
 
     def rows(self):
         return [self.segments[start:start + self.per] for start in range(0, len(self.segments), self.per)]
+
+    def right(self):
+        return snap(self.x0 + self.per * self.pitch)
+
+    def ground_x(self):
+        """x of the contact where the walk ends at GND."""
+        return snap(self.place(len(self.segments) - 1)[2] + self.width / 2)
 
     def height(self):
         rows = self.rows()
@@ -980,7 +1053,71 @@ def draw_keep_alive(art, plan, divider, lines):
         art.rect("Metal3", Box(x - WIRE / 2, min(y, y_line), x + WIRE / 2, max(y, y_line)))
         art.rect("Metal4", Box(x_end - PAD / 2, y_line - LINE / 2, x + PAD / 2, y_line + LINE / 2))
         landing(art, net, x_end, y_line, "Metal2", "Metal4")
-    return snap(divider.x0 + divider.per * divider.pitch)
+    return divider.right()
+
+
+def draw_bleeder(art, s, found, plan, divider, x_riser):
+    """XMB under the divider at the switches' height, at whichever end keeps clear of the GND end of the walk.
+    Its gates and sources go to the ground rail, its drain along Metal2 to a Metal3 riser onto VR."""
+    width = found["bleeder"]["active"].width
+    x_ground = divider.ground_x()
+    x = snap(divider.x0 + BLEEDER_ROOM)
+    if x - BLEEDER_ROOM < x_ground < x + width + BLEEDER_ROOM:
+        x = snap(x_ground + 2 * BLEEDER_ROOM)
+    if x + width > divider.right():
+        raise RuntimeError("no room for the bleeder under the keep-alive divider")
+    device = mos(art, "nmos", s["bleeder"]["w"], s["switch_l"], s["bleeder"]["ng"], x, plan.switch)
+    active = device["active"]
+    art.text("TEXT", "XMB", *active.centre)
+
+    art.on("GND")
+    for stripe in device["source"]:
+        art.mark("Metal1", stripe)
+    switch_sources(art, device, active, active.centre[0], 0.6, plan.gnd)
+    gates = device["gates"]
+    strap = Box(gates[0].left, active.bottom - 0.5, gates[-1].right, gates[0].bottom)
+    art.rect("GatPoly", strap)
+    art.cut_array("Cont", Box(strap.left + 0.07, strap.bottom + 0.07, strap.right - 0.07, strap.top - 0.09))
+    art.rect("Metal1", Box(strap.left, plan.gnd.top - 0.5, strap.right, strap.top - 0.04))
+
+    bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
+    art.on("VR")
+    for stripe in device["drain"]:
+        art.mark("Metal1", stripe)
+        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
+    art.rect("Metal1", bar)
+    y = bar.centre[1]
+    art.stack(Box(bar.left, bar.bottom, bar.left + PAD, bar.top), "Metal1", "Metal2")
+    art.rect("Metal2", Box(x_riser - PAD / 2, bar.bottom, bar.left + PAD, bar.top))
+    landing(art, "VR", x_riser, y, "Metal2", "Metal3")
+    reach(art, plan.bus, "VR", "Metal3", x_riser, y)
+
+
+def draw_gate_hold(art, s, plan, divider):
+    """XCPG over the divider. Its top plate takes PG from the tap's Metal4 run through a pad left of the MIM;
+    its bottom plate runs down to the ground rail on Metal5, clear of the GND end of the walk."""
+    side = s["gate_hold_side"]
+    x_pad, y_pad = divider.x0, plan.d.y("PG").centre[1]
+    top = plan.vcc_bottom + RAIL
+    cap = cmim(art, side, snap(x_pad + HOLD_GAP), snap(min(y_pad - side / 2, top - 0.6 - side)))
+    art.text("TEXT", "XCPG", *cap["mim"].centre)
+
+    art.on("PG").stack(Box.around(x_pad, y_pad, PAD), "Metal4", "Metal5")
+    art.rect("Metal5", Box.around(x_pad, y_pad, 0.8))
+    art.rect("TopVia1", Box.around(x_pad, y_pad, CUT_RULES["TopVia1"][0]))
+    art.rect("TopMetal1", Box.around(x_pad, y_pad, PIN))
+    art.rect("TopMetal1", Box(x_pad, y_pad - PIN / 2, cap["top"].centre[0], y_pad + PIN / 2))
+    art.mark("TopMetal1", cap["top"])
+
+    plate = cap["plate"]
+    x_g = snap(plate.right - 0.8)
+    if abs(x_g - divider.ground_x()) < 2.0:
+        x_g = snap(plate.left + HOLD_GAP)
+    art.on("GND").rect("Metal5", Box(x_g - 0.5, plan.gnd.centre[1], x_g + 0.5, plate.bottom + 0.5))
+    art.stack(Box.around(x_g, plan.gnd.centre[1], 1.0), "Metal1", "Metal5")
+    art.mark("Metal5", plate)
+    if plate.right > divider.right():
+        raise RuntimeError("the gate's hold capacitor runs past the keep-alive divider")
 
 
 def draw_pins(art, plan, obstacles):
@@ -1022,9 +1159,10 @@ def pin(art, net, x, y):
 
 
 def draw(art, s, found, plan):
-    heights = {net: plan.bus.y(net).centre[1] for net in ("VOT", "VKH", "VKC", "VCB", "VCO", "VR")}
-    heights.update(TS=plan.b.y("TS").centre[1], M=plan.pmos + found["rail"]["active"].height / 2)
-    divider = KeepAlive(s, found, plan, snap(plan.main_right + 2.4), heights)
+    taps = [(net, plan.bus) for net in ("VKH", "VKC", "VCB", "VCO", "VR")] + [("TS", plan.b), ("PG", plan.d)]
+    heights = {net: channel.y(net).centre[1] for net, channel in taps}
+    bottom = snap(plan.switch + found["bleeder"]["active"].height + SWITCH_DROP)
+    divider = KeepAlive(s, found, plan, snap(plan.main_right + 2.4), bottom, heights)
     plan.vcc_bottom = snap(divider.top + RAIL_GAP)
     obstacles = []
     draw_inverter(art, s, found, plan, obstacles)
@@ -1037,13 +1175,15 @@ def draw(art, s, found, plan):
     for port, (left, _) in plan.lines.items():
         draw_line(art, s, found, plan, port, left)
 
-    plate = draw_pmos(art, s, found, plan, plan.main_right)
+    draw_pmos(art, s, found, plan, plan.main_right)
     x_end = snap(divider.x0 - 1.2)
-    lines = {"M": plate}
-    for net, channel in [(net, plan.bus) for net in ("VOT", "VKH", "VKC", "VCB", "VCO", "VR")] + [("TS", plan.b)]:
+    lines = {}
+    for net, channel in taps:
         channel.tap(net, x_end - PAD / 2, x_end + PAD / 2)
         lines[net] = channel.y(net)
     right = draw_keep_alive(art, plan, divider, lines)
+    draw_bleeder(art, s, found, plan, divider, snap(x_end - 0.9))
+    draw_gate_hold(art, s, plan, divider)
 
     draw_pins(art, plan, obstacles)
     for channel in (plan.en, plan.a, plan.b, plan.bus, plan.d):
