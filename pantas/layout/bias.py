@@ -26,9 +26,9 @@ COLUMN_GAP = 0.8
 RESISTOR_SPACE = 0.45   # EXTBlock to EXTBlock of neighbouring segments; their SalBlock needs 0.42
 BAND_GAP = 0.6          # between rows of the keep-alive array
 SWITCH_DROP = 1.25      # active area of a switch to the EXTBlock of the resistor above it
-STRAP_ROOM = 1.0        # enable line to a switch's active area, room for its gate strap
+STRAP_ROOM = 1.0        # a gate's line to its device's active area, room for the gate strap
 SOURCE_PLATE = 0.9      # least active height that switch_sources' plate fits in
-RAIL_GAP = 1.0          # a rail to the keep-alive array, clear of the substrate tie's pSD
+RAIL_GAP = 1.0          # the keep-alive array to the rail pmos' lines above it
 BAR_ROOM = 1.6          # top of the rail pmos to VCC, room for XMP2's drain bar
 WIRE = 0.4
 SIDE = 0.4              # a base brought up beside its device
@@ -56,6 +56,7 @@ PIN_SLOTS = 4
 # Gate hold capacitor and bleeder
 HOLD_GAP = 2.4          # PG's via stack to the MIM, clear of the bottom plate as END's is
 BLEEDER_ROOM = 0.8      # the bleeder to the divider's left edge and to the GND end of its walk
+PMOS_INSET = 1.5        # the divider's left edge to XMP1's well tie, clear of the divider's VCC end
 
 NWELL = (31, 0)
 SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
@@ -65,7 +66,8 @@ CHANNEL_A = [["ENB", "S"], ["VDD", "N1"], ["VTI"]]
 BUS = [["VTS", "VTI", "BVKH", "BVKC", "BVCB", "BVCO"], ["VTB", "VF"], ["VTO", "D2"],
        ["VTK", "GC1", "YVKH", "YVKC", "YVCB", "YVCO"], ["D"], ["VR"], ["VCH"], ["VKH"], ["VKC"], ["VCB"], ["VCO"],
        ["VOT"]]
-CHANNEL_D = [["VCC"], ["VKH"], ["G1", "PG"], ["VR"]]
+CHANNEL_D = [["VCC"], ["VKH"], ["G1"]]
+CHANNEL_E = [["VR"], ["PG"], ["G1"]]
 
 
 def channel_b(s):
@@ -426,12 +428,11 @@ class Plan:
         top = self.r_high + max(max(resistor_height(segments, found) for segments in high), implant.height + 1.0)
         self.r_high_top = snap(top)
 
-        # bus, followers, pmos, VCC
+        # bus, followers, VCC
         self.bus = Channel(BUS, self.r_high_top, MARGIN, GAP)
         self.follower = snap(self.bus.top + GAP - implant.bottom)
         self.d = Channel(CHANNEL_D, self.follower + implant.top + GAP, GAP, GAP)
-        self.pmos = snap(self.d.top - GAP + STRAP_ROOM)
-        self.vcc_bottom = snap(self.pmos + found["rail"]["active"].height + BAR_ROOM)
+        self.rail(self.d.top, found)
 
         # columns, left to right
         self.inverter = 0.5
@@ -468,6 +469,13 @@ class Plan:
             self.lines[port] = (snap(x), snap(width))
             x += width
         self.main_right = snap(x + COLUMN_GAP)
+
+    def rail(self, vcc_bottom, found):
+        """The VCC rail at vcc_bottom, and under it, over the divider, the rail pmos and their lines."""
+        self.vcc_bottom = snap(vcc_bottom)
+        self.pmos = snap(self.vcc_bottom - BAR_ROOM - found["rail"]["active"].height)
+        drop = STRAP_ROOM + (len(CHANNEL_E) - 1) * PITCH + LINE + GAP
+        self.e = Channel(CHANNEL_E, snap(self.pmos - drop), GAP, GAP)
 
 
 def well(art, box):
@@ -738,12 +746,11 @@ def draw_core(art, s, found, plan):
     reach(art, plan.bus, "D2", "Metal3", *base_stack(art, qsr, "D2"))
     reach(art, plan.bus, "VF", "Metal3", *emitter_stack(art, qsr, "VF"))
 
-    # VKH and VR up to the pmos, past the last follower
+    # VKH up to the followers' collectors, past the last follower
     x = snap(max(r2.block.left + 3.0, qsr["ring"].right + 1.0))
-    for index, net in enumerate(("VKH", "VR")):
-        reach(art, plan.bus, net, "Metal3", x + 2.0 * index, plan.bus.y(net).centre[1])
-        reach(art, plan.d, net, "Metal3", x + 2.0 * index, plan.bus.y(net).centre[1])
-    if x + 2.0 > plan.core + plan.core_width:
+    reach(art, plan.bus, "VKH", "Metal3", x, plan.bus.y("VKH").centre[1])
+    reach(art, plan.d, "VKH", "Metal3", x, plan.bus.y("VKH").centre[1])
+    if x > plan.core + plan.core_width:
         raise RuntimeError("the followers' row of the core runs past its column")
 
 
@@ -848,16 +855,17 @@ def draw_line(art, s, found, plan, port, left):
     reach(art, plan.d, "VCC", "Metal1", f["C"].centre[0], f["C"].centre[1], 0.5)
 
 
-def draw_pmos(art, s, found, plan, right):
-    """The switched rail: XMP1 from VCC to M and XMP2 from M to VR, each in its own well tied to its source."""
+def draw_pmos(art, s, found, plan, left):
+    """The switched rail: XMP1 from VCC to M and XMP2 from M to VR, each in its own well tied to its source.
+    Returns the x where XMP2's drain drops to VR, and the right edge of its tie."""
     rail = found["rail"]["active"]
     width, fingers = s["rail"]["w"], s["rail"]["ng"]
     y = plan.pmos
-    x_tap2 = snap(right - TIE_WIDTH)
-    x2 = snap(x_tap2 - WELL_TIE_GAP - rail.width)
+    x_tap1 = snap(left)
+    x1 = snap(x_tap1 + TIE_WIDTH + WELL_TIE_GAP)
     overhang = rail.left - found["rail"]["well"].left
-    x1 = snap(x2 - WELL_SPACE - 2 * overhang - rail.width)
-    x_tap1 = snap(x1 - WELL_TIE_GAP - TIE_WIDTH)
+    x2 = snap(x1 + rail.width + WELL_SPACE + 2 * overhang)
+    x_tap2 = snap(x2 + rail.width + WELL_TIE_GAP)
     p1 = mos(art, "pmos", width, s["rail_l"], fingers, x1, y)
     p2 = mos(art, "pmos", width, s["rail_l"], fingers, x2, y)
     tap1 = ntap(art, TIE_WIDTH, rail.height, x_tap1, y)
@@ -895,20 +903,22 @@ def draw_pmos(art, s, found, plan, right):
     art.rect("Metal1", bar)
     x = snap(bar.left + PAD / 2)
     landing(art, "VR", x, bar.centre[1])
-    reach(art, plan.d, "VR", "Metal3", x, bar.centre[1])
+    reach(art, plan.e, "VR", "Metal3", x, bar.centre[1])
 
     for device, net in ((p1, "G1"), (p2, "PG")):
-        for area in gate_strap(art.on(net), device, device["active"], plan.d.y(net)):
-            plan.d.tap(net, area.left, area.right)
+        for area in gate_strap(art.on(net), device, device["active"], plan.e.y(net)):
+            plan.e.tap(net, area.left, area.right)
+    return x, tap2["metal"].right
 
 
 class KeepAlive:
     """The keep-alive divider as rows of parallel segments from VCC at the top left down to GND, each row walked
     the other way from the one above it. The number of segments in a row is odd, so that every row ends at its
     bottom over the next row's first segment. Each tap climbs or falls on Metal3 from its joint to the height of
-    its line, so the row length is chosen so that no two of these runs meet."""
+    its line, so the row length is chosen so that no two of these runs meet. The rows hang from ceiling, and
+    above is the height from there to the cell's top, which counts in the area of each choice."""
 
-    def __init__(self, s, found, plan, x0, bottom, heights):
+    def __init__(self, s, found, x0, bottom, ceiling, above, heights):
         self.width = s["narrow_w"]
         self.pitch = pitch_of(self.width, found)
         self.end = found["rppd_end"]
@@ -932,17 +942,17 @@ class KeepAlive:
                 if math.ceil(total / per) != rows:
                     break
                 self.per = per
-                self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + RAIL_GAP) - RAIL_GAP)
+                self.top = snap(max(ceiling, self.bottom + self.height() + RAIL_GAP) - RAIL_GAP)
                 if self.crossings(heights):
                     continue
-                area = (x0 + per * self.pitch) * (self.top + RAIL_GAP + RAIL)
+                area = (x0 + per * self.pitch) * (self.top + RAIL_GAP + above)
                 if best is None or area < best[0]:
                     best = (area, per)
                 break
         if best is None:
             raise RuntimeError("no row length of the keep-alive divider keeps its taps apart")
         self.per = best[1]
-        self.top = snap(max(plan.vcc_bottom, self.bottom + self.height() + RAIL_GAP) - RAIL_GAP)
+        self.top = snap(max(ceiling, self.bottom + self.height() + RAIL_GAP) - RAIL_GAP)
 
     def rows(self):
         return [self.segments[start:start + self.per] for start in range(0, len(self.segments), self.per)]
@@ -1091,13 +1101,14 @@ def draw_bleeder(art, s, found, plan, divider, x_riser):
     art.rect("Metal2", Box(x_riser - PAD / 2, bar.bottom, bar.left + PAD, bar.top))
     landing(art, "VR", x_riser, y, "Metal2", "Metal3")
     reach(art, plan.bus, "VR", "Metal3", x_riser, y)
+    reach(art, plan.e, "VR", "Metal3", x_riser, plan.bus.y("VR").centre[1])
 
 
 def draw_gate_hold(art, s, plan, divider):
     """XCPG over the divider. Its top plate takes PG from the tap's Metal4 run through a pad left of the MIM;
     its bottom plate runs down to the ground rail on Metal5, clear of the GND end of the walk."""
     side = s["gate_hold_side"]
-    x_pad, y_pad = divider.x0, plan.d.y("PG").centre[1]
+    x_pad, y_pad = divider.x0, plan.e.y("PG").centre[1]
     top = plan.vcc_bottom + RAIL
     cap = cmim(art, side, snap(x_pad + HOLD_GAP), snap(min(y_pad - side / 2, top - 0.6 - side)))
     art.text("TEXT", "XCPG", *cap["mim"].centre)
@@ -1159,11 +1170,23 @@ def pin(art, net, x, y):
 
 
 def draw(art, s, found, plan):
-    taps = [(net, plan.bus) for net in ("VKH", "VKC", "VCB", "VCO", "VR")] + [("TS", plan.b), ("PG", plan.d)]
-    heights = {net: channel.y(net).centre[1] for net, channel in taps}
+    x0 = snap(plan.main_right + 2.4)
     bottom = snap(plan.switch + found["bleeder"]["active"].height + SWITCH_DROP)
-    divider = KeepAlive(s, found, plan, snap(plan.main_right + 2.4), bottom, heights)
-    plan.vcc_bottom = snap(divider.top + RAIL_GAP)
+
+    # The divider hangs under the rail pmos' lines. Where it needs more height than the columns leave, the rail
+    # and the pmos rise, and the rows are chosen again for the taps' new heights.
+    for _ in range(10):
+        taps = [(net, plan.bus) for net in ("VKH", "VKC", "VCB", "VCO", "VR")] + [("TS", plan.b), ("PG", plan.e)]
+        heights = {net: channel.y(net).centre[1] for net, channel in taps}
+        ceiling = plan.e.bottom
+        divider = KeepAlive(s, found, x0, bottom, ceiling, plan.vcc_bottom + RAIL - ceiling, heights)
+        excess = snap(divider.top + RAIL_GAP - ceiling)
+        if excess <= 0:
+            break
+        plan.rail(plan.vcc_bottom + excess, found)
+    else:
+        raise RuntimeError("the keep-alive divider finds no height under the rail pmos")
+
     obstacles = []
     draw_inverter(art, s, found, plan, obstacles)
     for port, left in zip(s["tails"], plan.tails):
@@ -1175,7 +1198,17 @@ def draw(art, s, found, plan):
     for port, (left, _) in plan.lines.items():
         draw_line(art, s, found, plan, port, left)
 
-    draw_pmos(art, s, found, plan, plan.main_right)
+    # rail pmos over the divider, G1 down to its line past the last column
+    x_drop, right = draw_pmos(art, s, found, plan, snap(x0 + PMOS_INSET))
+    if right > divider.right():
+        raise RuntimeError("the rail pmos runs past the keep-alive divider")
+    x_pg = divider.joint(divider.taps["PG"])[0]
+    if abs(x_pg - x_drop) < WIRE + SPACES["Metal3"]:
+        raise RuntimeError("PG's tap meets XMP2's drain on its way to VR")
+    x = snap(plan.main_right - 0.5)
+    reach(art, plan.d, "G1", "Metal3", x, plan.e.y("G1").centre[1])
+    reach(art, plan.e, "G1", "Metal3", x, plan.d.y("G1").centre[1])
+
     x_end = snap(divider.x0 - 1.2)
     lines = {}
     for net, channel in taps:
@@ -1186,7 +1219,7 @@ def draw(art, s, found, plan):
     draw_gate_hold(art, s, plan, divider)
 
     draw_pins(art, plan, obstacles)
-    for channel in (plan.en, plan.a, plan.b, plan.bus, plan.d):
+    for channel in (plan.en, plan.a, plan.b, plan.bus, plan.d, plan.e):
         channel.draw(art)
 
     # rails
