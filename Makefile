@@ -67,12 +67,12 @@ edges: $(foreach edge,$(EDGES),$(foreach cell,$(CELLS),build/edge/$(edge)/cells/
 build/edge/%/tha.toml: $(SIZING) pantas/cells/sef.py | venv
 	$(PYTHON) -m pantas edge $* --sizing $(SIZING) --out $@
 
-build/edge/%/cells/tha_sef.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
-	$(PYTHON) -m pantas render --sizing $< --out $(@D) tha_sef
-
 # the other cells keep their committed sizes there, but sign-off at the edges reads every cell of the library
-build/edge/%/cells/tha_spa.spice build/edge/%/cells/tha_clock.spice build/edge/%/cells/tha_bias.spice: build/edge/%/tha.toml pantas/netlist.py $(wildcard pantas/templates/*.j2)
-	$(PYTHON) -m pantas render --sizing $< --out $(@D) $(basename $(@F))
+define edge_netlist
+build/edge/%/cells/$(1).spice: build/edge/%/tha.toml pantas/netlist.py $$(wildcard pantas/templates/*.j2)
+	$$(PYTHON) -m pantas render --sizing $$< --out $$(@D) $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call edge_netlist,$(cell))))
 
 define edge_layout
 build/edge/%/gds/tha_$(1).gds: build/edge/%/tha.toml pantas/cells/$(1).py $$(LAYOUT_SOURCES)
