@@ -111,7 +111,7 @@ Second review
      - The clock inputs have no common mode in the port table, and the two allowed sources imply different ones.
      - case5_clock_common_mode_cold.sp, ss_cold: a sine biased like the input (VCC - 1.1 V) leaves the first CML pair's emitters 0.053 V above its tail's emitter, and its current falls by 24%. case5_clock_common_mode_hot.sp, ff_hot: a CML source at VCC - 0.25 V puts 1.72 V on the first CML stage's plain tail in operation, and 2.08 V if the clock runs while the path sleeps. With plain tails the range that works is VCC - 1.01 V to VCC - 0.47 V, or to VCC - 0.84 V if the clock may run during sleep.
      - The port table gives the clock common mode against VCC and the coupling. The clock input stage is designed for that range at ss_cold and ff_hot, with cascoded tails where it sees VCC in sleep, and the sample and wake benches run at both ends of the range. The AC-coupled case was not simulated.
-     - holds, and the CML source fails too. The clock is DC coupled at VCC - 0.8 V to VCC - 0.5 V (clock_cm_below_vcc at every corner) and may run asleep. tha_clock's pins drive CML1 directly and every tail it has is cascoded. Row review_s5_clock_range holds CML1's tail current at the two ends of the range within 5% of each other (S5_RANGE), and row review_s5_clock_asleep holds CML1 asleep under 1.5 V with the clock static each way at the high end and 1.0 Vpp (S5_ASLEEP).
+     - holds, and the CML source fails too. The clock is DC coupled at VCC - 0.8 V to VCC - 0.5 V (clock_cm_below_vcc at every corner) and may run asleep. tha_clock's pins drive CML1 directly and every tail it has is cascoded. Row review_s5_clock_range holds CML1's tail current at the two ends of the range within 5% of each other (within 0.01% at every corner after extraction), and row review_s5_clock_asleep holds CML1 asleep under 1.5 V with the clock static each way at the high end and 1.0 Vpp (1.446 V at most, ff_hot, after extraction).
 
 Review of the revised plan
 --------------------------
@@ -129,7 +129,7 @@ Review of the revised plan
      - At the low end of the clock range an input follower leaves the first CML pair's emitters 0.49 V above GND at ss_cold, under a cascoded tail's 0.85 V.
      - high
      - The pins drive CML1 directly; its tail has a cascode on VKC.
-     - Row clock_cml1_headroom (benches/clock.sp): CML1's pair, tail cascode and tail keep at least 0.3 V over the 8 GHz record at each corner's common mode; least T1_HEADROOM. The hand voltage plan's CML1 stack gives 0.43 V at ss_cold.
+     - Row clock_cml1_headroom (benches/clock.sp): CML1's pair, tail cascode and tail keep at least 0.3 V over the 8 GHz record at each corner's common mode; least 0.416 V at ss_cold after extraction (0.416 V on the schematic). The hand voltage plan's CML1 stack gives 0.43 V at ss_cold.
    * - T2
      - A 20 ps preamplifier has no margin behind the THA's output poles and a skewed strobe.
      - high

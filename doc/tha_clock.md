@@ -48,8 +48,20 @@ tests/test_benches.py runs the bench on a stand-in cell whose clocks are sines w
 
 ## Results
 
-RESULTS
+Each cell gives the schematic figure and then the extracted one, from `signoff sim signoff/tha.toml clock --schematic --corner C` and `signoff sim signoff/tha.toml clock --corner C` on the committed sizing (runs of 2026-12-20). Rows: clock_lead and clock_hold at least 0 ps, clock_sef_swing at least 0.22 V, clock_spa_swing at least 0.16 V, clock_cml1_headroom at least 0.3 V.
+
+| corner | lead (ps) | lead margin (ps) | hold margin (ps) | SEF swing (V) | SPA swing (V) | current (mA) | CML1 headroom (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 24.6 / 30.3 | 14.3 / 12.3 | 27.1 / 14.5 | 0.486 / 0.403 | 0.333 / 0.296 | 5.18 / 4.91 | 0.562 / 0.562 |
+| ss_hot | 29.9 / 35.2 | 16.1 / 11.8 | 18.3 / 4.0 | 0.483 / 0.387 | 0.322 / 0.266 | 4.78 / 4.58 | 0.520 / 0.521 |
+| ss_cold | 26.6 / 31.7 | 15.4 / 12.5 | 24.6 / 12.1 | 0.482 / 0.397 | 0.343 / 0.299 | 4.75 / 4.52 | 0.416 / 0.416 |
+| ff_hot | 22.8 / 29.1 | 13.3 / 12.2 | 29.4 / 16.5 | 0.496 / 0.415 | 0.331 / 0.296 | 5.77 / 5.46 | 0.552 / 0.591 |
+| ff_cold | 19.9 / 26.5 | 12.2 / 11.6 | 34.7 / 21.3 | 0.482 / 0.431 | 0.336 / 0.301 | 5.71 / 5.37 | 0.608 / 0.608 |
+| skew_cap_low | 26.0 / 31.5 | 14.6 / 12.3 | 24.6 / 12.1 | 0.485 / 0.395 | 0.332 / 0.291 | 5.17 / 4.90 | 0.551 / 0.551 |
+| skew_cap_high | 23.4 / 29.3 | 14.1 / 12.3 | 29.4 / 16.5 | 0.485 / 0.414 | 0.332 / 0.298 | 5.19 / 4.92 | 0.571 / 0.571 |
+
+Every row holds at every corner after extraction. The wiring adds about 10 fF to each of the delay stage's loads, as much as each of its capacitors, so the lead grows by 5 to 7 ps; at ss_hot the SPA clock is then done switching only 4.0 ps before the SEF clock starts to leave hold. The SEF clock's swing exceeds its 0.4 V DC level on the schematic, where F2 rings, and falls to 0.39 to 0.43 V after extraction. The design review's S5 rows hold at every corner: CML1's tail current is the same within 0.01% at both ends of the common-mode range, and asleep CML1 keeps at most 1.446 V (ff_hot) with the clock static at the high end.
 
 ## Layout
 
-LAYOUT
+pantas/layout/clock.py draws the cell in 128.6 um by 90.4 um: the six stages left to right in signal order, each mirrored about its own axis, with every tail, its resistor and its EN switch in one row over the GND rail. Three stages have P on the right, where their inputs arrive, so that every line between stages is straight and each P line as long as its N line; the extracted wiring capacitance of each pair of lines matches within 0.43 fF. The delay stage's common resistor, 40.8 um long at the block's least width of 4 um, lies across under VCC. Ports are labelled on their own lines on Metal2, VCC and GND on Metal1. The cell is clean in DRC and LVS (66 devices) and extracts 412 fF of wiring capacitance.
