@@ -13,8 +13,8 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import clock as cell  # noqa: E402
-from pantas.layout.draw import (CUT_RULES, GRID, NPN_IMPLANT, Box, Shapes, Sheet, cmim, gate_strap, nmos, npn,  # noqa: E402
-                                ptap, rppd, snap, switch_drain, switch_sources)
+from pantas.layout.draw import (CUT_RULES, GRID, NPN_IMPLANT, Box, Shapes, Sheet, cmim, gate_strap,  # noqa: E402
+                                new_layout, nmos, npn, ptap, rppd, snap, switch_drain, switch_sources)
 
 # Placement
 RING_GAP = 0.4          # npn13G2 rings of the two sides at least this far apart
@@ -555,9 +555,7 @@ def channel(sheet, lines, net, x):
 
 def main(sizing_path, out_path):
     s = cell.sizes(sizing.load(sizing_path))
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     found = probe(s, layout)
     top = layout.create_cell("tha_clock")
     sheet = Frame(layout, top)

@@ -40,6 +40,13 @@ MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal
              "TopMetal1": 1.64, "TopMetal2": 2.0}
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 

@@ -8,12 +8,10 @@ ARGUMENTS = {"sizing": globals().get("sizing"), "out": globals().get("out")}
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-import klayout.db as db  # noqa: E402
-
 from pantas import sizing  # noqa: E402
 from pantas.cells import sef as cell  # noqa: E402
 from pantas.layout.draw import (CUT_RULES, EXT_GAP, METAL1_SPACE, NPN_GAP, NPN_IMPLANT, PSD_SPACE, RPPD_BLOCK,  # noqa: E402
-                                 Box, Sheet, cmim, gate_strap, nmos, npn, ptap, rppd, snap, switch_sources)
+                                 Box, Sheet, cmim, gate_strap, new_layout, nmos, npn, ptap, rppd, snap, switch_sources)
 
 # Placement
 GUARD_GAP = 0.3         # npn13G2 ring to guard ring, Activ to Activ
@@ -554,9 +552,7 @@ def lines_for(plan, array):
 
 def main(sizing_path, out_path):
     s = cell.sizes(sizing.load(sizing_path))
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     plan, unit = plan_rows(s, layout)
     sheet = Sheet(layout, layout.create_cell("tha_sef"))
     array = CapArray(sheet, s, unit)

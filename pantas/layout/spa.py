@@ -8,12 +8,10 @@ ARGUMENTS = {"sizing": globals().get("sizing"), "out": globals().get("out")}
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-import klayout.db as db  # noqa: E402
-
 from pantas import sizing  # noqa: E402
 from pantas.cells import spa as cell  # noqa: E402
-from pantas.layout.draw import (CUT_RULES, EXT_GAP, NPN_IMPLANT, Box, Sheet, gate_strap, nmos, npn, ptap, rppd, snap,  # noqa: E402
-                                switch_drain, switch_sources)
+from pantas.layout.draw import (CUT_RULES, EXT_GAP, NPN_IMPLANT, Box, Sheet, gate_strap, new_layout, nmos, npn,  # noqa: E402
+                                ptap, rppd, snap, switch_drain, switch_sources)
 
 # Placement
 RING_GAP = 0.4          # npn13G2 Activ rings side by side, so that their pSD meets
@@ -333,9 +331,7 @@ def main(sizing_path, out_path):
     s = cell.sizes(sizing.load(sizing_path))
     if s["main_nx"] % 2:
         raise ValueError(f"spa.main_nx = {s['main_nx']}: the common-centroid row needs an even count")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     found = probe(s, layout)
     lines = Lines()
     floor = Floor(s, found, lines)
