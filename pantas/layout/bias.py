@@ -43,6 +43,7 @@ TIE_WIDTH = 1.0         # ntap1
 DELAY_GAP = 2.0         # pmos Activ to the delay resistor
 CAP_GAP = 2.4           # delay resistor to the MIM, clear of the END via stack's Metal5
 INVERTER_STACK = 1.6    # nmos to pmos of the inverter, keeping the well tie's nBuLay 1 um off the nmos
+SLOW_GAP = 0.7          # XMIP's Activ to XMPS', keeping their pSD 0.31 apart
 
 # Wells
 WELL_TIE_GAP = 0.8      # pmos Activ to the Activ of its tie, so that the tie's nBuLay keeps 0.5 um off
@@ -58,10 +59,14 @@ HOLD_GAP = 2.4          # PG's via stack to the MIM, clear of the bottom plate a
 BLEEDER_ROOM = 0.8      # the bleeder to the divider's left edge and to the GND end of its walk
 PMOS_INSET = 1.5        # the divider's left edge to XMP1's well tie, clear of the divider's VCC end
 
+# sinks cascoded under their collector resistor, and the line each cascode's base sits on
+SINK_CASCODES = {"VKH": "VKC"}
+
 NWELL = (31, 0)
 SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64}
 
 # Lines of each channel, lowest first; nets in one list share a track and must not overlap
+CHANNEL_EN = [["EN"], ["GS"]]
 CHANNEL_A = [["ENB", "S"], ["VDD", "N1"], ["VTI"]]
 BUS = [["VTS", "VTI", "BVKH", "BVKC", "BVCB", "BVCO"], ["VTB", "VF"], ["VTO", "D2"],
        ["VTK", "GC1", "YVKH", "YVKC", "YVCB", "YVCO"], ["D"], ["VR"], ["VCH"], ["VKH"], ["VKC"], ["VCB"], ["VCO"],
@@ -369,12 +374,13 @@ def array_width(counts_widths, found):
 
 def core_places(s, found, left):
     """Body x of the leftmost segment of each chain in the core's upper band, left to right, and the right
-    edge of the last chain's EXTBlock. G1 climbs between the gate resistor and the clamp's resistor."""
+    edge of the last chain's EXTBlock. G1 climbs between the gate resistor and the clamp's resistor, and GS's
+    resistor to ground comes last, so that its ends drop past the matched row."""
     narrow, wide = s["narrow_w"], s["core_w"]
     core, gate = s["core"], s["gate"]
     order = [("G", gate["r"], narrow), ("GL", gate["clamp"], narrow), ("DB", core["r_bottom"], wide),
              ("DT", core["r_top"], wide), ("DC", core["r_cascode"], wide), ("C1", core["r1"], wide),
-             ("PU", core["r_pullup"], wide), ("C2", core["r2"], wide)]
+             ("PU", core["r_pullup"], wide), ("C2", core["r2"], wide), ("QS", s["slow"]["r"], narrow)]
     side = found["rppd_side"]
     places = {}
     x = left + RESISTOR_SPACE + side
@@ -407,8 +413,8 @@ class Plan:
 
         # ground rail, enable line, switches
         self.gnd = Box(0, 0, 0, RAIL)
-        self.en = Channel([["EN"]], RAIL, GAP, 0)
-        self.switch = snap(self.en.y("EN").top + STRAP_ROOM)
+        self.en = Channel(CHANNEL_EN, RAIL, GAP, 0)
+        self.switch = snap(self.en.top + STRAP_ROOM)
         tallest = max(found[key]["active"].height for key, _, _ in switches(s))
         tallest = max(tallest, found["inverter_n"]["active"].height)
         self.r_low = snap(self.switch + tallest + SWITCH_DROP)
@@ -422,10 +428,14 @@ class Plan:
         self.b = Channel(channel_b(s), self.q_low + implant.top + GAP, GAP, MARGIN)
         self.r_high = snap(self.b.top)
         high = [s["isolation"], s["core"]["r_stack"], s["gate"]["r"], s["gate"]["clamp"], s["core"]["r_top"],
-                s["core"]["r_bottom"], s["core"]["r_cascode"], s["core"]["r1"], s["core"]["r2"], s["core"]["r_pullup"]]
+                s["core"]["r_bottom"], s["core"]["r_cascode"], s["core"]["r1"], s["core"]["r2"], s["core"]["r_pullup"],
+                s["slow"]["r"]]
         for string in strings.values():
             high += [string["top"], string["bottom"], string["collector"]]
-        top = self.r_high + max(max(resistor_height(segments, found) for segments in high), implant.height + 1.0)
+        tallest = max(max(resistor_height(segments, found) for segments in high), implant.height + 1.0)
+        for port in SINK_CASCODES:
+            tallest = max(tallest, implant.height + GAP + resistor_height(strings[port]["collector"], found))
+        top = self.r_high + tallest
         self.r_high_top = snap(top)
 
         # bus, followers, VCC
@@ -436,7 +446,8 @@ class Plan:
 
         # columns, left to right
         self.inverter = 0.5
-        self.delay = snap(self.inverter + TIE_WIDTH + WELL_TIE_GAP + found["inverter_p"]["active"].width + DELAY_GAP)
+        self.delay = snap(self.inverter + TIE_WIDTH + WELL_TIE_GAP + 2 * found["inverter_p"]["active"].width + SLOW_GAP
+                          + DELAY_GAP)
         left = self.delay + narrow / 2 + CAP_GAP + found["cap"]["plate"].right
         left = max(left, self.inverter + PIN_SLOTS * (PIN + PIN_SPACE))
         x = snap(left + COLUMN_GAP)
@@ -458,9 +469,11 @@ class Plan:
         self.cascodes = {}
         for port, string in strings.items():
             follower = found["npn", string["nx"]]["ring"]
-            width = max(string["diodes"] * tail, tail + follower.width + RING_GAP,
-                        array_width([(string["collector"][0] + string["top"][0] + string["bottom"][0], narrow)], found)
-                        + tail / 2 + 1.0)
+            resistors = array_width([(string["collector"][0] + string["top"][0] + string["bottom"][0], narrow)], found)
+            if port in SINK_CASCODES:
+                beside = array_width([(string["top"][0] + string["bottom"][0], narrow)], found)
+                resistors = max(resistors, implant.right + GAP + beside)
+            width = max(string["diodes"] * tail, tail + follower.width + RING_GAP, resistors + tail / 2 + 1.0)
             self.cascodes[port] = (snap(x), snap(width))
             x += width + COLUMN_GAP
         self.lines = {}
@@ -482,9 +495,9 @@ def well(art, box):
     art.cell.shapes(art.layout.layer(*NWELL)).insert(box.dbox())
 
 
-def switch(art, s, found, plan, key, name, x, drain, ends):
-    """An EN switch centred at x: sources down to the ground rail, gates to EN, drains up to a bar that the
-    chain ends above it land on."""
+def switch(art, s, found, plan, key, name, x, drain, ends, gate="EN"):
+    """A power-down switch centred at x: sources down to the ground rail, gates to their line under it, drains up
+    to a bar that the chain ends above it land on."""
     width, fingers = {k: (w, ng) for k, w, ng in switches(s)}[key]
     device = mos(art, "nmos", width, s["switch_l"], fingers, snap(x - found[key]["active"].width / 2), plan.switch)
     active = device["active"]
@@ -503,24 +516,27 @@ def switch(art, s, found, plan, key, name, x, drain, ends):
     # so a short switch hands it an area grown to SOURCE_PLATE.
     room = snap(max(0.0, (SOURCE_PLATE - active.height) / 2))
     switch_sources(art, device, active.grown(0, room), x, 0.6, plan.gnd)
-    for area in gate_strap(art.on("EN"), device, active, plan.en.y("EN")):
-        plan.en.tap("EN", area.left, area.right)
+    for area in gate_strap(art.on(gate), device, active, plan.en.y(gate)):
+        plan.en.tap(gate, area.left, area.right)
     art.text("TEXT", name, *active.centre)
     return bar
 
 
 def draw_inverter(art, s, found, plan, obstacles):
-    """EN inverter on VDD, its input shared by both gates through one poly strap, and the RC delay to END."""
+    """EN inverter on VDD, its input shared by both gates through one poly strap, the slow-off pmos XMPS beside
+    its pmos in the same well, and the RC delay to END."""
     narrow = s["narrow_w"]
     x_tap = plan.inverter
     x = snap(x_tap + TIE_WIDTH + WELL_TIE_GAP)
     n = mos(art, "nmos", s["inverter"]["nmos_w"], s["switch_l"], 1, x, plan.switch)
     y = snap(n["active"].top + INVERTER_STACK)
     p = mos(art, "pmos", s["inverter"]["pmos_w"], s["switch_l"], 1, x, y)
+    slow = mos(art, "pmos", s["inverter"]["pmos_w"], s["switch_l"], 1, snap(p["active"].right + SLOW_GAP), y)
     tap = ntap(art, TIE_WIDTH, p["active"].height, x_tap, y)
-    well(art, tap["well"].joined(p["well"]))
+    well(art, tap["well"].joined(p["well"]).joined(slow["well"]))
     art.text("TEXT", "XMIN", *n["active"].centre)
     art.text("TEXT", "XMIP", *p["active"].centre)
+    art.text("TEXT", "XMPS", *slow["active"].centre)
 
     # one gate strap for both
     gate_n, gate_p = n["gates"][0], p["gates"][0]
@@ -537,6 +553,21 @@ def draw_inverter(art, s, found, plan, obstacles):
     art.mark("Metal1", drain_p)
     art.rect("Metal1", Box(drain_n.left, drain_n.top - 0.1, drain_n.right, drain_p.bottom + 0.1))
     reach(art, plan.a, "ENB", "Metal1", drain_p.centre[0], drain_p.top - 0.1, 0.3)
+
+    # XMPS: gate strapped below to ENB, VDD up from its left stripe, GS down from its right one on Metal2
+    active = slow["active"]
+    gate = slow["gates"][0]
+    strap = Box(gate.centre[0] - 0.18, active.bottom - 0.5, gate.centre[0] + 0.18, gate.bottom)
+    art.rect("GatPoly", strap)
+    art.cut_array("Cont", Box(strap.left + 0.07, strap.bottom + 0.07, strap.right - 0.07, strap.top - 0.09))
+    art.on("ENB").rect("Metal1", Box(drain_n.left, strap.bottom + 0.02, strap.right, strap.top - 0.04))
+    supply, out = slow["source"][0], slow["drain"][0]
+    art.on("VDD").mark("Metal1", supply)
+    reach(art, plan.a, "VDD", "Metal1", supply.centre[0], supply.top - 0.1, 0.3)
+    art.on("GS").mark("Metal1", out)
+    x_out, y_out = out.centre
+    art.stack(Box.around(x_out, y_out, out.width, 0.4), "Metal1", "Metal2")
+    reach(art, plan.en, "GS", "Metal2", x_out, y_out, 0.3)
 
     # supply and well tie
     source = p["source"][0]
@@ -696,7 +727,7 @@ def draw_core(art, s, found, plan):
 
     r3 = Chain(art, "C3", ("N3", "S"), core["r3"], wide, snap(q2["E"].centre[0] - wide / 2), low, True, wide_pitch)
     emitter_to_contact(art, q2, r3.first, "N3")
-    bar = switch(art, s, found, plan, "core_switch", "XMC", axis, "S", [(r3, "last")])
+    bar = switch(art, s, found, plan, "core_switch", "XMC", axis, "S", [(r3, "last")], "GS")
     x_s = snap(max(axis + found["core_switch"]["active"].width / 2 - 0.4, r3.block.right + 0.3))
     art.on("S").rect("Metal1", Box(bar.left, bar.bottom, x_s + PAD / 2, bar.top))
     landing(art, "S", x_s, bar.centre[1])
@@ -704,7 +735,7 @@ def draw_core(art, s, found, plan):
 
     # divider switch, X straight down from its resistor
     x_drop = bottom.end("last")[0].centre[0]
-    switch(art, s, found, plan, "divider", "XMD", x_drop, "X", [(bottom, "last")])
+    switch(art, s, found, plan, "divider", "XMD", x_drop, "X", [(bottom, "last")], "GS")
 
     # the gate drive's sink, clear of the X drop
     ring = found["npn", 1]["ring"]
@@ -754,9 +785,50 @@ def draw_core(art, s, found, plan):
         raise RuntimeError("the followers' row of the core runs past its column")
 
 
+def draw_slow_gate(art, s, found, plan, obstacles):
+    """GS's resistor to ground at the right end of the core's upper band, both ends falling on Metal3 past the
+    matched row, GS to its line under the switches and GND to the rail, and XCGS in the band below, its top plate
+    taken from GS's fall."""
+    narrow = s["narrow_w"]
+    places, _ = core_places(s, found, plan.core)
+    body = plan.r_high + found["rppd_end"]
+    chain = Chain(art, "QS", ("GS", "GND"), s["slow"]["r"], narrow, places["QS"], body, False, pitch_of(narrow, found))
+    ends = {}
+    for which, net in (("first", "GS"), ("last", "GND")):
+        contact, _ = chain.end(which)
+        ends[net] = contact.centre
+        landing(art, net, *contact.centre)
+    x_gs, y_gs = ends["GS"]
+    reach(art, plan.en, "GS", "Metal3", x_gs, y_gs)
+    x_gnd, y_gnd = ends["GND"]
+    landing(art, "GND", x_gnd, RAIL / 2)
+    art.rect("Metal3", Box(x_gnd - WIRE / 2, RAIL / 2, x_gnd + WIRE / 2, y_gnd))
+
+    # XCGS, its top plate from a pad on GS's fall
+    side = s["slow"]["side"]
+    y_pad = snap((plan.r_low + plan.a.bottom) / 2)
+    cap = cmim(art, side, snap(x_gs - CAP_GAP - side), snap(y_pad - side / 2))
+    art.text("TEXT", "XCGS", *cap["mim"].centre)
+    art.on("GS").stack(Box.around(x_gs, y_pad, PAD), "Metal3", "Metal5")
+    art.rect("Metal5", Box.around(x_gs, y_pad, 0.8))
+    art.rect("TopVia1", Box.around(x_gs, y_pad, CUT_RULES["TopVia1"][0]))
+    pad = Box.around(x_gs, y_pad, PIN)
+    art.rect("TopMetal1", pad)
+    art.rect("TopMetal1", Box(cap["top"].centre[0], y_pad - PIN / 2, x_gs, y_pad + PIN / 2))
+    art.mark("TopMetal1", cap["top"])
+    obstacles.append(pad.joined(cap["top"]))
+
+    plate = cap["plate"]
+    x_g = snap(plate.left + 0.8)
+    art.on("GND").rect("Metal5", Box(x_g - 0.5, plan.gnd.centre[1], x_g + 0.5, plate.bottom + 0.5))
+    art.stack(Box.around(x_g, plan.gnd.centre[1], 1.0), "Metal1", "Metal5")
+    art.mark("Metal5", plate)
+
+
 def draw_cascode(art, s, found, plan, port, left):
     """One cascode line: its string with a diode under the follower's base and the rest at its foot, follower,
-    collector resistor and sink."""
+    collector resistor and sink. Where the sink has a cascode of its own, that sits at the foot of the upper band
+    over the sink, under the collector resistor, and the string's resistors step right of it."""
     narrow = s["narrow_w"]
     pitch = pitch_of(narrow, found)
     string = s["strings"][port]
@@ -791,15 +863,31 @@ def draw_cascode(art, s, found, plan, port, left):
         previous = e
     reach(art, plan.a, "S", "Metal3", *emitter_stack(art, previous, "S"))
 
-    # collector resistor over the sink
+    # collector resistor over the sink, or over the sink's cascode
     count = string["collector"][0]
-    collector = Chain(art, "C" + port, (port, "CS" + port), string["collector"], narrow,
-                      snap(x - narrow / 2 + (count - 1) * pitch), body, count % 2 == 1, -pitch)
-    chain_to_line(art, collector, "first", plan.bus, port, True)
-    contact, _ = collector.end("last")
-    art.on("CS" + port).rect("Metal1", Box(x - WIRE / 2, q["C"].bottom, x + WIRE / 2, contact.centre[1]))
-
     x_r = snap(x - narrow / 2 + count * pitch)
+    if port in SINK_CASCODES:
+        implant = ring.grown(NPN_IMPLANT)
+        k = place_npn(art, "XQK" + port, 1, x, snap(plan.r_high - implant.bottom), "KS" + port, SINK_CASCODES[port],
+                      "CS" + port)
+        x_c, y_c = collector_stack(art, q, "CS" + port)
+        _, y_k = emitter_stack(art, k, "CS" + port, x_c)
+        art.on("CS" + port).rect("Metal3", Box(x_c - WIRE / 2, y_c, x_c + WIRE / 2, y_k))
+        x_b = base_beside(art, k, SINK_CASCODES[port])
+        reach(art, plan.bus, SINK_CASCODES[port], "Metal1", x_b, k["B"].centre[1], SIDE)
+        lifted = snap(k["ring"].top + NPN_IMPLANT + GAP + found["rppd_end"])
+        collector = Chain(art, "C" + port, (port, "KS" + port), string["collector"], narrow,
+                          snap(x - narrow / 2 + (count - 1) * pitch), lifted, count % 2 == 1, -pitch)
+        contact, _ = collector.end("last")
+        art.on("KS" + port).rect("Metal1", Box(x - 0.25, k["C"].centre[1], x + 0.25, contact.centre[1]))
+        x_r = max(x_r, snap(x + implant.right + GAP + found["rppd_side"]))
+    else:
+        collector = Chain(art, "C" + port, (port, "CS" + port), string["collector"], narrow,
+                          snap(x - narrow / 2 + (count - 1) * pitch), body, count % 2 == 1, -pitch)
+        contact, _ = collector.end("last")
+        art.on("CS" + port).rect("Metal1", Box(x - WIRE / 2, q["C"].bottom, x + WIRE / 2, contact.centre[1]))
+    chain_to_line(art, collector, "first", plan.bus, port, True)
+
     upper = Chain(art, "T" + port, ("VR", "B" + port), string["top"], narrow, x_r, body, True, pitch)
     chain_to_line(art, upper, "first", plan.bus, "VR", True)
     chain_to_line(art, upper, "last", plan.bus, "B" + port, True)
@@ -1193,6 +1281,7 @@ def draw(art, s, found, plan):
         draw_tail(art, s, found, plan, port, left)
     draw_tail_resistors(art, s, found, plan)
     draw_core(art, s, found, plan)
+    draw_slow_gate(art, s, found, plan, obstacles)
     for port, (left, _) in plan.cascodes.items():
         draw_cascode(art, s, found, plan, port, left)
     for port, (left, _) in plan.lines.items():
