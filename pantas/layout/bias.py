@@ -13,8 +13,8 @@ import klayout.db as db  # noqa: E402
 
 from pantas import sizing  # noqa: E402
 from pantas.cells import bias as cell  # noqa: E402
-from pantas.layout.draw import (CUT_RULES, NPN_IMPLANT, Box, Sheet, cmim, gate_strap, npn, ptap, rppd, snap,  # noqa: E402
-                                switch_sources)
+from pantas.layout.draw import (CUT_RULES, NPN_IMPLANT, Box, Sheet, cmim, gate_strap, new_layout, npn, ptap, rppd,  # noqa: E402
+                                snap, switch_sources)
 
 # Placement
 GAP = 0.4               # npn pSD to a line
@@ -1321,9 +1321,7 @@ def draw(art, s, found, plan):
 
 def main(sizing_path, out_path):
     s = cell.sizes(sizing.load(sizing_path))
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     found = probe(s, layout)
     plan = Plan(s, found)
     art = Art(layout, layout.create_cell("tha_bias"))
