@@ -94,7 +94,7 @@ def test_every_port_labelled_once_on_its_pin(drawn):
 def test_every_device_of_the_netlist_drawn(drawn):
     point, path = drawn["committed"]
     expected, text = netlist_devices(point)
-    assert drawn_devices(path) - collections.Counter(ntap1=3) == expected
+    assert drawn_devices(path) == expected + collections.Counter(ntap1=3)
 
     caps = re.findall(r"cap_cmim w=([\d.]+)u l=([\d.]+)u", text)
     sides = sorted((float(width), float(length)) for width, length in caps)

@@ -16,6 +16,27 @@ The netlist cells/tha_bias.spice is rendered from pantas/templates/tha_bias.spic
 
 **Keep-alive divider.** 0.8 uA at tt through rppd 0.5 um wide, in 50 um segments, from VCC to GND with taps at PG, VKH, VKC, VCB, VCO, VR and TS (the tail lines' sleep level, 0.3313 VCC). The cascode lines sit on their taps; each tail line reaches TS through 20 kohm. Every tap's ratio is the voltage plan's sleep level.
 
+## Sizing
+
+Resistors are rppd at the typical corner, 2 um wide in the core and its divider for matching and 0.5 um wide elsewhere. The hand budget of the cell's own current in operation is 0.66 mA at tt (`operating_ma` in pantas/cells/bias.py), which the hand point's core power counts.
+
+| part | devices | size |
+|---|---|---|
+| rail | XMP1, XMP2 (sg13_lv_pmos), XMB (sg13_lv_nmos, off) | 130 um / 0.13 um, 26 fingers each |
+| rail gate | R_G from VCC, clamp resistor, sink emitter resistor, EN switch | 10.0, 4.0, 2.31 kohm, 2.5 um, 0.1 mA at the coldest corner |
+| PG hold | XCPG (cap_cmim) | 2.0 pF |
+| core | Q1, Q3 Nx = 1, Q2 Nx = 4, shunt cascode Nx = 1 | 0.02, 0.02 and 0.1 mA |
+| core resistors | R1, R2, R3, pull-up | 39.3, 37.1, 1.85, 7.28 kohm (R2 / R3 = 20) |
+| divider | cascode drop, upper, lower resistors, switch | 3.42, 9.03, 2.87 kohm (ratio 0.1875), 0.835 um, 0.1 mA |
+| core switch, slow-off gate | XMC, XMPS, XRQS, XCGS | 5 um, 2 um, 100 kohm, 100 fF |
+| tail stack | stack resistor, two diodes Nx = 1 | 144.5 kohm, 0.01 mA |
+| tail lines | follower Nx = 1, sink Nx = 1 on VTI, sink resistor, switch, isolation to TS | 15.9 kohm, 0.5 um, 20 kohm, 0.02 mA |
+| VKH string | upper, lower resistors, 3 diodes, follower Nx = 4, collector resistor | 10.8, 12.8, 20.0 kohm, 0.04 mA in the string |
+| VKC, VCB, VCO strings | upper, lower resistors, 2 diodes, follower Nx = 1, collector resistor | 84.8 to 96.5, 81.9 to 93.6, 25.0 kohm, 0.01 mA |
+| VCH, VOT | diode follower Nx = 4 and Nx = 8, cascoded sinks | 6.13 and 15.9 kohm sink resistors |
+| keep-alive divider | rppd in 50 um segments | 4.13 Mohm in total, 0.8 uA at tt |
+| EN inverter, END delay | pmos 2 um, nmos 1 um, RC | 10 kohm, 51 fF |
+
 ## Ports
 
 | port | direction | level in operation | level in power-down | function |
@@ -47,4 +68,6 @@ RESULTS
 
 ## Layout
 
-LAYOUT
+pantas/layout/bias.py draws the cell in 334.4 um by 135.0 um, in columns between the GND rail at the bottom and the VCC rail at the top. From the left: the EN inverter with the slow-off pmos XMPS in one n-well and the END delay with its MIM, the five tail followers with their sinks and isolation resistors, the Widlar core with its divider, switches, slow-off resistor and MIM, the four cascode strings (VKH's sink with its cascode right under its collector resistor), and the VCH and VOT followers. The keep-alive divider fills the right part as rows of 0.5 um rppd under the rail pmos, with the bleeder, and PG's 2 pF MIM. Each column's devices sit in the same bands: switches over the EN and GS lines, sinks and their resistors, npn, and the upper resistors, with horizontal line channels between bands. Ports are TopMetal1 pins stepped along the left edge on their lines.
+
+The cell is clean in DRC and LVS (311 devices) and extracts 2372 fF of wiring capacitance (`signoff run signoff/tha.toml --only drc,lvs,pex` on the committed sizing). Magic extracts no resistance in the wires to an npn13G2, so the lines' wiring resistance is only partly in the extracted netlist.
