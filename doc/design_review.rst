@@ -106,7 +106,7 @@ Second review
      - A keep-alive divider under 1 uA cannot supply the cascode base currents when EN rises.
      - case4_keep_alive_divider.sp, ss_cold, SEF cell and two output followers on the lines: 8.1 uA of base current. With the divider alone the lines fall from 1.835/1.650 V to 1.09/0.91 V and the block draws 2.48 mA against 8.66 mA with ideal lines; it stays more than 10% short from 73 ns after EN. With emitter followers switched by EN on divider taps the lines settle within 5 mV in 10.5 ns, with a 0.46/0.42 V step between modes.
      - The bias cell gets a low-impedance buffer for each base line, switched by EN, and keeps the divider for sleep alone; the buffer's start-up and the step between modes are budgeted within the 20 ns wake-up. The SEF cell's VCB and VTB ports are driven from that buffer in active mode. Sleep current at ff_hot and the buffers' own stress are still to be shown.
-     - holds. tha_bias drives each line from an EN-switched follower and keeps the divider for power-down alone. Its bench (benches/bias.sp) loads every line with the tails of the cells it feeds; row review_s4_loaded_lines holds every line within 50 mV of the voltage plan's law (S4_LOADED), and row review_s4_settling has every line within 5 mV of its final level S4_SETTLE after EN rises, against 10 ns.
+     - holds. tha_bias drives each line from an EN-switched follower and keeps the divider for power-down alone. Its bench (benches/bias.sp) loads every line with the tails of the cells it feeds; row review_s4_loaded_lines holds every line within 50 mV of the voltage plan's law (38.6 mV at most, ff_hot, after extraction, where VKH's follower carries the base current of every tail), and row review_s4_settling has every line within 5 mV of its final level 6.4 ns at most (ss_cold, after extraction) after EN rises, against 10 ns.
    * - S5
      - The clock inputs have no common mode in the port table, and the two allowed sources imply different ones.
      - case5_clock_common_mode_cold.sp, ss_cold: a sine biased like the input (VCC - 1.1 V) leaves the first CML pair's emitters 0.053 V above its tail's emitter, and its current falls by 24%. case5_clock_common_mode_hot.sp, ff_hot: a CML source at VCC - 0.25 V puts 1.72 V on the first CML stage's plain tail in operation, and 2.08 V if the clock runs while the path sleeps. With plain tails the range that works is VCC - 1.01 V to VCC - 0.47 V, or to VCC - 0.84 V if the clock may run during sleep.
@@ -139,7 +139,7 @@ Review of the revised plan
      - The line followers have no safe off state, and a line climbs to its sleep level too slowly.
      - high
      - Each follower's base hangs from tha_bias's rail, which two pmos open in power-down; the rail then falls to its keep-alive level (0.37 VCC), under every tail line's sleep level plus 0.3 V and within 1.0 V of the cascode lines, so every follower is off and unstressed. The core's switches open about 10 ns after EN falls, so that the core drains the rail; left charged, the rail held the followers' bases up and lifted the tail lines to 2.25 V at tt. Lines whose sleep level sits above their operating level (the tail lines at the fast corners) are lifted by their followers within nanoseconds of EN falling, so no separate fast path is built.
-     - benches/bias.sp: row bias_sleep_lines holds every line on the keep-alive divider within 50 mV of the plan's sleep level (T3_SLEEP); row bias_hbt_vce holds the cell's own npn13G2 under 1.5 V in both modes (T3_VCE). The 100 ns after EN falls are printed: the cell's own collector-emitter peak (T3_ENTRY) and the largest rise of a line over its operating level (T3_RISE). Rows hbt_vce_sleep_entry and hbt_vce_wake wait for the whole block (signoff/pending).
+     - benches/bias.sp: row bias_sleep_lines holds every line on the keep-alive divider within 50 mV of the plan's sleep level (20.1 mV at most, ff_hot, after extraction); row bias_hbt_vce holds the cell's own npn13G2 under 1.5 V in both modes (1.39 V at most, ff_hot, after extraction). The 100 ns after EN falls are printed: the cell's own collector-emitter peak (1.36 V at most after extraction, 1.46 V on the schematic) and the largest rise of a line over its operating level (0.50 V after extraction and 0.63 V on the schematic, ff_hot; signoff/pending, pantas:bias:entry_tail_rise). Rows hbt_vce_sleep_entry and hbt_vce_wake wait for the whole block (signoff/pending).
    * - T4
      - Split tails turn their noise and mismatch into a differential signal.
      - medium

@@ -1,12 +1,11 @@
 """Levels of the benches that pantas render writes from the sizing point."""
 
-import math
 import re
 
 from . import hand
 from .cells import sef
 from .equations import bias, clocking
-from .sizing import RPPD_CURRENT, SizingError, need, rppd_length, snap
+from .sizing import SizingError, need, rppd_length, snap
 
 # The SPA bench's lines and clocks, as the bias cell and the clock path will give them
 REJECTION_GHZ = 4.0
@@ -109,10 +108,12 @@ def clock_levels(point, nominal):
 BIAS_SETTLE_MV = 5.0
 BIAS_EN_RISE_S = 2e-9
 BIAS_EN_EDGE_S = 1e-9           # EN's rise and fall; at 0.1 to 0.5 ns the transient stalled at the hot corners
+BIAS_EN_POINTS = 10             # breakpoints along each edge
+BIAS_WAKE_POINTS = 50           # and on past the rise, through the rail pmos' turn-on, where ss_hot stalled
 BIAS_ON_S = 120e-9
+BIAS_EDGE_AND_ON_S = BIAS_EN_EDGE_S + BIAS_ON_S
 BIAS_ENTRY_S = 100e-9
 BIAS_STEP_S = 50e-12
-HOLD_STAND_IN_V = 1.6           # across the resistor of a stand-in for the SEF's hold cascode
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
 
@@ -176,7 +177,7 @@ def bias_levels(point, nominal):
         "top_nx": bias_cell.TOP_NX,
         "top_ohm": round((nominal.vcc - nominal.vbe_v(bias_cell.TOP_MA / bias_cell.TOP_NX)) / bias_cell.TOP_MA * 1e3, 1),
         "hold_line_ohm": round((nominal.vcc - nominal.vbe_v(hold_ma / hold_nx)) / hold_ma * 1e3, 1),
-        "loads": bias_loads(point),
+        "loads": bias_cell.line_tails(point),
         "settle_v": BIAS_SETTLE_MV * 1e-3,
         "rise_s": BIAS_EN_RISE_S,
         "edge_s": BIAS_EN_EDGE_S,
@@ -185,49 +186,23 @@ def bias_levels(point, nominal):
         "fall_s": BIAS_EN_RISE_S + BIAS_ON_S + 0.1e-9,
         "stop_s": BIAS_EN_RISE_S + BIAS_ON_S + BIAS_ENTRY_S,
         "step_s": BIAS_STEP_S,
+        "en_points": en_points(),
         "npn": probes,
     }
 
 
-def load(name, count, line, nx, resistance, current, switch_w, switch_ng, cascode=None, cascode_nx=1, top=None,
-         top_nx=1, enable="en"):
-    """A cell's tail as the bias bench draws it, its resistor at the block's least width for its current."""
-    width = max(4.0, math.ceil(current / RPPD_CURRENT / 0.5 - 1e-9) * 0.5)
-    return {"name": name, "count": count, "line": line, "nx": nx, "w": width, "l": rppd_length(resistance, width),
-            "switch_w": switch_w, "switch_ng": switch_ng, "cascode": cascode, "cascode_nx": cascode_nx, "top": top,
-            "top_nx": top_nx, "enable": enable}
+def en_points():
+    """EN's corners as (time, fraction of VDD): the same ramps as a pulse, with a breakpoint every tenth of an
+    edge, so that ngspice takes short steps while the cell switches."""
+    fall = BIAS_EN_RISE_S + BIAS_EDGE_AND_ON_S
+    step = BIAS_EN_EDGE_S / BIAS_EN_POINTS
+    points = [(0.0, 0.0)]
+    for start, low, high in ((BIAS_EN_RISE_S, 0.0, 1.0), (fall, 1.0, 0.0)):
+        for index in range(BIAS_EN_POINTS + 1):
+            share = index / BIAS_EN_POINTS
+            points.append((start + index * step, round(low + (high - low) * share, 3)))
+        if high:
+            points += [(start + BIAS_EN_EDGE_S + index * step, 1.0) for index in range(1, BIAS_WAKE_POINTS + 1)]
+    return [(float(f"{time:.6g}"), fraction) for time, fraction in points]
 
 
-def bias_loads(point):
-    """The tails of every cell on the bias lines, with their counts, as the sizing point has them."""
-    from .cells import clock, spa
-
-    a = spa.sizes(point)
-    s = sef.sizes(point)
-    c = clock.sizes(point)
-    o = point.get("output", {})
-    o = {key: need(o, key, "output") for key in ("i_pair", "tail_nx", "tail_cascode_nx", "top_cascode_nx", "r_tail",
-                                                  "switch_w", "switch_ng", "i_follower", "follower_tail_nx",
-                                                  "follower_cascode_nx", "r_follower_tail", "follower_switch_w",
-                                                  "follower_switch_ng")}
-    found = [
-        load("spam", 2, "vts", a["main_tail_nx"], a["r_main_tail"], a["i_main"], a["main_switch_w"], a["main_switch_ng"]),
-        load("spaa", 2, "vts", a["aux_tail_nx"], a["r_aux_tail"], a["i_aux"], a["aux_switch_w"], a["aux_switch_ng"]),
-        load("sef", 4, "vtb", s["tail_nx"], s["r_emitter"], s["i_tail"], s["switch_w"], s["switch_ng"], "vcb",
-             s["cascode_nx"]),
-        # the SEF's hold cascodes carry its tail in hold
-        load("hold", 4, "vch", s["hold_cascode_nx"], HOLD_STAND_IN_V / s["i_tail"] * 1e3, s["i_tail"], s["switch_w"],
-             s["switch_ng"]),
-        load("out", 2, "vto", o["tail_nx"], o["r_tail"], o["i_pair"], o["switch_w"], o["switch_ng"], "vco",
-             o["tail_cascode_nx"], "vot", o["top_cascode_nx"], "end"),
-        load("outf", 2, "vto", o["follower_tail_nx"], o["r_follower_tail"], o["i_follower"], o["follower_switch_w"],
-             o["follower_switch_ng"], "vkh", o["follower_cascode_nx"], enable="end"),
-    ]
-    stages = {"cml1": ("vkc", c["cml_cascode_nx"], c["cml_tail_nx"], 1), "cml2": ("vkc", c["cml_cascode_nx"], c["cml_tail_nx"], 1),
-              "cmld": ("vco", c["delay_nx"], c["delay_tail_nx"], 1), "cml3": ("vkh", c["cml_cascode_nx"], c["cml_tail_nx"], 1),
-              "f1": ("vkh", c["follower_cascode_nx"], c["follower_tail_nx"], 2),
-              "f2": ("vkh", c["follower_cascode_nx"], c["follower_tail_nx"], 2)}
-    for stage, (cascode, cascode_nx, nx, count) in stages.items():
-        found.append(load(stage, count, "vtk", nx, c[f"r_tail_{stage}"], c[f"i_{stage}"], c[f"switch_w_{stage}"],
-                          c[f"switch_ng_{stage}"], cascode, cascode_nx))
-    return found

@@ -178,3 +178,16 @@ def test_bias_bench_sleep_current_is_the_keep_alive_divider(tmp_path):
     assert found["sleep_current_ua"] == pytest.approx(3.3 / total * 1e6, rel=0.05)
     assert found["operating_error_mv"] < 50
     assert found["sleep_error_mv"] < 50
+
+
+def test_bias_enable_is_the_pulse_with_breakpoints():
+    points = benches.en_points()
+    times = [time for time, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert points[0] == (0.0, 0.0) and points[-1][1] == 0.0
+    high = [time for time, share in points if share == 1.0]
+    assert min(high) == pytest.approx(benches.BIAS_EN_RISE_S + benches.BIAS_EN_EDGE_S)
+    assert max(high) == pytest.approx(benches.BIAS_EN_RISE_S + benches.BIAS_EDGE_AND_ON_S)
+    # breakpoints every tenth of an edge through the wake-up
+    wake = [time for time in times if benches.BIAS_EN_RISE_S <= time <= 8e-9]
+    assert max(b - a for a, b in zip(wake, wake[1:])) == pytest.approx(benches.BIAS_EN_EDGE_S / benches.BIAS_EN_POINTS)

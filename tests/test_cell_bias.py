@@ -117,3 +117,31 @@ def test_probes_of_a_garbled_netlist_fail():
         benches.npn_probes("XQ1 A B C GND npn13G2 Nx=1\n", "xb", ["a", "b", "0"])
     with pytest.raises(sizing.SizingError, match="2 nets for 3 ports"):
         benches.npn_probes(CELL, "xb", ["a", "0"])
+
+
+def test_switch_resistance_at_its_drop():
+    facts = devices.load().at("tt")
+    linear = facts.nmos_ron_ohm(1.0)
+    assert bias.switch_ohm(facts, 1.0, 1e-9) == pytest.approx(linear, rel=1e-6)
+    # half the knee across the switch doubles it
+    current = bias.RON_KNEE_V / 2 / linear * 1e3
+    assert bias.switch_ohm(facts, 1.0, current) == pytest.approx(2 * linear, rel=1e-6)
+
+
+def test_divider_tap_against_a_hand_calculation():
+    facts = devices.load().at("tt")
+    design = {"r_divider": 10.0, "divider_switch_w": 1e6}
+    # a switch of a metre has no resistance left: 1 V over 8 k and 2 k, 0.1 mA into the tap
+    assert bias.divider_tap_v(facts, 1.0, design, 0.2, 1.0, 0.0) == pytest.approx(0.2, rel=1e-4)
+    assert bias.divider_tap_v(facts, 1.0, design, 0.2, 1.0, 0.1) == pytest.approx(0.2 + 0.1 * 1.6, rel=1e-4)
+
+
+def test_line_loads_and_the_high_followers_current():
+    loads = bias.line_loads_ma(POINT)
+    tails = bias.line_tails(POINT)
+    assert sum(loads[name] for name in ("VTS", "VTB", "VTO", "VTK")) == pytest.approx(
+        sum(tail["count"] * tail["current"] for tail in tails if tail["line"] != "vch"), rel=1e-9)
+    facts = devices.load().at("tt")
+    high = bias.follower_ma("VKH", loads, facts)
+    assert high > 9 * bias.SINK_MA
+    assert high > bias.follower_ma("VKC", loads, facts) > bias.SINK_MA

@@ -12,7 +12,7 @@ import math
 from .. import devices
 from .. import spec as specification
 from ..equations import bias as laws
-from ..sizing import SizingError, mim_side, need, rppd_length, snap
+from ..sizing import RPPD_CURRENT, SizingError, mim_side, need, rppd_length, snap
 
 # Lines, in the cell's port order, and the lines of the plan they carry
 TAIL_LINES = {"VTS": "tail_spa", "VTB": "tail_sef", "VTO": "tail_out", "VTK": "tail_clock", "VTI": "tail_bias"}
@@ -24,21 +24,28 @@ CORE_I2 = 0.02
 CORE_I3 = 0.1
 CORE_NX = 4
 DIVIDER_MA = 0.1
-STACK_MA = 0.01
+STACK_MA = 0.02                 # with the wiring on D, sets the tail lines' settling at wake
 SHUNT_VCE_V = 0.4               # the shunt under its cascode
 GAIN_STEPS = 48
 GAIN_SPAN = (10.0, 50.0)        # R2 / R3
 
 # Strings, followers and sinks
-STRING_MA = 0.01
-STRING_MA_OF = {"VKH": 0.04}    # VKH's follower carries every other follower, so its string runs stiffer
+STRING_MA = 0.02                # likewise for the cascode lines
+STRING_MA_OF = {"VKH": 0.1}     # VKH's follower carries every other follower, whose base current would sag a weaker string
 SINK_MA = 0.02
 COLLECTOR_DROP_V = {"VKH": 0.4, "VKC": 0.5, "VCB": 0.5, "VCO": 0.5}
 FOLLOWER_NX = {"VKH": 4, "VKC": 1, "VCB": 1, "VCO": 1}
 TOP_NX = 8                      # VOT's diode follower
 TOP_MA = 0.02
 RAIL_DROP_V = 0.02
-CORE_SWITCH_UM = 5.0            # the core's and the strings' common switch; its drop is in the equations
+CORE_SWITCH_UM = 5.0            # the shunt's and the strings' switch; its drop is in the equations
+KELVIN_SWITCH_UM = 2.5          # Q1's and R3's own switch
+# sg13_lv_nmos with 1.2 V on its gate: its resistance rises by Vds / RON_KNEE_V over the device facts' figure,
+# which is taken at 10 mV (17% at 0.11 V in a tt ngspice run of the bias bench)
+RON_KNEE_V = 0.65
+# ngspice puts the tail lines this far above the equations at tt (bias bench on the schematic, tt, where the
+# equations give 2.7 mV and the bench 7.9 mV over the law); the rest of the gap is in the core's own G
+LINE_TRIM_V = 5.2e-3
 SINK_SWITCH_UM = 0.5            # narrow: a sink's off-current is drawn from its line's keep-alive tap
 RAIL_MA = 0.3                   # every current the rail carries, for the pmos width
 PMOS_OHM_UM = 4200.0            # sg13_lv_pmos on-resistance at 0.9 V of gate drive, ohm um, ss_hot and ss_cold runs
@@ -52,6 +59,7 @@ GATE_DRIVE_V = 1.0              # at the coldest corner; the clamp takes the res
 # Keep-alive levels that are not lines, as fractions of VCC
 GATE_SLEEP_RATIO = 0.66         # the lower pmos' gate: 1.0 to 1.2 V of drive in operation, 1.0 V to the rail asleep
 RAIL_SLEEP_RATIO = 0.37         # the rail asleep: each pmos under 1.32 V at 3.465 V
+HOLD_STAND_IN_V = 1.6           # across the resistor of a stand-in for the SEF's hold cascode
 ISOLATION_OHM = 20e3            # each tail line to the shared keep-alive tap
 
 # Resistor geometry
@@ -93,11 +101,14 @@ def switch(current_ma):
 
 
 def core_levels(facts, scale, vcc, design):
-    """Output G of the Widlar core and its shunt current at one corner."""
+    """Output G of the Widlar core over the shunt's ground SH, and the shunt current, at one corner. R1 sees
+    G over S, which sits under SH by the two switches' difference; the core's loop gain of about 0.6 makes
+    those few millivolts count."""
     g = 1.2
     i2 = CORE_I2
+    lift = common_drop_v(facts, scale) - kelvin_drop_v(facts, scale)
     for _ in range(40):
-        i1 = max((g - facts.vbe_v(CORE_I1)) / (design["r1"] * scale), 1.1e-3)
+        i1 = max((g + lift - facts.vbe_v(CORE_I1)) / (design["r1"] * scale), 1.1e-3)
         for _ in range(30):
             i2 = 0.5 * i2 + 0.5 * max((facts.vbe_v(i1) - facts.vbe_v(i2, CORE_NX)) / (design["r3"] * scale),
                                       CORE_NX * 1.1e-3)
@@ -113,9 +124,14 @@ def strings_ma():
 
 
 def common_drop_v(facts, scale):
-    """Drop of the switch under the core and the strings."""
-    current = (CORE_I1 + CORE_I2 + CORE_I3 + DIVIDER_MA + strings_ma()) / scale
+    """Drop of the switch under the core's shunt and the strings."""
+    current = (CORE_I3 + strings_ma()) / scale
     return current * facts.nmos_ron_ohm(CORE_SWITCH_UM) * 1e-3
+
+
+def kelvin_drop_v(facts, scale):
+    """Drop of Q1's and R3's own switch."""
+    return (CORE_I1 + CORE_I2) / scale * facts.nmos_ron_ohm(KELVIN_SWITCH_UM) * 1e-3
 
 
 def tail_line_at(facts, nominal, corner, design):
@@ -124,14 +140,35 @@ def tail_line_at(facts, nominal, corner, design):
     scale = facts.rppd_sheet_ohm / nominal.rppd_sheet_ohm
     g, _ = core_levels(facts, scale, corner.vcc, design)
     g += common_drop_v(facts, scale)
-    ratio = design["ratio"]
-    drop = g / (design["r_divider"] * scale) * facts.nmos_ron_ohm(design["divider_switch_w"]) * 1e-3
-    thevenin = design["r_divider"] * scale * ratio * (1 - ratio)
     stack = STACK_MA
     for _ in range(10):
-        line = g * ratio + drop * (1 - ratio) + stack * thevenin + 2 * facts.vbe_v(stack) - facts.vbe_v(SINK_MA)
+        line = divider_tap_v(facts, scale, design, design["ratio"], g, stack) + 2 * facts.vbe_v(stack) - facts.vbe_v(SINK_MA)
         stack = max((corner.vcc - RAIL_DROP_V - line - facts.vbe_v(SINK_MA)) / (design["r_stack"] * scale), 1.1e-3)
-    return line
+    return line + LINE_TRIM_V
+
+
+def switch_ohm(facts, width_um, current_ma):
+    """An EN switch's resistance at its own drop."""
+    linear = facts.nmos_ron_ohm(width_um)
+    return linear / (1 - current_ma * linear * 1e-3 / RON_KNEE_V)
+
+
+def law_level_v(law, facts, nominal):
+    """The tail law with its replica's switch at its own drop, as the benches simulate it."""
+    scale = laws.current_scale(facts, nominal)
+    current = law.density_ma * scale
+    width = laws.SWITCH_UM_PER_MA * law.density_ma
+    extra = current * (switch_ohm(facts, width, current) - facts.nmos_ron_ohm(width)) * 1e-3
+    return law.level_v(facts, nominal) + extra
+
+
+def divider_tap_v(facts, scale, design, ratio, g, stack):
+    """VF: the divider from G over its switch, with the stack's current flowing in at the tap. The switch is
+    near a kilohm, as much as a third of the lower resistor, so it counts in both terms."""
+    upper = design["r_divider"] * scale * (1 - ratio)
+    switch = switch_ohm(facts, design["divider_switch_w"], DIVIDER_MA / scale + stack) * 1e-3
+    lower = design["r_divider"] * scale * ratio + switch
+    return (g + stack * upper) * lower / (upper + lower)
 
 
 def core_design(point, spec, facts):
@@ -141,7 +178,7 @@ def core_design(point, spec, facts):
     law = laws.TailLine("tail", need(point.get("bias", {}), "reference", "bias"))
     r3 = (nominal.vbe_v(CORE_I1) - nominal.vbe_v(CORE_I2, CORE_NX)) / CORE_I2
     divider_switch_w = snap(laws.SWITCH_UM_PER_MA * DIVIDER_MA)
-    level = law.level_v(nominal, nominal)
+    level = law_level_v(law, nominal, nominal)
     best = None
     for step in range(GAIN_STEPS + 1):
         gain = GAIN_SPAN[0] + (GAIN_SPAN[1] - GAIN_SPAN[0]) * step / GAIN_STEPS
@@ -152,17 +189,20 @@ def core_design(point, spec, facts):
                   "r_stack": (nominal.vcc - RAIL_DROP_V - level - nominal.vbe_v(SINK_MA)) / STACK_MA}
 
         # the ratio that meets the law at the typical corner
-        drop = DIVIDER_MA * nominal.nmos_ron_ohm(divider_switch_w) * 1e-3
         top = g0 + common_drop_v(nominal, 1.0)
-        wanted = level - 2 * nominal.vbe_v(STACK_MA) + nominal.vbe_v(SINK_MA)
-        ratio = (wanted - drop) / (top - drop)
-        for _ in range(10):
-            ratio = (wanted - drop - STACK_MA * design["r_divider"] * ratio * (1 - ratio)) / (top - drop)
+        wanted = level - LINE_TRIM_V - 2 * nominal.vbe_v(STACK_MA) + nominal.vbe_v(SINK_MA)
+        low, high = 0.0, 1.0
+        for _ in range(60):
+            ratio = 0.5 * (low + high)
+            if divider_tap_v(nominal, 1.0, design, ratio, top, STACK_MA) < wanted:
+                low = ratio
+            else:
+                high = ratio
         if not 0.05 < ratio < 0.95:
             continue
         design["ratio"] = ratio
         try:
-            errors = [tail_line_at(facts.at(corner.name), nominal, corner, design) - law.level_v(facts.at(corner.name), nominal)
+            errors = [tail_line_at(facts.at(corner.name), nominal, corner, design) - law_level_v(law, facts.at(corner.name), nominal)
                       for corner in spec.corners]
         except (SizingError, devices.DeviceError):
             continue
@@ -178,6 +218,80 @@ def string_diodes(ratio):
     """Diodes below a string's tap: with n of them the line is ratio x VCC plus (n (1 - ratio) - 1) Vbe, so n
     near 1 / (1 - ratio) leaves the least Vbe, and with it the least temperature drift, in the line."""
     return max(2, round(1 / (1 - ratio)))
+
+
+def tail(name, count, line, nx, resistance, current, switch_w, switch_ng, cascode=None, cascode_nx=1, top=None,
+         top_nx=1, enable="en"):
+    """A cell's tail as the bias bench draws it, its resistor at the block's least width for its current."""
+    width = max(4.0, math.ceil(current / RPPD_CURRENT / 0.5 - 1e-9) * 0.5)
+    return {"name": name, "count": count, "current": current, "line": line, "nx": nx, "w": width,
+            "l": rppd_length(resistance, width),
+            "switch_w": switch_w, "switch_ng": switch_ng, "cascode": cascode, "cascode_nx": cascode_nx, "top": top,
+            "top_nx": top_nx, "enable": enable}
+
+
+def line_tails(point):
+    """The tails of every cell on the bias lines, with their counts, as the sizing point has them."""
+    from . import clock, sef, spa
+
+    a = spa.sizes(point)
+    s = sef.sizes(point)
+    c = clock.sizes(point)
+    o = point.get("output", {})
+    o = {key: need(o, key, "output") for key in ("i_pair", "tail_nx", "tail_cascode_nx", "top_cascode_nx", "r_tail",
+                                                  "switch_w", "switch_ng", "i_follower", "follower_tail_nx",
+                                                  "follower_cascode_nx", "r_follower_tail", "follower_switch_w",
+                                                  "follower_switch_ng")}
+    found = [
+        tail("spam", 2, "vts", a["main_tail_nx"], a["r_main_tail"], a["i_main"], a["main_switch_w"], a["main_switch_ng"]),
+        tail("spaa", 2, "vts", a["aux_tail_nx"], a["r_aux_tail"], a["i_aux"], a["aux_switch_w"], a["aux_switch_ng"]),
+        tail("sef", 4, "vtb", s["tail_nx"], s["r_emitter"], s["i_tail"], s["switch_w"], s["switch_ng"], "vcb",
+             s["cascode_nx"]),
+        # the SEF's hold cascodes carry its tail in hold
+        tail("hold", 4, "vch", s["hold_cascode_nx"], HOLD_STAND_IN_V / s["i_tail"] * 1e3, s["i_tail"], s["switch_w"],
+             s["switch_ng"]),
+        tail("out", 2, "vto", o["tail_nx"], o["r_tail"], o["i_pair"], o["switch_w"], o["switch_ng"], "vco",
+             o["tail_cascode_nx"], "vot", o["top_cascode_nx"], "end"),
+        tail("outf", 2, "vto", o["follower_tail_nx"], o["r_follower_tail"], o["i_follower"], o["follower_switch_w"],
+             o["follower_switch_ng"], "vkh", o["follower_cascode_nx"], enable="end"),
+    ]
+    stages = {"cml1": ("vkc", c["cml_cascode_nx"], c["cml_tail_nx"], 1), "cml2": ("vkc", c["cml_cascode_nx"], c["cml_tail_nx"], 1),
+              "cmld": ("vco", c["delay_nx"], c["delay_tail_nx"], 1), "cml3": ("vkh", c["cml_cascode_nx"], c["cml_tail_nx"], 1),
+              "f1": ("vkh", c["follower_cascode_nx"], c["follower_tail_nx"], 2),
+              "f2": ("vkh", c["follower_cascode_nx"], c["follower_tail_nx"], 2)}
+    for stage, (cascode, cascode_nx, nx, count) in stages.items():
+        found.append(tail(stage, count, "vtk", nx, c[f"r_tail_{stage}"], c[f"i_{stage}"], c[f"switch_w_{stage}"],
+                          c[f"switch_ng_{stage}"], cascode, cascode_nx))
+    return found
+
+
+def line_loads_ma(point):
+    """Emitter current of the tails that each line's bases hold, summed, by port."""
+    loads = {}
+    for load in line_tails(point):
+        for port, on in (("line", load["line"]), ("cascode", load["cascode"]), ("top", load["top"])):
+            if on:
+                loads[on.upper()] = loads.get(on.upper(), 0.0) + load["count"] * load["current"]
+    return loads
+
+
+def follower_ma(port, loads, facts):
+    """A cascode line follower's current at a corner: its sink and the base current of the tails on its line.
+    VKH's follower also carries the collector current of every other line follower."""
+    beta = facts.beta(SINK_MA)
+    ports = list(TAIL_LINES) + list(CASCODE_LINES) if port == "VKH" else [port]
+    return SINK_MA * len(ports) + sum(loads.get(name, 0.0) for name in ports) / beta
+
+
+def string_line_at(facts, nominal, vcc, upper, lower, diodes, string_ma, follower_ma, follower_nx):
+    """A cascode line at one corner from its string's resistors, in kohm at tt."""
+    scale = facts.rppd_sheet_ohm / nominal.rppd_sheet_ohm
+    rail = vcc - RAIL_DROP_V
+    current = string_ma
+    for _ in range(30):
+        base = common_drop_v(facts, scale) + diodes * facts.vbe_v(current) + current * lower * scale
+        current = 0.5 * current + 0.5 * max((rail - base) / (upper * scale), 1e-4)
+    return base - facts.vbe_v(follower_ma / follower_nx)
 
 
 def string_design(target_v, follower_ma, follower_nx, nominal, vcc, diodes=2, current_ma=None):
@@ -235,6 +349,7 @@ def sizes(point, spec=None, facts=None):
         "nx": CORE_NX, "divider_switch_w": core["divider_switch_w"], "gain": round(core["gain"], 3),
         "ratio": round(core["ratio"], 4)}
     values["core_switch"] = {"w": CORE_SWITCH_UM, "ng": max(1, round(CORE_SWITCH_UM / SWITCH_FINGER))}
+    values["kelvin_switch"] = {"w": KELVIN_SWITCH_UM, "ng": max(1, round(KELVIN_SWITCH_UM / SWITCH_FINGER))}
 
     # sinks under the followers, sized as tails on the tail_bias line
     line = laws.TailLine("tail_bias", need(table, "reference", "bias"))
@@ -249,12 +364,20 @@ def sizes(point, spec=None, facts=None):
 
     # cascode line strings
     strings = {}
+    loads = line_loads_ma(point)
     for port, name in CASCODE_LINES.items():
         target = need(lines[name], "value", f"bias.lines.{name}") * vcc
-        # VKH's follower also carries every other follower's collector current
-        current = SINK_MA * (len(TAIL_LINES) + len(CASCODE_LINES)) if port == "VKH" else SINK_MA
         diodes = string_diodes(target / vcc)
-        upper, lower = string_design(target, current, FOLLOWER_NX[port], nominal, vcc, diodes, STRING_MA_OF.get(port))
+        string_ma = STRING_MA_OF.get(port, STRING_MA)
+        currents = [follower_ma(port, loads, facts.at(corner.name)) for corner in spec.corners]
+        upper, lower = string_design(target, currents[0], FOLLOWER_NX[port], nominal, vcc, diodes, string_ma)
+
+        # the string leaves a Vbe's fraction in the line, so the corners spread it; aim for their middle
+        spread = [string_line_at(facts.at(corner.name), nominal, corner.vcc, upper, lower, diodes, string_ma, current,
+                                 FOLLOWER_NX[port]) - target / vcc * corner.vcc
+                  for corner, current in zip(spec.corners, currents)]
+        aim = target - (max(spread) + min(spread)) / 2
+        upper, lower = string_design(aim, currents[0], FOLLOWER_NX[port], nominal, vcc, diodes, string_ma)
         strings[port] = {"top": segments(upper * 1e3), "bottom": segments(lower * 1e3), "nx": FOLLOWER_NX[port],
                          "diodes": diodes,
                          "collector": segments(COLLECTOR_DROP_V[port] / SINK_MA * 1e3)}

@@ -36,6 +36,8 @@ TIE = 0.3               # collector to base of a diode
 PAD = 0.4               # via landing; its Metal2 to Metal4 squares meet the 0.144 um2 area rule
 RAIL = 4.0              # the cell draws about 0.7 mA
 RISER = 1.0             # VCC from its line up to the rail
+RAIL_RISER = 1.6        # VR, which carries the whole cell's current, from XMP2 to its lines
+KELVIN = 1.6            # R3's taps, several cuts wide
 RISER_ROOM = 0.6        # added to a resistor pitch where a Metal3 riser passes between two segments
 
 # Inverter corner
@@ -53,6 +55,8 @@ WELL_SPACE = 2.4        # between wells of different nets (NW.b1 1.8, NBL.d 2.2)
 PIN = 1.8
 PIN_SPACE = 1.64
 PIN_SLOTS = 4
+RAIL_PIN = 3.0
+RAIL_PIN_RIGHT = 2.405    # meets the inverter's source plate, so that no notch is left
 
 # Gate hold capacitor and bleeder
 HOLD_GAP = 2.4          # PG's via stack to the MIM, clear of the bottom plate as END's is
@@ -67,7 +71,7 @@ SPACES = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal
 
 # Lines of each channel, lowest first; nets in one list share a track and must not overlap
 CHANNEL_EN = [["EN"], ["GS"]]
-CHANNEL_A = [["ENB", "S"], ["VDD", "N1"], ["VTI"]]
+CHANNEL_A = [["ENB", "S", "SH"], ["VDD", "N1"], ["VTI"]]
 BUS = [["VTS", "VTI", "BVKH", "BVKC", "BVCB", "BVCO"], ["VTB", "VF"], ["VTO", "D2"],
        ["VTK", "GC1", "YVKH", "YVKC", "YVCB", "YVCO"], ["D"], ["VR"], ["VCH"], ["VKH"], ["VKC"], ["VCB"], ["VCO"],
        ["VOT"]]
@@ -203,11 +207,11 @@ def collector_stack(art, device, net, x=None):
     return x, box.centre[1]
 
 
-def emitter_to_contact(art, device, contact, net):
+def emitter_to_contact(art, device, contact, net, width=0.5):
     """Metal3 from an emitter plate to a resistor contact, jogging sideways where they are not aligned."""
     x, y = emitter_stack(art, device, net)
     xc, yc = contact.centre
-    land = art.on(net).stack(Box(xc - 0.25, yc - PAD / 2, xc + 0.25, yc + PAD / 2), "Metal1", "Metal3")
+    land = art.on(net).stack(Box(xc - width / 2, yc - PAD / 2, xc + width / 2, yc + PAD / 2), "Metal1", "Metal3")
     art.rect("Metal3", Box(min(x, xc) - WIRE / 2, y - WIRE / 2, max(x, xc) + WIRE / 2, y + WIRE / 2))
     art.rect("Metal3", Box(xc - WIRE / 2, min(y, land.bottom), xc + WIRE / 2, max(y, land.top)))
 
@@ -357,7 +361,8 @@ def switches(s):
     """Every EN switch of the cell as (key, width, fingers)."""
     return [("sink", s["sink"]["w"], s["sink"]["ng"]), ("top_sink", s["top_sink"]["w"], s["top_sink"]["ng"]),
             ("hold", s["hold"]["w"], s["hold"]["ng"]), ("gate", s["gate"]["w"], s["gate"]["ng"]),
-            ("core_switch", s["core_switch"]["w"], s["core_switch"]["ng"]), ("divider", s["core"]["divider_switch_w"], 1)]
+            ("core_switch", s["core_switch"]["w"], s["core_switch"]["ng"]), ("divider", s["core"]["divider_switch_w"], 1),
+            ("kelvin_switch", s["kelvin_switch"]["w"], s["kelvin_switch"]["ng"])]
 
 
 def resistor_height(segments, found):
@@ -385,6 +390,10 @@ def core_places(s, found, left):
     places = {}
     x = left + RESISTOR_SPACE + side
     for name, (count, _), width in order:
+        if name == "QS":
+            # its drops pass the matched row on the right, clear of N4's jumper from Q3 to Q4
+            row = core_row(s, found, places["PU"] + wide / 2)
+            x = max(x, row[3] + found["npn", 1]["ring"].right + NPN_IMPLANT + GAP + side)
         places[name] = snap(x)
         x += count * pitch_of(width, found)
         if name == "G":
@@ -708,14 +717,14 @@ def draw_core(art, s, found, plan):
     x1, x2, x3, x4 = core_row(s, found, axis)
     q1 = place_npn(art, "XQC1", 1, x1, plan.q_low, "N1", "N1", "S")
     q2 = place_npn(art, "XQC2", core["nx"], x2, plan.q_low, "N2", "N1", "N3")
-    q3 = place_npn(art, "XQC3", 1, x3, plan.q_low, "N4", "N2", "S")
+    q3 = place_npn(art, "XQC3", 1, x3, plan.q_low, "N4", "N2", "SH")
     q4 = place_npn(art, "XQC4", 1, x4, plan.q_low, "G", "GC", "N4")
     tie(art, q1, "N1")
     reach(art, plan.b, "N1", "Metal1", q1["C"].centre[0], q1["C"].centre[1], 0.5)
     reach(art, plan.a, "N1", "Metal1", q1["B"].centre[0], q1["B"].centre[1], 0.5)
     reach(art, plan.a, "N1", "Metal1", q2["B"].centre[0], q2["B"].centre[1], 0.5)
     reach(art, plan.a, "S", "Metal3", *emitter_stack(art, q1, "S"))
-    reach(art, plan.a, "S", "Metal3", *emitter_stack(art, q3, "S"))
+    reach(art, plan.a, "SH", "Metal3", *emitter_stack(art, q3, "SH"))
     reach(art, plan.b, "N2", "Metal1", snap(q2["C"].right - 0.45), q2["C"].centre[1], 0.5)
     reach(art, plan.b, "N2", "Metal1", base_beside(art, q3, "N2", right=True), q3["B"].centre[1], SIDE)
     x_c, y_c = collector_stack(art, q3, "N4")
@@ -725,13 +734,25 @@ def draw_core(art, s, found, plan):
     reach(art, plan.b, "G", "Metal1", q4["C"].centre[0], q4["C"].centre[1], 0.5)
     reach(art, plan.b, "GC", "Metal1", base_beside(art, q4, "GC", right=True), q4["B"].centre[1], SIDE)
 
-    r3 = Chain(art, "C3", ("N3", "S"), core["r3"], wide, snap(q2["E"].centre[0] - wide / 2), low, True, wide_pitch)
-    emitter_to_contact(art, q2, r3.first, "N3")
-    bar = switch(art, s, found, plan, "core_switch", "XMC", axis, "S", [(r3, "last")], "GS")
-    x_s = snap(max(axis + found["core_switch"]["active"].width / 2 - 0.4, r3.block.right + 0.3))
-    art.on("S").rect("Metal1", Box(bar.left, bar.bottom, x_s + PAD / 2, bar.top))
-    landing(art, "S", x_s, bar.centre[1])
-    reach(art, plan.a, "S", "Metal3", x_s, bar.centre[1])
+    # R3 meets Q1's emitter on S's own line, with its own switch under Q1
+    r3 = Chain(art, "C3", ("N3", "S"), core["r3"], wide, snap(q2["E"].centre[0] - wide / 2), low,
+               core["r3"][0] % 2 == 0, wide_pitch)
+    emitter_to_contact(art, q2, r3.first, "N3", KELVIN)
+    contact, top = r3.end("last")
+    if not top:
+        raise RuntimeError("R3's S end must sit at the top of its band, under S's line")
+    reach(art, plan.a, "S", "Metal1", *contact.centre, KELVIN)
+    kelvin = switch(art, s, found, plan, "kelvin_switch", "XMK", x1, "S", [], "GS")
+    landing(art, "S", x1, kelvin.centre[1])
+    reach(art, plan.a, "S", "Metal3", x1, kelvin.centre[1])
+
+    # the shunt's and strings' switch, its riser clear of S's line on the shared track
+    bar = switch(art, s, found, plan, "core_switch", "XMC", axis, "SH", [], "GS")
+    x_s = snap(max(axis + found["core_switch"]["active"].width / 2 - 0.4, r3.block.right + 0.3 + RISER / 2,
+                   contact.centre[0] + KELVIN / 2 + 2 * GAP + RISER / 2 + 0.05))
+    art.on("SH").rect("Metal1", Box(bar.left, bar.bottom, x_s + RISER / 2, bar.top))
+    art.on("SH").stack(Box(x_s - RISER / 2, bar.bottom, x_s + RISER / 2, bar.top), "Metal1", "Metal3")
+    reach(art, plan.a, "SH", "Metal3", x_s, bar.centre[1], RISER)
 
     # divider switch, X straight down from its resistor
     x_drop = bottom.end("last")[0].centre[0]
@@ -846,7 +867,7 @@ def draw_cascode(art, s, found, plan, port, left):
 
     # foot diodes in a row from W1 down to S
     count = string["diodes"] - 1
-    nets = [f"W{port}_{index}" for index in range(1, count + 1)] + ["S"]
+    nets = [f"W{port}_{index}" for index in range(1, count + 1)] + ["SH"]
     previous = None
     for index in range(count):
         net = nets[index]
@@ -861,7 +882,7 @@ def draw_cascode(art, s, found, plan, port, left):
         else:
             reach(art, plan.b, net, "Metal1", e["C"].centre[0], e["C"].centre[1], 0.5)
         previous = e
-    reach(art, plan.a, "S", "Metal3", *emitter_stack(art, previous, "S"))
+    reach(art, plan.a, "SH", "Metal3", *emitter_stack(art, previous, "SH"))
 
     # collector resistor over the sink, or over the sink's cascode
     count = string["collector"][0]
@@ -989,9 +1010,9 @@ def draw_pmos(art, s, found, plan, left):
         art.mark("Metal1", stripe)
         art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
     art.rect("Metal1", bar)
-    x = snap(bar.left + PAD / 2)
-    landing(art, "VR", x, bar.centre[1])
-    reach(art, plan.e, "VR", "Metal3", x, bar.centre[1])
+    x = snap(bar.left + RAIL_RISER / 2)
+    art.on("VR").stack(Box(bar.left, bar.bottom, bar.left + RAIL_RISER, bar.top), "Metal1", "Metal3")
+    reach(art, plan.e, "VR", "Metal3", x, bar.centre[1], RAIL_RISER)
 
     for device, net in ((p1, "G1"), (p2, "PG")):
         for area in gate_strap(art.on(net), device, device["active"], plan.e.y(net)):
@@ -1225,10 +1246,10 @@ def draw_pins(art, plan, obstacles):
     pins = [(net, plan.bus) for net in PORTS if net in plan.bus.tracks]
     pins += [("ENB", plan.a), ("VDD", plan.a), ("EN", plan.en)]
     rails = {"GND": plan.gnd.centre[1], "VCC": plan.vcc_bottom + RAIL / 2}
+    # the whole cell's current passes the supply pins, so their stacks fill the rail's height
     for net, y in rails.items():
-        x = 0.5 + PIN / 2
-        art.on(net).stack(Box.around(x, y, 1.0), "Metal1", "Metal5")
-        pad = pin(art, net, x, y)
+        pad = art.on(net).stack(Box(0.3, y - RAIL_PIN / 2, RAIL_PIN_RIGHT, y + RAIL_PIN / 2), "Metal1", "TopMetal1")
+        art.port(net, "TopMetal1", pad)
         placed.append(pad)
     for net, channel in sorted(pins, key=lambda pin: pin[1].y(pin[0]).bottom):
         y = channel.y(net).centre[1]

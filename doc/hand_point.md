@@ -7,7 +7,7 @@ This is the starting point of every THA cell, computed by `pantas hand` from the
 
 | budget | hand figure | limit or target | status |
 |---|---|---|---|
-| core power | 78.6 mW at ff_cold | 80 mW | closes |
+| core power | 79.0 mW at ff_cold | 80 mW | closes |
 | power-down current | 2.11 uA at ff_hot | 5 uA | closes |
 | track bandwidth at ss_hot | 13.0 GHz | 14.5 GHz before extraction (row: 12 GHz) | **does not close** |
 | voltage plan of every stack | 0 checks over their limit | 1.5 V, 1.0 V, 1.32 V; 0.3 V and 0.5 V of headroom | closes |
@@ -178,13 +178,13 @@ One replica at 0.2 mA per emitter sets every tail line; each tail's resistor is 
 
 | corner | current (mA) | power (mW) | power-down current (uA) |
 |---|---|---|---|
-| tt | 20.24 | 66.8 | 0.81 |
-| ss_hot | 18.30 | 57.4 | 0.80 |
-| ss_cold | 18.46 | 57.9 | 0.76 |
-| ff_hot | 22.44 | 77.8 | 2.11 |
-| ff_cold | 22.68 | 78.6 | 0.84 |
-| skew_cap_low | 20.18 | 66.6 | 0.81 |
-| skew_cap_high | 20.31 | 67.0 | 0.81 |
+| tt | 20.34 | 67.1 | 0.81 |
+| ss_hot | 18.39 | 57.6 | 0.80 |
+| ss_cold | 18.55 | 58.2 | 0.76 |
+| ff_hot | 22.55 | 78.1 | 2.11 |
+| ff_cold | 22.79 | 79.0 | 0.84 |
+| skew_cap_low | 20.28 | 66.9 | 0.81 |
+| skew_cap_high | 20.41 | 67.4 | 0.81 |
 
 ## Bias lines
 
