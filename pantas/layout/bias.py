@@ -504,6 +504,15 @@ def well(art, box):
     art.cell.shapes(art.layout.layer(*NWELL)).insert(box.dbox())
 
 
+def drain_bar(art, net, device, bar):
+    """A device's drain stripes joined by a Metal1 bar above them."""
+    art.on(net)
+    for stripe in device["drain"]:
+        art.mark("Metal1", stripe)
+        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
+    art.rect("Metal1", bar)
+
+
 def switch(art, s, found, plan, key, name, x, drain, ends, gate="EN"):
     """A power-down switch centred at x: sources down to the ground rail, gates to their line under it, drains up
     to a bar that the chain ends above it land on."""
@@ -511,11 +520,7 @@ def switch(art, s, found, plan, key, name, x, drain, ends, gate="EN"):
     device = mos(art, "nmos", width, s["switch_l"], fingers, snap(x - found[key]["active"].width / 2), plan.switch)
     active = device["active"]
     bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
-    art.on(drain)
-    for stripe in device["drain"]:
-        art.mark("Metal1", stripe)
-        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
-    art.rect("Metal1", bar)
+    drain_bar(art, drain, device, bar)
     for chain, which in ends:
         chain_to_bar(art, chain, which, bar, drain)
     art.on("GND")
@@ -1005,11 +1010,7 @@ def draw_pmos(art, s, found, plan, left):
 
     # VR down to its line
     bar = Box(a2.left, a2.top + 0.35, a2.right, a2.top + 0.85)
-    art.on("VR")
-    for stripe in p2["drain"]:
-        art.mark("Metal1", stripe)
-        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
-    art.rect("Metal1", bar)
+    drain_bar(art, "VR", p2, bar)
     x = snap(bar.left + RAIL_RISER / 2)
     art.on("VR").stack(Box(bar.left, bar.bottom, bar.left + RAIL_RISER, bar.top), "Metal1", "Metal3")
     reach(art, plan.e, "VR", "Metal3", x, bar.centre[1], RAIL_RISER)
@@ -1200,11 +1201,7 @@ def draw_bleeder(art, s, found, plan, divider, x_riser):
     art.rect("Metal1", Box(strap.left, plan.gnd.top - 0.5, strap.right, strap.top - 0.04))
 
     bar = Box(active.left, active.top + 0.25, active.right, active.top + 0.85)
-    art.on("VR")
-    for stripe in device["drain"]:
-        art.mark("Metal1", stripe)
-        art.rect("Metal1", Box(stripe.left, stripe.top - 0.1, stripe.right, bar.top))
-    art.rect("Metal1", bar)
+    drain_bar(art, "VR", device, bar)
     y = bar.centre[1]
     art.stack(Box(bar.left, bar.bottom, bar.left + PAD, bar.top), "Metal1", "Metal2")
     art.rect("Metal2", Box(x_riser - PAD / 2, bar.bottom, bar.left + PAD, bar.top))
