@@ -269,9 +269,9 @@ def line_loads_ma(point):
     """Emitter current of the tails that each line's bases hold, summed, by port."""
     loads = {}
     for load in line_tails(point):
-        for port, on in (("line", load["line"]), ("cascode", load["cascode"]), ("top", load["top"])):
-            if on:
-                loads[on.upper()] = loads.get(on.upper(), 0.0) + load["count"] * load["current"]
+        for line in (load["line"], load["cascode"], load["top"]):
+            if line:
+                loads[line.upper()] = loads.get(line.upper(), 0.0) + load["count"] * load["current"]
     return loads
 
 
@@ -283,7 +283,7 @@ def follower_ma(port, loads, facts):
     return SINK_MA * len(ports) + sum(loads.get(name, 0.0) for name in ports) / beta
 
 
-def string_line_at(facts, nominal, vcc, upper, lower, diodes, string_ma, follower_ma, follower_nx):
+def string_line_at(facts, nominal, vcc, upper, lower, diodes, string_ma, follower_current, follower_nx):
     """A cascode line at one corner from its string's resistors, in kohm at tt."""
     scale = facts.rppd_sheet_ohm / nominal.rppd_sheet_ohm
     rail = vcc - RAIL_DROP_V
@@ -291,7 +291,7 @@ def string_line_at(facts, nominal, vcc, upper, lower, diodes, string_ma, followe
     for _ in range(30):
         base = common_drop_v(facts, scale) + diodes * facts.vbe_v(current) + current * lower * scale
         current = 0.5 * current + 0.5 * max((rail - base) / (upper * scale), 1e-4)
-    return base - facts.vbe_v(follower_ma / follower_nx)
+    return base - facts.vbe_v(follower_current / follower_nx)
 
 
 def string_design(target_v, follower_ma, follower_nx, nominal, vcc, diodes=2, current_ma=None):
