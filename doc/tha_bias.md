@@ -6,7 +6,7 @@ The netlist cells/tha_bias.spice is rendered from pantas/templates/tha_bias.spic
 
 ## Design
 
-**Rail.** Two sg13_lv_pmos in series (XMP1, XMP2) connect the cell's operating supply VR to VCC. Each pmos sits in its own n-well, tied to its source. XMP1's gate G1 hangs from VCC on a resistor and is pulled down by an npn sink on VDD through cascodes on VOT and VKH, and a diode with a resistor from VCC holds its drive between 0.9 and 1.1 V over the corners. The sink takes its base from VDD rather than from a line, so the rail opens before any line is up, and no operating point has the cell off with EN high. XMP2's gate sits on its own keep-alive tap PG at 0.66 VCC, with a 2 pF MIM against the rail's step at wake. Asleep, XMP1's gate is at VCC, the node M between the two rises until XMP2 passes XMP1's off-current, and each pmos keeps under 1.32 V. An nmos held off (XMB), as wide as one pmos, sinks that off-current at the hot fast corner, where it reaches microamps and would otherwise lift the rail's keep-alive tap and the lines under it.
+**Rail.** Two sg13_lv_pmos in series (XMP1, XMP2) connect the cell's operating supply VR to VCC. Each pmos sits in its own n-well, tied to its source. XMP1's gate G1 hangs from VCC on a resistor and is pulled down by an npn sink on VDD through cascodes on VOT and VKH, and a diode with a resistor from VCC holds its drive between 0.9 and 1.1 V over the corners. The sink takes its base from VDD rather than from a line, so the rail opens before any line is up, and no operating point has the cell off with EN high. XMP2's gate sits on its own keep-alive tap PG at 0.66 VCC, with a 2 pF MIM against the rail's step at wake. Asleep, XMP1's gate is at VCC, the node M between the two rises until XMP2 passes XMP1's off-current; at ss_cold and ff_cold, where leakage alone sets M, XMP1 has more than the lv devices' 1.32 V from drain to source (tha:spec:lv_mos_voltage). An nmos held off (XMB), as wide as one pmos, sinks that off-current at the hot fast corner, where it reaches microamps and would otherwise lift the rail's keep-alive tap and the lines under it. In operation XMB has the whole rail across drain-source and drain-gate, beyond the 1.32 V of the lv devices.
 
 **Reference.** A Widlar core on VR (Q1, Q2 with four emitters, Q3 under a cascode) makes G = Vbe + (R2 / R3) ΔVbe over the shunt's ground SH. A divider from G, its foot on a switch at the tails' current density, gives VF, and two diodes fed from VR on a 72 kohm resistor at 20 uA stand on VF. Their top D is the base of the five tail-line followers. Each tail line is then VF plus one diode less its follower's Vbe, which is the voltage plan's tail law (a replica at 0.2 mA per emitter over its rppd and switch) when R2 / R3 and the divider are chosen for it. pantas/cells/bias.py fits R2 / R3 on a scan and the divider ratio at tt so that the equations follow the law at all seven corners; the netlist's header line gives the largest error of the equations. The equations count the divider's switch, near a kilohm, in series with the lower resistor, because the stack's current flows through it too, and take every switch's resistance at its own drop. They still set the tail line 5.2 mV under the bench at tt, which the fit adds back (`LINE_TRIM_V`, from the bias bench on the schematic at tt).
 
@@ -78,7 +78,7 @@ Each cell gives the schematic figure and then the extracted one, from `signoff s
 | skew_cap_low | 8.9 / 13.9 | 1.7 / 1.8 | 4.3 / 4.8 | 0.82 / 0.81 | 1.265 / 1.274 | -0.5 / +1.6 | -0.5 / +1.6 | 512 / 416 | 1.385 / 1.290 |
 | skew_cap_high | 13.5 / 13.9 | 1.7 / 1.7 | 4.9 / 5.2 | 0.82 / 0.81 | 1.267 / 1.275 | +2.0 / +4.2 | +2.2 / +4.4 | 499 / 395 | 1.386 / 1.281 |
 
-Every binding row holds at every corner after extraction. The tail lines follow the law within -6.0% (ss_hot) and +9.2% (ff_cold) after extraction, where the wiring lifts the core's grounds by a few millivolts and the tails by about 2%. Against their typical current of 0.2 mA the tails move from -14.4% to +21.2%, so the stretch row is missed: the law itself moves by -9.1% and +11.1% with rppd's sheet, and the equations leave up to 20 mV more at the hot corners. The worst line in operation is VKH, 39 mV low at ff_hot, where its follower carries the base current of every tail. Asleep, the lines sit on their taps within 20 mV (ff_hot, where the sinks' off-current loads the divider) and the cell draws 2.45 uA at ff_hot. In the 100 ns after EN falls the tail lines rise by up to 0.50 V over their operating level after extraction (0.63 V on the schematic, ff_hot) before they settle on their tap, and the cell's own npn13G2 keep under 1.39 V; the whole block's entry row waits for the THA.
+Every binding row holds at every corner after extraction. The tail lines follow the law within -6.0% (ss_hot) and +9.2% (ff_cold) after extraction, where the wiring lifts the core's grounds by a few millivolts and the tails by about 2%. Against their typical current of 0.2 mA the tails move from -14.4% to +21.2%, so the stretch row is missed: the law itself moves by -9.1% and +11.1% with rppd's sheet, and the equations leave up to 20 mV more at the hot corners. The worst line in operation is VKH, 39 mV low at ff_hot, where its follower carries the base current of every tail. Asleep, the lines sit on their taps within 20 mV (ff_hot, where the sinks' off-current loads the divider) and the cell draws 2.45 uA at ff_hot. In the 100 ns after EN falls the tail lines rise by up to 0.50 V over their operating level after extraction (0.63 V on the schematic, ff_hot) before they settle on their tap, and the cell's own npn13G2 keep under 1.39 V with the bench's stand-in loads. With the SEF's hold cascodes on VCH instead, XQKVCH exceeds 1.5 V asleep at ss_cold and ff_cold (tha:spec:hbt_vce), and CML1's tail cascode in tha_clock already exceeds 1.5 V after EN falls at ff_hot (tha:spec:hbt_vce_sleep_entry).
 
 ## Layout
 

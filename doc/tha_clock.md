@@ -2,7 +2,7 @@
 
 The clock path turns the 8 GHz sampling clock at the pins into the two clocks the THA's switches need: the SEF clock for the switched emitter follower and the SPA clock for the switched preamplifier's quad. The pins drive the first CML pair (CML1) directly, without an input follower, so that its emitters stay near 1.4 V at the low end of the clock's common-mode range and a cascoded tail fits under them (design review T1). Followers F1 carry CML1's loads down to CML2, whose loads sit near VCC behind cascodes on VQH. Followers F2 give the SEF clock, high at VCC - 1.1 V with a 0.4 V swing, the levels at which tha_sef is characterised. The SEF clock also drives a small delay stage (CMLd), whose loads carry two MIM capacitors, and CMLd drives CML3, whose loads on the common node VQH are the SPA clock, high at VCC - 0.3 V with a 0.3 V swing. The SPA clock therefore follows the SEF clock by the delays of two stages, so the SEF is in hold before the SPA goes silent at every corner.
 
-Every tail is an npn13G2 on the tail line VTK with its emitter resistor and an EN-switched sg13_lv_nmos, under a cascode. CML1's and CML2's cascodes sit on VKC, the followers' and CML3's on VKH, which is higher because CML3's inputs sleep at VCC, and the delay stage's on VCO. The clock may keep running while EN is low: the tails are then open and the cascodes hold every tail below 1.5 V.
+Every tail is an npn13G2 on the tail line VTK with its emitter resistor and an EN-switched sg13_lv_nmos, under a cascode. CML1's and CML2's cascodes sit on VKC, the followers' and CML3's on VKH, which is higher because CML3's inputs sleep at VCC, and the delay stage's on VCO. The clock may keep running while EN is low: the tails are then open and the cascodes hold every tail below 1.5 V, but CML1's tail cascode XQK1 exceeds 1.5 V at ff_hot and ff_cold with a 1.0 Vpp clock at VCC - 0.5 V, the top of the common-mode range.
 
 The netlist cells/tha_clock.spice is rendered from pantas/templates/tha_clock.spice.j2 and sizing/tha.toml through pantas/cells/clock.py, and the layout is drawn by pantas/layout/clock.py. The voltage plan checks each stage's stack (pantas/equations/voltage_plan.py, "clock CML1" to "clock CML3", "clock CML delay", "clock follower F1" and "F2"), and the hand point gives the least and greatest lead of the SEF clock (doc/hand_point.md, "Clock").
 
