@@ -139,7 +139,7 @@ Review of the revised plan
      - The line followers have no safe off state, and a line climbs to its sleep level too slowly.
      - high
      - Each follower's base hangs from tha_bias's rail, which two pmos open in power-down; the rail then falls to its keep-alive level (0.37 VCC), under every tail line's sleep level plus 0.3 V and within 1.0 V of the cascode lines, so every follower is off and unstressed. The core's switches open about 10 ns after EN falls, so that the core drains the rail; left charged, the rail held the followers' bases up and lifted the tail lines to 2.25 V at tt. Lines whose sleep level sits above their operating level (the tail lines at the fast corners) are lifted by their followers within nanoseconds of EN falling, so no separate fast path is built.
-     - benches/bias.sp: row bias_sleep_lines holds every line on the keep-alive divider within 50 mV of the plan's sleep level (20.1 mV at most, ff_hot, after extraction); row bias_hbt_vce holds the cell's own npn13G2 under 1.5 V in both modes (1.39 V at most, ff_hot, after extraction). The 100 ns after EN falls are printed: the cell's own collector-emitter peak (1.36 V at most after extraction, 1.46 V on the schematic) and the largest rise of a line over its operating level (0.50 V after extraction and 0.63 V on the schematic, ff_hot; signoff/pending, pantas:bias:entry_tail_rise). The built cells already miss rows hbt_vce_sleep_entry and hbt_vce_wake, whose benches wait for the whole block (signoff/pending).
+     - benches/bias.sp: row bias_sleep_lines holds every line on the keep-alive divider within 50 mV of the plan's sleep level (20.1 mV at most, ff_hot, after extraction); row bias_hbt_vce holds the cell's own npn13G2 under 1.5 V in both modes with the bench's stand-in loads (1.39 V at most, ff_hot, after extraction). The 100 ns after EN falls are printed: the cell's own collector-emitter peak (1.36 V at most after extraction, 1.46 V on the schematic) and the largest rise of a line over its operating level (0.50 V after extraction and 0.63 V on the schematic, ff_hot; signoff/pending, pantas:bias:entry_tail_rise). The built cells already miss rows hbt_vce_sleep_entry and hbt_vce_wake, whose benches wait for the whole block (signoff/pending).
    * - T4
      - Split tails turn their noise and mismatch into a differential signal.
      - medium
